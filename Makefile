@@ -1,0 +1,44 @@
+# ----------------------------------------------------------------------------
+# Makefile : builds, benches and checks of the CIRMO core
+# ----------------------------------------------------------------------------
+
+VENV     ?= .venv
+PYTHON   ?= python3
+CORNER   ?= tt
+CONFIG   ?= signoff/cirmo.toml
+PACKAGES := numpy scipy numba matplotlib pytest
+
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+export PYTHONDONTWRITEBYTECODE := 1
+
+.PHONY: all venv test loop ring divider sel_gen pd cp signoff clean
+
+all: test
+
+# Python environment
+$(VENV)/.done:
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check --no-cache-dir $(PACKAGES)
+	touch $@
+
+venv: $(VENV)/.done
+
+# Tests of the measurement code
+test: venv
+	$(VENV)/bin/python -m pytest tests -q
+
+# Main job: the closed transistor loop at one corner, with its lock transient plot
+loop: venv
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+	cp build/signoff/cirmo.sim.loop/spec/loop/$(CORNER)/lock_transient.png doc/plots/lock_$(CORNER).png
+
+# Block benches at one corner
+ring divider sel_gen pd cp: venv
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# Whole sign-off, as CI runs it
+signoff: venv
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,162 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst : findings of the plan review and their coverage
+.. ----------------------------------------------------------------------------
+
+==========================
+CIRMO design review record
+==========================
+
+1 Findings
+==========
+
+The plan was reviewed before design work by working concrete cases through it at the
+worst corner and recomputing its budgets. Each finding below is restated with its failing
+case, its severity, the fix taken into the design and the bench or run that covers it. A
+finding whose covering run does not exist yet says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With the window centred on the I edge, 40 ps of select delay at ss opens sel after
+       the ring's own edge has passed, so nothing is replaced and the loop settles as a
+       bang-bang PLL near -16 dBc while a period-based error looks small.
+     - blocks lock
+     - The window is timed from the feedback edge half a period before the replaced edge,
+       with a select delay of 45 to 85 ps and both sel edges at least T/8 from any feedback
+       edge. The injected-edge error is taken against a straight-line prediction.
+     - sel_gen bench at 2.8 and 4.4 GHz, every corner; the injected-edge error in
+       ``cirmo.measure`` and its tests.
+   * - R2
+     - The band search can end a whole band step plus a count away (over 4% at 2.8 GHz),
+       far beyond the 1/64 that injection pulls in; the output then slips a cycle every 5
+       to 10 references with balanced decisions and a count within 128 +- 2.
+     - blocks lock, false lock
+     - Final comparison with the neighbouring code, a fine step on the count until it
+       reads exactly 128 with injection off, a window-miss flag, lock only after 32
+       cycles without a miss.
+     - Not yet built: model and logic-bench cases at the worst search residual and a
+       false-lock case. The window-miss flag is in sel_gen and its bench.
+   * - R3
+     - A comparator clocked through the mux's reference replica, with a trim on shorted
+       inputs, leaves its aperture and the replica skew (about 15 ps at ss) untrimmed.
+     - misses rows
+     - Clock and data each pass a replica of their own mux path, and calibration feeds
+       the reference through the data replica, so the trim nulls offset, aperture and
+       skew in time.
+     - pd bench (offset before and after the trim search); static_phase_error at ss in the
+       loop bench.
+   * - R4
+     - A trim that shorts the ring's feedback nodes either stops the ring or lets the
+       comparator read the ring's phase, so the trim lands on an arbitrary code.
+     - misses a row
+     - Series switches isolate the comparator from the ring in calibration, and the ring
+       sees the same load in both modes.
+     - pd bench (load change between calibration and run); ring runs in the whole core
+       with the detector attached, in the loop bench.
+   * - R5
+     - Stage 2 drives the detector and the real mux while stage 1 drives only stage 2,
+       about 6% more load and 1.2 to 3 ps of spacing error before mismatch.
+     - misses a row
+     - A dummy mux sits ahead of stage 2 and stage 1 carries a dummy of the detector's
+       replica; the budget is 0.3 ps systematic plus 1.5 ps random.
+     - Systematic part in the ring bench (iq_systematic_ps). Not yet built: the mismatch
+       bench ring_mismatch for iq_spacing.
+   * - R6
+     - A 0.25 ps tracking step with 0.6 ps of detector jitter gives 16 MHz of bandwidth at
+       250 MHz and up to 36 MHz at 175 MHz, since the step grows as T squared.
+     - misses a row
+     - Tracking step of 0.10 ps at 4.0 GHz with a fixed pump charge, 8x acquisition gear,
+       bandwidth reported as the worst over 175 to 275 MHz.
+     - Not yet built: loop_bandwidth in the model bench. The cp bench reports the packet
+       sizes of both gears.
+   * - R7
+     - One 12 mV offset per unit gives a 3-sigma step error of 1.42 steps at the 15 to 16
+       carry, so a fine span of 2 steps leaves a gap between bands.
+     - blocks lock on some parts
+     - Fine span of at least 3 steps and repeated unit instances with overdrive for a
+       3-sigma carry DNL of at most 1.7 steps.
+     - Fine span in the ring bench (fine_span_steps). Not yet built: least overlap over the
+       seeds of ring_mismatch.
+   * - R8
+     - The search runs at mid fine but the range was budgeted at the fine ends, so at a
+       fast corner code 0 at mid fine is already above 2.8 GHz.
+     - blocks lock at range ends
+     - Range budgeted at mid fine; the search always counts its final code; search_fail
+       only when no code and fine setting reaches 128.
+     - Ring bench prints the mid-fine curve at every corner. Not yet built: lock_time at
+       175 and 275 MHz in the model, cannot-land case in the logic bench.
+   * - R9
+     - About 400 BSIM-CMG instances at a 1 ps step for 436 ns cost 32 to 40 minutes a
+       corner, and ten fallback cycles cannot give 16 locked cycles or 32-cycle averages.
+     - misses rows
+     - Cost of a time point measured on the first loop deck; settling starts 15 to 20 ps
+       from lock; lean block benches; a fallback transistor run of at least 40 cycles.
+     - Loop bench prints time_points, loop_cpu_s and point_cost_ms at every corner.
+   * - R10
+     - A fixed watchdog count flags after 7.1 to 9.7 periods, and without a reference at
+       power-on the ring never started, so no flag could come.
+     - misses a row
+     - The ring starts from reset, alignment never stops the ring, and the watchdog limit
+       is 5/8 of the count over the previous 8 reference periods.
+     - Not yet built: reference-loss cases in the model and the logic bench.
+
+2 Cases of the second review
+============================
+
+A second reading of the plan raised five more cases. The table gives each one and where
+it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The fine step counts the ring while the detector's data switches are open, so the
+       ring loses a load when calibration ends and its frequency drops by more than the
+       1/64 pull-in.
+     - blocks lock
+     - The detector switches fb onto an equal dummy load during calibration, so the ring
+       sees one load in both modes.
+     - pd bench, fb_load_change_pct.
+   * - S2
+     - With 45 ps of select delay at 175 MHz, pull-in falls to 1/128, and a residual of
+       0.7% can leave the loop one ring period off with balanced decisions and a miss
+       every cycle.
+     - blocks lock
+     - While miss is set, the logic takes the pump direction from the reference level in
+       the window. The model's lock run sweeps the starting phase and the select delay.
+     - Not yet built: logic and model. Listed in the pending list.
+   * - S3
+     - Two identical stages have common-mode gain around the loop, and at power-up the
+       ring can latch with one stage high and the other low, so every count is 0.
+     - blocks lock
+     - See the ring's start-up note in the design failures; the ring bench starts every
+       run from power-up without initial conditions.
+     - ring bench at every corner.
+   * - S4
+     - The transistor loop settled in the acquisition gear only, so a net error of two
+       tracking packets a cycle would pass every row and then lose lock when boost drops.
+     - misses a row
+     - The loop bench drops boost at a stated reference cycle and takes locked_refs,
+       static error and spur only from cycles after the drop.
+     - loop bench.
+   * - S5
+     - The detector trim was never run with the mismatch that it must remove; a trim range
+       of the skew plus 1 ps leaves 1.5 ps after trim at 3 sigma.
+     - misses a row
+     - Trim range sized for the systematic offset plus the 3-sigma random offset, and the
+       search flags an end code.
+     - pd bench (trim_end). Not yet built: a seeded mismatch run of detector, mux and
+       replicas at ss.
