@@ -1,0 +1,203 @@
+# ----------------------------------------------------------------------------
+# measure.py : edge, spur, count and power measurements
+# ----------------------------------------------------------------------------
+from typing import NamedTuple
+
+import numpy as np
+
+
+class EdgeErrors(NamedTuple):
+    errors: np.ndarray
+    refs: np.ndarray
+
+
+# ----------------------------------------------------------------------------
+# Input checks
+# ----------------------------------------------------------------------------
+
+def _vector(values, name):
+    if values is None:
+        raise ValueError(f"{name} is missing")
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or array.size == 0:
+        raise ValueError(f"{name} must be a non-empty 1-D array, got shape {array.shape}")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds NaN or infinite values")
+    return array
+
+
+def _increasing(values, name):
+    array = _vector(values, name)
+    if np.any(np.diff(array) <= 0):
+        raise ValueError(f"{name} is not strictly increasing")
+    return array
+
+
+def _waveform(t, v, name):
+    t = _increasing(t, "time")
+    v = _vector(v, name)
+    if v.size != t.size:
+        raise ValueError(f"time has {t.size} points and {name} has {v.size}")
+    if t.size < 2:
+        raise ValueError("a waveform needs at least two points")
+    return t, v
+
+
+# ----------------------------------------------------------------------------
+# Edge times
+# ----------------------------------------------------------------------------
+
+def crossings(t, v, level=0.0, direction="rising"):
+    """Linearly interpolated times at which v passes level.
+
+    direction is "rising" (or +1) or "falling" (or -1).
+    """
+    t, v = _waveform(t, v, "v")
+    if direction in ("falling", -1):
+        v, level = -v, -level
+    elif direction not in ("rising", 1):
+        raise ValueError(f"direction must be 'rising' or 'falling', not {direction!r}")
+
+    below = v < level
+    index = np.flatnonzero(below[:-1] & ~below[1:])
+    fraction = (level - v[index]) / (v[index + 1] - v[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def injected_errors(i_edges, ref_edges, fit=15):
+    """e_k of every reference edge that has fit I edges ahead of its injected edge.
+
+    Returns EdgeErrors(errors, refs), refs indexing ref_edges.
+    """
+    i_edges = _increasing(i_edges, "i_edges")
+    ref_edges = _increasing(ref_edges, "ref_edges")
+    if fit < 2:
+        raise ValueError("the straight-line fit needs at least two edges")
+
+    # first I edge after each reference edge
+    injected = np.searchsorted(i_edges, ref_edges, side="right")
+    refs = np.flatnonzero((injected >= fit) & (injected < i_edges.size))
+    injected = injected[refs]
+
+    # least-squares line through the preceding edges, against edge index
+    x = np.arange(fit) - (fit - 1) / 2
+    window = i_edges[injected[:, None] - fit + np.arange(fit)]
+    origin = window[:, :1]
+    slope = (window - origin) @ x / (x @ x)
+    predicted = origin[:, 0] + (window - origin).mean(axis=1) + slope * (fit + 1) / 2
+
+    return EdgeErrors(i_edges[injected] - predicted, refs)
+
+
+def periods_per_reference(i_edges, ref_edges):
+    """Output periods in reference cycle k, from reference edge k to edge k+1."""
+    i_edges = _increasing(i_edges, "i_edges")
+    ref_edges = _increasing(ref_edges, "ref_edges")
+    if ref_edges.size < 2:
+        raise ValueError("a reference cycle needs two reference edges")
+
+    # I edges in (ref k, ref k+1], so the injected edge opens its own cycle
+    return np.diff(np.searchsorted(i_edges, ref_edges, side="right"))
+
+
+# ----------------------------------------------------------------------------
+# Lock and static error
+# ----------------------------------------------------------------------------
+
+def locked_refs(errors, periods, misses, limit=10e-12, periods_wanted=16):
+    """Locked reference cycles counted back from the end of the run.
+
+    errors, periods and misses are aligned on the same reference cycles.
+    """
+    errors = _vector(errors, "errors")
+    periods = _vector(periods, "periods")
+    misses = _vector(misses, "misses")
+    if not errors.size == periods.size == misses.size:
+        raise ValueError(f"errors, periods and misses have {errors.size}, {periods.size} "
+                         f"and {misses.size} cycles")
+
+    locked = (periods == periods_wanted) & (misses == 0) & (np.abs(errors) <= limit)
+    unlocked = np.flatnonzero(~locked)
+    return int(locked.size if unlocked.size == 0 else locked.size - 1 - unlocked[-1])
+
+
+def static_error(errors, last=32):
+    """|mean e_k| over the last cycles of the run."""
+    errors = _vector(errors, "errors")
+    if errors.size < last:
+        raise ValueError(f"static error needs {last} cycles, got {errors.size}")
+    return float(abs(errors[-last:].mean()))
+
+
+# ----------------------------------------------------------------------------
+# Reference spur
+# ----------------------------------------------------------------------------
+
+def spur_dbc(edges, ref_period, cycles=32):
+    """Reference spur 20*log10(A/2) from the edge times of the last cycles."""
+    edges = _increasing(edges, "edges")
+    if not np.isfinite(ref_period) or ref_period <= 0:
+        raise ValueError(f"ref_period must be positive, got {ref_period}")
+
+    # edges per reference cycle
+    per_ref = int(round(ref_period / np.median(np.diff(edges))))
+    if per_ref < 3:
+        raise ValueError(f"{per_ref} edges per reference cycle leave no spur bin")
+    count = cycles * per_ref
+    if edges.size < count:
+        raise ValueError(f"spur needs {count} edges, got {edges.size}")
+    t = edges[-count:] - edges[-count]
+    n = np.arange(count)
+
+    # Fit the trend through the cycle means, because they hold no component at
+    # the reference frequency or its harmonics and a plain fit would leak one.
+    means = t.reshape(cycles, per_ref).mean(axis=1)
+    centres = n.reshape(cycles, per_ref).mean(axis=1)
+    slope, intercept = np.polyfit(centres, means, 1)
+    if abs(per_ref * slope - ref_period) > 0.02 * slope:
+        raise ValueError(f"{per_ref} periods of {slope:.6g} s do not fill "
+                         f"a reference period of {ref_period:.6g} s")
+
+    # single-bin DFT at one cycle per reference period
+    phase = 2 * np.pi * (t - (intercept + slope * n)) / slope
+    amplitude = 2 / count * abs(np.sum(phase * np.exp(-2j * np.pi * n / per_ref)))
+    with np.errstate(divide="ignore"):
+        return float(20 * np.log10(amplitude / 2))
+
+
+# ----------------------------------------------------------------------------
+# Monitor count and power
+# ----------------------------------------------------------------------------
+
+def monitor_count(pre_clk_edges, ref_edges, window=64):
+    """pre_clk edges in the last window reference cycles."""
+    pre_clk_edges = _increasing(pre_clk_edges, "pre_clk_edges")
+    ref_edges = _increasing(ref_edges, "ref_edges")
+    if ref_edges.size < window + 1:
+        raise ValueError(f"a window of {window} cycles needs {window + 1} reference edges, "
+                         f"got {ref_edges.size}")
+
+    start, stop = ref_edges[-window - 1], ref_edges[-1]
+    return int(np.count_nonzero((pre_clk_edges >= start) & (pre_clk_edges < stop)))
+
+
+def average_power_mw(t, supply_current, vdd, start, stop):
+    """vdd times the mean supply current over [start, stop], in mW.
+
+    supply_current flows into the circuit, so ngspice's i(vdd) must be negated.
+    """
+    t, current = _waveform(t, supply_current, "supply_current")
+    if not (np.isfinite(vdd) and vdd > 0):
+        raise ValueError(f"vdd must be positive, got {vdd}")
+    if not (t[0] <= start < stop <= t[-1]):
+        raise ValueError(f"window {start}..{stop} is not inside the run {t[0]}..{t[-1]}")
+
+    # trapezoid over the window, ends interpolated
+    inside = (t > start) & (t < stop)
+    time = np.concatenate(([start], t[inside], [stop]))
+    value = np.interp(time, t, current)
+    charge = np.sum(0.5 * (value[1:] + value[:-1]) * np.diff(time))
+    power = vdd * charge / (stop - start) * 1e3
+    if power < 0:
+        raise ValueError(f"average power {power:.4g} mW is negative, check the current's sign")
+    return float(power)

@@ -1,0 +1,52 @@
+# ----------------------------------------------------------------------------
+# plots.py : lock-transient plot of the loop runs
+# ----------------------------------------------------------------------------
+from pathlib import Path
+
+import numpy as np
+from matplotlib.figure import Figure
+
+WIDTH  = 6.4    # inches at 100 dpi, 640 x 400 px
+HEIGHT = 4.0
+DPI    = 100
+
+
+def lock_transient(errors, path, title, limit=10e-12):
+    """Edge error in ps against reference cycle, with the lock band, as a PNG.
+
+    errors is the EdgeErrors of measure.injected_errors or a plain sequence
+    of e_k in seconds, taken as cycles 0, 1, 2 and so on.
+    """
+    refs = getattr(errors, "refs", None)
+    values = np.asarray(getattr(errors, "errors", errors), dtype=float)
+    if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+        raise ValueError("lock_transient needs a non-empty, finite list of edge errors")
+
+    # Refuse errors already scaled to ps, because an edge error of a microsecond
+    # cannot come from a loop run and the plot would only show one flat line.
+    if np.max(np.abs(values)) > 1e-6:
+        raise ValueError("lock_transient takes edge errors in seconds")
+
+    refs = np.arange(values.size) if refs is None else np.asarray(refs)
+    if refs.shape != values.shape:
+        raise ValueError(f"{refs.size} cycles for {values.size} edge errors")
+
+    # Use the Figure class alone so that no pyplot state is shared between runs.
+    figure = Figure(figsize=(WIDTH, HEIGHT), dpi=DPI)
+    axes = figure.add_subplot()
+    band = limit * 1e12
+    axes.axhspan(-band, band, color="tab:green", alpha=0.15, label=f"lock band ±{band:g} ps")
+    axes.axhline(0, color="grey", linewidth=0.6)
+    axes.plot(refs, values * 1e12, marker=".", markersize=4, linewidth=1.0, label="e_k")
+
+    axes.set_xlabel("reference cycle")
+    axes.set_ylabel("injected-edge error (ps)")
+    axes.set_title(title)
+    axes.grid(True, linewidth=0.4, alpha=0.5)
+    axes.legend(loc="upper right", fontsize="small")
+    figure.tight_layout()
+
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, format="png", dpi=DPI)
+    return path
