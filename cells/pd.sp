@@ -1,0 +1,120 @@
+* ----------------------------------------------------------------------------
+* pd.sp : clocked phase detector with replica paths and trim
+* ----------------------------------------------------------------------------
+
+.subckt pd refc refp refn fbp fbn cal_en trim0 trim1 trim2 trim3 trim4 early late
++ vdd vss
+
+* refc is not used, because the comparator takes its clock from the replica
+* of the reference path.
+
+* ----------------------------------------------------------------------------
+* Mode control
+* ----------------------------------------------------------------------------
+Ncbn  calb cal_en vss  vss nmos_rvt l=20n nfin=1   $ eight switch gates, static
+Ncbp  calb cal_en vdd  vdd pmos_rvt l=20n nfin=1
+
+* ----------------------------------------------------------------------------
+* Data switches
+* ----------------------------------------------------------------------------
+* run mode, ring feedback to the data replica
+Nsfpn fbp  calb   dp   vss nmos_rvt l=25n nfin=1   $ one fin, 25n: light fb load, and its lag sets the mid code
+Nsfpp fbp  cal_en dp   vdd pmos_rvt l=25n nfin=1
+Nsfnn fbn  calb   dn   vss nmos_rvt l=25n nfin=1
+Nsfnp fbn  cal_en dn   vdd pmos_rvt l=25n nfin=1
+
+* calibration, reference into the same replica
+Nsrpn refp cal_en dp   vss nmos_rvt l=25n nfin=1   $ copy of the run switch, so both modes see one delay
+Nsrpp refp calb   dp   vdd pmos_rvt l=25n nfin=1
+Nsrnn refn cal_en dn   vss nmos_rvt l=25n nfin=1
+Nsrnp refn calb   dn   vdd pmos_rvt l=25n nfin=1
+
+* calibration, ring feedback parked on the dummy
+Nsdpn fbp  cal_en yp   vss nmos_rvt l=25n nfin=1   $ copy of the run switch for an equal fb load
+Nsdpp fbp  calb   yp   vdd pmos_rvt l=25n nfin=1
+Nsdnn fbn  cal_en yn   vss nmos_rvt l=25n nfin=1
+Nsdnp fbn  calb   yn   vdd pmos_rvt l=25n nfin=1
+
+* ----------------------------------------------------------------------------
+* Replicas of the mux paths
+* ----------------------------------------------------------------------------
+Xdat  dp   dn   refp refn vss  vdd  dap dan vdd vss inj_mux
+Xclk  vss  vdd  refp refn vdd  vss  ckp ckn vdd vss inj_mux
+
+* dummy behind the parking switch, loaded like the comparator inputs
+Xdum  yp   yn   refp refn vss  vdd  yap yan vdd vss inj_mux
+Ngdp  vss  yap  vss  vss nmos_lvt l=20n nfin=2     $ half the pair: its source follows the gate in reset
+Ngdn  vss  yan  vss  vss nmos_lvt l=20n nfin=2
+
+* The dummy floats in run mode and stops the operating point, so it is
+* parked at vss through a copy of the calibration switch, which also gives
+* it the off switch that the data node carries.
+Nhpn  vss  calb   yp   vss nmos_rvt l=25n nfin=1   $ same size as the calibration switch
+Nhpp  vss  cal_en yp   vdd pmos_rvt l=25n nfin=1
+Nhnn  vss  calb   yn   vss nmos_rvt l=25n nfin=1
+Nhnp  vss  cal_en yn   vdd pmos_rvt l=25n nfin=1
+
+* ----------------------------------------------------------------------------
+* Clock and trim
+* ----------------------------------------------------------------------------
+* The replica output clocks the comparator with no buffer, because every
+* buffer stage would add to the aperture that the trim must cancel.
+* Trim devices are pmos gates on the clock with the trim bit on source and
+* drain. A high bit keeps the channel on over the lower part of the rising
+* edge, where the tail turns on, and a low bit leaves only the overlap.
+Nt0   trim0 ckp trim0 vdd pmos_rvt l=20n nfin=4    $ 4 fins a step for about 0.3 ps
+Nt1   trim1 ckp trim1 vdd pmos_rvt l=20n nfin=8
+Nt2   trim2 ckp trim2 vdd pmos_rvt l=20n nfin=16
+Nt3   trim3 ckp trim3 vdd pmos_rvt l=20n nfin=32
+Nt4   trim4 ckp trim4 vdd pmos_rvt l=20n nfin=64
+
+* ----------------------------------------------------------------------------
+* StrongARM comparator
+* ----------------------------------------------------------------------------
+Ntl   tail ckp  vss  vss nmos_rvt l=20n nfin=4     $ light clock load, aperture still a few ps
+Nin1  xp   dap  tail vss nmos_lvt l=20n nfin=4     $ lvt for overdrive at mid-rail inputs
+Nin2  xn   dan  tail vss nmos_lvt l=20n nfin=4
+Nxn1  sp   sn   xp   vss nmos_rvt l=20n nfin=2     $ half the input pair keeps regeneration fast
+Nxn2  sn   sp   xn   vss nmos_rvt l=20n nfin=2
+Nxp1  sp   sn   vdd  vdd pmos_rvt l=20n nfin=2
+Nxp2  sn   sp   vdd  vdd pmos_rvt l=20n nfin=2
+Nrs1  sp   ckp  vdd  vdd pmos_rvt l=20n nfin=1     $ 2 ns of reset, so minimum size
+Nrs2  sn   ckp  vdd  vdd pmos_rvt l=20n nfin=1
+Nrs3  xp   ckp  vdd  vdd pmos_rvt l=20n nfin=1
+Nrs4  xn   ckp  vdd  vdd pmos_rvt l=20n nfin=1
+
+* ----------------------------------------------------------------------------
+* SR latch
+* ----------------------------------------------------------------------------
+* sp falls when the replica of fbp is high at the decision, so sp sets early.
+Nla1  early sp   mla  vss nmos_rvt l=20n nfin=2     $ stacked pair sized against the pmos
+Nla2  mla   late vss  vss nmos_rvt l=20n nfin=2
+Npa1  early sp   vdd  vdd pmos_rvt l=20n nfin=1     $ pump and logic inputs are small
+Npa2  early late vdd  vdd pmos_rvt l=20n nfin=1
+Nlb1  late  sn   mlb  vss nmos_rvt l=20n nfin=2
+Nlb2  mlb   early vss vss nmos_rvt l=20n nfin=2
+Npb1  late  sn   vdd  vdd pmos_rvt l=20n nfin=1
+Npb2  late  early vdd vdd pmos_rvt l=20n nfin=1
+
+* ----------------------------------------------------------------------------
+* Wire load
+* ----------------------------------------------------------------------------
+Cw1  calb vss {cwire}
+Cw2  dp   vss {cwire}
+Cw3  dn   vss {cwire}
+Cw4  yp   vss {cwire}
+Cw5  yn   vss {cwire}
+Cw6  dap  vss {cwire}
+Cw7  dan  vss {cwire}
+Cw8  yap  vss {cwire}
+Cw9  yan  vss {cwire}
+Cw10 ckp  vss {cwire}
+Cw11 ckn  vss {cwire}
+Cw12 tail vss {cwire}
+Cw13 xp   vss {cwire}
+Cw14 xn   vss {cwire}
+Cw15 sp   vss {cwire}
+Cw16 sn   vss {cwire}
+Cw17 mla  vss {cwire}
+Cw18 mlb  vss {cwire}
+.ends pd
