@@ -12,7 +12,8 @@ from cirmo.loopdeck import REF_PERIOD, Setting
 
 TARGET_HZ = 16 / REF_PERIOD
 START_ERROR = 17e-12
-OPEN_LOOP_REFS = 0.75
+OPEN_LOOP_REFS = 1.5
+MID_FINE = 0.35
 ACQUISITION_REFS = 26
 TRACKING_REFS = 34
 
@@ -21,68 +22,69 @@ def differential_edges(data, plus, minus):
     return measure.crossings(data["time"], data[plus] - data[minus], 0.0, +1)
 
 
-def open_loop_frequency(corner, coarse, vfine, tag):
+def open_loop_job(corner, coarse, vfine, settled):
     """Free-running ring in the whole core, injection and pump off, fine input held."""
     setting = Setting(coarse=coarse, inj_en=0, cp_en=0, boost=0, vfine_start=vfine,
-                      vfine_forced=vfine, refs=OPEN_LOOP_REFS, align_refs=0, max_step=1e-12)
+                      vfine_forced=vfine, refs=OPEN_LOOP_REFS, align_refs=0, settled=settled)
     body, stop = loopdeck.bench_body(corner, setting)
-    run = spice.run(corner, f"open_{tag}", body, tstop=stop, save=["v(i)", "v(ib)"])
+    return (corner, f"open_c{coarse}_v{vfine:.4f}", body, stop, ["v(i)", "v(ib)"])
+
+
+def frequency(run):
     edges = differential_edges(run.data, "v(i)", "v(ib)")
-    edges = edges[edges > stop / 3]
+    edges = edges[edges > run.data["time"][-1] / 2]
     if len(edges) < 6:
-        raise spice.SimulationError(f"open loop at code {coarse}: ring did not oscillate")
+        raise spice.SimulationError("open loop: the ring did not oscillate")
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
-def find_band(corner):
-    """Successive approximation on the code at mid fine, then the nearer neighbour."""
-    code, frequencies = 0, {}
-    for bit in reversed(range(5)):
-        trial = code | (1 << bit)
-        frequencies[trial] = open_loop_frequency(corner, trial, 0.35, f"c{trial}")
-        if frequencies[trial] <= TARGET_HZ:
-            code = trial
-    if code not in frequencies:
-        frequencies[code] = open_loop_frequency(corner, code, 0.35, f"c{code}")
-    neighbour = code + 1 if frequencies[code] < TARGET_HZ else code - 1
-    if 0 <= neighbour < 32:
-        if neighbour not in frequencies:
-            frequencies[neighbour] = open_loop_frequency(corner, neighbour, 0.35, f"c{neighbour}")
-        if abs(frequencies[neighbour] - TARGET_HZ) < abs(frequencies[code] - TARGET_HZ):
-            code = neighbour
-    return code, frequencies[code]
+def frequencies(corner, points, settled):
+    jobs = [open_loop_job(corner, coarse, vfine, settled) for coarse, vfine in points]
+    return dict(zip(points, map(frequency, spice.run_many(jobs))))
 
 
-def find_fine(corner, code, frequency_mid):
-    """Secant search on the fine input for the target at the chosen code."""
-    points = [(0.35, frequency_mid)]
-    vfine = 0.30 if frequency_mid > TARGET_HZ else 0.40
-    for step in range(3):
-        points.append((vfine, open_loop_frequency(corner, code, vfine, f"f{step}")))
-        (v0, f0), (v1, f1) = points[-2], points[-1]
-        gain = (f1 - f0) / (v1 - v0)
-        if gain <= 0:
-            raise spice.SimulationError(f"fine gain {gain:.3g} Hz/V is not positive")
-        vfine = v1 + (TARGET_HZ - f1) / gain
-        if abs(f1 - TARGET_HZ) < 2e-4 * TARGET_HZ:
-            break
-    if not 0.20 <= vfine <= 0.50:
-        raise spice.SimulationError(f"lock needs vfine {vfine:.3f} V, outside the fine span")
-    return vfine, gain
+def find_band(corner, settled):
+    """Code nearest the target at mid fine: a coarse grid, then the codes between."""
+    grid = frequencies(corner, [(code, MID_FINE) for code in range(0, 32, 4)], settled)
+    below = [code for (code, _), f in grid.items() if f <= TARGET_HZ]
+    low = max(below) if below else 0
+    between = [(code, MID_FINE) for code in range(max(low - 1, 0), min(low + 5, 32))
+               if (code, MID_FINE) not in grid]
+    grid.update(frequencies(corner, between, settled))
+    code = min((abs(f - TARGET_HZ), code) for (code, _), f in grid.items())[1]
+    return code, grid[(code, MID_FINE)]
+
+
+def find_fine(corner, code, frequency_mid, settled):
+    """Fine input for the target at the chosen code, from a line through three points."""
+    points = frequencies(corner, [(code, MID_FINE - 0.05), (code, MID_FINE + 0.05)], settled)
+    points[(code, MID_FINE)] = frequency_mid
+    vfine = np.array([v for (_, v) in sorted(points)])
+    values = np.array([points[key] for key in sorted(points)])
+    gain, offset = np.polyfit(vfine, values, 1)
+    if gain <= 0:
+        raise spice.SimulationError(f"fine gain {gain:.3g} Hz/V is not positive")
+    lock = (TARGET_HZ - offset) / gain
+    if not 0.20 <= lock <= 0.50:
+        raise spice.SimulationError(f"lock needs vfine {lock:.3f} V, outside the fine span")
+    return lock, gain
 
 
 def main():
     corner = spice.corner_from_env()
-    code, frequency = find_band(corner)
-    vlock, gain = find_fine(corner, code, frequency)
+    settled = loopdeck.settle_bias(corner, MID_FINE, spice.run)
+    code, frequency = find_band(corner, settled)
+    vlock, gain = find_fine(corner, code, frequency, settled)
     from benches.pd import trim_search
     trim = trim_search(corner)
 
     # start the ring fast by START_ERROR of edge error per reference cycle
     offset = START_ERROR / REF_PERIOD * TARGET_HZ / gain
     refs = 1 + ACQUISITION_REFS + TRACKING_REFS
+    settled = loopdeck.settle_bias(corner, vlock + offset, spice.run)
     setting = Setting(coarse=code, trim=trim, vfine_start=vlock + offset, refs=refs,
-                      align_refs=1, boost_refs=1 + ACQUISITION_REFS)
+                      align_refs=1, boost_refs=1 + ACQUISITION_REFS, max_step=2e-12,
+                      settled=settled)
     body, stop = loopdeck.bench_body(corner, setting)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     run = spice.run(corner, "loop", body, tstop=stop, save=loopdeck.SAVED)

@@ -7,7 +7,7 @@
 * through it only adds a frequency kick during each packet, which shows as ripple.
 .subckt lpf vfine vss
 R1 vfine mid  {500*rscale}
-C1 mid   vss  {1p*cscale}
-C2 vfine vss  {0.1p*cscale}
+C1 mid   vss  {2.2p*cscale}
+C2 vfine vss  {0.22p*cscale}
 Cw1 mid  vss  {cwire}
 .ends lpf

@@ -92,7 +92,7 @@ class Setting:
     vfine_forced: float = None
     refs: int = 40
     max_step: float = 1e-12
-    kick: bool = True
+    settled: dict = field(default_factory=dict)
     extra: list = field(default_factory=list)
 
 
@@ -102,12 +102,32 @@ def bits(value, count=5):
     return [(value >> index) & 1 for index in range(count)]
 
 
+RAMP = 100e-12
+BIAS_START = 200e-12
+
+
 def level(name, on, vdd):
-    return f"V{name} {name} 0 {vdd if on else 0}"
+    """A static control that rises with the supply."""
+    if not on:
+        return f"V{name} {name} 0 0"
+    return f"V{name} {name} 0 pwl(0 0 {RAMP} {vdd})"
+
+
+def step(name, vdd, at, rising):
+    """A control that changes once, at a stated time."""
+    first, second = (0, vdd) if rising else (vdd, 0)
+    start = 0 if rising else f"0 0 {RAMP} {vdd}"
+    if rising:
+        return f"V{name} {name} 0 pwl(0 0 {at} 0 {at + 20e-12} {vdd})"
+    return f"V{name} {name} 0 pwl({start} {at} {first} {at + 20e-12} {second})"
 
 
 def bench_body(corner, setting):
-    """Stimulus, controls, loads and transient of one core run."""
+    """Stimulus, controls, loads and transient of one core run.
+
+    The run starts with uic, since an operating point of the whole core does not
+    converge: the filter and the settled bias nodes are set, every other node
+    starts at zero under a full supply."""
     vdd = corner.vdd
     stop = setting.refs * REF_PERIOD
     lines = [assembly_text(), "", "* supply, measured through its own source",
@@ -120,28 +140,70 @@ def bench_body(corner, setting):
         lines.append(level(f"cb{index}", bit, vdd))
     for index, bit in enumerate(bits(setting.trim)):
         lines.append(level(f"trim{index}", bit, vdd))
-    for name in ("ring_en", "inj_en", "cp_en", "cal_en", "vf_preset", "fup", "fdn", "pre_rstb"):
+    for name in ("inj_en", "cal_en", "vf_preset", "fup", "fdn", "pre_rstb"):
         lines.append(level(name, getattr(setting, name), vdd))
+    if setting.ring_en:
+        lines.append(f"Vring_en ring_en 0 pwl(0 0 {BIAS_START} 0 {BIAS_START + RAMP} {vdd})")
+    else:
+        lines.append("Vring_en ring_en 0 0")
     release = 1e-9 + setting.align_refs * REF_PERIOD + REF_PERIOD / 2
-    lines.append(f"Valign align 0 pwl(0 {vdd} {release} {vdd} {release + 20e-12} 0)")
+    lines.append(step("align", vdd, release, rising=False))
+    if setting.cp_en:
+        lines.append(step("cp_en", vdd, release, rising=True))
+    else:
+        lines.append(level("cp_en", 0, vdd))
     if setting.boost_refs is None:
         lines.append(level("boost", setting.boost, vdd))
     else:
         drop = 1e-9 + setting.boost_refs * REF_PERIOD + REF_PERIOD / 2
-        lines.append(f"Vboost boost 0 pwl(0 {vdd} {drop} {vdd} {drop + 20e-12} 0)")
+        lines.append(step("boost", vdd, drop, rising=False))
     lines += ["", "* core and output loads", f"Xcore {PORTS} cirmo_core"]
     for name in ("i", "ib", "q", "qb"):
         lines.append(f"Cload_{name} {name} 0 {OUTPUT_LOAD}")
     if setting.vfine_forced is not None:
         lines += ["", "* fine input held for an open-loop run",
-                  f"Vfine vfine_src 0 {setting.vfine_forced}", "Rfine vfine_src vfine 100"]
-    initial = [f"v(vfine)={setting.vfine_start}"]
-    if setting.kick:
-        initial += [f"v(xcore.p1)={vdd}", "v(xcore.n1)=0", f"v(xcore.p2)={vdd}", "v(xcore.n2)=0"]
+                  f"Vfine vfine_src 0 pwl(0 0 {RAMP} {setting.vfine_forced})",
+                  "Rfine vfine_src vfine 100"]
+    # the supply is set too, so that capacitors to vdd start with their true charge
+    initial = [f"v(vdd)={vdd}", f"v(vfine)={setting.vfine_start}",
+               f"v(xcore.xlpf.mid)={setting.vfine_start}"]
+    initial += [f"v(xcore.{node})={value:.6g}" for node, value in sorted(setting.settled.items())]
     lines += ["", ".ic " + " ".join(initial), *setting.extra,
               ".options method=trap",
-              f".tran 0.5p {stop} 0 {setting.max_step}"]
+              f".tran 0.5p {stop} 0 {setting.max_step} uic"]
     return "\n".join(lines), stop
+
+
+SETTLE_TIME = 150e-9
+SETTLE_INPUTS = {"vdd", "en", "win", "low", "vfine", "vfine_src", "run_end"}
+
+
+def settle_bias(corner, vfine, run):
+    """Node voltages of the bias and pump after their own power-up.
+
+    The pump's local bias nodes are decoupled by 300 fF each and charge in about
+    60 ns, far longer than a loop run can afford, so the loop starts from the
+    voltages that a short run of bias and pump alone settles to."""
+    vdd = corner.vdd
+    body = "\n".join([
+        f"Vdd vdd 0 pwl(0 0 {RAMP} {vdd})",
+        f"Ven en 0 pwl(0 0 {BIAS_START} 0 {BIAS_START + RAMP} {vdd})",
+        f"Vwin win 0 pwl(0 0 {RAMP} {vdd})",
+        "Vlow low 0 0",
+        f"Vfine vfine_src 0 {vfine}",
+        "Rfine vfine_src vfine 100",
+        "Xbias vfine en vbn vfn vbp vdd 0 bias",
+        "Xcp low low win en low low low low vfine vbp vbn vdd 0 cp",
+        f".tran 10p {SETTLE_TIME} {SETTLE_TIME - 50e-12} 10p uic"])
+    result = run(corner, "settle_bias", body, tstop=SETTLE_TIME, save=["all"])
+    settled = {}
+    for name, values in result.data.items():
+        if "#" in name or name.startswith("n.") or name in SETTLE_INPUTS or name == "time":
+            continue
+        settled[name] = float(values[-1])
+    if not {"vbn", "vfn", "vbp"} <= settled.keys():
+        raise ValueError("the bias settling run lost its outputs")
+    return settled
 
 
 SAVED = ["v(ref_in)", "v(i)", "v(ib)", "v(q)", "v(qb)", "v(miss)", "v(early)", "v(vfine)",

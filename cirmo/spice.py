@@ -119,7 +119,12 @@ def read_data(path):
         values = np.loadtxt(handle, ndmin=2)
     if values.size == 0 or values.shape[1] != len(names):
         raise SimulationError(f"{path} has {values.shape} values for {len(names)} names")
-    return {name: values[:, column] for column, name in enumerate(names)}
+    columns = {name: values[:, column] for column, name in enumerate(names)}
+    if "time" in columns:
+        # ngspice can write a breakpoint twice; the later sample is kept
+        keep = np.append(np.diff(columns["time"]) > 0, True)
+        columns = {name: column[keep] for name, column in columns.items()}
+    return columns
 
 
 def workers():
