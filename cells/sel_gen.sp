@@ -110,24 +110,29 @@ Xen  hit ckn injb inj_en open vdd vss sel_gen_dff
 * open changes half a period ahead of the ckp edge that it gates, so the
 * NAND sees no race. The select path is slvt because its delay spreads less
 * between ss hot and ff cold than rvt.
-Ngap gate open vdd   vdd pmos_slvt l=20n nfin=2
-Ngbp gate ckp  vdd   vdd pmos_slvt l=20n nfin=2
-Ngcn gate ckp  gatex vss nmos_slvt l=20n nfin=4    $ stacked pull-down matches the single pull-up
-Ngdn gatex open vss  vss nmos_slvt l=20n nfin=4
+Ngap gate open vdd   vdd pmos_slvt l=20n nfin=1    $ holds sel low between windows
+Ngbp gate ckp  vdd   vdd pmos_slvt l=20n nfin=4    $ closing edge, sets the falling select delay
+Ngcn gate ckp  gatex vss nmos_slvt l=20n nfin=12   $ opening edge, kept faster than the closing one
+Ngdn gatex open vss  vss nmos_slvt l=20n nfin=12
 
-* Part of the select delay is a resistor into the split, because an RC on a
-* gate load spreads less over the corners than a gate delay does.
-Rdly gate gated {2.5k*rscale}
+* The resistor into the split and the driver gates gives a delay that hardly
+* moves with the corner, unlike a gate delay. The opening edge is the faster
+* one, because the ring node loses the mux load while sel is high and its
+* next rising edge comes a few ps early.
+Rdly gate gated {8k*rscale}
 
 * split into a matched pair, true leg through an inverter, false leg through a pass gate
 Nspp win   gated vdd vdd pmos_slvt l=20n nfin=2
 Nspn win   gated vss vss nmos_slvt l=20n nfin=2
 Nsgn winb  vdd  gated vss nmos_slvt l=20n nfin=2
 Nsgp winb  vss  gated vdd pmos_slvt l=20n nfin=2
-Nxap win   winb vdd  vdd pmos_slvt l=20n nfin=1    $ weak cross-couple aligns the pair
-Nxan win   winb vss  vss nmos_slvt l=20n nfin=1
-Nxbp winb  win  vdd  vdd pmos_slvt l=20n nfin=1
-Nxbn winb  win  vss  vss nmos_slvt l=20n nfin=1
+* The cross-couple is kept at one rvt fin. Through the pass gate it holds
+* gated against the resistor, so a stronger pair slows the split at ff and
+* can stop it switching.
+Nxap win   winb vdd  vdd pmos_rvt  l=20n nfin=1    $ weak cross-couple aligns the pair
+Nxan win   winb vss  vss nmos_rvt  l=20n nfin=1
+Nxbp winb  win  vdd  vdd pmos_rvt  l=20n nfin=1
+Nxbn winb  win  vss  vss nmos_rvt  l=20n nfin=1
 
 * select drivers, one inj_mux select pair each
 Nsop sel   winb vdd  vdd pmos_slvt l=20n nfin=4    $ 16 fins of mux gate on each line
@@ -144,16 +149,29 @@ Nybn selb  sel  vss  vss nmos_slvt l=20n nfin=1
 * ----------------------------------------------------------------------------
 * The reference is taken as the window opens and again as it closes. The
 * flag is a miss unless it was low at the opening and high at the closing.
-* Both flops clock from the select lines themselves, so the flag sees the
-* window that the mux sees.
-Xatopen refc sel align alignb early vdd vss sel_gen_dff
+* Both strobes are taken from the select lines, so the flag sees the window
+* that the mux sees, and each is delayed by two inverters and a resistor.
+* refc trails refp by 5 to 7 ps and the flop needs its setup time, so an
+* undelayed strobe reads a reference edge just ahead of the opening as low.
+Nq1p openb  sel    vdd vdd pmos_rvt l=20n nfin=2    $ select line load as one flop clock
+Nq1n openb  sel    vss vss nmos_rvt l=20n nfin=2
+Nq2p openx  openb  vdd vdd pmos_rvt l=20n nfin=1
+Nq2n openx  openb  vss vss nmos_rvt l=20n nfin=1
+Rq3  openx  opened {2k*rscale}
+Nr1p closeb selb   vdd vdd pmos_rvt l=20n nfin=2
+Nr1n closeb selb   vss vss nmos_rvt l=20n nfin=2
+Nr2p closex closeb vdd vdd pmos_rvt l=20n nfin=1
+Nr2n closex closeb vss vss nmos_rvt l=20n nfin=1
+Rr3  closex closed {2k*rscale}
+
+Xatopen refc opened align alignb early vdd vss sel_gen_dff
 Nebp earlyb early vdd vdd pmos_rvt l=20n nfin=1
 Nebn earlyb early vss vss nmos_rvt l=20n nfin=1
 Nmap missd refc   vdd  vdd pmos_rvt l=20n nfin=1  $ NAND of refc and not early
 Nmbp missd earlyb vdd  vdd pmos_rvt l=20n nfin=1
 Nmcn missd refc   missx vss nmos_rvt l=20n nfin=1
 Nmdn missx earlyb vss  vss nmos_rvt l=20n nfin=1
-Xatclose missd selb align alignb miss vdd vss sel_gen_dff
+Xatclose missd closed align alignb miss vdd vss sel_gen_dff
 
 Cw1  alignb   vss {cwire}
 Cw2  injb     vss {cwire}
@@ -179,4 +197,10 @@ Cw20 early    vss {cwire}
 Cw21 earlyb   vss {cwire}
 Cw22 missd    vss {cwire}
 Cw23 missx    vss {cwire}
+Cw25 openb    vss {cwire}
+Cw26 openx    vss {cwire}
+Cw27 opened   vss {cwire}
+Cw28 closeb   vss {cwire}
+Cw29 closex   vss {cwire}
+Cw30 closed   vss {cwire}
 .ends sel_gen

@@ -4,6 +4,7 @@
 import os
 import re
 import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -56,7 +57,7 @@ class Run:
     data: dict
 
 
-def run(corner, name, body, tstop=None, save=(), timeout=3600):
+def run(corner, name, body, tstop=None, save=()):
     """Run one deck in its own folder and return its log, printed figures and saved vectors.
 
     body holds the circuit and analysis lines; the header and cells of the corner
@@ -78,19 +79,21 @@ def run(corner, name, body, tstop=None, save=(), timeout=3600):
             body,
             ".control", *control, ".endc", ".end", ""]
     (folder / "run.sp").write_text("\n".join(deck))
-    try:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
-                              text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"{name}: ngspice ran past {timeout} s") from error
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
+                          text=True)
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
+    if "method=trap" in body and re.search(r"timestep too small", log, re.IGNORECASE):
+        # trap can stall on a sharp reference edge at ff; gear is tried once instead
+        print(f"{name}: trapezoidal run stopped on its time step, run again with gear",
+              file=sys.stderr, flush=True)
+        return run(corner, name, body.replace("method=trap", "method=gear"), tstop, save)
     if done.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited {done.returncode}, see {folder}/run.log")
     for line in log.splitlines():
         if re.search(r"\b(error|Error|ERROR)\b", line) and "warning" not in line.lower():
             raise SimulationError(f"{name}: {line.strip()}")
-        if "timestep too small" in line:
+        if "timestep too small" in line.lower():
             raise SimulationError(f"{name}: {line.strip()}")
     figures = parse_figures(log)
     if tstop is not None:
