@@ -77,8 +77,9 @@ Xll  late  lla vdd vss bench_inv nfin=2
 """
 
 
-def level(bit, vdd_name="{vdd}"):
-    return vdd_name if bit else "0"
+def level(bit):
+    """A control level that ramps with the supply, like the logic that drives it."""
+    return "pwl(0 0 200p {vdd})" if bit else "0"
 
 
 def detector_body(code, cal, shift, fb_period, refs):
@@ -242,6 +243,7 @@ def main():
     spice.report({
         "offset_before_ps": offsets["before"] * 1e12,
         "offset_after_ps": offsets["after"] * 1e12,
+        "offset_after_abs_ps": abs(offsets["after"]) * 1e12,
         "trim_code": code,
         "trim_end": int(code in (0, 2 ** BITS - 1)),
         "trim_step_ps": (offsets["highest"] - offsets["lowest"]) / (2 ** BITS - 1) * 1e12,

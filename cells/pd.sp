@@ -11,7 +11,7 @@
 * ----------------------------------------------------------------------------
 * Mode control
 * ----------------------------------------------------------------------------
-Ncbn  calb cal_en vss  vss nmos_rvt l=20n nfin=1   $ eight switch gates, static
+Ncbn  calb cal_en vss  vss nmos_rvt l=20n nfin=1   $ twelve switch gates, static
 Ncbp  calb cal_en vdd  vdd pmos_rvt l=20n nfin=1
 
 * ----------------------------------------------------------------------------
@@ -24,10 +24,18 @@ Nsfnn fbn  calb   dn   vss nmos_rvt l=25n nfin=1
 Nsfnp fbn  cal_en dn   vdd pmos_rvt l=25n nfin=1
 
 * calibration, reference into the same replica
-Nsrpn refp cal_en dp   vss nmos_rvt l=25n nfin=1   $ copy of the run switch, so both modes see one delay
-Nsrpp refp calb   dp   vdd pmos_rvt l=25n nfin=1
-Nsrnn refn cal_en dn   vss nmos_rvt l=25n nfin=1
-Nsrnp refn calb   dn   vdd pmos_rvt l=25n nfin=1
+* The comparator decides later on a slow ring edge than on the sharp
+* reference edge. Two 30n gates in series slow and delay the reference until
+* both modes null at the same code, and they track the run switch over the
+* corners where one long gate does not.
+Nsrpn0 refp cal_en srp  vss nmos_rvt l=30n nfin=1   $ two in series, 30n: sets the calibration null on the run null
+Nsrpn1 srp  cal_en dp   vss nmos_rvt l=30n nfin=1
+Nsrpp0 refp calb   srp  vdd pmos_rvt l=30n nfin=1
+Nsrpp1 srp  calb   dp   vdd pmos_rvt l=30n nfin=1
+Nsrnn0 refn cal_en srn  vss nmos_rvt l=30n nfin=1
+Nsrnn1 srn  cal_en dn   vss nmos_rvt l=30n nfin=1
+Nsrnp0 refn calb   srn  vdd pmos_rvt l=30n nfin=1
+Nsrnp1 srn  calb   dn   vdd pmos_rvt l=30n nfin=1
 
 * calibration, ring feedback parked on the dummy
 Nsdpn fbp  cal_en yp   vss nmos_rvt l=25n nfin=1   $ copy of the run switch for an equal fb load
@@ -49,10 +57,14 @@ Ngdn  vss  yan  vss  vss nmos_lvt l=20n nfin=2
 * The dummy floats in run mode and stops the operating point, so it is
 * parked at vss through a copy of the calibration switch, which also gives
 * it the off switch that the data node carries.
-Nhpn  vss  calb   yp   vss nmos_rvt l=25n nfin=1   $ same size as the calibration switch
-Nhpp  vss  cal_en yp   vdd pmos_rvt l=25n nfin=1
-Nhnn  vss  calb   yn   vss nmos_rvt l=25n nfin=1
-Nhnp  vss  cal_en yn   vdd pmos_rvt l=25n nfin=1
+Nhpn0 vss  calb   hp   vss nmos_rvt l=30n nfin=1   $ copy of the calibration switch
+Nhpn1 hp   calb   yp   vss nmos_rvt l=30n nfin=1
+Nhpp0 vss  cal_en hp   vdd pmos_rvt l=30n nfin=1
+Nhpp1 hp   cal_en yp   vdd pmos_rvt l=30n nfin=1
+Nhnn0 vss  calb   hn   vss nmos_rvt l=30n nfin=1
+Nhnn1 hn   calb   yn   vss nmos_rvt l=30n nfin=1
+Nhnp0 vss  cal_en hn   vdd pmos_rvt l=30n nfin=1
+Nhnp1 hn   cal_en yn   vdd pmos_rvt l=30n nfin=1
 
 * ----------------------------------------------------------------------------
 * Clock and trim
@@ -117,4 +129,8 @@ Cw15 sp   vss {cwire}
 Cw16 sn   vss {cwire}
 Cw17 mla  vss {cwire}
 Cw18 mlb  vss {cwire}
+Cw19 srp  vss {cwire}
+Cw20 srn  vss {cwire}
+Cw21 hp   vss {cwire}
+Cw22 hn   vss {cwire}
 .ends pd

@@ -10,4 +10,4 @@ The two inverters and the comparator aperture delayed the decision by about 23 p
 
 ## 3 Fix
 
-The replica output now clocks the comparator directly, and the trim loads that node. The data switches were cut to one fin of 25 nm, which lengthens the data lag and lightens the load on the ring. In run mode, the offset at code 16 is then +0.9 ps at tt, -0.2 ps at ss and +2.7 ps at ff. The calibration search still ends at code 0, for the reason given in the note on the slope offset.
+The replica output now clocks the comparator directly, and the trim loads that node. The data switches were cut to one fin of 25 nm, which lengthens the data lag and lightens the load on the ring. In run mode, the offset at code 16 is then +0.9 ps at tt, -0.2 ps at ss and +2.7 ps at ff. The calibration search then still ended at code 0, until the calibration switch was changed as described in the note on the slope offset.
