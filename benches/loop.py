@@ -70,6 +70,42 @@ def find_fine(corner, code, frequency_mid, settled):
     return lock, gain
 
 
+PHASE_SAVED = ["v(i)", "v(ib)", "v(ref_in)", "v(xcore.refp)", "v(xcore.refn)", "v(xcore.p1)",
+               "v(xcore.n1)", "v(xcore.p2)", "v(xcore.n2)"]
+FIRST_WINDOW = 3
+
+
+def following(starts, ends):
+    """Delay from each start to the first end after it."""
+    index = np.searchsorted(ends, starts)
+    valid = index < len(ends)
+    return ends[index[valid]] - starts[valid]
+
+
+def aligned_reference(corner, setting):
+    """Reference delay that puts the first injected edge START_ERROR after the ring's own.
+
+    The ring runs free with the divider held, and the delay of an injected edge is
+    taken as reference buffer, plus the first stage from its feedback input, plus
+    the output buffer, each measured in the same run."""
+    free = replace(setting, inj_en=0, cp_en=0, align_refs=setting.refs)
+    body, stop = loopdeck.bench_body(corner, free)
+    data = spice.run(corner, "phase", body, tstop=stop, save=PHASE_SAVED).data
+    t, vdd = data["time"], corner.vdd
+    ref = measure.crossings(t, data["v(ref_in)"], vdd / 2, +1)
+    refp = measure.crossings(t, data["v(xcore.refp)"] - data["v(xcore.refn)"], 0.0, +1)
+    feedback = measure.crossings(t, data["v(xcore.n2)"] - data["v(xcore.p2)"], 0.0, +1)
+    stage = measure.crossings(t, data["v(xcore.p1)"] - data["v(xcore.n1)"], 0.0, +1)
+    own = differential_edges(data, "v(i)", "v(ib)")
+    settled = t[-1] / 3
+    delay = (np.median(following(ref, refp))
+             + np.median(following(feedback[feedback > settled], stage))
+             + np.median(following(stage[stage > settled], own)))
+    window = setting.ref_delay + FIRST_WINDOW * REF_PERIOD
+    nearest = own[np.argmin(abs(own - (window + delay)))]
+    return setting.ref_delay + nearest - delay + START_ERROR - window, delay
+
+
 def main():
     corner = spice.corner_from_env()
     settled = loopdeck.settle_bias(corner, MID_FINE, spice.run)
@@ -85,6 +121,8 @@ def main():
     setting = Setting(coarse=code, trim=trim, vfine_start=vlock + offset, refs=refs,
                       align_refs=1, boost_refs=1 + ACQUISITION_REFS, max_step=2e-12,
                       settled=settled)
+    ref_delay, injection_delay = aligned_reference(corner, replace(setting, refs=FIRST_WINDOW + 1))
+    setting = replace(setting, ref_delay=ref_delay)
     body, stop = loopdeck.bench_body(corner, setting)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     run = spice.run(corner, "loop", body, tstop=stop, save=loopdeck.SAVED)
@@ -122,7 +160,8 @@ def main():
         "trim_code": trim,
         "vfine_lock_v": vlock,
         "kvco_mhz_per_v": gain / 1e6,
-        "start_error_ps": errors[0] * 1e12,
+        "injection_delay_ps": injection_delay * 1e12,
+        "first_error_ps": errors[index >= FIRST_WINDOW][0] * 1e12,
         "time_points": len(t),
         "loop_cpu_s": cpu,
         "point_cost_ms": 1e3 * cpu / len(t),

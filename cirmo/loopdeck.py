@@ -93,6 +93,7 @@ class Setting:
     refs: int = 40
     max_step: float = 1e-12
     settled: dict = field(default_factory=dict)
+    ref_delay: float = 1e-9
     extra: list = field(default_factory=list)
 
 
@@ -133,7 +134,8 @@ def bench_body(corner, setting):
     lines = [assembly_text(), "", "* supply, measured through its own source",
              f"Vdd vdd 0 {vdd}", "",
              "* reference through a pad-like source impedance",
-             f"Vref ref_src 0 pulse(0 {vdd} 1n 20p 20p {REF_PERIOD / 2 - 20e-12} {REF_PERIOD})",
+             f"Vref ref_src 0 pulse(0 {vdd} {setting.ref_delay} 20p 20p {REF_PERIOD / 2 - 20e-12}"
+             f" {REF_PERIOD})",
              "Rref ref_src ref_in 100", ""]
     lines.append("* controls")
     for index, bit in enumerate(bits(setting.coarse)):
@@ -194,6 +196,8 @@ def settle_bias(corner, vfine, run):
         "Rfine vfine_src vfine 100",
         "Xbias vfine en vbn vfn vbp vdd 0 bias",
         "Xcp low low win en low low low low vfine vbp vbn vdd 0 cp",
+        "Xlpf vfine 0 lpf",
+        ".options method=gear",
         f".tran 10p {SETTLE_TIME} {SETTLE_TIME - 50e-12} 10p uic"])
     result = run(corner, "settle_bias", body, tstop=SETTLE_TIME, save=["all"])
     settled = {}
