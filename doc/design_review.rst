@@ -31,8 +31,9 @@ finding whose covering run does not exist yet says so.
      - The window is timed from the feedback edge half a period before the replaced edge,
        with a select delay of 45 to 85 ps and both sel edges at least T/8 from any feedback
        edge. The injected-edge error is taken against a straight-line prediction.
-     - sel_gen bench at 2.8 and 4.4 GHz, every corner; the injected-edge error in
-       ``cirmo.measure`` and its tests.
+     - sel_gen bench at 2.8 and 4.4 GHz at every corner, held by the configuration's own
+       rows select_delay_floor, select_delay_ceiling, window_margin and the two miss-flag
+       rows; the injected-edge error in ``cirmo.measure`` and its tests.
    * - R2
      - The band search can end a whole band step plus a count away (over 4% at 2.8 GHz),
        far beyond the 1/64 that injection pulls in; the output then slips a cycle every 5
@@ -50,16 +51,17 @@ finding whose covering run does not exist yet says so.
      - Clock and data each pass a replica of their own mux path, and calibration feeds
        the reference through the data replica, so the trim nulls offset, aperture and
        skew in time.
-     - pd bench (offset before and after the trim search); static_phase_error at ss in the
-       loop bench.
+     - pd bench at every corner (offset before and after the trim search), held by the
+       own rows detector_residual (1.0 ps) and detector_trim_end; static_phase_error at
+       ss in the loop bench.
    * - R4
      - A trim that shorts the ring's feedback nodes either stops the ring or lets the
        comparator read the ring's phase, so the trim lands on an arbitrary code.
      - misses a row
      - Series switches isolate the comparator from the ring in calibration, and the ring
        sees the same load in both modes.
-     - pd bench (load change between calibration and run); ring runs in the whole core
-       with the detector attached, in the loop bench.
+     - pd bench (fb_load_change_pct, the input load change between calibration and run);
+       the loop bench finds its band on the whole core with the detector attached.
    * - R5
      - Stage 2 drives the detector and the real mux while stage 1 drives only stage 2,
        about 6% more load and 1.2 to 3 ps of spacing error before mismatch.
@@ -128,8 +130,10 @@ it stands.
        1/64 pull-in.
      - blocks lock
      - The detector switches fb onto an equal dummy load during calibration, so the ring
-       sees one load in both modes.
-     - pd bench, fb_load_change_pct.
+       sees one load in both modes (a change of 0.34% at tt and 1.19% at ff in the pd
+       bench).
+     - pd bench, fb_load_change_pct. Not yet built: the logic's sequence, which can also
+       run the trim before the coarse search.
    * - S2
      - With 45 ps of select delay at 175 MHz, pull-in falls to 1/128, and a residual of
        0.7% can leave the loop one ring period off with balanced decisions and a miss
@@ -137,26 +141,31 @@ it stands.
      - blocks lock
      - While miss is set, the logic takes the pump direction from the reference level in
        the window. The model's lock run sweeps the starting phase and the select delay.
-     - Not yet built: logic and model. Listed in the pending list.
+     - Not yet built: logic and model. Listed in the pending list. A related hazard was
+       found in the loop bench: a window that opens on an early reference stalls the
+       ring (see the design-failure note on the window stall), also listed.
    * - S3
      - Two identical stages have common-mode gain around the loop, and at power-up the
        ring can latch with one stage high and the other low, so every count is 0.
      - blocks lock
-     - See the ring's start-up note in the design failures; the ring bench starts every
-       run from power-up without initial conditions.
-     - ring bench at every corner.
+     - The latch pull-ups of the delay cell are stronger than the inverter pull-ups, which
+       gives each stage negative common-mode feedback. A forced common-mode state
+       recovered at tt, ss and ff at codes 0 and 31 in runs outside the bench.
+     - ring bench at every corner, every run started from power-up with no initial
+       condition; a run that does not oscillate fails the bench.
    * - S4
      - The transistor loop settled in the acquisition gear only, so a net error of two
        tracking packets a cycle would pass every row and then lose lock when boost drops.
      - misses a row
      - The loop bench drops boost at a stated reference cycle and takes locked_refs,
        static error and spur only from cycles after the drop.
-     - loop bench.
+     - loop bench. It held lock after the drop at ss; at tt lock was lost after the drop,
+       by an alternating injected-edge error that is still open.
    * - S5
      - The detector trim was never run with the mismatch that it must remove; a trim range
        of the skew plus 1 ps leaves 1.5 ps after trim at 3 sigma.
      - misses a row
      - Trim range sized for the systematic offset plus the 3-sigma random offset, and the
        search flags an end code.
-     - pd bench (trim_end). Not yet built: a seeded mismatch run of detector, mux and
-       replicas at ss.
+     - pd bench at every corner, held by the own row detector_trim_end. Not yet built: a
+       seeded mismatch run of detector, mux and replicas at ss.
