@@ -7,7 +7,7 @@ from dataclasses import replace
 
 import numpy as np
 
-from cirmo import loopdeck, measure, spice
+from cirmo import loopdeck, measure, plots, spice
 from cirmo.loopdeck import REF_PERIOD, Setting
 
 TARGET_HZ = 16 / REF_PERIOD
@@ -137,6 +137,10 @@ def main():
     periods = measure.periods_per_reference(i_edges, ref_edges)
     misses = np.interp(ref_falls + 100e-12, t, data["v(miss)"]) > vdd / 2
 
+    # the plot first, so that a run which loses lock still shows how
+    plots.lock_transient(measure.EdgeErrors(errors, index), corner.folder / "lock_transient.png",
+                         f"loop bench at {corner.name}")
+
     # figures only from the tracking gear, after boost has dropped
     first_tracking = 1 + ACQUISITION_REFS + 1
     tracking = (index >= first_tracking) & (index < len(periods))
@@ -148,9 +152,6 @@ def main():
     last = ref_edges[k[-32]]
     power = measure.average_power_mw(t, -data["i(Vdd)"], vdd, last, t[-1])
 
-    from cirmo import plots
-    plots.lock_transient(measure.EdgeErrors(errors, index), corner.folder / "lock_transient.png",
-                         f"loop bench at {corner.name}")
     spice.report({
         "locked_refs": locked,
         "static_error_ps": static * 1e12,

@@ -15,7 +15,7 @@ CIRMO is a multiplying DLL for the general clock generator of an ASAP7 system on
 
 ## 1 Results
 
-The closed transistor loop locks at ss and holds 32 cycles, but at tt it loses lock after the change to the tracking gear, and at ff its transient stops on its time step, so the rows lock_tt and lock are not met yet (see `doc/datasheet.rst`, section 4.1, and `signoff/pending`). The lock transient of the ss run is `doc/plots/lock_ss.png`, and the ring's tuning curves at tt are `doc/plots/ring_tuning_tt.png`; the first is written by the loop bench through `cirmo/plots.py`, the second by `doc/plots/ring_tuning.py`.
+The closed transistor loop locks at ss and holds 32 cycles, but at tt it loses lock after the change to the tracking gear, and at ff its transient stops on its time step, so the rows lock_tt and lock are not met yet (see `doc/datasheet.rst`, section 4.1, and `signoff/pending`). The lock transients of that run are `doc/plots/lock_ss.png` (locked) and `doc/plots/lock_tt.png` (acquired, then lost after the gear change), both drawn by `cirmo/plots.py`, which the loop bench calls. The ring's tuning curves at tt are `doc/plots/ring_tuning_tt.png`, drawn by `doc/plots/ring_tuning.py`.
 
 The table gives each figure at the three corners of the locked limits (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.735 V -40 C). Every figure comes from the transistor schematic with estimated wire loads, and was made by one CI sign-off run (`signoff run signoff/cirmo.toml`, bench named in the first column) on the circuits of this commit. Nothing here comes from a model or an estimate yet, because the loop model is not built.
 
@@ -50,7 +50,7 @@ Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make loop` | Builds the Python environment and runs the main job, the closed transistor loop at typical, which writes the lock transient plot `doc/plots/lock_tt.png` |
+| `make loop` | Builds the Python environment and runs the main job, the closed transistor loop at typical, which writes its lock transient plot and copies it to `doc/plots/lock_tt.png` when the bench passes |
 | `make test` | Builds the Python environment and passes the tests of the measurement code |
 
 `make loop CORNER=ss` runs another corner, `make ring` (also `divider`, `sel_gen`, `pd`, `cp`) runs one block bench, and `make signoff` runs the whole sign-off as CI does. CI (`.ci/run`) runs `make test` and then `signoff run` on every configuration in `signoff/`.
