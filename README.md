@@ -17,7 +17,7 @@ CIRMO is a multiplying DLL for the general clock generator of an ASAP7 system on
 
 The closed transistor loop locks at ss and holds 32 cycles, but at tt it loses lock after the change to the tracking gear, and at ff its transient stops on its time step, so the rows lock_tt and lock are not met yet (see `doc/datasheet.rst`, section 4.1, and `signoff/pending`). The lock transients of that run are `doc/plots/lock_ss.png` (locked) and `doc/plots/lock_tt.png` (acquired, then lost after the gear change), both drawn by `cirmo/plots.py`, which the loop bench calls. The ring's tuning curves at tt are `doc/plots/ring_tuning_tt.png`, drawn by `doc/plots/ring_tuning.py`.
 
-The table gives each figure at the three corners of the locked limits (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.735 V -40 C). Every figure comes from the transistor schematic with estimated wire loads, and was made by one CI sign-off run (`signoff run signoff/cirmo.toml`, bench named in the first column) on the circuits of this commit. Nothing here comes from a model or an estimate yet, because the loop model is not built.
+The table gives each figure at the three corners of the locked limits (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.735 V -40 C). Every figure comes from the transistor schematic with estimated wire loads, and was made by one CI sign-off run (`signoff run signoff/cirmo.toml`, bench named in the first column) of commit 2b5b633, whose circuits and benches are unchanged since, but for the loop bench drawing its plot ahead of its figures. Nothing here comes from a model or an estimate yet, because the loop model is not built.
 
 | Figure (bench) | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
