@@ -1,7 +1,6 @@
 # ----------------------------------------------------------------------------
 # cp.py : charge pump packet size, preset and leakage
 # ----------------------------------------------------------------------------
-import os
 import sys
 
 import numpy as np
@@ -183,7 +182,6 @@ def mismatch_pct(up, down):
 
 
 def main():
-    os.environ.setdefault("CIRMO_JOBS", "2")
     corner = spice.corner_from_env()
     program, marks, tail_start = packet_program()
     jobs = []

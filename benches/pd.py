@@ -225,7 +225,7 @@ def fb_capacitance(corner, cal):
 
 def main():
     corner = spice.corner_from_env()
-    with ThreadPoolExecutor(max_workers=min(2, spice.workers())) as pool:
+    with ThreadPoolExecutor(max_workers=spice.workers()) as pool:
         search = pool.submit(trim_search, corner)
         before = pool.submit(timing_offset, corner, MID_CODE, "before")
         lowest = pool.submit(timing_offset, corner, 0, "code0")

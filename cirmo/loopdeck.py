@@ -6,12 +6,11 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from cirmo.spice import ROOT, Corner
+from cirmo.spice import ROOT, Corner, pdk_root
 
 BLOCKS = ["delay_cell", "inj_mux", "ref_buf", "div16", "sel_gen", "pd", "cp", "lpf",
           "bias", "out_buf", "prescaler"]
 ASSEMBLIES = ["core/ring.sp", "core/cirmo_core.sp"]
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
 
 LOCAL_CORNERS = {
     "tt": dict(process="TT", vdd=0.700, temp=25, rscale=1.0, cscale=1.0),
@@ -56,7 +55,7 @@ def local_corner(name, folder, transistor=BLOCKS):
     header = folder / "header.spice"
     header.write_text("\n".join([
         f"* {name}",
-        f".include {PDK}/models/ngspice/7nm_{setting['process']}.pm",
+        f".include {pdk_root()}/models/ngspice/7nm_{setting['process']}.pm",
         ".option seed=1",
         f".temp {setting['temp']}",
         f".param vdd={setting['vdd']}",

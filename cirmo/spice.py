@@ -12,12 +12,29 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-OSDI = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 class SimulationError(RuntimeError):
     pass
+
+
+def pdk_root():
+    """The kit's folder from PDK_ROOT; an unset or wrong PDK_ROOT is an error."""
+    value = os.environ.get("PDK_ROOT")
+    if not value:
+        raise SimulationError("PDK_ROOT is not set")
+    kit = Path(value) / "asap7"
+    if not kit.is_dir():
+        raise SimulationError(f"PDK_ROOT holds no asap7 kit ({kit} is missing)")
+    return kit
+
+
+def osdi_model():
+    path = pdk_root() / "models" / "osdi" / "bsimcmg.osdi"
+    if not path.is_file():
+        raise SimulationError(f"the kit's compiled BSIM-CMG model {path} is missing")
+    return path
 
 
 @dataclass
@@ -66,7 +83,7 @@ def run(corner, name, body, tstop=None, save=()):
     """
     folder = Path(corner.folder) / name
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi_model()}\n")
     control = ["set wr_singlescale", "set wr_vecnames", "run"]
     if tstop is not None:
         control.append("let run_end = time[length(time)-1]")
@@ -131,11 +148,22 @@ def read_data(path):
 
 
 def workers():
-    return max(1, int(os.environ.get("CIRMO_JOBS", os.cpu_count() or 1)))
+    """ngspice processes that a bench may run at once: the cores that signoff gives it.
+
+    signoff sets OMP_NUM_THREADS for each command bench; a run outside signoff
+    without it gets one process at a time."""
+    value = os.environ.get("OMP_NUM_THREADS", "1")
+    try:
+        count = int(value)
+    except ValueError:
+        raise SimulationError(f"OMP_NUM_THREADS={value!r} is not a whole number") from None
+    if count < 1:
+        raise SimulationError(f"OMP_NUM_THREADS={count} leaves no core")
+    return count
 
 
 def run_many(jobs):
-    """Run (corner, name, body, tstop, save) tuples side by side, one thread each."""
+    """Run (corner, name, body, tstop, save) tuples, at most workers() at once."""
     with ThreadPoolExecutor(max_workers=workers()) as pool:
         futures = [pool.submit(run, *job) for job in jobs]
         return [future.result() for future in futures]
