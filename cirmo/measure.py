@@ -166,6 +166,52 @@ def spur_dbc(edges, ref_period, cycles=32):
 
 
 # ----------------------------------------------------------------------------
+# Worse of I and Q
+# ----------------------------------------------------------------------------
+
+class PhaseFigures(NamedTuple):
+    locked_refs: int
+    static_error: float
+    spur_dbc: float
+
+
+def phase_figures(edges, ref_edges, misses, first, ref_period, name):
+    """Locked cycles, static error and spur of one output phase.
+
+    Cycles from reference edge first on are counted; misses is indexed by
+    reference edge, as the miss flag read after each falling reference edge.
+    """
+    edges = _increasing(edges, f"{name} edges")
+    ref_edges = _increasing(ref_edges, "ref_edges")
+    misses = _vector(misses, "misses")
+    if misses.size != ref_edges.size:
+        raise ValueError(f"{misses.size} miss samples for {ref_edges.size} reference edges")
+    if not 0 <= first < ref_edges.size - 1:
+        raise ValueError(f"first cycle {first} is outside the {ref_edges.size} reference edges")
+
+    errors, refs = injected_errors(edges, ref_edges)
+    periods = periods_per_reference(edges, ref_edges)
+    keep = (refs >= first) & (refs < periods.size)
+    if not np.any(keep):
+        raise ValueError(f"{name}: no injected edge from cycle {first} on")
+    cycles = refs[keep]
+    locked = locked_refs(errors[keep], periods[cycles], misses[cycles])
+    static = static_error(errors[keep])
+    spur = spur_dbc(edges[edges >= ref_edges[first]], ref_period)
+    return PhaseFigures(locked, static, spur)
+
+
+def worse_of_phases(i_figures, q_figures):
+    """The worse of I and Q for each figure: fewer locked cycles, larger error and spur."""
+    for figures, name in ((i_figures, "I"), (q_figures, "Q")):
+        if not isinstance(figures, PhaseFigures):
+            raise ValueError(f"{name} figures are missing")
+    return PhaseFigures(min(i_figures.locked_refs, q_figures.locked_refs),
+                        max(i_figures.static_error, q_figures.static_error),
+                        max(i_figures.spur_dbc, q_figures.spur_dbc))
+
+
+# ----------------------------------------------------------------------------
 # Monitor count and power
 # ----------------------------------------------------------------------------
 

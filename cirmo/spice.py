@@ -72,6 +72,8 @@ class Run:
     log: str
     figures: dict
     data: dict
+    method: str = "trap"
+    retried: bool = False
 
 
 def run(corner, name, body, tstop=None, save=()):
@@ -104,7 +106,9 @@ def run(corner, name, body, tstop=None, save=()):
         # trap can stall on a sharp reference edge at ff; gear is tried once instead
         print(f"{name}: trapezoidal run stopped on its time step, run again with gear",
               file=sys.stderr, flush=True)
-        return run(corner, name, body.replace("method=trap", "method=gear"), tstop, save)
+        again = run(corner, name, body.replace("method=trap", "method=gear"), tstop, save)
+        again.retried = True
+        return again
     if done.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited {done.returncode}, see {folder}/run.log")
     for line in log.splitlines():
@@ -118,7 +122,8 @@ def run(corner, name, body, tstop=None, save=()):
         if reached is None or reached < tstop * (1 - 1e-6):
             raise SimulationError(f"{name}: transient stopped at {reached} of {tstop}")
     data = read_data(folder / "data.txt") if save else {}
-    return Run(log, figures, data)
+    method = "gear" if "method=gear" in body else "trap"
+    return Run(log, figures, data, method)
 
 
 def parse_figures(text):
