@@ -3,9 +3,7 @@
 # ----------------------------------------------------------------------------
 import sys
 
-import numpy as np
-
-from cirmo import spice
+from cirmo import pump_measure, spice
 
 REF_PERIOD   = 4e-9
 EDGE         = 18e-12
@@ -148,37 +146,13 @@ def preset_program():
 
 def samples(run, cycles):
     """vfine just before each falling edge of win."""
-    t = run.data["time"]
-    times = np.arange(cycles) * REF_PERIOD + SAMPLE_TIME
-    if times[-1] > t[-1]:
-        raise spice.SimulationError("run ended before the last sample")
-    return np.interp(times, t, run.data["v(vfine)"])
+    return pump_measure.samples(run.data["time"], run.data["v(vfine)"], cycles,
+                                REF_PERIOD, SAMPLE_TIME)
 
 
 def packets(run, program, marks, tail_start):
-    """Mean step per packet for each (gear, direction), the drift per cycle with
-    the pump disabled from the start, and the tail of the last packet.
-
-    The leakage drift of the same level is taken off every step, so that a
-    packet holds only the charge of its firing; the drift is reported apart.
-    """
-    level = samples(run, len(program))
-    drift = (level[1 + DRIFT_REFS] - level[1]) / DRIFT_REFS
-    steps = {}
-    for index, gear, direction in marks:
-        steps.setdefault((gear, direction), []).append(level[index + 1] - level[index] - drift)
-    sizes = {key: float(np.mean(values)) for key, values in steps.items()}
-    for (gear, direction), size in sizes.items():
-        if (size > 0) != (direction == "up"):
-            raise spice.SimulationError(f"{gear} {direction} packet moved vfine by "
-                                        f"{size * 1e3:.4f} mV")
-    tail = level[tail_start + 1 + TAIL_REFS] - level[tail_start + 1] - drift * TAIL_REFS
-    return sizes, drift, tail
-
-
-def mismatch_pct(up, down):
-    up, down = abs(up), abs(down)
-    return abs(up - down) / ((up + down) / 2) * 100
+    return pump_measure.packets(samples(run, len(program)), marks, tail_start,
+                                DRIFT_REFS, TAIL_REFS)
 
 
 def main():
@@ -200,13 +174,11 @@ def main():
     release_step = held[-1] - held[PRESET_REFS]
 
     middle = results[MID_LEVEL][0]
-    size = {gear: (abs(middle[(gear, "up")]) + abs(middle[(gear, "down")])) / 2
-            for gear in ("trk", "acq", "request")}
-    mismatch = max(mismatch_pct(sizes[(gear, "up")], sizes[(gear, "down")])
-                   for sizes, _, _ in results.values() for gear in ("trk", "acq"))
-    spread = max(abs(abs(sizes[key]) / abs(middle[key]) - 1) * 100
-                 for sizes, _, _ in results.values() for key in middle)
-    drift = max(abs(value) for _, value, _ in results.values())
+    size_sets = [sizes for sizes, _, _ in results.values()]
+    size = {gear: pump_measure.mean_packet(middle, gear) for gear in ("trk", "acq", "request")}
+    mismatch = pump_measure.worst_mismatch(size_sets, ("trk", "acq"))
+    spread = pump_measure.worst_spread(size_sets, middle)
+    drift = pump_measure.worst_drift(value for _, value, _ in results.values())
 
     for level, (sizes, value, tail) in results.items():
         for (gear, direction), step in sorted(sizes.items()):

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from cirmo import measure, spice
+from cirmo import divider_measure, spice
 
 STEP_GHZ = 0.2
 START_GHZ = 2.8
@@ -72,44 +72,18 @@ def body(corner, frequency):
     return "\n".join(lines), stop, settle
 
 
-def increasing(data):
-    """Saved vectors without the repeated time points of a run started with uic."""
-    keep = np.concatenate([[True], np.diff(data["time"]) > 0])
-    return {name: values[keep] for name, values in data.items()}
+def divides(data, clock, output, ratio, start, vdd):
+    return divider_measure.exact_division(data["time"], data[clock], data[output], ratio,
+                                          start, vdd, COUNTED_PERIODS)
 
 
-def exact(data, clock, output, ratio, start, vdd):
-    """True when every output period after start holds exactly ratio input periods."""
-    data = increasing(data)
-    time = data["time"]
-    clock_edges = measure.crossings(time, data[clock], vdd / 2, "rising")
-    output_edges = measure.crossings(time, data[output], vdd / 2, "rising")
-    output_edges = output_edges[output_edges > start]
-    if output_edges.size < COUNTED_PERIODS + 1:
-        return False
-    late = time > start
-    swing = data[output][late]
-    if swing.min() > 0.1 * vdd or swing.max() < 0.9 * vdd:
-        return False
-    counts = np.diff(np.searchsorted(clock_edges, output_edges))
-    return bool(np.all(counts == ratio))
+def passed(known, name):
+    return {index: results[name] for index, results in known.items()}
 
 
 def job(corner, ghz):
     text, stop, _ = body(corner, ghz * 1e9)
     return (corner, f"f{ghz:.1f}", text, stop, SAVED)
-
-
-def bracket(known, name):
-    """Highest point passed with every lower simulated point, and the next simulated one."""
-    low, high = None, None
-    for index in sorted(known):
-        if known[index][name]:
-            if high is None:
-                low = index
-        elif high is None:
-            high = index
-    return low, high
 
 
 def main():
@@ -128,20 +102,16 @@ def main():
             period = 1 / (grid[index] * 1e9)
             start = RELEASE + SETTLE_CYCLES * 16 * period
             known[index] = {
-                "div16": exact(run.data, "v(q)", "v(d3)", 16, start, corner.vdd),
-                "prescaler": exact(run.data, "v(i)", "v(pre_clk)", 8, start, corner.vdd)}
+                "div16": divides(run.data, "v(q)", "v(d3)", 16, start, corner.vdd),
+                "prescaler": divides(run.data, "v(i)", "v(pre_clk)", 8, start, corner.vdd)}
             print(f"note: {grid[index]:.1f} GHz div16 {known[index]['div16']} "
                   f"prescaler {known[index]['prescaler']}", flush=True)
-        wanted = set()
-        for name in names:
-            low, high = bracket(known, name)
-            if low is not None and high is not None and high - low > 1:
-                wanted.add((low + high) // 2)
-        wanted = sorted(wanted)
+        wanted = {divider_measure.next_point(passed(known, name)) for name in names}
+        wanted = sorted(wanted - {None})
 
     highest = {}
     for name in names:
-        low, high = bracket(known, name)
+        low, high = divider_measure.bracket(passed(known, name))
         if low is None:
             raise spice.SimulationError(f"{name} failed at {grid[0]:.1f} GHz, the first point")
         if high is None:
@@ -150,7 +120,7 @@ def main():
 
     spice.report({"fmax_div16_ghz": highest["div16"],
                   "fmax_prescaler_ghz": highest["prescaler"],
-                  "fmax_ghz": min(highest.values())})
+                  "fmax_ghz": divider_measure.common_fmax(highest)})
 
 
 if __name__ == "__main__":

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 import argparse
 import sys
+import tempfile
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -13,7 +14,7 @@ from cirmo import loopdeck, measure, spice
 from cirmo.loopdeck import BLOCKS, REF_PERIOD, Setting
 
 TARGET_HZ = 16 / REF_PERIOD
-RUNS = Path("/tmp/cirmo_loop_standin")
+RUNS = Path(tempfile.gettempdir()) / "cirmo_loop_standin"
 OPTIONS = [".options gmin=1e-10 itl1=500"]
 
 

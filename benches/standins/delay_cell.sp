@@ -2,10 +2,11 @@
 * delay_cell.sp : behavioural stand-in of the starved ring stage
 * ----------------------------------------------------------------------------
 * The tail current is read from real unit devices on vbn and vfn with their
-* drains held at a tail voltage, so the stand-in weighs the bias exactly as
-* the transistor cell does (12 base units plus one per code unit on vbn, 4
-* fine units on vfn, every unit nmos_rvt l=160n nfin=1).  Like the
-* transistor cell, outp follows inp.
+* drains held at a tail voltage, so the stand-in sees the bias levels that
+* the transistor cell sees (every unit nmos_rvt l=160n nfin=1, one per code
+* unit on vbn and 4 fine units on vfn).  It counts 12 base units on vbn where
+* the transistor cell has ten, and cramp is tuned for 4.0 GHz at code 16 with
+* that count.  Like the transistor cell, outp follows inp.
 
 .subckt delay_cell inp inn outp outn cb0 cb1 cb2 cb3 cb4 vbn vfn vdd vss
 .param cramp  = 6.9f
@@ -34,9 +35,10 @@ Btail tail vss V = -(12 + v(code))*i(Vsu) - 4*i(Vsf)
 * Starved ramps
 * ============================================================================
 * One ramp per edge direction, charged by the tail current from the input
-* crossing and cleared within a few ps on the opposite input level.  Every
-* edge therefore starts from the same state and the delay, vtrip*cramp/I_tail,
-* carries no memory of the previous period into an injected one.
+* crossing and cleared on the opposite input level with a time constant of
+* cramp/greset = 6.9 ps.  Every edge therefore starts from the same state and
+* the delay, vtrip*cramp/I_tail, carries no memory of the previous period into
+* an injected one.
 Bdir  up  vss V = 0.5*(1 + tanh((v(inp) - v(inn))/0.05))
 Brr   vss rr  I = v(tail)*v(up)*0.5*(1 - tanh((v(rr) - vstop)/0.02)) - greset*(1 - v(up))*v(rr)
 Brf   vss rf  I = v(tail)*(1 - v(up))*0.5*(1 - tanh((v(rf) - vstop)/0.02)) - greset*v(up)*v(rf)

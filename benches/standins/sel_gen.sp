@@ -4,9 +4,10 @@
 * The window is ckp gated by a flag caught on ckn in state 2 of the down
 * count (0010, reached by a change of q0 alone), so it opens on
 * the feedback edge half a period ahead of the replaced edge and lasts T/2.
-* The gate delay stands for the select path, and with the output buffer ahead
-* of ckp it puts sel T/4 ahead of the replaced edge at 4.0 GHz.  rstb is the
-* added divider reset output.
+* The gate delay stands for the select path.  With the 1 ps input bridge, half
+* of the 10 ps output ramp and the output buffer ahead of ckp, sel rises 52 ps
+* after the opening edge, so 73 ps (0.29 T) ahead of the replaced edge at
+* 4.0 GHz.  rstb is the added divider reset output.
 
 .subckt sel_gen q0 q1 q2 q3 ckp ckn refc inj_en align sel selb miss rstb vdd vss
 .param lsel   = 45p

@@ -18,7 +18,7 @@ The levels that the stand-ins present are listed below, at tt.
 
 ## 2 Results
 
-Every run below is `python3 -m benches.loop_standin --transistor BLOCK` at tt from /work/main, 40 reference cycles, boost held high. The swaps ran with a start error of +16 ps and a stand-in pump of 0.73 uA, which gives 0.67 ps per cycle. The pump was then raised to 0.87 uA (0.80 ps per cycle, 0.10 ps in tracking) and the start error to +18 ps (15.3 ps on the first clean injection), and only the all-stand-in run was repeated, which is the first row. A run counts as locked with at least 16 cycles of |e| <= 10 ps, 16 periods and no miss at the end, and fewer than 16 equal decisions in a row at the end. The results of the last round are listed in the table below.
+Every run below is `python3 -m benches.loop_standin --transistor BLOCK` at tt from the project's root, 40 reference cycles, boost held high. The swaps ran with a start error of +16 ps and a stand-in pump of 0.73 uA, which gives 0.67 ps per cycle. The pump was then raised to 0.87 uA (0.80 ps per cycle, 0.10 ps in tracking) and the start error to +18 ps (15.3 ps on the first clean injection), and only the all-stand-in run was repeated, which is the first row. A run counts as locked with at least 16 cycles of |e| <= 10 ps, 16 periods and no miss at the end, and fewer than 16 equal decisions in a row at the end. The results of the last round are listed in the table below.
 
 | Transistor blocks | Code | vfine at 4.0 GHz (V) | Locked cycles | Equal decisions at end | Mean e, last 16 (ps) | Result |
 |---|---|---|---|---|---|---|
