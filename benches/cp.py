@@ -12,7 +12,7 @@ CONTROL_TIME = 0.7e-9
 SAMPLE_TIME  = 2.4e-9
 LEVELS       = (0.20, 0.35, 0.50)
 MID_LEVEL    = 0.35
-MAX_STEP     = 2e-12
+MAX_STEP     = 5e-12
 PRESET_START = 0.20
 PRESET_REFS  = 60
 HOLD_REFS    = 3
@@ -85,6 +85,9 @@ def deck(corner, program, start_level):
         lines.append(f".options rshunt={COLD_SHUNT:.3g}")
     lines.append(f".ic v(vfine)={start_level} v(xlpf.mid)={start_level}")
     stop = cycles * REF_PERIOD
+
+    # A 5 ps step gave packets within 2% of a 2 ps step at tt in a third of the
+    # CPU; 10 ps stopped on its time step in the bias enable.
     lines.append(f".tran 1p {stop:.6g} 0 {MAX_STEP:.3g}")
     return "\n".join(lines), stop
 

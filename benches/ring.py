@@ -17,8 +17,12 @@ FINE_LEVELS  = (FINE_LOW, FINE_MID, FINE_HIGH)
 TARGET       = 4.0e9
 EDGE         = 18e-12
 EN_RISE      = 150e-12
-SWEEP_STOP   = 8.0e-9
-SWEEP_SETTLE = 3.0e-9
+SWEEP_START  = 3.0e-9
+SEGMENT      = 2.0e-9
+SEGMENT_SETTLE = 0.4e-9
+SEGMENT_PERIODS = 2
+CODE_EDGE    = 20e-12
+SWEEP_STOP   = SWEEP_START + len(CODES) * SEGMENT
 SWEEP_STEP   = 2e-12
 IQ_STOP      = 9.0e-9
 IQ_SETTLE    = 4.0e-9
@@ -109,13 +113,27 @@ def ring_assembly():
                      if not line.lower().startswith(".include"))
 
 
-def bench_body(code, vfine, step, stop):
-    lines = []
-    for bit in range(5):
-        level = "hi" if code >> bit & 1 else "vss"
-        lines.append(f"Rcb{bit} {level} cb{bit} {{1k*rscale}}")
+def code_source(bit, code):
+    level = "hi" if code >> bit & 1 else "vss"
+    return f"Rcb{bit} {level} cb{bit} {{1k*rscale}}"
+
+
+def stepped_source(bit, vdd):
+    """Code bit that follows codes 0 to 31, one segment each, through the same 1 kOhm."""
+    points, level = ["0 0"], 0
+    for code in CODES:
+        new = code >> bit & 1
+        if new != level:
+            at = SWEEP_START + code * SEGMENT
+            points += [f"{at:.6g} {level * vdd:.4g}", f"{at + CODE_EDGE:.6g} {new * vdd:.4g}"]
+            level = new
+    return "\n".join([f"Vcb{bit} cbs{bit} 0 pwl({' '.join(points)})",
+                      f"Rcb{bit} cbs{bit} cb{bit} {{1k*rscale}}"])
+
+
+def bench_body(code_lines, vfine, step, stop):
     body = CIRCUIT.format(en_start=f"{EN_RISE:.4g}", en_end=f"{EN_RISE + EDGE:.4g}",
-                          code_lines="\n".join(lines), vfine=f"{vfine:.4f}",
+                          code_lines="\n".join(code_lines), vfine=f"{vfine:.4f}",
                           step=f"{step:.3g}", stop=f"{stop:.4g}")
     return ring_assembly() + "\n" + body
 
@@ -130,24 +148,32 @@ def child_cpu():
 
 
 def sweep(corner):
+    """Tuning table from one run a fine level, the code stepped through every band.
+
+    Each code holds for one segment, and its period is taken after the segment
+    has settled; a segment whose period still drifts fails the bench."""
     jobs = []
-    for code in CODES:
-        for vfine in FINE_LEVELS:
-            name = f"c{code:02d}_f{int(round(vfine * 100)):02d}"
-            jobs.append((corner, name, bench_body(code, vfine, SWEEP_STEP, SWEEP_STOP),
-                         SWEEP_STOP, SAVED))
+    for vfine in FINE_LEVELS:
+        name = f"sweep_f{int(round(vfine * 100)):02d}"
+        lines = [stepped_source(bit, corner.vdd) for bit in range(5)]
+        jobs.append((corner, name, bench_body(lines, vfine, SWEEP_STEP, SWEEP_STOP),
+                     SWEEP_STOP, SAVED))
     start = child_cpu()
     runs = spice.run_many(jobs)
     cpu = child_cpu() - start
     table = np.zeros((len(CODES), len(FINE_LEVELS)))
     points = 0
-    for (_, name, *_), run in zip(jobs, runs):
-        code, level = int(name[1:3]), FINE_LEVELS.index(int(name[-2:]) / 100)
+    for level, ((_, name, *_), run) in enumerate(zip(jobs, runs)):
         data = run.data
-        period = ring_measure.settled_period(data["time"], data["v(i)"], data["v(ib)"],
-                                             SWEEP_SETTLE, name)
-        table[code, level] = 1 / period
-        points += len(data["time"])
+        time = data["time"]
+        for code in CODES:
+            begin = SWEEP_START + code * SEGMENT
+            inside = time < begin + SEGMENT
+            period = ring_measure.settled_period(time[inside], data["v(i)"][inside],
+                                                 data["v(ib)"][inside], begin + SEGMENT_SETTLE,
+                                                 f"{name} code {code}", SEGMENT_PERIODS)
+            table[code, level] = 1 / period
+        points += len(time)
     return table, cpu, points, len(jobs)
 
 
@@ -175,7 +201,8 @@ def main():
 
     write_table(corner, table)
 
-    run = spice.run(corner, "quadrature", bench_body(code, vfine, IQ_STEP, IQ_STOP),
+    lines = [code_source(bit, code) for bit in range(5)]
+    run = spice.run(corner, "quadrature", bench_body(lines, vfine, IQ_STEP, IQ_STOP),
                     tstop=IQ_STOP, save=SAVED)
     data = run.data
     time = data["time"]
