@@ -90,9 +90,12 @@ class Setting:
     vfine_start: float = 0.35
     vfine_forced: float = None
     refs: int = 40
+    stop: float = None
     max_step: float = 1e-12
     settled: dict = field(default_factory=dict)
     ref_delay: float = 1e-9
+    ref_pulses: tuple = ()
+    align_release: float = None
     extra: list = field(default_factory=list)
 
 
@@ -103,6 +106,7 @@ def bits(value, count=5):
 
 
 RAMP = 100e-12
+RAMP_REF = 20e-12
 BIAS_START = 200e-12
 
 
@@ -122,6 +126,22 @@ def step(name, vdd, at, rising):
     return f"V{name} {name} 0 pwl({start} {at} {first} {at + 20e-12} {second})"
 
 
+def reference_source(setting, vdd):
+    """A periodic reference, or one with the explicit (rise, fall) times of ref_pulses."""
+    if not setting.ref_pulses:
+        return (f"Vref ref_src 0 pulse(0 {vdd} {setting.ref_delay} 20p 20p "
+                f"{REF_PERIOD / 2 - 20e-12} {REF_PERIOD})")
+    points = ["0 0"]
+    last = 0.0
+    for rise, fall in setting.ref_pulses:
+        if not last < rise < fall - RAMP_REF:
+            raise ValueError(f"reference pulse {rise:.6g} to {fall:.6g} s is out of order")
+        points += [f"{rise:.6g} 0", f"{rise + RAMP_REF:.6g} {vdd}",
+                   f"{fall:.6g} {vdd}", f"{fall + RAMP_REF:.6g} 0"]
+        last = fall + RAMP_REF
+    return "Vref ref_src 0 pwl(" + " ".join(points) + ")"
+
+
 def bench_body(corner, setting):
     """Stimulus, controls, loads and transient of one core run.
 
@@ -129,12 +149,11 @@ def bench_body(corner, setting):
     converge: the filter and the settled bias nodes are set, every other node
     starts at zero under a full supply."""
     vdd = corner.vdd
-    stop = setting.refs * REF_PERIOD
+    stop = setting.stop if setting.stop is not None else setting.refs * REF_PERIOD
     lines = [assembly_text(), "", "* supply, measured through its own source",
              f"Vdd vdd 0 {vdd}", "",
              "* reference through a pad-like source impedance",
-             f"Vref ref_src 0 pulse(0 {vdd} {setting.ref_delay} 20p 20p {REF_PERIOD / 2 - 20e-12}"
-             f" {REF_PERIOD})",
+             reference_source(setting, vdd),
              "Rref ref_src ref_in 100", ""]
     lines.append("* controls")
     for index, bit in enumerate(bits(setting.coarse)):
@@ -147,7 +166,9 @@ def bench_body(corner, setting):
         lines.append(f"Vring_en ring_en 0 pwl(0 0 {BIAS_START} 0 {BIAS_START + RAMP} {vdd})")
     else:
         lines.append("Vring_en ring_en 0 0")
-    release = 1e-9 + setting.align_refs * REF_PERIOD + REF_PERIOD / 2
+    release = setting.align_release
+    if release is None:
+        release = 1e-9 + setting.align_refs * REF_PERIOD + REF_PERIOD / 2
     lines.append(step("align", vdd, release, rising=False))
     if setting.cp_en:
         lines.append(step("cp_en", vdd, release, rising=True))
