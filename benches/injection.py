@@ -140,7 +140,7 @@ def placement(corner, run):
         except ValueError:
             continue
         return {"period": period, "ref_delay": float(ref_mux[0] - ALIGN_EDGE), "open": replaced,
-                "runts": int(np.count_nonzero(opened[:, 0] < opening))}
+                "feedback": found["feedback"], "runts": int(np.count_nonzero(opened[:, 0] < opening))}
     raise spice.SimulationError("window run: no window holds a feedback edge")
 
 
@@ -303,8 +303,9 @@ def main():
                       f"ref_delay_{tag(f)}_ps": place["ref_delay"] * 1e12,
                       f"runt_windows_{tag(f)}": place["runts"]})
         try:
-            held = injection.nearest_edge(edges(closed.data, corner.vdd)["feedback"],
-                                          place["open"], place["period"] / 4)
+            held = injection.same_edge(edges(closed.data, corner.vdd)["feedback"],
+                                       place["feedback"], place["open"], ALIGN_EDGE,
+                                       place["period"] / 2)
         except ValueError as error:
             bench.note(f"window load {tag(f)}", error)
             continue

@@ -92,16 +92,25 @@ def largest_magnitude(values):
 # Edge shifts
 # ----------------------------------------------------------------------------
 
-def nearest_edge(edges, time, limit):
-    """The edge nearest time, which must lie within limit of it."""
+def same_edge(edges, moved_edges, moved, start, limit):
+    """The edge of edges that has the index of moved among moved_edges, both counted
+    from start; it must lie within limit of moved."""
     edges = _increasing(edges, "edges")
-    if not (np.isfinite(time) and np.isfinite(limit) and limit > 0):
-        raise ValueError(f"time {time} and limit {limit} must be finite, limit positive")
-    nearest = edges[np.argmin(np.abs(edges - time))]
-    if abs(nearest - time) > limit:
-        raise ValueError(f"no edge within {limit:.4g} s of {time:.6g} s "
-                         f"(nearest at {nearest:.6g} s)")
-    return float(nearest)
+    moved_edges = _increasing(moved_edges, "moved_edges")
+    if not all(np.isfinite(value) for value in (moved, start, limit)) or limit <= 0:
+        raise ValueError(f"moved {moved}, start {start} and limit {limit} must be finite, "
+                         "limit positive")
+    if not np.any(moved_edges == moved):
+        raise ValueError(f"{moved:.6g} s is not one of moved_edges")
+    index = np.count_nonzero((moved_edges > start) & (moved_edges < moved))
+    counted = edges[edges > start]
+    if index >= counted.size:
+        raise ValueError(f"edges hold {counted.size} edges after {start:.6g} s, "
+                         f"edge {index} is missing")
+    if abs(counted[index] - moved) > limit:
+        raise ValueError(f"edge {index} moved by {(moved - counted[index]):.4g} s, "
+                         f"more than {limit:.4g} s")
+    return float(counted[index])
 
 
 def windows(rises, falls):

@@ -95,12 +95,20 @@ def test_largest_magnitude_starts_from_the_first_value():
 # Edge shifts and windows
 # ----------------------------------------------------------------------------
 
-def test_nearest_edge_picks_the_same_edge():
+def test_same_edge_counts_from_the_start():
     edges = 1e-9 + np.arange(20) * T
-    moved = 1e-9 + 7 * T - 3.2 * PS
-    assert injection.nearest_edge(edges, moved, T / 4) == pytest.approx(1e-9 + 7 * T)
-    with pytest.raises(ValueError, match="no edge within"):
-        injection.nearest_edge(edges, 1e-9 + 7.5 * T, T / 4)
+    moved_edges = edges.copy()
+    moved_edges[7:] += 0.4 * T
+    moved = moved_edges[7]
+    # the nearest edge would be edge 8, the same edge is edge 7
+    assert injection.same_edge(edges, moved_edges, moved, 0.9e-9, T / 2) == pytest.approx(edges[7])
+    assert injection.same_edge(edges, moved_edges, moved, 1.5e-9, T / 2) == pytest.approx(edges[7])
+    with pytest.raises(ValueError, match="more than"):
+        injection.same_edge(edges, moved_edges, moved, 0.9e-9, T / 4)
+    with pytest.raises(ValueError, match="not one of"):
+        injection.same_edge(edges, moved_edges, moved + PS, 0.9e-9, T / 2)
+    with pytest.raises(ValueError, match="missing"):
+        injection.same_edge(edges[:5], moved_edges, moved, 0.9e-9, T / 2)
 
 
 def test_windows_pair_rises_with_falls():
@@ -148,7 +156,9 @@ def test_garbled_edges_fail(case):
     with pytest.raises(ValueError):
         injection.transfer_points(edges, GARBLED[case])
     with pytest.raises(ValueError):
-        injection.nearest_edge(GARBLED[case], 1e-9, T)
+        injection.same_edge(GARBLED[case], edges, edges[3], 0.0, T)
+    with pytest.raises(ValueError):
+        injection.same_edge(edges, GARBLED[case], edges[3], 0.0, T)
     with pytest.raises(ValueError):
         injection.gaps([1e-9], GARBLED[case])
 
