@@ -11,7 +11,7 @@ PACKAGES := numpy scipy numba matplotlib pytest
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all venv test loop ring divider sel_gen pd cp signoff clean
+.PHONY: all venv test loop ring divider sel_gen pd cp injection signoff clean
 
 all: test
 
@@ -33,7 +33,7 @@ loop: venv
 	cp build/signoff/cirmo.sim.loop/spec/loop/$(CORNER)/lock_transient.png doc/plots/lock_$(CORNER).png
 
 # Block benches at one corner
-ring divider sel_gen pd cp: venv
+ring divider sel_gen pd cp injection: venv
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # Whole sign-off, as CI runs it

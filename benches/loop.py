@@ -7,67 +7,19 @@ from dataclasses import replace
 
 import numpy as np
 
-from cirmo import loopdeck, measure, plots, spice
+from cirmo import detector, loopdeck, measure, plots, spice, tuning
 from cirmo.loopdeck import REF_PERIOD, Setting
 
-TARGET_HZ = 16 / REF_PERIOD
-START_ERROR = 17e-12
-OPEN_LOOP_REFS = 1.5
-MID_FINE = 0.35
-ACQUISITION_REFS = 26
-TRACKING_REFS = 34
+TARGET_HZ       = 16 / REF_PERIOD
+START_ERROR     = 17e-12
+START_RANGE     = (15e-12, 20e-12)
+ACQUISITION_REFS = 18
+TRACKING_REFS   = 34
+MAX_STEP        = 2e-12
 
 
 def differential_edges(data, plus, minus):
     return measure.crossings(data["time"], data[plus] - data[minus], 0.0, +1)
-
-
-def open_loop_job(corner, coarse, vfine, settled):
-    """Free-running ring in the whole core, injection and pump off, fine input held."""
-    setting = Setting(coarse=coarse, inj_en=0, cp_en=0, boost=0, vfine_start=vfine,
-                      vfine_forced=vfine, refs=OPEN_LOOP_REFS, align_refs=0, settled=settled)
-    body, stop = loopdeck.bench_body(corner, setting)
-    return (corner, f"open_c{coarse}_v{vfine:.4f}", body, stop, ["v(i)", "v(ib)"])
-
-
-def frequency(run):
-    edges = differential_edges(run.data, "v(i)", "v(ib)")
-    edges = edges[edges > run.data["time"][-1] / 2]
-    if len(edges) < 6:
-        raise spice.SimulationError("open loop: the ring did not oscillate")
-    return (len(edges) - 1) / (edges[-1] - edges[0])
-
-
-def frequencies(corner, points, settled):
-    jobs = [open_loop_job(corner, coarse, vfine, settled) for coarse, vfine in points]
-    return dict(zip(points, map(frequency, spice.run_many(jobs))))
-
-
-def find_band(corner, settled):
-    """Code nearest the target at mid fine: a coarse grid, then the codes between."""
-    grid = frequencies(corner, [(code, MID_FINE) for code in range(0, 32, 4)], settled)
-    below = [code for (code, _), f in grid.items() if f <= TARGET_HZ]
-    low = max(below) if below else 0
-    between = [(code, MID_FINE) for code in range(max(low - 1, 0), min(low + 5, 32))
-               if (code, MID_FINE) not in grid]
-    grid.update(frequencies(corner, between, settled))
-    code = min((abs(f - TARGET_HZ), code) for (code, _), f in grid.items())[1]
-    return code, grid[(code, MID_FINE)]
-
-
-def find_fine(corner, code, frequency_mid, settled):
-    """Fine input for the target at the chosen code, from a line through three points."""
-    points = frequencies(corner, [(code, MID_FINE - 0.05), (code, MID_FINE + 0.05)], settled)
-    points[(code, MID_FINE)] = frequency_mid
-    vfine = np.array([v for (_, v) in sorted(points)])
-    values = np.array([points[key] for key in sorted(points)])
-    gain, offset = np.polyfit(vfine, values, 1)
-    if gain <= 0:
-        raise spice.SimulationError(f"fine gain {gain:.3g} Hz/V is not positive")
-    lock = (TARGET_HZ - offset) / gain
-    if not 0.20 <= lock <= 0.50:
-        raise spice.SimulationError(f"lock needs vfine {lock:.3f} V, outside the fine span")
-    return lock, gain
 
 
 PHASE_SAVED = ["v(i)", "v(ib)", "v(ref_in)", "v(xcore.refp)", "v(xcore.refn)", "v(xcore.p1)",
@@ -82,12 +34,12 @@ def following(starts, ends):
     return ends[index[valid]] - starts[valid]
 
 
-def aligned_reference(corner, setting):
-    """Reference delay that puts the first injected edge START_ERROR after the ring's own.
+def free_run(corner, setting):
+    """The ring free in the whole core with the divider held: its period and edge delays.
 
-    The ring runs free with the divider held, and the delay of an injected edge is
-    taken as reference buffer, plus the first stage from its feedback input, plus
-    the output buffer, each measured in the same run."""
+    The delay of an injected edge is taken as reference buffer, plus the first
+    stage from its feedback input, plus the output buffer, each measured in
+    the same run."""
     free = replace(setting, inj_en=0, cp_en=0, align_refs=setting.refs)
     body, stop = loopdeck.bench_body(corner, free)
     data = spice.run(corner, "phase", body, tstop=stop, save=PHASE_SAVED).data
@@ -98,75 +50,117 @@ def aligned_reference(corner, setting):
     stage = measure.crossings(t, data["v(xcore.p1)"] - data["v(xcore.n1)"], 0.0, +1)
     own = differential_edges(data, "v(i)", "v(ib)")
     settled = t[-1] / 3
+    steady = own[own > settled]
+    if steady.size < 16:
+        raise spice.SimulationError("phase run: the ring did not oscillate")
     delay = (np.median(following(ref, refp))
              + np.median(following(feedback[feedback > settled], stage))
              + np.median(following(stage[stage > settled], own)))
+    period = (steady[-1] - steady[0]) / (steady.size - 1)
+    return period, delay, own
+
+
+def aligned_reference(setting, delay, own):
+    """Reference delay that puts the first injected edge START_ERROR after the ring's own."""
     window = setting.ref_delay + FIRST_WINDOW * REF_PERIOD
     nearest = own[np.argmin(abs(own - (window + delay)))]
-    return setting.ref_delay + nearest - delay + START_ERROR - window, delay
+    return setting.ref_delay + nearest - delay + START_ERROR - window
+
+
+def start_setting(corner, tune, trim):
+    """Fine voltage START_ERROR of edge error per reference cycle fast of lock in the core.
+
+    The ring deck of the band search lacks the core's loads, so the core's own
+    period at the chosen voltage corrects it once. Returns the setting with
+    its reference placed, the start error and the injected edge's delay."""
+    setting = Setting(coarse=tune.code, trim=trim, refs=FIRST_WINDOW + 1, align_refs=1,
+                      max_step=MAX_STEP)
+    vstart = tune.vfine + START_ERROR / REF_PERIOD * TARGET_HZ / tune.gain
+    for attempt in range(2):
+        settled = loopdeck.settle_bias(corner, vstart, spice.run)
+        trial = replace(setting, vfine_start=vstart, settled=settled)
+        period, delay, own = free_run(corner, trial)
+        error = REF_PERIOD - 16 * period
+        if START_RANGE[0] <= error <= START_RANGE[1]:
+            return replace(trial, ref_delay=aligned_reference(trial, delay, own)), error, delay
+        vstart += (START_ERROR - error) / REF_PERIOD * TARGET_HZ / tune.gain
+    raise spice.SimulationError(f"start error {error * 1e12:.1f} ps a cycle is outside "
+                                f"{START_RANGE[0] * 1e12:.0f} to {START_RANGE[1] * 1e12:.0f} ps")
+
+
+def report_phase(name, figures):
+    spice.report({f"locked_refs_{name}": figures.locked_refs,
+                  f"static_error_{name}_ps": figures.static_error * 1e12,
+                  f"spur_{name}_dbc": figures.spur_dbc})
 
 
 def main():
     corner = spice.corner_from_env()
-    settled = loopdeck.settle_bias(corner, MID_FINE, spice.run)
-    code, frequency = find_band(corner, settled)
-    vlock, gain = find_fine(corner, code, frequency, settled)
-    from benches.pd import trim_search
-    trim = trim_search(corner)
+    cpu_start = child_cpu()
 
-    # start the ring fast by START_ERROR of edge error per reference cycle
-    offset = START_ERROR / REF_PERIOD * TARGET_HZ / gain
-    refs = 1 + ACQUISITION_REFS + TRACKING_REFS
-    settled = loopdeck.settle_bias(corner, vlock + offset, spice.run)
-    setting = Setting(coarse=code, trim=trim, vfine_start=vlock + offset, refs=refs,
-                      align_refs=1, boost_refs=1 + ACQUISITION_REFS, max_step=2e-12,
-                      settled=settled)
-    ref_delay, injection_delay = aligned_reference(corner, replace(setting, refs=FIRST_WINDOW + 1))
-    setting = replace(setting, ref_delay=ref_delay)
+    # band, fine voltage and trim at this corner
+    tune = tuning.find_setting(corner, TARGET_HZ)
+    spice.report({"band_code": tune.code, "vfine_ring_v": tune.vfine,
+                  "kvco_mhz_per_v": tune.gain / 1e6})
+    settled = loopdeck.settle_bias(corner, tune.vfine, spice.run)
+    calibration = detector.core_trim_search(
+        corner, Setting(coarse=tune.code, vfine_start=tune.vfine, vfine_forced=tune.vfine,
+                        settled=settled, max_step=MAX_STEP))
+    trim = calibration.code
+    spice.report({"trim_code": trim, "trim_end": int(trim in (0, 31))})
+
+    # start fast of lock, with the divider aligned
+    setting, start_error, injection_delay = start_setting(corner, tune, trim)
+    spice.report({"vfine_start_v": setting.vfine_start, "start_error_ps": start_error * 1e12,
+                  "injection_delay_ps": injection_delay * 1e12})
+    setting = replace(setting, refs=1 + ACQUISITION_REFS + TRACKING_REFS,
+                      boost_refs=1 + ACQUISITION_REFS)
+
     body, stop = loopdeck.bench_body(corner, setting)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    before = child_cpu()
     run = spice.run(corner, "loop", body, tstop=stop, save=loopdeck.SAVED)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-
+    loop_cpu = child_cpu() - before
     data, vdd = run.data, corner.vdd
     t = data["time"]
+    spice.report({"gear_retries": int(run.retried), "time_points": len(t),
+                  "loop_cpu_s": loop_cpu, "point_cost_ms": 1e3 * loop_cpu / len(t)})
+
     i_edges = differential_edges(data, "v(i)", "v(ib)")
+    q_edges = differential_edges(data, "v(q)", "v(qb)")
     ref_edges = measure.crossings(t, data["v(ref_in)"], vdd / 2, +1)
     ref_falls = measure.crossings(t, data["v(ref_in)"], vdd / 2, -1)
-    errors, index = measure.injected_errors(i_edges, ref_edges)
-    periods = measure.periods_per_reference(i_edges, ref_edges)
-    misses = np.interp(ref_falls + 100e-12, t, data["v(miss)"]) > vdd / 2
+    if ref_falls.size < ref_edges.size:
+        raise spice.SimulationError("the run ends before the last reference edge falls")
+    misses = np.interp(ref_falls[:ref_edges.size] + 100e-12, t, data["v(miss)"]) > vdd / 2
 
     # the plot first, so that a run which loses lock still shows how
-    plots.lock_transient(measure.EdgeErrors(errors, index), corner.folder / "lock_transient.png",
+    errors = measure.injected_errors(i_edges, ref_edges)
+    plots.lock_transient(errors, corner.folder / "lock_transient.png",
                          f"loop bench at {corner.name}")
+    spice.report({"first_error_ps": errors.errors[errors.refs >= FIRST_WINDOW][0] * 1e12})
 
-    # figures only from the tracking gear, after boost has dropped
+    # figures from the tracking gear, after boost has dropped, on I and on Q
     first_tracking = 1 + ACQUISITION_REFS + 1
-    tracking = (index >= first_tracking) & (index < len(periods))
-    k = index[tracking]
-    e = errors[tracking]
-    locked = measure.locked_refs(e, periods[k], misses[k])
-    static = measure.static_error(e)
-    spur = measure.spur_dbc(i_edges[i_edges >= ref_edges[first_tracking]], REF_PERIOD)
-    last = ref_edges[k[-32]]
+    phases = {}
+    for name, edges in (("i", i_edges), ("q", q_edges)):
+        phases[name] = measure.phase_figures(edges, ref_edges, misses, first_tracking,
+                                             REF_PERIOD, name.upper())
+        report_phase(name, phases[name])
+    worse = measure.worse_of_phases(phases["i"], phases["q"])
+    last = ref_edges[-33]
     power = measure.average_power_mw(t, -data["i(Vdd)"], vdd, last, t[-1])
-
     spice.report({
-        "locked_refs": locked,
-        "static_error_ps": static * 1e12,
-        "spur_dbc": spur,
+        "locked_refs": worse.locked_refs,
+        "static_error_ps": worse.static_error * 1e12,
+        "spur_dbc": worse.spur_dbc,
         "power_mw": power,
-        "band_code": code,
-        "trim_code": trim,
-        "vfine_lock_v": vlock,
-        "kvco_mhz_per_v": gain / 1e6,
-        "injection_delay_ps": injection_delay * 1e12,
-        "first_error_ps": errors[index >= FIRST_WINDOW][0] * 1e12,
-        "time_points": len(t),
-        "loop_cpu_s": cpu,
-        "point_cost_ms": 1e3 * cpu / len(t),
+        "bench_cpu_s": child_cpu() - cpu_start,
     })
+
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 if __name__ == "__main__":

@@ -169,3 +169,84 @@ it stands.
        search flags an end code.
      - pd bench at every corner, held by the own row detector_trim_end. Not yet built: a
        seeded mismatch run of detector, mux and replicas at ss.
+
+3 Findings of the first transistor loop
+=======================================
+
+The first closed transistor loop locked at ss, over-corrected at tt after the gear change
+and stopped on its time step at ff. Its circuits, benches and figures were read again,
+and the seven findings below were raised. The table gives each one with its failing case,
+its severity, the fix taken into the design and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - Both sel edges come a fixed select delay after a feedback edge, and at tt that
+       delay (61 to 62 ps) equals the quarter period, so both edges land on a stage-1
+       crossing. The closing edge is timed from the ring while the injected crossing is
+       timed from the reference, so its disturbance moves with the error and every
+       injection over-corrects. A fixed delay of 45 to 85 ps meets the quarter period
+       (57 to 89 ps) somewhere over 2.8 to 4.4 GHz at every corner.
+     - blocks lock
+     - Every sel edge at least 15 ps from the feedback crossing at the mux input and
+       from the stage-1 crossing a quarter period later, over 2.8 to 4.4 GHz at every
+       corner. The window closes by itself, timed from the reference edge, which also
+       mends the stall on an early reference. sel and selb come from identical legs.
+     - injection bench at 175, 250 and 275 MHz, every corner (own row transfer_slope);
+       sel_gen bench at 2.8 and 4.4 GHz (own row sel_margin_ps); loop bench at tt
+       (lock_tt). The present circuit's run is in the design-failure note on the
+       select edges.
+   * - R12
+     - While sel is high the feedback leg is off, so the feedback nodes lose the
+       stage-1 input load and the replaced edge arrives early. The loop nulls an edge
+       that the ring never makes outside the window.
+     - misses rows
+     - The feedback nodes carry the same load with the window open and closed.
+     - injection bench, every corner (own row window_load_shift_ps); loop bench
+       (ref_spur).
+   * - R13
+     - The comparator's clock was refp through a replica gate into the trim bank, so
+       refp carried more load than refn and every trim step moved the injected edge.
+     - misses a row
+     - The detector's clock has its own reference leg, and refp and refn carry equal
+       loads.
+     - injection bench, every corner (own row trim_shift_ps); pd bench.
+   * - R14
+     - The loop's trim came from the stand-alone detector deck, so the static error
+       was not the error after a calibration of the core.
+     - misses a row
+     - The loop bench calibrates the trim in the core deck with cal_en high, by the
+       search that the logic runs.
+     - loop bench, figures trim_code and static_error_ps at every corner.
+   * - R15
+     - Single tail instances move the quadrant spacing by an estimated 4 to 6 ps at 3
+       sigma, and the core loads Q more than I.
+     - misses a row
+     - Tails of unit instances; div16, sel_gen and the prescaler tap the ring through
+       buffers of their own.
+     - Not yet built: the mismatch bench ring_mismatch and the I/Q figures of the core
+       deck, both listed in the pending list.
+   * - R16
+     - Every bench started as many ngspice runs as the machine has cores, at three
+       corners at once, and a whole CI run took 91 minutes and 7.5 hours of CPU and
+       failed on its bench time limits.
+     - blocks landing
+     - A bench runs no more ngspice processes at once than OMP_NUM_THREADS. The ring
+       bench steps its code inside one run a fine level, the pump bench runs at a 5 ps
+       step, and the loop bench finds its band on the ring's own deck and starts 15 to
+       20 ps from lock.
+     - the recorded wall and CPU time of a whole CI run, in the README.
+   * - R17
+     - The spur was taken on I alone, while Q carries the window's load change
+       directly.
+     - misses a row
+     - The spur and the locked figures take the worse of I and Q.
+     - loop bench (figures on I and Q, the worse standing) and the tests of
+       ``cirmo.measure.phase_figures`` and ``worse_of_phases``.
