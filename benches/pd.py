@@ -6,20 +6,19 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from cirmo import measure, spice
+from cirmo import detector, spice
+from cirmo.detector import BITS
 
 REF_PERIOD    = 4e-9
 FB_PERIOD     = 250e-12
 CAL_FB_PERIOD = 256.3e-12
 EDGE          = 20e-12
 FIRST_EDGE    = 1e-9
-CAL_REFS      = 16
-BITS          = 5
 MID_CODE      = 16
-BRACKET       = 60e-12
-ROUNDS        = 9
+TOP_CODE      = 2 ** BITS - 1
+BRACKET       = 30e-12
+ROUNDS        = 8
 MAX_STEP      = 2e-12
-SAMPLE_DELAY  = 100e-12
 
 # ----------------------------------------------------------------------------
 # Bench circuit
@@ -76,10 +75,19 @@ Xle  early lea vdd vss bench_inv nfin=2
 Xll  late  lla vdd vss bench_inv nfin=2
 """
 
+DETECTOR = ("Xpd refc refp refn fbp fbn cal_en trim0 trim1 trim2 trim3 trim4 early late"
+            " vdd vss pd")
+
 
 def level(bit):
     """A control level that ramps with the supply, like the logic that drives it."""
     return "pwl(0 0 200p {vdd})" if bit else "0"
+
+
+def controls(code, cal):
+    lines = ["* controls", f"Vcal cal_en 0 {level(cal)}"]
+    lines += [f"Vt{bit} trim{bit} 0 {level(code >> bit & 1)}" for bit in range(BITS)]
+    return lines
 
 
 def detector_body(code, cal, shift, fb_period, refs):
@@ -91,58 +99,37 @@ def detector_body(code, cal, shift, fb_period, refs):
             .replace("@FBSTART@", f"{start:.6g}")
             .replace("@FBPW@", f"{fb_period / 2 - EDGE:.6g}")
             .replace("@FBPERIOD@", f"{fb_period:.6g}"))
-    lines = [text, "* controls",
-             f"Vcal cal_en 0 {level(cal)}"]
-    for bit in range(BITS):
-        lines.append(f"Vt{bit} trim{bit} 0 {level(code >> bit & 1)}")
-    lines += ["", "Xpd refc refp refn fbp fbn cal_en trim0 trim1 trim2 trim3 trim4 early late"
-              " vdd vss pd"]
-    stop = FIRST_EDGE + (refs - 1) * REF_PERIOD + REF_PERIOD / 2 + 2 * SAMPLE_DELAY
-    lines.append(".option method=gear")
-    lines.append(f".tran 0.5p {stop:.6g} 0 {MAX_STEP:.3g}")
-    samples = FIRST_EDGE + np.arange(refs) * REF_PERIOD + REF_PERIOD / 2 + SAMPLE_DELAY
+    samples = detector.sample_times(FIRST_EDGE, refs, REF_PERIOD)
+    stop = samples[-1] + 100e-12
+    lines = [text, *controls(code, cal), "", DETECTOR,
+             ".option method=gear",
+             f".tran 0.5p {stop:.6g} 0 {MAX_STEP:.3g}"]
     return "\n".join(lines), stop, samples
 
 
-def decisions(corner, run, samples):
-    """Early (1) or late (0) at each sample time; a level that is not clear fails."""
-    t = run.data["time"]
-    early = np.interp(samples, t, run.data["v(early)"])
-    late = np.interp(samples, t, run.data["v(late)"])
-    high = 0.8 * corner.vdd
-    low = 0.2 * corner.vdd
-    valid = ((early > high) & (late < low)) | ((early < low) & (late > high))
-    if not np.all(valid):
-        raise spice.SimulationError("early and late are not complementary at a sample")
-    return (early > high).astype(int)
+def read_decisions(corner, run, samples):
+    data = run.data
+    return detector.decisions(data["time"], data["v(early)"], data["v(late)"], samples,
+                              corner.vdd)
 
 
 # ----------------------------------------------------------------------------
 # Trim search
 # ----------------------------------------------------------------------------
 
-def calibration_body(corner, code):
-    """Calibration deck: reference through the data replica, ring running off grid."""
-    return detector_body(code, True, 0.0, CAL_FB_PERIOD, CAL_REFS)
+def trim_search(corner):
+    """Code of the logic's search, with the reference through the data replica.
 
+    The ring runs off the reference grid, so its edges pass the comparator at a
+    new phase each cycle."""
+    refs = detector.SETTLE_REFS + detector.COUNT_REFS
 
-def trim_search(corner, build=calibration_body, tag="trim"):
-    """Successive approximation on the early fraction over CAL_REFS reference cycles.
+    def decide(code):
+        body, stop, samples = detector_body(code, True, 0.0, CAL_FB_PERIOD, refs)
+        run = spice.run(corner, f"trim_{code}", body, tstop=stop, save=["v(early)", "v(late)"])
+        return read_decisions(corner, run, samples)[detector.SETTLE_REFS:]
 
-    build(corner, code) returns (body, tstop, sample times) for a deck that
-    instantiates pd in calibration and brings out its early and late nodes.
-    A later decision point gives more early decisions, so a bit is kept while
-    fewer than half of the decisions are early.
-    """
-    code = 0
-    for bit in reversed(range(BITS)):
-        trial = code | (1 << bit)
-        body, stop, samples = build(corner, trial)
-        run = spice.run(corner, f"{tag}_{trial}", body, tstop=stop, save=["v(early)", "v(late)"])
-        fraction = decisions(corner, run, samples).mean()
-        if fraction < 0.5:
-            code = trial
-    return code
+    return detector.successive_approximation(decide).code
 
 
 # ----------------------------------------------------------------------------
@@ -153,106 +140,102 @@ SAVED = ["v(early)", "v(late)", "v(refp)", "v(refn)", "v(fbp)", "v(fbn)"]
 
 
 def decision_at(corner, code, shift, name):
-    """One short run mode run: the decision and the measured fb to reference time."""
+    """One short run-mode run: the decision, the fb-to-reference time and the reference edge."""
     body, stop, samples = detector_body(code, False, shift, FB_PERIOD, 1)
     run = spice.run(corner, name, body, tstop=stop, save=SAVED)
     data = run.data
-    t = data["time"]
-    ref = measure.crossings(t, data["v(refp)"] - data["v(refn)"], 0.0, "rising")
-    fb = measure.crossings(t, data["v(fbp)"] - data["v(fbn)"], 0.0, "rising")
-    if ref.size == 0 or fb.size == 0:
-        raise spice.SimulationError(f"{name}: reference or fb edge missing")
-    ref = ref[ref > FIRST_EDGE - 100e-12]
-    if ref.size == 0:
-        raise spice.SimulationError(f"{name}: reference edge missing")
-    ref_edge = ref[0]
-    fb_edge = fb[np.argmin(np.abs(fb - ref_edge))]
-    return decisions(corner, run, samples)[0], fb_edge - ref_edge
+    lead, ref_edge = detector.edge_lead(data["time"], data["v(refp)"], data["v(refn)"],
+                                        data["v(fbp)"], data["v(fbn)"], FIRST_EDGE - 100e-12)
+    return read_decisions(corner, run, samples)[0], lead, ref_edge
 
 
-def timing_offset(corner, code, tag):
-    """fb-to-reference time at which the decision flips, by bisection on the fb shift."""
-    _, lead = decision_at(corner, code, 0.0, f"{tag}_zero")
-    low, high = -BRACKET - lead, BRACKET - lead
-    early_low, dt_low = decision_at(corner, code, low, f"{tag}_lo")
-    early_high, dt_high = decision_at(corner, code, high, f"{tag}_hi")
-    if early_low != 1 or early_high != 0:
-        raise spice.SimulationError(
-            f"{tag}: decision does not flip inside +-{BRACKET * 1e12:.0f} ps "
-            f"({early_low} at {dt_low * 1e12:.1f} ps, {early_high} at {dt_high * 1e12:.1f} ps)")
-    for step in range(ROUNDS):
-        middle = (low + high) / 2
-        early, dt = decision_at(corner, code, middle, f"{tag}_{step}")
-        if early:
-            low, dt_low = middle, dt
-        else:
-            high, dt_high = middle, dt
-    return (dt_low + dt_high) / 2
+def timing_offset(corner, code, lead, tag):
+    """fb-to-reference time at which the decision turns, and the reference edge time.
+
+    lead is the fb-to-reference time with the fb edge unshifted."""
+    references = []
+
+    def probe(shift):
+        early, time, ref_edge = decision_at(corner, code, shift, f"{tag}_{len(references)}")
+        references.append(ref_edge)
+        return early, time
+
+    offset = detector.bisect_offset(probe, -BRACKET - lead, BRACKET - lead, ROUNDS)
+    return offset, float(np.median(references))
 
 
 # ----------------------------------------------------------------------------
-# Load on fbp
+# Input load
 # ----------------------------------------------------------------------------
 
-def fb_capacitance(corner, cal):
-    """Charge drawn by fbp over a full-swing ramp, with fbn ramped the other way."""
+FB_WINDOW  = (300e-12, 800e-12)
+REF_WINDOW = (800e-12, 1300e-12)
+
+
+def input_load(corner, cal):
+    """Capacitance of fbp, refp and refn, each ramped full swing with its partner reversed.
+
+    The reference ramp also clocks the comparator, and in calibration its kick
+    returns to refp and refn through the closed switches, so the reference
+    figures are taken in run mode."""
     lines = [
         "Vdd  vdd 0 pwl(0 0 200p {vdd})",
         "Vss  vss 0 0",
-        "Vfbp fbp 0 pwl(0 0 400p 0 500p {vdd} 800p {vdd})",
-        "Vfbn fbn 0 pwl(0 0 200p {vdd} 400p {vdd} 500p 0 800p 0)",
-        "Vrp  refp 0 0",
-        "Vrn  refn 0 pwl(0 0 200p {vdd})",
+        "Vfbp fbp 0 pwl(0 0 400p 0 500p {vdd})",
+        "Vfbn fbn 0 pwl(0 0 200p {vdd} 400p {vdd} 500p 0)",
+        "Vrp  refp 0 pwl(0 0 900p 0 1000p {vdd})",
+        "Vrn  refn 0 pwl(0 0 200p {vdd} 900p {vdd} 1000p 0)",
         "Vrc  refc 0 0",
-        f"Vcal cal_en 0 {level(cal)}",
-    ]
-    for bit in range(BITS):
-        lines.append(f"Vt{bit} trim{bit} 0 {level(MID_CODE >> bit & 1)}")
-    lines += ["Xpd refc refp refn fbp fbn cal_en trim0 trim1 trim2 trim3 trim4 early late"
-              " vdd vss pd",
-              ".tran 0.2p 800p 0 1p"]
-    run = spice.run(corner, f"load_{'cal' if cal else 'run'}", "\n".join(lines), tstop=800e-12,
-                    save=["i(vfbp)"])
+        *controls(MID_CODE, cal),
+        DETECTOR,
+        f".tran 0.2p {REF_WINDOW[1]:.6g} 0 1p"]
+    run = spice.run(corner, f"load_{'cal' if cal else 'run'}", "\n".join(lines),
+                    tstop=REF_WINDOW[1], save=["i(vfbp)", "i(vrp)", "i(vrn)"])
     t = run.data["time"]
-    window = t >= 300e-12
-    charge = np.trapezoid(run.data["i(vfbp)"][window], t[window])
-    return abs(charge) / corner.vdd
+    return {
+        "fbp": detector.capacitance(t, run.data["i(vfbp)"], corner.vdd, *FB_WINDOW),
+        "refp": detector.capacitance(t, run.data["i(vrp)"], corner.vdd, *REF_WINDOW),
+        "refn": detector.capacitance(t, run.data["i(vrn)"], corner.vdd, *REF_WINDOW),
+    }
 
 
 # ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
 
-def main():
-    corner = spice.corner_from_env()
+def figures(corner):
+    _, lead, _ = decision_at(corner, MID_CODE, 0.0, "lead")
     with ThreadPoolExecutor(max_workers=spice.workers()) as pool:
         search = pool.submit(trim_search, corner)
-        before = pool.submit(timing_offset, corner, MID_CODE, "before")
-        lowest = pool.submit(timing_offset, corner, 0, "code0")
-        highest = pool.submit(timing_offset, corner, 2 ** BITS - 1, "code31")
-        run_load = pool.submit(fb_capacitance, corner, False)
-        cal_load = pool.submit(fb_capacitance, corner, True)
+        known = {code: pool.submit(timing_offset, corner, code, lead, f"code{code}")
+                 for code in (MID_CODE, 0, TOP_CODE)}
+        loads = {cal: pool.submit(input_load, corner, cal) for cal in (False, True)}
         code = search.result()
-        known = {MID_CODE: before, 0: lowest, 2 ** BITS - 1: highest}
-        after = known.get(code) or pool.submit(timing_offset, corner, code, "after")
-        offsets = {name: future.result() for name, future in
-                   (("before", before), ("lowest", lowest), ("highest", highest),
-                    ("after", after))}
-        c_run, c_cal = run_load.result(), cal_load.result()
+        after = known.get(code) or pool.submit(timing_offset, corner, code, lead, "after")
+        offsets = {key: future.result() for key, future in known.items()}
+        offset_after, _ = after.result()
+        run_load, cal_load = loads[False].result(), loads[True].result()
 
-    spice.report({
-        "offset_before_ps": offsets["before"] * 1e12,
-        "offset_after_ps": offsets["after"] * 1e12,
-        "offset_after_abs_ps": abs(offsets["after"]) * 1e12,
+    lowest, highest = offsets[0][0], offsets[TOP_CODE][0]
+    return {
+        "offset_before_ps": offsets[MID_CODE][0] * 1e12,
+        "offset_after_ps": offset_after * 1e12,
+        "offset_after_abs_ps": abs(offset_after) * 1e12,
         "trim_code": code,
-        "trim_end": int(code in (0, 2 ** BITS - 1)),
-        "trim_step_ps": (offsets["highest"] - offsets["lowest"]) / (2 ** BITS - 1) * 1e12,
-        "trim_range_low_ps": offsets["lowest"] * 1e12,
-        "trim_range_high_ps": offsets["highest"] * 1e12,
-        "fb_cap_run_ff": c_run * 1e15,
-        "fb_cap_cal_ff": c_cal * 1e15,
-        "fb_load_change_pct": (c_cal - c_run) / c_run * 100,
-    })
+        "trim_end": detector.trim_end(code),
+        "trim_step_ps": (highest - lowest) / TOP_CODE * 1e12,
+        "trim_range_low_ps": lowest * 1e12,
+        "trim_range_high_ps": highest * 1e12,
+        "ref_edge_trim_shift_ps": (offsets[TOP_CODE][1] - offsets[0][1]) * 1e12,
+        "fb_cap_run_ff": run_load["fbp"] * 1e15,
+        "fb_cap_cal_ff": cal_load["fbp"] * 1e15,
+        "fb_load_change_pct": (cal_load["fbp"] - run_load["fbp"]) / run_load["fbp"] * 100,
+        "ref_cap_imbalance_ff": (run_load["refp"] - run_load["refn"]) * 1e15,
+    }
+
+
+def main():
+    spice.report(figures(spice.corner_from_env()))
 
 
 if __name__ == "__main__":

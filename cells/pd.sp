@@ -5,8 +5,7 @@
 .subckt pd refc refp refn fbp fbn cal_en trim0 trim1 trim2 trim3 trim4 early late
 + vdd vss
 
-* refc is not used, because the comparator takes its clock from the replica
-* of the reference path.
+* refc is not used, because the clock leg splits refp and refn itself.
 
 * ----------------------------------------------------------------------------
 * Mode control
@@ -25,17 +24,17 @@ Nsfnp fbn  cal_en dn   vdd pmos_rvt l=25n nfin=1
 
 * calibration, reference into the same replica
 * The comparator decides later on a slow ring edge than on the sharp
-* reference edge. Two 30n gates in series slow and delay the reference until
-* both modes null at the same code, and they track the run switch over the
-* corners where one long gate does not.
-Nsrpn0 refp cal_en srp  vss nmos_rvt l=30n nfin=1   $ two in series, 30n: sets the calibration null on the run null
-Nsrpn1 srp  cal_en dp   vss nmos_rvt l=30n nfin=1
-Nsrpp0 refp calb   srp  vdd pmos_rvt l=30n nfin=1
-Nsrpp1 srp  calb   dp   vdd pmos_rvt l=30n nfin=1
-Nsrnn0 refn cal_en srn  vss nmos_rvt l=30n nfin=1
-Nsrnn1 srn  cal_en dn   vss nmos_rvt l=30n nfin=1
-Nsrnp0 refn calb   srn  vdd pmos_rvt l=30n nfin=1
-Nsrnp1 srn  calb   dn   vdd pmos_rvt l=30n nfin=1
+* reference edge. Two short gates in series slow and delay the reference
+* until both modes null at nearly the same code, and they track the run
+* switch over the corners better than one long gate.
+Nsrpn0 refp cal_en srp  vss nmos_rvt l=26n nfin=1   $ two in series, 26n: sets the calibration null on the run null
+Nsrpn1 srp  cal_en dp   vss nmos_rvt l=26n nfin=1
+Nsrpp0 refp calb   srp  vdd pmos_rvt l=26n nfin=1
+Nsrpp1 srp  calb   dp   vdd pmos_rvt l=26n nfin=1
+Nsrnn0 refn cal_en srn  vss nmos_rvt l=26n nfin=1
+Nsrnn1 srn  cal_en dn   vss nmos_rvt l=26n nfin=1
+Nsrnp0 refn calb   srn  vdd pmos_rvt l=26n nfin=1
+Nsrnp1 srn  calb   dn   vdd pmos_rvt l=26n nfin=1
 
 * calibration, ring feedback parked on the dummy
 Nsdpn fbp  cal_en yp   vss nmos_rvt l=25n nfin=1   $ copy of the run switch for an equal fb load
@@ -47,7 +46,6 @@ Nsdnp fbn  calb   yn   vdd pmos_rvt l=25n nfin=1
 * Replicas of the mux paths
 * ----------------------------------------------------------------------------
 Xdat  dp   dn   refp refn vss  vdd  dap dan vdd vss inj_mux
-Xclk  vss  vdd  refp refn vdd  vss  ckp ckn vdd vss inj_mux
 
 * dummy behind the parking switch, loaded like the comparator inputs
 Xdum  yp   yn   refp refn vss  vdd  yap yan vdd vss inj_mux
@@ -57,28 +55,46 @@ Ngdn  vss  yan  vss  vss nmos_lvt l=20n nfin=2
 * The dummy floats in run mode and stops the operating point, so it is
 * parked at vss through a copy of the calibration switch, which also gives
 * it the off switch that the data node carries.
-Nhpn0 vss  calb   hp   vss nmos_rvt l=30n nfin=1   $ copy of the calibration switch
-Nhpn1 hp   calb   yp   vss nmos_rvt l=30n nfin=1
-Nhpp0 vss  cal_en hp   vdd pmos_rvt l=30n nfin=1
-Nhpp1 hp   cal_en yp   vdd pmos_rvt l=30n nfin=1
-Nhnn0 vss  calb   hn   vss nmos_rvt l=30n nfin=1
-Nhnn1 hn   calb   yn   vss nmos_rvt l=30n nfin=1
-Nhnp0 vss  cal_en hn   vdd pmos_rvt l=30n nfin=1
-Nhnp1 hn   cal_en yn   vdd pmos_rvt l=30n nfin=1
+Nhpn0 vss  calb   hp   vss nmos_rvt l=26n nfin=1   $ copy of the calibration switch
+Nhpn1 hp   calb   yp   vss nmos_rvt l=26n nfin=1
+Nhpp0 vss  cal_en hp   vdd pmos_rvt l=26n nfin=1
+Nhpp1 hp   cal_en yp   vdd pmos_rvt l=26n nfin=1
+Nhnn0 vss  calb   hn   vss nmos_rvt l=26n nfin=1
+Nhnn1 hn   calb   yn   vss nmos_rvt l=26n nfin=1
+Nhnp0 vss  cal_en hn   vdd pmos_rvt l=26n nfin=1
+Nhnp1 hn   cal_en yn   vdd pmos_rvt l=26n nfin=1
 
 * ----------------------------------------------------------------------------
-* Clock and trim
+* Clock leg
+* ----------------------------------------------------------------------------
+* The clock has a private split of refp and refn, so the trim bank loads
+* neither reference line and both carry the same inverter. It is split from
+* refp and not taken from refc, so that it also moves when the open window
+* loads refp and delays the injected edge, which calibration never sees
+* because it runs with the window closed.
+Nkp1  kpb  refp vdd  vdd pmos_slvt l=20n nfin=12   $ slvt and wide: the leg's delay must fit the trim range
+Nkn1  kpb  refp vss  vss nmos_slvt l=20n nfin=12
+Nkp2  kp   kpb  vdd  vdd pmos_slvt l=20n nfin=16   $ a larger driver loads kpb and comes later
+Nkn2  kp   kpb  vss  vss nmos_slvt l=20n nfin=16
+Nkp3  knb  refn vdd  vdd pmos_slvt l=20n nfin=12   $ copy of the refp leg
+Nkn3  knb  refn vss  vss nmos_slvt l=20n nfin=12
+Nkp4  kn   knb  vdd  vdd pmos_slvt l=20n nfin=16
+Nkn4  kn   knb  vss  vss nmos_slvt l=20n nfin=16
+Xclk  vss  vdd  kp   kn   vdd  vss  ckp ckn vdd vss inj_mux
+
+* ----------------------------------------------------------------------------
+* Trim
 * ----------------------------------------------------------------------------
 * The replica output clocks the comparator with no buffer, because every
 * buffer stage would add to the aperture that the trim must cancel.
 * Trim devices are pmos gates on the clock with the trim bit on source and
 * drain. A high bit keeps the channel on over the lower part of the rising
 * edge, where the tail turns on, and a low bit leaves only the overlap.
-Nt0   trim0 ckp trim0 vdd pmos_rvt l=20n nfin=4    $ 4 fins a step for about 0.3 ps
-Nt1   trim1 ckp trim1 vdd pmos_rvt l=20n nfin=8
-Nt2   trim2 ckp trim2 vdd pmos_rvt l=20n nfin=16
-Nt3   trim3 ckp trim3 vdd pmos_rvt l=20n nfin=32
-Nt4   trim4 ckp trim4 vdd pmos_rvt l=20n nfin=64
+Nt0   trim0 ckp trim0 vdd pmos_lvt l=20n nfin=3    $ lvt: a step of 0.2 ps for less overlap at code 0
+Nt1   trim1 ckp trim1 vdd pmos_lvt l=20n nfin=6
+Nt2   trim2 ckp trim2 vdd pmos_lvt l=20n nfin=12
+Nt3   trim3 ckp trim3 vdd pmos_lvt l=20n nfin=24
+Nt4   trim4 ckp trim4 vdd pmos_lvt l=20n nfin=48
 
 * ----------------------------------------------------------------------------
 * StrongARM comparator
@@ -133,4 +149,8 @@ Cw19 srp  vss {cwire}
 Cw20 srn  vss {cwire}
 Cw21 hp   vss {cwire}
 Cw22 hn   vss {cwire}
+Cw23 kpb  vss {cwire}
+Cw24 kp   vss {cwire}
+Cw25 knb  vss {cwire}
+Cw26 kn   vss {cwire}
 .ends pd
