@@ -20,7 +20,7 @@ LOCAL_CORNERS = {
 CWIRE = 0.15e-15
 REF_PERIOD = 4e-9
 OUTPUT_LOAD = 10e-15
-PRESCALED_LOAD = 2e-15
+LOGIC_LOAD = 2e-15
 PORTS = ("ref_in cb0 cb1 cb2 cb3 cb4 trim0 trim1 trim2 trim3 trim4 ring_en inj_en align cp_en "
          "boost fup fdn vf_preset cal_en pre_rstb i ib q qb pre_clk ref_clk early late miss vfine "
          "vdd 0")
@@ -183,9 +183,11 @@ def bench_body(corner, setting):
     lines += ["", "* core and output loads", f"Xcore {PORTS} cirmo_core"]
     for name in ("i", "ib", "q", "qb"):
         lines.append(f"Cload_{name} {name} 0 {OUTPUT_LOAD}")
-    # pre_clk carries the divider bench's load. With only its driver's drains on
-    # it, its edges overshot the supply and stopped the transient at ff.
-    lines.append(f"Cload_pre_clk pre_clk 0 {PRESCALED_LOAD}")
+    # pre_clk and miss carry the divider bench's load on pre_clk. With only their
+    # drivers' drains on them, their edges overshot the supply and stopped the
+    # transient at ff.
+    for name in ("pre_clk", "miss"):
+        lines.append(f"Cload_{name} {name} 0 {LOGIC_LOAD}")
     if setting.vfine_forced is not None:
         lines += ["", "* fine input held for an open-loop run",
                   f"Vfine vfine_src 0 pwl(0 0 {RAMP} {setting.vfine_forced})",
