@@ -123,19 +123,23 @@ three muxes) and the rest in the blocks above with their four output buffers.
 4 Characteristics
 =================
 
-The figures below come from the CI sign-off run (``signoff run signoff/cirmo.toml``) of
-the commit that this sheet describes, on the transistor schematic at the three corners of
-the locked limits: tt (0.70 V, 25 C), ss (0.665 V, 125 C, R and C +20%) and ff (0.735 V,
--40 C, R and C -20%). The loop figures come from the cycles after the gear change to
-tracking.
+The figures below come from one whole CI run (``.ci/run``, which runs ``signoff run
+signoff/cirmo.toml``) on a clean clone of commit 2f3e3f4, on the transistor schematic at
+the three corners of the locked limits: tt (0.70 V, 25 C), ss (0.665 V, 125 C, R and C
++20%) and ff (0.735 V, -40 C, R and C -20%). The loop figures come from the cycles after
+the gear change to tracking, on I and on Q, and the worse of the two stands. Sections 4.2
+to 4.4 keep the figures of the earlier run of commit 2b5b633 where this run did not change
+them.
 
 4.1 Closed loop
 ---------------
 
-The loop bench finds the band and fine voltage on the whole core with injection off, runs
-the detector's calibration search, places the reference 17 ps of edge error from the
-ring's own edge, and runs 61 reference cycles with the fine input set 17 ps of edge error
-a cycle from lock.
+The loop bench finds the band and fine voltage on the ring's own deck, calibrates the
+detector's trim in the whole core with cal_en high, sets the fine input 15 to 20 ps of
+edge error a cycle from lock, places the reference from the free-running ring's phase, and
+runs 53 reference cycles (18 in the acquisition gear, 34 in tracking).
+
+The table gives the figures of that run.
 
 .. list-table::
    :header-rows: 1
@@ -145,35 +149,35 @@ a cycle from lock.
      - ss
      - ff
    * - Band code, trim code
-     - 15, 12
-     - 23, 14
-     - not reached
-   * - First injected error (ps)
-     - 26.6
-     - 25.6
-     - not reached
-   * - Locked cycles at the end (at least 16)
-     - lost lock
+     - 14, 17
+     - 22, 20
+     - 9, 17
+   * - Start error a cycle, first injected error (ps)
+     - 16.9, 30.5
+     - 17.4, 28.5
+     - 18.1, -46.0
+   * - Locked cycles at the end, worse of I and Q (at least 16)
      - 32
-     - not reached
-   * - Static phase error (ps, at most 3.5 at ss)
+     - 32
+     - no lock
+   * - Static phase error, I and Q (ps, at most 3.5 at ss)
+     - 5.05, 1.50
+     - 3.50, 8.64
      - no value
-     - 1.49
-     - no value
-   * - Reference spur (dBc, at most -35)
-     - no value
-     - -33.7
+   * - Reference spur, I and Q (dBc, at most -35)
+     - -42.3, -34.97
+     - -28.07, -28.10
      - no value
    * - Core power (mW, at most 20 at tt)
-     - no value
-     - 0.196
+     - 0.227
+     - 0.198
      - no value
 
-At tt the loop acquired from 26.6 ps to 0 ps in 26 cycles. After the change to the
-tracking gear the injected-edge error alternated in sign each cycle and grew from 0.3 ps
-to 3 ps within ten cycles, with the pump's decisions unchanged, and the ring then slipped
-a period every second cycle. At ff the closed-loop transient stopped on its time step at a
-reference edge under both integration methods. Both are listed as unmet.
+At tt and ss the loop locked and held every tracking cycle. The injected edge settles a few
+ps from its straight-line prediction, because the window still moves the replaced feedback
+edge (by 4.7 to 6.0 ps in the injection bench), so the static error and the spur miss.
+At ff the ring slipped and fell back every 14 cycles with misses, and the bench stopped
+before its lock figures, because its spur measurement found the ring off frequency.
 
 4.2 Ring
 --------
@@ -312,9 +316,10 @@ at ss and 125 C, which is about a third of a tracking packet with the present fi
 5 Simulation time
 =================
 
-The core holds 673 transistor instances. The closed-loop transient at ss took 122,766
-time points and 1,466 s of CPU (11.9 ms a point) in the CI sign-off run, with the other
-benches sharing the cores, and the whole loop bench took about 50 minutes of wall time.
+The core holds 673 transistor instances, and one time point of its transient costs 16 to
+23 ms of CPU. In the CI run of commit 2f3e3f4 the loop bench took 3,702 s of CPU at tt and
+3,614 s at ss, of which the closed-loop transient took 2,476 s and 2,413 s for 106,670
+time points. The README records the wall and CPU time of the whole run.
 
 6 Open items
 ============
