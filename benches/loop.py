@@ -14,7 +14,8 @@ TARGET_HZ       = 16 / REF_PERIOD
 START_ERROR     = 17e-12
 START_RANGE     = (15e-12, 20e-12)
 ACQUISITION_REFS = 18
-TRACKING_REFS   = 34
+TRACKING_REFS   = 21
+WINDOW          = measure.WINDOW
 MAX_STEP        = 2e-12
 
 
@@ -88,10 +89,22 @@ def start_setting(corner, tune, trim):
                                 f"{START_RANGE[0] * 1e12:.0f} to {START_RANGE[1] * 1e12:.0f} ps")
 
 
-def report_phase(name, figures):
-    spice.report({f"locked_refs_{name}": figures.locked_refs,
-                  f"static_error_{name}_ps": figures.static_error * 1e12,
-                  f"spur_{name}_dbc": figures.spur_dbc})
+FIGURE_NAMES = {"locked_refs": ("locked_refs{}", 1), "static_error": ("static_error{}_ps", 1e12),
+                "spur_dbc": ("spur{}_dbc", 1)}
+
+
+def report_figure(figure, phase, value):
+    name, scale = FIGURE_NAMES[figure]
+    spice.report({name.format("" if phase is None else f"_{phase}"): value * scale})
+
+
+def measured(failures, name, compute):
+    """compute(), or None with its reason kept, so that later figures still print."""
+    try:
+        return compute()
+    except (spice.SimulationError, ValueError, IndexError) as error:
+        failures.append(f"{name}: {error}")
+        return None
 
 
 def main():
@@ -125,37 +138,46 @@ def main():
     spice.report({"gear_retries": int(run.retried), "time_points": len(t),
                   "loop_cpu_s": loop_cpu, "point_cost_ms": 1e3 * loop_cpu / len(t)})
 
+    # Every figure is printed as soon as it is known, and a figure that cannot be
+    # computed stops the bench only after all the others are out.
+    failures = []
     i_edges = differential_edges(data, "v(i)", "v(ib)")
     q_edges = differential_edges(data, "v(q)", "v(qb)")
     ref_edges = measure.crossings(t, data["v(ref_in)"], vdd / 2, +1)
-    ref_falls = measure.crossings(t, data["v(ref_in)"], vdd / 2, -1)
-    if ref_falls.size < ref_edges.size:
-        raise spice.SimulationError("the run ends before the last reference edge falls")
-    misses = np.interp(ref_falls[:ref_edges.size] + 100e-12, t, data["v(miss)"]) > vdd / 2
+    misses = measured(failures, "misses", lambda: miss_flags(data, ref_edges, vdd))
 
-    # the plot first, so that a run which loses lock still shows how
-    errors = measure.injected_errors(i_edges, ref_edges)
-    plots.lock_transient(errors, corner.folder / "lock_transient.png",
-                         f"loop bench at {corner.name}")
-    spice.report({"first_error_ps": errors.errors[errors.refs >= FIRST_WINDOW][0] * 1e12})
+    # power over the last whole reference cycles of tracking
+    measured(failures, "power", lambda: spice.report({
+        "power_mw": measure.average_power_mw(t, -data["i(Vdd)"], vdd,
+                                             ref_edges[-WINDOW - 1], ref_edges[-1])}))
 
     # figures from the tracking gear, after boost has dropped, on I and on Q
     first_tracking = 1 + ACQUISITION_REFS + 1
-    phases = {}
-    for name, edges in (("i", i_edges), ("q", q_edges)):
-        phases[name] = measure.phase_figures(edges, ref_edges, misses, first_tracking,
-                                             REF_PERIOD, name.upper())
-        report_phase(name, phases[name])
-    worse = measure.worse_of_phases(phases["i"], phases["q"])
-    last = ref_edges[-33]
-    power = measure.average_power_mw(t, -data["i(Vdd)"], vdd, last, t[-1])
-    spice.report({
-        "locked_refs": worse.locked_refs,
-        "static_error_ps": worse.static_error * 1e12,
-        "spur_dbc": worse.spur_dbc,
-        "power_mw": power,
-        "bench_cpu_s": child_cpu() - cpu_start,
-    })
+    _, phase_failures = measure.report_phases({"i": i_edges, "q": q_edges}, ref_edges, misses,
+                                              first_tracking, REF_PERIOD, report_figure)
+    failures += phase_failures
+
+    # the plot also for a run that loses lock, to show how
+    errors = measured(failures, "injected errors",
+                      lambda: measure.injected_errors(i_edges, ref_edges))
+    if errors is not None:
+        plots.lock_transient(errors, corner.folder / "lock_transient.png",
+                             f"loop bench at {corner.name}")
+        measured(failures, "first error", lambda: spice.report(
+            {"first_error_ps": errors.errors[errors.refs >= FIRST_WINDOW][0] * 1e12}))
+
+    spice.report({"bench_cpu_s": child_cpu() - cpu_start})
+    if failures:
+        raise spice.SimulationError("; ".join(failures))
+
+
+def miss_flags(data, ref_edges, vdd):
+    """The miss output read 100 ps after each falling reference edge."""
+    t = data["time"]
+    ref_falls = measure.crossings(t, data["v(ref_in)"], vdd / 2, -1)
+    if ref_falls.size < ref_edges.size:
+        raise spice.SimulationError("the run ends before the last reference edge falls")
+    return np.interp(ref_falls[:ref_edges.size] + 100e-12, t, data["v(miss)"]) > vdd / 2
 
 
 def child_cpu():

@@ -13,9 +13,12 @@ SAMPLE_AFTER = 500e-12
 
 # A noiseless transient repeats one decision every cycle once the first has
 # settled, so a calibration step counts 3 cycles after 1 and not the logic's
-# 16. The count is odd, so a step never ties at half.
-SETTLE_REFS  = 1
-COUNT_REFS   = 3
+# 16. The count is odd, so a step never ties at half. A step of the whole core
+# costs about 35 s of CPU a cycle, so the core deck counts the one cycle that
+# follows the settling one.
+SETTLE_REFS      = 1
+COUNT_REFS       = 3
+CORE_COUNT_REFS  = 1
 
 
 class Step(NamedTuple):
@@ -182,7 +185,7 @@ def core_trim_search(corner, setting, run=spice.run):
     the logic's, one deck a step. Returns Search(code, steps), each step with
     the decisions that it counted."""
     vfine = setting.vfine_forced if setting.vfine_forced is not None else setting.vfine_start
-    refs = SETTLE_REFS + COUNT_REFS
+    refs = SETTLE_REFS + CORE_COUNT_REFS
     samples = sample_times(setting.ref_delay, refs)
     stop = samples[-1] + 100e-12
 

@@ -166,8 +166,12 @@ def spur_dbc(edges, ref_period, cycles=32):
 
 
 # ----------------------------------------------------------------------------
-# Worse of I and Q
+# Figures of I and Q
 # ----------------------------------------------------------------------------
+
+WINDOW = 16
+PHASE_FIGURES = ("locked_refs", "static_error", "spur_dbc")
+
 
 class PhaseFigures(NamedTuple):
     locked_refs: int
@@ -175,17 +179,18 @@ class PhaseFigures(NamedTuple):
     spur_dbc: float
 
 
-def phase_figures(edges, ref_edges, misses, first, ref_period, name):
-    """Locked cycles, static error and spur of one output phase.
+class PhaseCycles(NamedTuple):
+    errors: np.ndarray
+    refs: np.ndarray
+    periods: np.ndarray
+    edges: np.ndarray
+    ref_edges: np.ndarray
 
-    Cycles from reference edge first on are counted; misses is indexed by
-    reference edge, as the miss flag read after each falling reference edge.
-    """
+
+def phase_cycles(edges, ref_edges, first, name):
+    """Injected errors and periods of one output phase from reference edge first on."""
     edges = _increasing(edges, f"{name} edges")
     ref_edges = _increasing(ref_edges, "ref_edges")
-    misses = _vector(misses, "misses")
-    if misses.size != ref_edges.size:
-        raise ValueError(f"{misses.size} miss samples for {ref_edges.size} reference edges")
     if not 0 <= first < ref_edges.size - 1:
         raise ValueError(f"first cycle {first} is outside the {ref_edges.size} reference edges")
 
@@ -194,11 +199,31 @@ def phase_figures(edges, ref_edges, misses, first, ref_period, name):
     keep = (refs >= first) & (refs < periods.size)
     if not np.any(keep):
         raise ValueError(f"{name}: no injected edge from cycle {first} on")
-    cycles = refs[keep]
-    locked = locked_refs(errors[keep], periods[cycles], misses[cycles])
-    static = static_error(errors[keep])
-    spur = spur_dbc(edges[edges >= ref_edges[first]], ref_period)
-    return PhaseFigures(locked, static, spur)
+    return PhaseCycles(errors[keep], refs[keep], periods[refs[keep]],
+                       edges[edges >= ref_edges[first]], ref_edges)
+
+
+def phase_figure(figure, cycles, misses, ref_period, window=WINDOW):
+    """One figure of a phase; misses is indexed by reference edge, as the miss flag
+    read after each falling reference edge."""
+    if figure == "locked_refs":
+        misses = _vector(misses, "misses")
+        if misses.size != cycles.ref_edges.size:
+            raise ValueError(f"{misses.size} miss samples for {cycles.ref_edges.size} "
+                             f"reference edges")
+        return locked_refs(cycles.errors, cycles.periods, misses[cycles.refs])
+    if figure == "static_error":
+        return static_error(cycles.errors, window)
+    if figure == "spur_dbc":
+        return spur_dbc(cycles.edges, ref_period, window)
+    raise ValueError(f"{figure!r} is not a figure of a phase")
+
+
+def phase_figures(edges, ref_edges, misses, first, ref_period, name, window=WINDOW):
+    """Locked cycles, static error and spur of one output phase."""
+    cycles = phase_cycles(edges, ref_edges, first, name)
+    return PhaseFigures(*(phase_figure(figure, cycles, misses, ref_period, window)
+                          for figure in PHASE_FIGURES))
 
 
 def worse_of_phases(i_figures, q_figures):
@@ -209,6 +234,46 @@ def worse_of_phases(i_figures, q_figures):
     return PhaseFigures(min(i_figures.locked_refs, q_figures.locked_refs),
                         max(i_figures.static_error, q_figures.static_error),
                         max(i_figures.spur_dbc, q_figures.spur_dbc))
+
+
+def report_phases(phases, ref_edges, misses, first, ref_period, report, window=WINDOW):
+    """Each figure of each phase, reported as soon as it is known, then the worse of them.
+
+    phases maps a phase name to its edges; report(figure, phase, value) is called
+    once a figure, with phase None for the worse. A figure that cannot be computed
+    leaves the others to be reported, and its reason is returned in the list of
+    failures, which the caller must treat as a failed bench."""
+    values = {}
+    failures = []
+    for name, edges in phases.items():
+        try:
+            cycles = phase_cycles(edges, ref_edges, first, name)
+        except ValueError as error:
+            failures.append(f"{name}: {error}")
+            continue
+        for figure in PHASE_FIGURES:
+            try:
+                value = phase_figure(figure, cycles, misses, ref_period, window)
+            except ValueError as error:
+                failures.append(f"{figure} of {name}: {error}")
+                continue
+            if not np.isfinite(value):
+                failures.append(f"{figure} of {name}: {value} is not a figure")
+                continue
+            values[figure, name] = value
+            report(figure, name, value)
+
+    # worse of the phases, where every phase has the figure
+    pick = {"locked_refs": min, "static_error": max, "spur_dbc": max}
+    worse = {}
+    for figure in PHASE_FIGURES:
+        known = [values[figure, name] for name in phases if (figure, name) in values]
+        if phases and len(known) == len(phases):
+            worse[figure] = pick[figure](known)
+            report(figure, None, worse[figure])
+    if not phases:
+        failures.append("no phase to measure")
+    return worse, failures
 
 
 # ----------------------------------------------------------------------------

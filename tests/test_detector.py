@@ -283,7 +283,7 @@ class FakeCore:
         code = sum(1 << bit for bit in range(5)
                    if re.search(rf"^Vtrim{bit} trim{bit} 0 pwl", body, re.MULTILINE))
         early = int(code > self.null)
-        refs = detector.SETTLE_REFS + detector.COUNT_REFS
+        refs = detector.SETTLE_REFS + detector.CORE_COUNT_REFS
         pattern = [early] * refs
         if self.first_wrong:
             pattern[0] = 1 - early
@@ -304,7 +304,7 @@ def test_core_search_finds_the_code_and_skips_the_settling_cycle(tmp_path, null)
     search = detector.core_trim_search(corner(tmp_path), loopdeck.Setting(coarse=16), run=fake)
     assert search.code == null
     assert len(search.steps) == 5
-    assert all(len(step.decisions) == detector.COUNT_REFS for step in search.steps)
+    assert all(len(step.decisions) == detector.CORE_COUNT_REFS for step in search.steps)
 
 
 def test_core_search_deck_calibrates_with_injection_and_pump_off(tmp_path):
