@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 import sys
 
-from cirmo import pump_measure, spice
+from cirmo import benchdeck, pump_measure, spice
 
 REF_PERIOD   = 4e-9
 EDGE         = 18e-12
@@ -24,20 +24,7 @@ TAIL_REFS    = 2
 # Bench circuit
 # ----------------------------------------------------------------------------
 
-CIRCUIT = """
-.subckt bench_inv a y vdd vss
-Nn y a vss vss nmos_rvt l=20n nfin=2
-Np y a vdd vdd pmos_rvt l=20n nfin=2
-.ends bench_inv
-
-.subckt bench_drive src out vdd vss
-Rs  src in {1k*rscale}
-Xa  in  mid vdd vss bench_inv
-Xb  mid out vdd vss bench_inv
-Cw1 in  vss {cwire}
-Cw2 mid vss {cwire}
-.ends bench_drive
-
+CIRCUIT = benchdeck.DRIVERS + """
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from cirmo import measure, ring_measure, spice
+from cirmo import benchdeck, measure, ring_measure, spice
 
 CODES        = range(32)
 FINE_LOW     = 0.20
@@ -15,8 +15,6 @@ FINE_MID     = 0.35
 FINE_HIGH    = 0.50
 FINE_LEVELS  = (FINE_LOW, FINE_MID, FINE_HIGH)
 TARGET       = 4.0e9
-EDGE         = 18e-12
-EN_RISE      = 150e-12
 SWEEP_START  = 3.0e-9
 SEGMENT      = 2.0e-9
 SEGMENT_SETTLE = 0.4e-9
@@ -33,91 +31,6 @@ SAVED        = ["v(i)", "v(ib)", "v(q)", "v(qb)", "i(vring)"]
 # Bench circuit
 # ----------------------------------------------------------------------------
 
-# The ring has its own supply so that its power is read apart from the bias,
-# the buffers and the drivers. Static controls come through real drivers, and
-# stage 2 carries an inj_mux in place of the detector's feedback replica.
-CIRCUIT = """
-.subckt bench_inv a y vdd vss
-Nn  y a vss vss nmos_rvt l=20n nfin=2
-Np  y a vdd vdd pmos_rvt l=20n nfin=2
-.ends bench_inv
-
-.subckt bench_drive src out vdd vss
-Rs  src in {{1k*rscale}}
-Xa  in  mid vdd vss bench_inv
-Xb  mid out vdd vss bench_inv
-Cw1 in  vss {{cwire}}
-Cw2 mid vss {{cwire}}
-.ends bench_drive
-
-* supplies, ramped from zero
-Vdd   vdd  0 pwl(0 0 100p {{vdd}})
-Vring vdr  0 pwl(0 0 100p {{vdd}})
-Vss   vss  0 0
-
-* static controls
-Vhi   hi   0 pwl(0 0 100p {{vdd}})
-Ven   ensrc 0 pwl(0 0 {en_start} 0 {en_end} {{vdd}})
-Xden  ensrc ring_en vdd vss bench_drive
-Xdrp  vss  refp vdd vss bench_drive
-Xdrn  hi   refn vdd vss bench_drive
-Xdsl  vss  sel  vdd vss bench_drive
-Xdsb  hi   selb vdd vss bench_drive
-{code_lines}
-
-* fine input
-Vfine vfsrc 0 {vfine}
-Rfine vfsrc vfine {{10k*rscale}}
-
-* device under test
-Xbias vfine ring_en vbn vfn vbp vdd vss bias
-Xring refp refn sel selb cb0 cb1 cb2 cb3 cb4 vbn vfn p1 n1 p2 n2 vdr vss ring
-Xpd   n2 p2 refp refn vss vdd pdp pdn vdd vss inj_mux
-
-* outputs
-Xbi   p1 i  vdd vss out_buf
-Xbib  n1 ib vdd vss out_buf
-Xbq   p2 q  vdd vss out_buf
-Xbqb  n2 qb vdd vss out_buf
-Cli   i  vss {{10f*cscale}}
-Clib  ib vss {{10f*cscale}}
-Clq   q  vss {{10f*cscale}}
-Clqb  qb vss {{10f*cscale}}
-
-Cw1 refp vss {{cwire}}
-Cw2 refn vss {{cwire}}
-Cw3 sel  vss {{cwire}}
-Cw4 selb vss {{cwire}}
-Cw5 vbn  vss {{cwire}}
-Cw6 vfn  vss {{cwire}}
-Cw7 vbp  vss {{cwire}}
-Cw8 p1   vss {{cwire}}
-Cw9 n1   vss {{cwire}}
-Cw10 p2  vss {{cwire}}
-Cw11 n2  vss {{cwire}}
-Cw12 pdp vss {{cwire}}
-Cw13 pdn vss {{cwire}}
-
-.tran {step} {stop} 0 {step} uic
-"""
-
-# No .ic and no operating point: uic starts every node at zero with the
-# supplies, and the supplies and ring_en then ramp, so each run shows that the
-# ring starts from power-up.
-
-
-def ring_assembly():
-    """core/ring.sp without its includes, since signoff supplies the cells."""
-    text = (spice.ROOT / "core" / "ring.sp").read_text()
-    return "\n".join(line for line in text.splitlines()
-                     if not line.lower().startswith(".include"))
-
-
-def code_source(bit, code):
-    level = "hi" if code >> bit & 1 else "vss"
-    return f"Rcb{bit} {level} cb{bit} {{1k*rscale}}"
-
-
 def stepped_source(bit, vdd):
     """Code bit that follows codes 0 to 31, one segment each, through the same 1 kOhm."""
     points, level = ["0 0"], 0
@@ -132,10 +45,8 @@ def stepped_source(bit, vdd):
 
 
 def bench_body(code_lines, vfine, step, stop):
-    body = CIRCUIT.format(en_start=f"{EN_RISE:.4g}", en_end=f"{EN_RISE + EDGE:.4g}",
-                          code_lines="\n".join(code_lines), vfine=f"{vfine:.4f}",
-                          step=f"{step:.3g}", stop=f"{stop:.4g}")
-    return ring_assembly() + "\n" + body
+    """Ring deck with the ring on its own supply, so its power is read apart."""
+    return benchdeck.ring(code_lines, vfine, step, stop, own_supply=True)
 
 
 # ----------------------------------------------------------------------------
@@ -155,7 +66,7 @@ def sweep(corner):
     jobs = []
     for vfine in FINE_LEVELS:
         name = f"sweep_f{int(round(vfine * 100)):02d}"
-        lines = [stepped_source(bit, corner.vdd) for bit in range(5)]
+        lines = [stepped_source(bit, corner.vdd) for bit in range(benchdeck.CODE_BITS)]
         jobs.append((corner, name, bench_body(lines, vfine, SWEEP_STEP, SWEEP_STOP),
                      SWEEP_STOP, SAVED))
     start = child_cpu()
@@ -201,9 +112,9 @@ def main():
 
     write_table(corner, table)
 
-    lines = [code_source(bit, code) for bit in range(5)]
-    run = spice.run(corner, "quadrature", bench_body(lines, vfine, IQ_STEP, IQ_STOP),
-                    tstop=IQ_STOP, save=SAVED)
+    # quadrature run with vfine to the nearest 0.1 mV
+    body = bench_body(benchdeck.static_code(code), round(vfine, 4), IQ_STEP, IQ_STOP)
+    run = spice.run(corner, "quadrature", body, tstop=IQ_STOP, save=SAVED)
     data = run.data
     time = data["time"]
     ring_measure.settled_period(time, data["v(i)"], data["v(ib)"], IQ_SETTLE, "quadrature")

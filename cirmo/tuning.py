@@ -3,23 +3,17 @@
 # ----------------------------------------------------------------------------
 from typing import NamedTuple
 
-import numpy as np
+from cirmo import benchdeck, ring_measure, spice
 
-from cirmo import measure, spice
-
-BITS        = 5
 FINE_LOW    = 0.20
 FINE_MID    = 0.35
 FINE_HIGH   = 0.50
 FINE_STEP   = 0.10
 TOLERANCE   = 0.005
-EN_RISE     = 150e-12
-EDGE        = 18e-12
 STOP        = 3.2e-9
 SETTLE      = 1.0e-9
 MAX_STEP    = 2e-12
 MIN_PERIODS = 3
-DRIFT       = 0.005
 SAVED       = ["v(i)", "v(ib)"]
 
 
@@ -27,107 +21,6 @@ class Tuning(NamedTuple):
     code: int
     vfine: float
     gain: float
-
-
-# ----------------------------------------------------------------------------
-# Ring deck
-# ----------------------------------------------------------------------------
-
-# The ring with its bias, the four output buffers and the detector's dummy
-# mux, as on the ring bench. Static controls come through real drivers.
-CIRCUIT = """
-.subckt tune_inv a y vdd vss
-Nn  y a vss vss nmos_rvt l=20n nfin=2
-Np  y a vdd vdd pmos_rvt l=20n nfin=2
-.ends tune_inv
-
-.subckt tune_drive src out vdd vss
-Rs  src in {{1k*rscale}}
-Xa  in  mid vdd vss tune_inv
-Xb  mid out vdd vss tune_inv
-Cw1 in  vss {{cwire}}
-Cw2 mid vss {{cwire}}
-.ends tune_drive
-
-* supplies
-Vdd   vdd  0 pwl(0 0 100p {{vdd}})
-Vss   vss  0 0
-
-* static controls
-Vhi   hi    0 pwl(0 0 100p {{vdd}})
-Ven   ensrc 0 pwl(0 0 {en_start} 0 {en_end} {{vdd}})
-Xden  ensrc ring_en vdd vss tune_drive
-Xdrp  vss   refp    vdd vss tune_drive
-Xdrn  hi    refn    vdd vss tune_drive
-Xdsl  vss   sel     vdd vss tune_drive
-Xdsb  hi    selb    vdd vss tune_drive
-{code_lines}
-
-* fine input
-Vfine vfsrc 0 {vfine}
-Rfine vfsrc vfine {{10k*rscale}}
-
-* ring
-Xbias vfine ring_en vbn vfn vbp vdd vss bias
-Xring refp refn sel selb cb0 cb1 cb2 cb3 cb4 vbn vfn p1 n1 p2 n2 vdd vss ring
-Xpd   n2 p2 refp refn vss vdd pdp pdn vdd vss inj_mux
-
-* outputs
-Xbi   p1 i  vdd vss out_buf
-Xbib  n1 ib vdd vss out_buf
-Xbq   p2 q  vdd vss out_buf
-Xbqb  n2 qb vdd vss out_buf
-Cli   i  vss {{10f*cscale}}
-Clib  ib vss {{10f*cscale}}
-Clq   q  vss {{10f*cscale}}
-Clqb  qb vss {{10f*cscale}}
-
-Cw1  refp vss {{cwire}}
-Cw2  refn vss {{cwire}}
-Cw3  sel  vss {{cwire}}
-Cw4  selb vss {{cwire}}
-Cw5  vbn  vss {{cwire}}
-Cw6  vfn  vss {{cwire}}
-Cw7  vbp  vss {{cwire}}
-Cw8  p1   vss {{cwire}}
-Cw9  n1   vss {{cwire}}
-Cw10 p2   vss {{cwire}}
-Cw11 n2   vss {{cwire}}
-Cw12 pdp  vss {{cwire}}
-Cw13 pdn  vss {{cwire}}
-
-.options method=trap
-.tran {step} {stop} 0 {step} uic
-"""
-
-
-def ring_body(code, vfine):
-    """Deck of the ring at one code and fine voltage, from power-up."""
-    codes = []
-    for bit in range(BITS):
-        level = "hi" if code >> bit & 1 else "vss"
-        codes.append(f"Rcb{bit} {level} cb{bit} {{1k*rscale}}")
-    ring = "\n".join(line for line in (spice.ROOT / "core" / "ring.sp").read_text().splitlines()
-                     if not line.strip().lower().startswith(".include"))
-    return ring + "\n" + CIRCUIT.format(en_start=f"{EN_RISE:.4g}", en_end=f"{EN_RISE + EDGE:.4g}",
-                                        code_lines="\n".join(codes), vfine=f"{vfine:.5f}",
-                                        step=f"{MAX_STEP:.3g}", stop=f"{STOP:.4g}")
-
-
-def settled_frequency(data, label):
-    """Mean frequency of I after SETTLE, rejected if the period still drifts."""
-    edges = measure.crossings(data["time"], data["v(i)"] - data["v(ib)"], 0.0, "rising")
-    edges = edges[edges > SETTLE]
-    if edges.size < MIN_PERIODS + 1:
-        raise spice.SimulationError(f"{label}: {max(edges.size - 1, 0)} periods after settling, "
-                                    "the ring does not oscillate")
-    periods = np.diff(edges)
-    half = periods.size // 2
-    early, late = periods[:half].mean(), periods[half:].mean()
-    if abs(late - early) > DRIFT * late:
-        raise spice.SimulationError(f"{label}: period still drifts "
-                                    f"({early * 1e12:.2f} to {late * 1e12:.2f} ps)")
-    return 1 / periods.mean()
 
 
 # ----------------------------------------------------------------------------
@@ -144,7 +37,7 @@ def search(frequency, target_hz):
     is more than TOLERANCE away from the target.
     """
     code = 0
-    for bit in reversed(range(BITS)):
+    for bit in reversed(range(benchdeck.CODE_BITS)):
         trial = code | 1 << bit
         if frequency(trial, FINE_MID) <= target_hz:
             code = trial
@@ -191,8 +84,11 @@ def find_setting(corner, target_hz):
         key = (code, round(vfine, 5))
         if key not in seen:
             name = f"tune_{label}/c{code:02d}_v{vfine:.4f}"
-            run = spice.run(corner, name, ring_body(code, vfine), tstop=STOP, save=SAVED)
-            seen[key] = settled_frequency(run.data, name)
+            body = benchdeck.ring(benchdeck.static_code(code), vfine, MAX_STEP, STOP, trap=True)
+            data = spice.run(corner, name, body, tstop=STOP, save=SAVED).data
+            period = ring_measure.settled_period(data["time"], data["v(i)"], data["v(ib)"],
+                                                 SETTLE, name, MIN_PERIODS)
+            seen[key] = 1 / period
         return seen[key]
 
     return search(frequency, target_hz)
