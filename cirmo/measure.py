@@ -169,7 +169,7 @@ def spur_dbc(edges, ref_period, cycles=32):
 # Figures of I and Q
 # ----------------------------------------------------------------------------
 
-WINDOW = 16
+WINDOW = 32
 PHASE_FIGURES = ("locked_refs", "static_error", "spur_dbc")
 
 
