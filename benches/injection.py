@@ -5,12 +5,12 @@ import csv
 import math
 import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import replace
 
 import numpy as np
 
-from cirmo import injection, loopdeck, measure, spice, tuning
+from cirmo import benchdeck, injection, loopdeck, measure, ring_measure, spice, tuning
 from cirmo.loopdeck import Setting
 
 REF_FREQUENCIES = (175e6, 250e6, 275e6)
@@ -50,12 +50,15 @@ def deck(corner, name, setting, settled, pulses, stop, trim=TRIM, inj_en=1):
     """Whole core, loop open: pump off and the fine input held by a source.
 
     The fine source starts at its final value, because a ramp from zero
-    discharges the filter and pulls the ring's period for a few ns."""
+    discharges the filter and pulls the ring's period for a few ns. Only the
+    measured nodes are kept and KLU solves the matrix. Neither moves a time
+    point, and KLU moved the feedback edges of a window run by less than 0.1 fs."""
     vfine = setting.vfine
     options = Setting(coarse=setting.code, trim=trim, inj_en=inj_en, cp_en=0, boost=0,
                       vfine_start=vfine, settled=settled, max_step=MAX_STEP,
                       ref_pulses=tuple(pulses), align_release=ALIGN_RELEASE, stop=grid(stop),
-                      extra=[f"Vfine vfine_src 0 {vfine:.6f}", "Rfine vfine_src vfine 100"])
+                      extra=[f"Vfine vfine_src 0 {vfine:.6f}", "Rfine vfine_src vfine 100",
+                             ".options klu", ".save " + " ".join(SAVED)])
     body, end = loopdeck.bench_body(corner, options)
     return (corner, name, body, end, SAVED)
 
@@ -66,6 +69,11 @@ def alignment(period):
 
 def window_stop(period):
     return ALIGN_EDGE + 16 * period + 3 * period / 4 + TAIL
+
+
+def closed_stop(place):
+    """End of the window-closed run: the replaced edge may move by half a period."""
+    return place["open"] + place["period"] / 2 + GRID
 
 
 def reference_train(place, offsets):
@@ -210,36 +218,54 @@ class Bench:
         self.corner = corner
         self.failures = []
         self.points = 0
+        self.spent = []
 
     def note(self, label, error):
         self.failures.append(f"{label}: {error}")
         print(f"injection: {label}: {error}", file=sys.stderr, flush=True)
 
-    def each(self, labelled):
-        """Call each (label, function) pair; a failure is noted and gives None."""
+    def each(self, labelled, done=None):
+        """Call each (label, function) pair, in order where one process runs at a time.
+
+        A failure is noted and gives no result. done(label, result) is called
+        as each result comes in, so that a figure is printed once it is known,
+        and a failure there is noted by its own message."""
         def guarded(function):
             try:
                 return function(), None
             except (spice.SimulationError, ValueError) as error:
                 return None, str(error)
 
-        with ThreadPoolExecutor(max_workers=spice.workers()) as pool:
-            outcomes = list(pool.map(guarded, [function for _, function in labelled]))
         results = {}
-        for (label, _), (result, error) in zip(labelled, outcomes):
-            if error:
-                self.note(label, error)
-            else:
+        with ThreadPoolExecutor(max_workers=spice.workers()) as pool:
+            pending = {pool.submit(guarded, function): label for label, function in labelled}
+            for future in as_completed(pending):
+                label = pending[future]
+                result, error = future.result()
+                if error:
+                    self.note(label, error)
+                    continue
                 results[label] = result
+                if done is None:
+                    continue
+                try:
+                    done(label, result)
+                except (spice.SimulationError, ValueError) as failure:
+                    self.failures.append(str(failure))
+                    print(f"injection: {failure}", file=sys.stderr, flush=True)
         return results
 
     def simulate(self, job):
+        before = child_cpu()
         result = spice.run(*job)
         self.points += len(result.data["time"])
+        self.spent.append({"folder": job[0].folder.name, "run": job[1],
+                           "stop_ns": job[3] * 1e9, "points": len(result.data["time"]),
+                           "cpu_s": child_cpu() - before})
         return result
 
-    def runs(self, jobs):
-        return self.each([(label, lambda job=job: self.simulate(job)) for label, job in jobs])
+    def runs(self, jobs, done=None):
+        return self.each([(label, lambda job=job: self.simulate(job)) for label, job in jobs], done)
 
 
 def frequency_corner(corner, ref_frequency):
@@ -255,91 +281,60 @@ def write_rows(path, rows):
         writer.writerows(rows)
 
 
-def main():
-    corner = spice.corner_from_env()
-    bench = Bench(corner)
-    start = child_cpu()
-    corners = {f: frequency_corner(corner, f) for f in REF_FREQUENCIES}
+def ring_probe(corner, code, vfine):
+    """Ring frequency on the tuning deck, measured as tuning.find_setting measures it."""
+    name = f"tune/c{code:02d}_v{vfine:.4f}"
+    body = benchdeck.ring(benchdeck.static_code(code), vfine, tuning.MAX_STEP, tuning.STOP,
+                          trap=True)
+    data = spice.run(corner, name, body, tstop=tuning.STOP, save=tuning.SAVED).data
+    period = ring_measure.settled_period(data["time"], data["v(i)"], data["v(ib)"],
+                                         tuning.SETTLE, name, tuning.MIN_PERIODS)
+    return 1 / period
 
-    # band and fine voltage on the ring deck, bias settled at that voltage
-    # The reference is placed from the period measured in the core, so a ring
-    # a few tenths of a percent off target moves no figure.
-    settings = bench.each([(f, lambda f=f: tuning.find_setting(corners[f], 16 * f))
-                           for f in REF_FREQUENCIES])
-    for f, setting in settings.items():
-        spice.report({f"band_code_{tag(f)}": setting.code, f"vfine_{tag(f)}_v": setting.vfine,
-                      f"fine_gain_{tag(f)}_mhz_per_v": setting.gain / 1e6})
-    biases = bench.each([(f, lambda f=f: loopdeck.settle_bias(corners[f], settings[f].vfine,
-                                                              spice.run))
-                         for f in settings])
 
-    # window runs: alignment, then the first window with the reference held low
-    # The same deck with injection off gives the replaced edge with the window
-    # closed. The trim bank loads the feedback nodes, so the other trim code
-    # gets a window run of its own and its lead injection lands on its own edge.
-    jobs = []
-    for f in biases:
-        period = 1 / (16 * f)
-        cases = [(TRIM, 1), (TRIM, 0)] + ([(TRIM_OTHER, 1)] if f == TRIM_FREQUENCY else [])
-        for code, inj_en in cases:
-            jobs.append(((f, code, inj_en),
-                         deck(corners[f], f"window_trim{code}_inj{inj_en}", settings[f], biases[f],
-                              [alignment(period)], window_stop(period), code, inj_en)))
-    window_runs = bench.runs(jobs)
-    places = {}
-    for (f, code, inj_en), run in window_runs.items():
-        if not inj_en:
-            continue
-        try:
-            places[(f, code)] = placement(corner, run)
-        except (spice.SimulationError, ValueError) as error:
-            bench.note(f"window {tag(f)} trim {code}", error)
-    shifts = []
-    for f in REF_FREQUENCIES:
-        place, closed = places.get((f, TRIM)), window_runs.get((f, TRIM, 0))
-        if place is None or closed is None:
-            continue
-        spice.report({f"ring_{tag(f)}_ghz": 1e-9 / place["period"],
-                      f"ref_delay_{tag(f)}_ps": place["ref_delay"] * 1e12,
-                      f"runt_windows_{tag(f)}": place["runts"]})
-        try:
-            held = injection.same_edge(edges(closed.data, corner.vdd)["feedback"],
-                                       place["feedback"], place["open"], ALIGN_EDGE,
-                                       place["period"] / 2)
-        except ValueError as error:
-            bench.note(f"window load {tag(f)}", error)
-            continue
-        shifts.append(place["open"] - held)
-        spice.report({f"window_load_shift_{tag(f)}_ps": shifts[-1] * 1e12})
-    if (TRIM_FREQUENCY, TRIM_OTHER) in places and (TRIM_FREQUENCY, TRIM) in places:
-        moved = places[(TRIM_FREQUENCY, TRIM_OTHER)]["open"] - places[(TRIM_FREQUENCY, TRIM)]["open"]
-        spice.report({"trim_ring_shift_ps": moved * 1e12})
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
 
-    # injection transients, and the lead injection alone at the other trim code
-    jobs = []
-    for (f, code), place in places.items():
-        if code == TRIM:
-            pulses = reference_train(place, OFFSETS)
-            jobs.append(((f, "transfer"), deck(corners[f], "transfer", settings[f], biases[f],
-                                               pulses, pulses[-1][0] + TAIL)))
-        else:
-            pulses = reference_train(place, [])
-            jobs.append(((f, "trim"), deck(corners[f], f"lead_trim{code}", settings[f],
-                                           biases[f], pulses, pulses[-1][0] + TAIL, code)))
-    runs = bench.runs(jobs)
+class Figures:
+    """Per-frequency results, and each worst figure once every frequency has its part."""
 
-    steepest, rows = [], []
-    for f in REF_FREQUENCIES:
-        run = runs.get((f, "transfer"))
-        if run is None:
-            continue
+    def __init__(self, corner, corners, places, bench):
+        self.corner = corner
+        self.corners = corners
+        self.places = places
+        self.bench = bench
+        self.shifts = {}
+        self.steepest = {}
+        self.delays = {}
+        self.rows = {}
+
+    def closed(self, f, run):
+        place = self.places[(f, TRIM)]
+        held = injection.same_edge(edges(run.data, self.corner.vdd)["feedback"],
+                                   place["feedback"], place["open"], ALIGN_EDGE,
+                                   place["period"] / 2)
+        self.shifts[f] = place["open"] - held
+        spice.report({f"window_load_shift_{tag(f)}_ps": self.shifts[f] * 1e12})
+        if len(self.shifts) == len(REF_FREQUENCIES):
+            worst = injection.largest_magnitude([self.shifts[f] for f in REF_FREQUENCIES])
+            spice.report({"window_load_shift_ps": abs(worst) * 1e12})
+
+    def lead(self, code, run):
+        self.delays[code] = lead_delay(self.corner, run)
+        if len(self.delays) == 2:
+            spice.report({"trim_shift_ps": abs(self.delays[TRIM_OTHER] - self.delays[TRIM]) * 1e12})
+
+    def transfer(self, f, run):
+        if f == TRIM_FREQUENCY:
+            try:
+                self.lead(TRIM, run)
+            except spice.SimulationError as error:
+                self.bench.note(f"trim {TRIM}", error)
         label = tag(f)
-        try:
-            result = transfer(corners[f], run)
-        except (spice.SimulationError, ValueError) as error:
-            bench.note(f"transfer {label}", error)
-            continue
+        result = transfer(self.corners[f], run)
         windows = result["windows"]
+        self.rows[f] = landing_rows(f, result)
         held = [window for window in windows if window["ref_inside"]]
         good = [index for index, fault in enumerate(result["faults"]) if not fault]
         values = {f"injections_{label}": len(good), f"slipped_cycles_{label}": result["slipped"],
@@ -353,61 +348,172 @@ def main():
         faults = [(index, fault) for index, fault in enumerate(result["faults"]) if fault]
         if faults:
             index, fault = faults[0]
-            bench.note(f"transfer {label}", f"injection at {OFFSETS[index] * 1e12:+.0f} ps: {fault}")
+            raise ValueError(f"injection at {OFFSETS[index] * 1e12:+.0f} ps: {fault}")
+        slopes = injection.neighbour_slopes(result["errors"], result["delays"])
+        fitted = injection.fitted_slope(result["errors"], result["delays"])
+        self.steepest[f] = injection.largest_magnitude(slopes)
+        spice.report({f"transfer_slope_{label}": self.steepest[f], f"transfer_fit_{label}": fitted,
+                      f"error_min_{label}_ps": result["errors"].min() * 1e12,
+                      f"error_max_{label}_ps": result["errors"].max() * 1e12})
+        if len(self.steepest) == len(REF_FREQUENCIES):
+            worst = injection.largest_magnitude([self.steepest[f] for f in REF_FREQUENCIES])
+            spice.report({"transfer_slope": abs(worst)})
+
+    def missing(self):
+        """Each worst figure that was not printed, with its reason."""
+        if len(self.steepest) < len(REF_FREQUENCIES):
+            self.bench.note("transfer_slope", f"{len(self.steepest)} of {len(REF_FREQUENCIES)} "
+                            "frequencies gave a transfer")
+        if len(self.shifts) < len(REF_FREQUENCIES):
+            self.bench.note("window_load_shift_ps", f"{len(self.shifts)} of "
+                            f"{len(REF_FREQUENCIES)} frequencies gave a shift")
+        if len(self.delays) < 2:
+            self.bench.note("trim_shift_ps", "a lead injection gave no injected edge")
+
+
+def landing_rows(f, result):
+    rows = []
+    for index, window in enumerate(result["windows"]):
+        row = {"ring_ghz": 16 * f / 1e9, "window": index}
+        counted = index - 1
+        if 0 <= counted < OFFSETS.size:
+            row.update(offset_ps=OFFSETS[counted] * 1e12,
+                       error_ps=result["errors"][counted] * 1e12,
+                       delay_ps=result["delays"][counted] * 1e12,
+                       fault=result["faults"][counted])
+        else:
+            row.update(offset_ps=math.nan, error_ps=math.nan, delay_ps=math.nan, fault="")
+        row.update({key: value * 1e12 for key, value in window.items() if key != "ref_inside"})
+        row["ref_inside"] = window["ref_inside"]
+        rows.append(row)
+    return rows
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+def main():
+    corner = spice.corner_from_env()
+    bench = Bench(corner)
+    start = child_cpu()
+    corners = {f: frequency_corner(corner, f) for f in REF_FREQUENCIES}
+    spent = {}
+
+    def lap(part, since):
+        spent[part] = child_cpu() - since
+        return child_cpu()
+
+    # band and fine voltage on the ring deck, probes shared by the three searches
+    # The reference is placed from the period measured in the core, so a ring
+    # a few tenths of a percent off target moves no figure.
+    probes = injection.Probes(lambda code, vfine: ring_probe(corner, code, vfine))
+
+    def tuned(f, setting):
+        spice.report({f"band_code_{tag(f)}": setting.code, f"vfine_{tag(f)}_v": setting.vfine,
+                      f"fine_gain_{tag(f)}_mhz_per_v": setting.gain / 1e6})
+
+    settings = bench.each([(f, lambda f=f: tuning.search(probes.frequency, 16 * f))
+                           for f in REF_FREQUENCIES], tuned)
+    since = lap("setting", start)
+    biases = bench.each([(f, lambda f=f: loopdeck.settle_bias(corners[f], settings[f].vfine,
+                                                              spice.run))
+                         for f in REF_FREQUENCIES if f in settings])
+    since = lap("bias", since)
+
+    # window runs: alignment, then the first window with the reference held low
+    # The trim bank loads the feedback nodes, so the other trim code gets a
+    # window run of its own and its lead injection lands on its own edge.
+    places = {}
+
+    def placed(label, run):
+        f, code = cases[label]
+        key = (f, code)
+        try:
+            places[key] = placement(corner, run)
+        except (spice.SimulationError, ValueError) as error:
+            raise spice.SimulationError(f"window {tag(f)} trim {code}: {error}") from None
+        if code == TRIM:
+            place = places[key]
+            spice.report({f"ring_{tag(f)}_ghz": 1e-9 / place["period"],
+                          f"ref_delay_{tag(f)}_ps": place["ref_delay"] * 1e12,
+                          f"runt_windows_{tag(f)}": place["runts"]})
+        if f == TRIM_FREQUENCY and {(f, TRIM), (f, TRIM_OTHER)} <= places.keys():
+            moved = places[(f, TRIM_OTHER)]["open"] - places[(f, TRIM)]["open"]
+            spice.report({"trim_ring_shift_ps": moved * 1e12})
+
+    cases = {f"window {tag(f)} trim {code}": (f, code)
+             for f, code in [(f, TRIM) for f in REF_FREQUENCIES] + [(TRIM_FREQUENCY, TRIM_OTHER)]}
+    jobs = []
+    for label, (f, code) in cases.items():
+        if f in biases:
+            period = 1 / (16 * f)
+            jobs.append((label, deck(corners[f], f"window_trim{code}_inj1", settings[f],
+                                         biases[f], [alignment(period)], window_stop(period),
+                                         code)))
+    bench.runs(jobs, placed)
+    since = lap("window", since)
+
+    # window closed, lead at the other trim code, transfers
+    # The closed run is the window run with injection off, alignment pulse
+    # included, so it matches the window run up to the window and needs to
+    # reach only half a period past the replaced edge.
+    figures = Figures(corner, corners, places, bench)
+    jobs = []
+    for f in REF_FREQUENCIES:
+        place = places.get((f, TRIM))
+        if place is not None:
+            jobs.append((f"closed {tag(f)}", deck(corners[f], "window_trim0_inj0", settings[f],
+                                             biases[f], [alignment(1 / (16 * f))],
+                                             closed_stop(place), TRIM, 0)))
+    place = places.get((TRIM_FREQUENCY, TRIM_OTHER))
+    if place is not None:
+        pulses = reference_train(place, [])
+        jobs.append((f"lead {tag(TRIM_FREQUENCY)} trim {TRIM_OTHER}",
+                     deck(corners[TRIM_FREQUENCY], f"lead_trim{TRIM_OTHER}",
+                          settings[TRIM_FREQUENCY], biases[TRIM_FREQUENCY], pulses,
+                          pulses[-1][0] + TAIL, TRIM_OTHER)))
+    for f in sorted(REF_FREQUENCIES, key=lambda f: (f != TRIM_FREQUENCY, -f)):
+        place = places.get((f, TRIM))
+        if place is not None:
+            pulses = reference_train(place, OFFSETS)
+            jobs.append((f"transfer {tag(f)}", deck(corners[f], "transfer", settings[f], biases[f],
+                                               pulses, pulses[-1][0] + TAIL)))
+
+    frequencies = {tag(f): f for f in REF_FREQUENCIES}
+
+    def finished(label, run):
+        kind, f = label.split()[0], frequencies[label.split()[1]]
+        if kind == "closed":
+            try:
+                figures.closed(f, run)
+            except ValueError as error:
+                raise ValueError(f"window load {tag(f)}: {error}") from None
+        elif kind == "lead":
+            try:
+                figures.lead(TRIM_OTHER, run)
+            except spice.SimulationError as error:
+                raise spice.SimulationError(f"trim {TRIM_OTHER}: {error}") from None
         else:
             try:
-                slopes = injection.neighbour_slopes(result["errors"], result["delays"])
-                fitted = injection.fitted_slope(result["errors"], result["delays"])
-            except ValueError as error:
-                bench.note(f"transfer {label}", error)
-            else:
-                slope = injection.largest_magnitude(slopes)
-                steepest.append(slope)
-                spice.report({f"transfer_slope_{label}": slope, f"transfer_fit_{label}": fitted,
-                              f"error_min_{label}_ps": result["errors"].min() * 1e12,
-                              f"error_max_{label}_ps": result["errors"].max() * 1e12})
-        for index, window in enumerate(windows):
-            row = {"ring_ghz": 16 * f / 1e9, "window": index}
-            counted = index - 1
-            if 0 <= counted < OFFSETS.size:
-                row.update(offset_ps=OFFSETS[counted] * 1e12,
-                           error_ps=result["errors"][counted] * 1e12,
-                           delay_ps=result["delays"][counted] * 1e12,
-                           fault=result["faults"][counted])
-            else:
-                row.update(offset_ps=math.nan, error_ps=math.nan, delay_ps=math.nan, fault="")
-            row.update({key: value * 1e12 for key, value in window.items() if key != "ref_inside"})
-            row["ref_inside"] = window["ref_inside"]
-            rows.append(row)
+                figures.transfer(f, run)
+            except (spice.SimulationError, ValueError) as error:
+                raise spice.SimulationError(f"transfer {tag(f)}: {error}") from None
+
+    bench.runs(jobs, finished)
+    lap("injection", since)
+    rows = [row for f in REF_FREQUENCIES for row in figures.rows.get(f, [])]
     if rows:
         write_rows(corner.folder / "injections.csv", rows)
 
-    # worst figures, each only when every frequency gave its own
-    if len(steepest) == len(REF_FREQUENCIES):
-        spice.report({"transfer_slope": abs(injection.largest_magnitude(steepest))})
-    else:
-        bench.note("transfer_slope", f"{len(steepest)} of {len(REF_FREQUENCIES)} frequencies "
-                   "gave a transfer")
-    if len(shifts) == len(REF_FREQUENCIES):
-        spice.report({"window_load_shift_ps": abs(injection.largest_magnitude(shifts)) * 1e12})
-    else:
-        bench.note("window_load_shift_ps", f"{len(shifts)} of {len(REF_FREQUENCIES)} "
-                   "frequencies gave a shift")
-    delays = {}
-    for code, key in ((TRIM, "transfer"), (TRIM_OTHER, "trim")):
-        run = runs.get((TRIM_FREQUENCY, key))
-        if run is None:
-            continue
-        try:
-            delays[code] = lead_delay(corner, run)
-        except spice.SimulationError as error:
-            bench.note(f"trim {code}", error)
-    if len(delays) == 2:
-        spice.report({"trim_shift_ps": abs(delays[TRIM_OTHER] - delays[TRIM]) * 1e12})
-    else:
-        bench.note("trim_shift_ps", "a lead injection gave no injected edge")
+    # CPU time of each core run, which only one process at a time can give
+    if spice.workers() == 1 and bench.spent:
+        write_rows(corner.folder / "core_runs.csv", bench.spent)
+    figures.missing()
 
-    spice.report({"core_time_points": bench.points, "cpu_s": child_cpu() - start})
+    spice.report({"core_time_points": bench.points, "ring_probes": probes.runs,
+                  **{f"cpu_{part}_s": seconds for part, seconds in spent.items()},
+                  "cpu_s": child_cpu() - start})
     if bench.failures:
         raise spice.SimulationError(f"{len(bench.failures)} failures, the first: "
                                     f"{bench.failures[0]}")

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # injection.py : injection transfer, edge shifts and window landing
 # ----------------------------------------------------------------------------
+import threading
 from typing import NamedTuple
 
 import numpy as np
@@ -179,3 +180,33 @@ def injection_faults(refs, periods, inside, per_ref=16):
         else:
             faults.append("")
     return faults
+
+
+# ----------------------------------------------------------------------------
+# Ring probes shared by several searches
+# ----------------------------------------------------------------------------
+
+class Probes:
+    """frequency(code, vfine) for tuning.search, each point measured once.
+
+    Searches for several targets probe the same codes at mid fine (code 16
+    always), so they share one set of ring runs. Searches may run in threads,
+    and a point asked for by two at once is measured by the first only."""
+
+    def __init__(self, measure):
+        self.measure = measure
+        self.lock = threading.Lock()
+        self.points = {}
+        self.runs = 0
+
+    def frequency(self, code, vfine):
+        key = (int(code), round(float(vfine), 5))
+        with self.lock:
+            point = self.points.setdefault(key, {"lock": threading.Lock()})
+        with point["lock"]:
+            if "hz" not in point:
+                hz = self.measure(code, vfine)
+                with self.lock:
+                    self.runs += 1
+                point["hz"] = hz
+        return point["hz"]

@@ -271,3 +271,89 @@ def test_injection_faults_refuse_garbled_input():
         injection.injection_faults([1, 2], [16, 16, 16], [True])
     with pytest.raises(ValueError):
         injection.injection_faults([1], None, [True])
+
+
+# ----------------------------------------------------------------------------
+# Ring probes shared by the three searches
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("targets", [(2.8e9, 4.0e9, 4.4e9), (4.4e9, 2.8e9, 4.0e9)])
+def test_shared_probes_give_each_search_its_own_answer(targets):
+    frequency, calls = ring_model()
+    alone = {}
+    for target in targets:
+        alone[target] = tuning.search(frequency, target)
+    separate = len(calls)
+
+    frequency, calls = ring_model()
+    probes = injection.Probes(frequency)
+    for target in targets:
+        assert tuning.search(probes.frequency, target) == alone[target]
+    assert len(calls) == probes.runs == len(set(calls))
+    # code 16 at mid fine is probed by every search
+    assert probes.runs <= separate - 2
+
+
+def test_probes_measure_a_point_once_across_threads():
+    import threading
+    import time
+
+    count = []
+
+    def slow(code, vfine):
+        count.append((code, vfine))
+        time.sleep(0.05)
+        return 4e9 + code
+
+    probes = injection.Probes(slow)
+    workers = [threading.Thread(target=probes.frequency, args=(16, 0.35)) for _ in range(4)]
+    for worker in workers:
+        worker.start()
+    for worker in workers:
+        worker.join()
+    assert count == [(16, 0.35)]
+    assert probes.frequency(16, 0.350001) == 4e9 + 16
+    assert probes.runs == 1
+
+
+def test_a_failed_probe_is_measured_again():
+    attempts = []
+
+    def flaky(code, vfine):
+        attempts.append(code)
+        if len(attempts) == 1:
+            raise spice.SimulationError("the ring does not oscillate")
+        return 3e9
+
+    probes = injection.Probes(flaky)
+    with pytest.raises(spice.SimulationError):
+        probes.frequency(3, 0.35)
+    assert probes.frequency(3, 0.35) == 3e9
+    assert attempts == [3, 3]
+    assert probes.runs == 1
+
+
+def test_bench_probe_is_the_deck_and_measure_of_find_setting(monkeypatch, tmp_path):
+    import re
+
+    from benches import injection as bench
+
+    frequency, _ = ring_model()
+    decks = []
+
+    def fake_run(corner, name, body, tstop=None, save=()):
+        code, vfine = re.search(r"c(\d+)_v([0-9.]+)$", name).groups()
+        decks.append(body)
+        period = 1 / frequency(int(code), float(vfine))
+        time = np.arange(0, tstop, 1 * PS)
+        swing = 0.35 * np.sin(2 * np.pi * time / period)
+        return spice.Run("", {}, {"time": time, "v(i)": 0.35 + swing, "v(ib)": 0.35 - swing})
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    corner = spice.Corner("tt", 0.7, 25, tmp_path, tmp_path, tmp_path)
+    found = tuning.find_setting(corner, 4.0e9)
+    alone = list(decks)
+    decks.clear()
+    probes = injection.Probes(lambda code, vfine: bench.ring_probe(corner, code, vfine))
+    assert tuning.search(probes.frequency, 4.0e9) == found
+    assert decks == alone
