@@ -54,7 +54,7 @@ def body(corner, frequency):
              "",
              "* dividers, the select generator as the decode load",
              "Xdiv q qb rstb d0 d1 d2 d3 vdd 0 div16",
-             "Xsel d0 d1 d2 d3 q qb 0 vdd vdd sel selb miss nc vdd 0 sel_gen",
+             "Xsel d0 d1 d2 d3 q qb i ib q qb 0 vdd vdd sel selb miss nc vdd 0 sel_gen",
              "Xpre i rstb pre_clk vdd 0 prescaler",
              "Xmux 0 vdd 0 vdd sel selb outp outn vdd 0 inj_mux",
              "Coutp outp 0 1f",

@@ -5,21 +5,24 @@ import sys
 
 import numpy as np
 
-from cirmo import measure, spice
+from cirmo import measure, spice, window_measure
 
 FREQUENCIES = (2.8e9, 4.4e9)
 OFFSET_T = 0.3
 REFS = 3.3
 CALIBRATION_REFS = 2.4
-SAVED = ["v(n2)", "v(sel)", "v(refp)", "v(refc)", "v(miss)", "v(ref_src)", "v(src_n)"]
+SAVED = ["v(n2)", "v(p2)", "v(p1)", "v(n1)", "v(sel)", "v(selb)", "v(refp)", "v(refc)", "v(miss)", "v(ref_src)", "v(src_n)"]
 
-# ring node driver, one delay cell input as the mux load
+# Ring node driver. A ring node rises fast and falls slowly through the
+# starved tail, and p and n cross near 0.6 of the supply; the weak pull-down
+# and the node capacitance copy that, because the select taps switch there.
 BENCH_CELLS = """
 .subckt ring_driver in out vdd vss
 Np1 mid in  vdd vdd pmos_rvt l=20n nfin=2
 Nn1 mid in  vss vss nmos_rvt l=20n nfin=2
 Np2 out mid vdd vdd pmos_rvt l=20n nfin=3
-Nn2 out mid vss vss nmos_rvt l=20n nfin=3
+Nn2 out mid vss vss nmos_rvt l=30n nfin=2
+Cn  out vss 4f
 Cw1 mid vss {cwire}
 .ends ring_driver
 """
@@ -45,10 +48,19 @@ def body(corner, frequency, ring_start, refs, align_refs=1):
              f"{period / 2 - ring_edge} {period})",
              f"Vp2 src_p 0 pulse(0 {vdd} {ring_start} {ring_edge} {ring_edge} "
              f"{period / 2 - ring_edge} {period})",
+             f"Vn1 src_1p 0 pulse({vdd} 0 {ring_start + period / 4} {ring_edge} {ring_edge} "
+             f"{period / 2 - ring_edge} {period})",
+             f"Vp1 src_1n 0 pulse(0 {vdd} {ring_start + period / 4} {ring_edge} {ring_edge} "
+             f"{period / 2 - ring_edge} {period})",
              "Rn2 src_n drv_n 100",
              "Rp2 src_p drv_p 100",
+             "R1p src_1p drv_1p 100",
+             "R1n src_1n drv_1n 100",
              "Xdn drv_n n2 vdd 0 ring_driver",
              "Xdp drv_p p2 vdd 0 ring_driver",
+             "* stage 1 a quarter period behind, p1 following n2",
+             "Xd1p drv_1p p1 vdd 0 ring_driver",
+             "Xd1n drv_1n n1 vdd 0 ring_driver",
              "",
              "* reference through a pad-like source impedance",
              f"Vref ref_src 0 pulse(0 {vdd} {ref_period} 20p 20p {ref_period / 2 - 20e-12} "
@@ -60,24 +72,31 @@ def body(corner, frequency, ring_start, refs, align_refs=1):
              "Vinj inj_en 0 {vdd}",
              f"Valign align 0 pwl(0 {vdd} {release} {vdd} {release + 20e-12} 0)",
              "",
-             "* feedback buffers, divider and select generator as in the core",
+             "* output buffers, divider and select generator as in the core",
+             "Xbi  p1 i  vdd 0 out_buf",
+             "Xbib n1 ib vdd 0 out_buf",
              "Xbq  p2 q  vdd 0 out_buf",
              "Xbqb n2 qb vdd 0 out_buf",
+             "Ci  i  0 10f",
+             "Cib ib 0 10f",
              "Cq  q  0 10f",
              "Cqb qb 0 10f",
              "Xdiv q qb rstb d0 d1 d2 d3 vdd 0 div16",
-             "Xsel d0 d1 d2 d3 q qb refc inj_en align sel selb miss rstb vdd 0 sel_gen",
+             "Xsel d0 d1 d2 d3 q qb p1 n1 p2 n2 refc inj_en align sel selb miss rstb vdd 0 sel_gen",
              "",
-             "* the injecting mux, the dummy mux and the detector dummy on the reference",
+             "* the ring's muxes: injecting, its load dummy, stage 2 and the detector dummy",
              "Xmux1 n2 p2 refp refn sel selb m1p m1n vdd 0 inj_mux",
-             "Xmux2 0 vdd refp refn 0 vdd m2p m2n vdd 0 inj_mux",
-             "Xmux3 0 vdd refp refn 0 vdd m3p m3n vdd 0 inj_mux",
+             "Xmuxd n2 p2 refp refn selb sel mdp mdn vdd 0 inj_mux",
+             "Xmux2 p1 n1 refp refn 0 vdd m2p m2n vdd 0 inj_mux",
+             "Xdpd  p1 n1 refp refn 0 vdd d1p d1n vdd 0 inj_mux",
              "Cm1p m1p 0 0.6f",
              "Cm1n m1n 0 0.6f",
+             "Cmdp mdp 0 0.6f",
+             "Cmdn mdn 0 0.6f",
              "Cm2p m2p 0 0.6f",
              "Cm2n m2n 0 0.6f",
-             "Cm3p m3p 0 0.6f",
-             "Cm3n m3n 0 0.6f",
+             "Cd1p d1p 0 0.6f",
+             "Cd1n d1n 0 0.6f",
              "* detector feedback input on the ring node and clock on the reference",
              "Cn2 n2 0 0.5f",
              "Cp2 p2 0 0.5f",
@@ -158,13 +177,14 @@ def windows(corner, frequency, result):
     count = min(sel_rise.size, sel_fall.size)
     sel_rise, sel_fall = sel_rise[:count], sel_fall[:count]
 
-    # select delay from the feedback edge that times each sel edge
-    feedback = np.sort(np.concatenate([n2_rise, n2_fall]))
-    delay_rise = sel_rise - n2_fall[np.searchsorted(n2_fall, sel_rise) - 1]
-    delay_fall = sel_fall - n2_rise[np.searchsorted(n2_rise, sel_fall) - 1]
-    delays = np.concatenate([delay_rise, delay_fall])
-    edges = np.concatenate([sel_rise, sel_fall])
-    nearest = np.min(np.abs(edges[:, None] - feedback[None, :]), axis=1)
+    # sel edges against the stage-1 and feedback crossings
+    stage1 = np.sort(np.concatenate([
+        measure.crossings(time, data["v(p1)"] - data["v(n1)"], 0.0, direction)
+        for direction in ("rising", "falling")]))
+    feedback = np.sort(np.concatenate([
+        measure.crossings(time, data["v(p2)"] - data["v(n2)"], 0.0, direction)
+        for direction in ("rising", "falling")]))
+    margins = window_measure.select_margins(sel_rise, sel_fall, stage1, feedback, period)
 
     # each window must hold one rising n2 edge, the one nearest a reference edge
     landed = []
@@ -181,8 +201,7 @@ def windows(corner, frequency, result):
         raise spice.SimulationError(f"{frequency / 1e9:.1f} GHz: no reference edge after a window")
     miss = digital(value_at(data, "v(miss)", samples), vdd)
 
-    return {"delay_min": delays.min(), "delay_max": delays.max(),
-            "margin": nearest.min() / period,
+    return {**margins,
             "width_min": (sel_fall - sel_rise).min(), "width_max": (sel_fall - sel_rise).max(),
             "landed": all(landed) and bool(np.all(np.abs(spacing - 16) < 0.25)),
             "miss": miss}
@@ -191,7 +210,7 @@ def windows(corner, frequency, result):
 def main():
     corner = spice.corner_from_env()
     figures = {}
-    worst = {"delay_min": np.inf, "delay_max": -np.inf, "margin": np.inf}
+    worst = {"margin": np.inf, "feedback_margin_t": np.inf}
 
     # ring and reference delays at this corner
     jobs = [(corner, f"calibrate_{tag(f)}", *body(corner, f, 0.0, CALIBRATION_REFS), SAVED)
@@ -217,29 +236,28 @@ def main():
         label = tag(frequency)
         period = 1 / frequency
         aligned = windows(corner, frequency, results[(frequency, "aligned")])
+        figures[f"sel_margin_{label}_ps"] = aligned["margin"] * 1e12
+        figures[f"sel_margin_{label}_t"] = aligned["feedback_margin_t"]
         figures[f"select_delay_min_{label}_ps"] = aligned["delay_min"] * 1e12
         figures[f"select_delay_max_{label}_ps"] = aligned["delay_max"] * 1e12
-        figures[f"sel_margin_{label}_t"] = aligned["margin"]
         figures[f"window_width_min_{label}_t"] = aligned["width_min"] / period
         figures[f"window_width_max_{label}_t"] = aligned["width_max"] / period
         figures[f"window_on_edge_{label}"] = int(aligned["landed"])
         figures[f"window_centre_{label}_t"] = delays[frequency][2] / period
-        worst["delay_min"] = min(worst["delay_min"], aligned["delay_min"])
-        worst["delay_max"] = max(worst["delay_max"], aligned["delay_max"])
+        spice.report({key: value for key, value in figures.items() if label in key})
         worst["margin"] = min(worst["margin"], aligned["margin"])
+        worst["feedback_margin_t"] = min(worst["feedback_margin_t"], aligned["feedback_margin_t"])
         miss_aligned = max(miss_aligned, int(aligned["miss"].max()))
         for name in ("late", "early"):
             moved = windows(corner, frequency, results[(frequency, name)])
-            figures[f"miss_{name}_{label}"] = int(moved["miss"].min())
+            spice.report({f"miss_{name}_{label}": int(moved["miss"].min())})
             miss_offset = min(miss_offset, int(moved["miss"].min()))
-        figures[f"miss_aligned_{label}"] = int(aligned["miss"].max())
+        spice.report({f"miss_aligned_{label}": int(aligned["miss"].max())})
 
-    figures["select_delay_min_ps"] = worst["delay_min"] * 1e12
-    figures["select_delay_max_ps"] = worst["delay_max"] * 1e12
-    figures["sel_margin_t"] = worst["margin"]
-    figures["miss_aligned"] = miss_aligned
-    figures["miss_offset"] = miss_offset
-    spice.report(figures)
+    spice.report({"sel_margin_ps": worst["margin"] * 1e12,
+                  "sel_margin_t": worst["feedback_margin_t"],
+                  "miss_aligned": miss_aligned,
+                  "miss_offset": miss_offset})
 
 
 if __name__ == "__main__":

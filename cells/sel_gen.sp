@@ -57,9 +57,34 @@ Cw10 f2   vss {cwire}
 .ends sel_gen_dff
 
 * ============================================================================
+* Ring taps
+* ============================================================================
+* The window follows stage 1, which crosses a quarter period before the
+* replaced feedback edge and, after an injection, a quarter period after the
+* reference. A ring node rises fast and falls slowly, and the two cross near
+* 0.6 of the supply, so each tap switches there and the taps of p1 and n1
+* move together. The feedback nodes carry identical taps that drive nothing,
+* so the four ring nodes see one load, and the ring bench hangs the same taps
+* on its ring.
+.subckt sel_gen_tap s1p s1n s2p s2n ta tb vdd vss
+Ntap ta   s1n  vdd  vdd pmos_slvt l=20n nfin=8    $ 4:1 puts the threshold near the crossing level
+Ntan ta   s1n  vss  vss nmos_slvt l=20n nfin=2
+Ntbp tb   s1p  vdd  vdd pmos_slvt l=20n nfin=8
+Ntbn tb   s1p  vss  vss nmos_slvt l=20n nfin=2
+Ntcp tc   s2p  vdd  vdd pmos_slvt l=20n nfin=8
+Ntcn tc   s2p  vss  vss nmos_slvt l=20n nfin=2
+Ntdp td   s2n  vdd  vdd pmos_slvt l=20n nfin=8
+Ntdn td   s2n  vss  vss nmos_slvt l=20n nfin=2
+
+Cw1  tc vss {cwire}
+Cw2  td vss {cwire}
+.ends sel_gen_tap
+
+* ============================================================================
 * Select generator
 * ============================================================================
-.subckt sel_gen q0 q1 q2 q3 ckp ckn refc inj_en align sel selb miss rstb vdd vss
+.subckt sel_gen q0 q1 q2 q3 ckp ckn s1p s1n s2p s2n refc inj_en align sel selb miss rstb
++ vdd vss
 
 * clears
 Nap  alignb align  vdd vdd pmos_rvt l=20n nfin=2
@@ -82,10 +107,16 @@ Nrp2 rstb releaseb vdd vdd pmos_rvt l=20n nfin=4    $ reset line of four divider
 Nrn2 rstb releaseb vss vss nmos_rvt l=20n nfin=4
 
 * ----------------------------------------------------------------------------
+* Ring taps
+* ----------------------------------------------------------------------------
+Xtap s1p s1n s2p s2n ta tb vdd vss sel_gen_tap
+
+* ----------------------------------------------------------------------------
 * Window decode
 * ----------------------------------------------------------------------------
 * The decoded state is reached by a change of q0 alone, so it settles within
-* one stage delay and is taken on the next ckn edge.
+* one stage delay. It is taken as s1n falls, three quarters of a period ahead
+* of the window, and open then changes only while s1n is low.
 Ni1p q1b  q1   vdd  vdd pmos_rvt l=20n nfin=1
 Ni1n q1b  q1   vss  vss nmos_rvt l=20n nfin=1
 Nhap ha   q3   hax  vdd pmos_rvt l=20n nfin=2    $ NOR of q3, q2
@@ -102,44 +133,67 @@ Ndcn hitb la   hitx vss nmos_rvt l=20n nfin=2
 Nddn hitx ha   vss  vss nmos_rvt l=20n nfin=2
 Ndip hit  hitb vdd  vdd pmos_rvt l=20n nfin=1
 Ndin hit  hitb vss  vss nmos_rvt l=20n nfin=1
-Xen  hit ckn injb inj_en open vdd vss sel_gen_dff
+Xen  hit  ta   injb inj_en open vdd vss sel_gen_dff
+
+* tb carries the clock load that the window flop puts on ta
+Ntlp tbl  tb   vdd  vdd pmos_rvt l=20n nfin=2
+Ntln tbl  tb   vss  vss nmos_rvt l=20n nfin=2
 
 * ----------------------------------------------------------------------------
-* Window gate and select delay
+* Window timer
 * ----------------------------------------------------------------------------
-* open changes half a period ahead of the ckp edge that it gates, so the
-* NAND sees no race. The select path is slvt because its delay spreads less
-* between ss hot and ff cold than rvt.
-Ngap gate open vdd   vdd pmos_slvt l=20n nfin=1    $ holds sel low between windows
-Ngbp gate ckp  vdd   vdd pmos_slvt l=20n nfin=4    $ closing edge, sets the falling select delay
-Ngcn gate ckp  gatex vss nmos_slvt l=20n nfin=12   $ opening edge, kept faster than the closing one
-Ngdn gatex open vss  vss nmos_slvt l=20n nfin=12
+* A reference that stops while the window is open would hold stage 1, and the
+* whole ring, until it moves again. A window still open after about 0.35 ns at
+* ff closes through pass, which is longer than a whole window at 2.8 GHz.
+Nmtp tmb  sel  vdd  vdd pmos_rvt l=20n nfin=1
+Nmtn tmb  sel  vss  vss nmos_rvt l=20n nfin=1
+Nmsp tmd  selb vdd  vdd pmos_rvt l=20n nfin=1    $ same load on selb
+Nmsn tmd  selb vss  vss nmos_rvt l=20n nfin=1
+Rtm  tmb  tmr  {100k*rscale}
+Ctm  tmr  vss  {5f*cscale}
+Nltp late tmr  vdd  vdd pmos_rvt l=20n nfin=1
+Nltn late tmr  vss  vss nmos_rvt l=20n nfin=1
+Nonp openn open vdd vdd pmos_rvt l=20n nfin=1
+Nonn openn open vss vss nmos_rvt l=20n nfin=1
+Npap pass openn passx vdd pmos_rvt l=20n nfin=2  $ NOR of openn and late
+Npbp passx late vdd  vdd pmos_rvt l=20n nfin=2
+Npcn pass openn vss  vss nmos_rvt l=20n nfin=1
+Npdn pass late  vss  vss nmos_rvt l=20n nfin=1
+Nppp passn pass vdd  vdd pmos_rvt l=20n nfin=2
+Nppn passn pass vss  vss nmos_rvt l=20n nfin=2
 
-* The resistor into the split and the driver gates gives a delay that hardly
-* moves with the corner, unlike a gate delay. The opening edge is the faster
-* one, because the ring node loses the mux load while sel is high and its
-* next rising edge comes a few ps early.
-Rdly gate gated {8k*rscale}
+* ----------------------------------------------------------------------------
+* Select legs
+* ----------------------------------------------------------------------------
+* sel and selb come from identical legs, each a pass gate on its stage-1 tap
+* and three inverters. While pass is low the gates are off and a clamp holds
+* each leg closed, and each leg carries an unbiased copy of the other's clamp.
+* The delay from the stage-1 crossing to a sel edge must lie between 15 ps and
+* an eighth of the period at 4.4 GHz.
+Ngan wa   pass  ta   vss nmos_slvt l=20n nfin=2
+Ngap wa   passn ta   vdd pmos_slvt l=20n nfin=2
+Nkap wa   pass  vdd  vdd pmos_slvt l=20n nfin=1    $ holds sel low between windows
+Nkan wa   vss   vss  vss nmos_slvt l=20n nfin=1    $ unbiased copy of the selb clamp
+Ngbn wb   pass  tb   vss nmos_slvt l=20n nfin=2
+Ngbp wb   passn tb   vdd pmos_slvt l=20n nfin=2
+Nkbn wb   passn vss  vss nmos_slvt l=20n nfin=1    $ holds selb high between windows
+Nkbp wb   vdd   vdd  vdd pmos_slvt l=20n nfin=1    $ unbiased copy of the sel clamp
 
-* split into a matched pair, true leg through an inverter, false leg through a pass gate
-Nspp win   gated vdd vdd pmos_slvt l=20n nfin=2
-Nspn win   gated vss vss nmos_slvt l=20n nfin=2
-Nsgn winb  vdd  gated vss nmos_slvt l=20n nfin=2
-Nsgp winb  vss  gated vdd pmos_slvt l=20n nfin=2
-* The cross-couple is kept at one rvt fin. Through the pass gate it holds
-* gated against the resistor, so a stronger pair slows the split at ff and
-* can stop it switching.
-Nxap win   winb vdd  vdd pmos_rvt  l=20n nfin=1    $ weak cross-couple aligns the pair
-Nxan win   winb vss  vss nmos_rvt  l=20n nfin=1
-Nxbp winb  win  vdd  vdd pmos_rvt  l=20n nfin=1
-Nxbn winb  win  vss  vss nmos_rvt  l=20n nfin=1
+Nuap ua   wa   vdd  vdd pmos_slvt l=20n nfin=3
+Nuan ua   wa   vss  vss nmos_slvt l=20n nfin=3
+Nubp ub   wb   vdd  vdd pmos_slvt l=20n nfin=3
+Nubn ub   wb   vss  vss nmos_slvt l=20n nfin=3
+Nvap va   ua   vdd  vdd pmos_slvt l=20n nfin=3
+Nvan va   ua   vss  vss nmos_slvt l=20n nfin=3
+Nvbp vb   ub   vdd  vdd pmos_slvt l=20n nfin=3
+Nvbn vb   ub   vss  vss nmos_slvt l=20n nfin=3
 
-* select drivers, one inj_mux select pair each
-Nsop sel   winb vdd  vdd pmos_slvt l=20n nfin=4    $ 16 fins of mux gate on each line
-Nson sel   winb vss  vss nmos_slvt l=20n nfin=4
-Nsbp selb  win  vdd  vdd pmos_slvt l=20n nfin=4
-Nsbn selb  win  vss  vss nmos_slvt l=20n nfin=4
-Nyap sel   selb vdd  vdd pmos_slvt l=20n nfin=1
+* select drivers, each line on the mux and its load dummy
+Nsop sel   va   vdd  vdd pmos_slvt l=20n nfin=8    $ 64 fins of mux gate on each line
+Nson sel   va   vss  vss nmos_slvt l=20n nfin=8
+Nsbp selb  vb   vdd  vdd pmos_slvt l=20n nfin=8
+Nsbn selb  vb   vss  vss nmos_slvt l=20n nfin=8
+Nyap sel   selb vdd  vdd pmos_slvt l=20n nfin=1    $ weak cross-couple aligns the pair
 Nyan sel   selb vss  vss nmos_slvt l=20n nfin=1
 Nybp selb  sel  vdd  vdd pmos_slvt l=20n nfin=1
 Nybn selb  sel  vss  vss nmos_slvt l=20n nfin=1
@@ -179,28 +233,40 @@ Cw3  seen     vss {cwire}
 Cw4  synced   vss {cwire}
 Cw5  release  vss {cwire}
 Cw6  releaseb vss {cwire}
-Cw7  q1b      vss {cwire}
-Cw8  ha       vss {cwire}
-Cw9  hax      vss {cwire}
-Cw10 la       vss {cwire}
-Cw11 lax      vss {cwire}
-Cw12 hitb     vss {cwire}
-Cw13 hitx     vss {cwire}
-Cw14 hit      vss {cwire}
-Cw15 open     vss {cwire}
-Cw16 gate     vss {cwire}
-Cw24 gated    vss {cwire}
-Cw17 gatex    vss {cwire}
-Cw18 win      vss {cwire}
-Cw19 winb     vss {cwire}
-Cw20 early    vss {cwire}
-Cw21 earlyb   vss {cwire}
-Cw22 missd    vss {cwire}
-Cw23 missx    vss {cwire}
-Cw25 openb    vss {cwire}
-Cw26 openx    vss {cwire}
-Cw27 opened   vss {cwire}
-Cw28 closeb   vss {cwire}
-Cw29 closex   vss {cwire}
-Cw30 closed   vss {cwire}
+Cw7  ta       vss {cwire}
+Cw8  tb       vss {cwire}
+Cw9  q1b      vss {cwire}
+Cw10 ha       vss {cwire}
+Cw11 hax      vss {cwire}
+Cw12 la       vss {cwire}
+Cw13 lax      vss {cwire}
+Cw14 hitb     vss {cwire}
+Cw15 hitx     vss {cwire}
+Cw16 hit      vss {cwire}
+Cw17 open     vss {cwire}
+Cw18 tbl      vss {cwire}
+Cw19 tmb      vss {cwire}
+Cw20 tmd      vss {cwire}
+Cw21 tmr      vss {cwire}
+Cw22 late     vss {cwire}
+Cw23 openn    vss {cwire}
+Cw24 pass     vss {cwire}
+Cw25 passx    vss {cwire}
+Cw26 passn    vss {cwire}
+Cw27 wa       vss {cwire}
+Cw28 wb       vss {cwire}
+Cw29 ua       vss {cwire}
+Cw30 ub       vss {cwire}
+Cw31 va       vss {cwire}
+Cw32 vb       vss {cwire}
+Cw33 early    vss {cwire}
+Cw34 earlyb   vss {cwire}
+Cw35 missd    vss {cwire}
+Cw36 missx    vss {cwire}
+Cw37 openb    vss {cwire}
+Cw38 openx    vss {cwire}
+Cw39 opened   vss {cwire}
+Cw40 closeb   vss {cwire}
+Cw41 closex   vss {cwire}
+Cw42 closed   vss {cwire}
 .ends sel_gen

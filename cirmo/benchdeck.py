@@ -60,6 +60,7 @@ Rfine vfsrc vfine {{10k*rscale}}
 Xbias vfine ring_en vbn vfn vbp vdd vss bias
 Xring refp refn sel selb cb0 cb1 cb2 cb3 cb4 vbn vfn p1 n1 p2 n2 {ring_node} vss ring
 Xpd   n2 p2 refp refn vss vdd pdp pdn vdd vss inj_mux
+Xtap  p1 n1 p2 n2 tpa tpb vdd vss sel_gen_tap
 
 * outputs
 Xbi   p1 i  vdd vss out_buf
@@ -84,6 +85,8 @@ Cw10 p2   vss {{cwire}}
 Cw11 n2   vss {{cwire}}
 Cw12 pdp  vss {{cwire}}
 Cw13 pdn  vss {{cwire}}
+Cw14 tpa  vss {{cwire}}
+Cw15 tpb  vss {{cwire}}
 
 {options}
 .tran {step} {stop} 0 {step} uic
@@ -99,7 +102,7 @@ def static_code(code):
 
 
 def ring(code_lines, vfine, step, stop, own_supply=False, trap=False):
-    """Ring, bias, output buffers and the detector's dummy mux, from power-up.
+    """Ring, bias, output buffers, the detector's dummy mux and the select taps, from power-up.
 
     code_lines drive cb0 to cb4. With own_supply the ring alone runs from vdr
     through Vring, so its current is read apart from the bias, buffers and

@@ -68,9 +68,9 @@ def find_setting(corner, target_hz):
     """Band code, fine voltage and fine gain of the ring for target_hz at a corner.
 
     Runs short transients of the ring bench's small deck (ring, bias, output
-    buffers and the detector's dummy mux, no core) in corner.folder, one at a
-    time: five at mid fine for the code, then two to five for the fine
-    voltage. Returns Tuning(code, vfine in V, gain in Hz/V near that voltage),
+    buffers, the detector's dummy mux and the select taps, no core) in
+    corner.folder, one at a time: five at mid fine for the code, then two to
+    five for the fine voltage. Returns Tuning(code, vfine in V, gain in Hz/V near that voltage),
     with the ring within 0.5% of target_hz on that deck. The whole core runs
     slightly off that frequency, so a caller that needs the exact period
     measures it in its own deck.

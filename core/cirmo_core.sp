@@ -32,7 +32,8 @@ Xbqb  n2 qb vdd vss out_buf
 
 * injection timing
 Xdiv  q qb divrstb d0 d1 d2 d3 vdd vss div16
-Xsel  d0 d1 d2 d3 q qb ref_clk inj_en align sel selb miss divrstb vdd vss sel_gen
+Xsel  d0 d1 d2 d3 q qb p1 n1 p2 n2 ref_clk inj_en align sel selb miss divrstb vdd vss
++     sel_gen
 
 * detector, pump and filter
 Xpd   ref_clk refp refn n2 p2 cal_en trim0 trim1 trim2 trim3 trim4 early late vdd vss pd
