@@ -195,21 +195,26 @@ its severity, the fix taken into the design and the run that covers it.
        injection over-corrects. A fixed delay of 45 to 85 ps meets the quarter period
        (57 to 89 ps) somewhere over 2.8 to 4.4 GHz at every corner.
      - blocks lock
-     - Every sel edge at least 15 ps from the feedback crossing at the mux input and
-       from the stage-1 crossing a quarter period later, over 2.8 to 4.4 GHz at every
-       corner. The window closes by itself, timed from the reference edge, which also
-       mends the stall on an early reference. sel and selb come from identical legs.
-     - injection bench at 175, 250 and 275 MHz, every corner (own row transfer_slope);
-       sel_gen bench at 2.8 and 4.4 GHz (own row sel_margin_ps); loop bench at tt
-       (lock_tt). The present circuit's run is in the design-failure note on the
-       select edges.
+     - The window now follows stage 1. Each sel edge comes a tap and driver delay
+       after a stage-1 crossing, inside the quarter period ahead of the next feedback
+       crossing, so the opening sits between the stage-1 crossing and the replaced
+       edge. The closing edge follows the stage-1 crossing of the injected edge, so it
+       is timed from the reference, and it mends the stall on an early reference. A
+       timer closes a window that a stopped reference holds open. sel and selb come
+       from identical pass-gate legs on the taps of p1 and n1.
+     - sel_gen bench at 2.8 and 4.4 GHz, every corner (own rows select_margin and
+       window_margin); injection bench at 175, 250 and 275 MHz, every corner (own row
+       injection_transfer); loop bench (lock_tt, lock). The runs are in the
+       design-failure note on the stage-1 taps.
    * - R12
      - While sel is high the feedback leg is off, so the feedback nodes lose the
        stage-1 input load and the replaced edge arrives early. The loop nulls an edge
        that the ring never makes outside the window.
      - misses rows
-     - The feedback nodes carry the same load with the window open and closed.
-     - injection bench, every corner (own row window_load_shift_ps); loop bench
+     - A load dummy of the injecting mux, with sel and selb swapped, takes the
+       feedback nodes into a copy of stage 1 while the window is open, and the
+       reference while it is closed.
+     - injection bench, every corner (own row window_load_shift); loop bench
        (ref_spur).
    * - R13
      - The comparator's clock was refp through a replica gate into the trim bank, so

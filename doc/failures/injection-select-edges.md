@@ -1,4 +1,4 @@
-# Injection: the select edges land on the ring's crossings (open)
+# Injection: the select edges land on the ring's crossings
 
 The injection bench was run at tt on the circuits of commit 8c64bdf, with the bench of commit bbb57df copied into a worktree of that commit (`signoff sim signoff/cirmo.toml injection --corner tt`). It runs the whole core with the loop open and places one reference edge at each of nine offsets from the ring's own edge, with sel, selb, the mux outputs and the stage-1 and feedback nodes saved. The run took 1747 s of CPU on one core. It gave a transfer at 4.0 and 4.4 GHz only.
 
@@ -19,3 +19,5 @@ The delay from the reference edge to the injected I edge grew by 9.3 ps at 4.0 G
 At 2.8 GHz a runt window of 49 to 51 ps came ahead of every real window. A local run of the same window deck, with the divider and the select generator's nodes saved, shows why. The window is the AND of `open` and ckp (q), and `open` is clocked by ckn (qb). At band code 3 the slow fall of p2 keeps q high for 74 ps after qb has risen, so `open` rises 34 ps after qb, while q is still high, and sel opens 12 ps before q falls. The runt passes the low reference to stage 1 in the wrong half cycle. The ring then lost its count, giving 17, 8 and 15 periods in the reference cycles, and no counted reference edge was held by a window. The replaced edge of the first real window came 122 ps later than with injection off (the comparison by edge count of commit ca02798, applied to the saved waveforms, since the run's own comparison by nearest edge stopped at a quarter period).
 
 The fix is the one that finding R11 of the design review asks for: every sel edge at least 15 ps from the feedback and stage-1 crossings over 2.8 to 4.4 GHz, a closing edge timed from the reference edge, and an `open` that settles only while ckp is low at every ring frequency.
+
+The select generator that followed this run times both sel edges from stage 1 instead, and it carries a load dummy of the injecting mux; its taps and figures are in the design-failure note on the stage-1 taps.
