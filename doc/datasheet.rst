@@ -104,8 +104,9 @@ property that sets its size.
      - 43
      - Three TSPC toggle stages
    * - sel_gen
-     - 214
-     - Select delay of 45 to 85 ps at every corner, set mostly by a resistor
+     - 242
+     - Sel edges 15 ps to T/8 after a stage-1 crossing, through threshold taps on the
+       ring and identical pass-gate legs, with a timer for a stopped reference
    * - pd
      - 76
      - StrongARM with two mux replicas, 5-bit trim on the clock node, slowed
@@ -117,19 +118,19 @@ property that sets its size.
      - 0
      - 2.2 pF and 0.22 pF with 500 ohm, for about 0.05 ps of edge error a tracking packet
 
-The whole core holds 673 transistor instances: 124 in the ring assembly (two cells and
-three muxes) and the rest in the blocks above with their four output buffers.
+The whole core holds 759 transistor instances: 182 in the ring assembly (two cells, four
+muxes and the copy of stage 1 behind the injecting mux's load dummy) and the rest in the
+blocks above with their four output buffers.
 
 4 Characteristics
 =================
 
 The figures below come from one whole CI run (``.ci/run``, which runs ``signoff run
-signoff/cirmo.toml``) on a clean clone of commit 2f3e3f4, on the transistor schematic at
+signoff/cirmo.toml``) on a clean clone of commit 406d519, on the transistor schematic at
 the three corners of the locked limits: tt (0.70 V, 25 C), ss (0.665 V, 125 C, R and C
 +20%) and ff (0.735 V, -40 C, R and C -20%). The loop figures come from the cycles after
-the gear change to tracking, on I and on Q, and the worse of the two stands. Sections 4.2
-to 4.4 keep the figures of the earlier run of commit 2b5b633 where this run did not change
-them.
+the gear change to tracking, on I and on Q, and the worse of the two stands. Section 4.4
+keeps the figures of the earlier run of commit 2b5b633.
 
 4.1 Closed loop
 ---------------
@@ -149,35 +150,35 @@ The table gives the figures of that run.
      - ss
      - ff
    * - Band code, trim code
-     - 14, 17
-     - 22, 20
-     - 9, 17
+     - 17, 21
+     - 26, 25
+     - 11, 19
    * - Start error a cycle, first injected error (ps)
-     - 16.9, 30.5
-     - 17.4, 28.5
-     - 18.1, -46.0
-   * - Locked cycles at the end, worse of I and Q (at least 16)
-     - 32
-     - 32
-     - no lock
+     - 17.1, -5.4
+     - 17.6, -0.6
+     - 16.9, 247.5
+   * - Locked cycles at the end, I and Q (at least 16)
+     - 0, 32
+     - 32, 32
+     - 0, 0
    * - Static phase error, I and Q (ps, at most 3.5 at ss)
-     - 5.05, 1.50
-     - 3.50, 8.64
-     - no value
+     - 11.49, 2.27
+     - 1.88, 6.96
+     - 21.01, 10.87
    * - Reference spur, I and Q (dBc, at most -35)
-     - -42.3, -34.97
-     - -28.07, -28.10
-     - no value
+     - -30.03, -32.34
+     - -26.54, -26.41
+     - -26.50, -29.37
    * - Core power (mW, at most 20 at tt)
-     - 0.227
-     - 0.198
-     - no value
+     - 0.261
+     - 0.229
+     - 0.316
 
-At tt and ss the loop locked and held every tracking cycle. The injected edge settles a few
-ps from its straight-line prediction, because the window still moves the replaced feedback
-edge (by 4.7 to 6.0 ps in the injection bench), so the static error and the spur miss.
-At ff the ring slipped and fell back every 14 cycles with misses, and the bench stopped
-before its lock figures, because its spur measurement found the ring off frequency.
+At tt the loop held Q within 2.3 ps of the reference for every tracking cycle, while the
+injected I edge stayed 11.5 ps from the ring's own I timing, outside the 10 ps lock window,
+so the worse of I and Q shows no locked cycle. At ss the loop locked on both phases, with
+7 ps of static error on Q. The window still moves the replaced feedback edge (4.8 to
+12.6 ps in the injection bench), so the static error and the spur miss. At ff the first injected error was 247 ps, and no tracking cycle came within 10 ps on either phase.
 
 4.2 Ring
 --------
@@ -192,50 +193,54 @@ The ring bench sweeps every code at fine inputs of 0.20, 0.35 and 0.50 V from po
      - ss
      - ff
    * - Code 0, fine 0.20 V (GHz, at most 2.8)
-     - 2.097
-     - 1.931
-     - 2.365
+     - 1.963
+     - 1.806
+     - 2.223
    * - Code 31, fine 0.50 V (GHz, at least 4.4)
-     - 5.523
-     - 4.594
-     - 6.524
+     - 5.199
+     - 4.331
+     - 6.148
    * - Least band overlap (%, at least 10)
-     - 76.7
-     - 75.3
-     - 76.1
+     - 76.6
+     - 75.2
+     - 76.0
    * - Largest band step at mid fine (%)
-     - 4.81
-     - 4.30
+     - 4.82
+     - 4.34
      - 5.15
    * - Least fine span (band steps)
-     - 4.22
-     - 3.98
-     - 4.12
+     - 4.20
+     - 3.97
+     - 4.10
    * - Code and fine voltage for 4.0 GHz
-     - 15, 0.345 V
-     - 23, 0.341 V
-     - 9, 0.368 V
+     - 18, 0.326 V
+     - 27, 0.341 V
+     - 11, 0.375 V
    * - Fine gain at 4.0 GHz (MHz/V)
-     - 1613
-     - 965
-     - 2156
+     - 1461
+     - 856
+     - 1967
    * - Systematic I/Q spacing error (ps)
-     - 0.066
-     - 0.054
-     - 0.107
+     - 0.51
+     - 0.48
+     - 0.68
    * - Ring power, ring assembly only (mW)
-     - 0.072
-     - 0.064
-     - 0.084
+     - 0.078
+     - 0.070
+     - 0.091
 
-The band step at ff is 5.2% against a budget of 3%, which costs margin on the least
+The top of the band at ss is 4.33 GHz, below the 4.4 GHz row, since the select
+generator's taps and the injecting mux's load dummy were added to the ring's load. The
+ring bench carries the same taps on its ring. The load dummy sits on the feedback nodes
+alone, which puts 0.5 to 0.7 ps of systematic error into the I/Q spacing. The band step at ff is 5.2% against a budget of 3%, which costs margin on the least
 overlap with mismatch but keeps the range. The ring draws about a tenth of its power
 budget, so its jitter must be checked when the noise estimates are built.
 
 4.3 Timing path and detector
 ----------------------------
 
-The sel_gen bench runs the window at 2.8 and 4.4 GHz, the pd bench the calibration search
+The sel_gen bench runs the window at 2.8 and 4.4 GHz with ring nodes shaped like the
+ring's (fast rise, slow fall, crossing near 0.6 of the supply), the pd bench the calibration search
 and a bisection of the run-mode offset, and the divider bench the highest input that both
 dividers divide exactly.
 
@@ -246,30 +251,34 @@ dividers divide exactly.
      - tt
      - ss
      - ff
-   * - Select delay (ps, 45 to 85)
-     - 61.3 to 62.2
-     - 77.4 to 79.6
-     - 50.9 to 51.2
-   * - Least sel edge distance from a feedback edge (T, at least 0.125)
-     - 0.172
-     - 0.136
-     - 0.143
+   * - Delay from the stage-1 crossing to a sel edge (ps)
+     - 23.6 to 26.3
+     - 27.2 to 38.0
+     - 19.4 to 20.0
+   * - Least sel edge distance from a stage-1 or feedback crossing (ps, at least 15)
+     - 23.6
+     - 24.5
+     - 19.4
+   * - Least sel edge distance from a feedback crossing (T, at least 0.125)
+     - 0.131
+     - 0.108
+     - 0.151
    * - Miss with the reference 0.3 T early and late / aligned
      - 1 / 0
      - 1 / 0
      - 1 / 0
    * - Detector offset at code 16 (ps)
-     - 0.87
-     - -0.29
-     - 1.01
+     - 0.26
+     - -0.86
+     - 1.12
    * - Calibration code and run-mode offset left (ps)
-     - 12, -0.23
-     - 14, -0.75
-     - 10, -0.58
+     - 15, 0.025
+     - 18, -0.354
+     - 13, 0.688
    * - Trim step (ps)
-     - 0.28
-     - 0.42
-     - 0.24
+     - 0.20
+     - 0.21
+     - 0.17
    * - Feedback load change between calibration and run (%)
      - 0.34
      - -0.13
@@ -316,9 +325,9 @@ at ss and 125 C, which is about a third of a tracking packet with the present fi
 5 Simulation time
 =================
 
-The core holds 673 transistor instances, and one time point of its transient costs 16 to
-23 ms of CPU. In the CI run of commit 2f3e3f4 the loop bench took 3,702 s of CPU at tt and
-3,614 s at ss, of which the closed-loop transient took 2,476 s and 2,413 s for 106,670
+The core holds 759 transistor instances, and one time point of its transient costs 16 to
+23 ms of CPU. In the CI run of commit 406d519 the loop bench took 3,365 s of CPU at tt and
+3,236 s at ss, of which the closed-loop transient took 2,339 s and 2,290 s for 106,670
 time points. The README records the wall and CPU time of the whole run.
 
 6 Open items

@@ -15,36 +15,36 @@ CIRMO is a multiplying DLL for the general clock generator of an ASAP7 system on
 
 ## 1 Results
 
-The figures below come from one whole CI run (`.ci/run`, which runs `signoff run signoff/cirmo.toml`) on a clean clone of commit 2f3e3f4, at the three corners of the locked limits (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.735 V -40 C). Every figure is from the transistor schematic with estimated wire loads, and the bench that printed it is named in the first column. Nothing here comes from a model or an estimate, because the loop model is not built. Commits after 2f3e3f4 give the detector its own clock leg and load the core deck's miss output; the pd bench ran them at tt, ss and ff, and no whole sign-off run covers them yet.
+The figures below come from one whole CI run (`.ci/run`, which runs `signoff run signoff/cirmo.toml`) on a clean clone of commit 406d519, at the three corners of the locked limits (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.735 V -40 C). Every figure is from the transistor schematic with estimated wire loads, and the bench that printed it is named in the first column. Nothing here comes from a model or an estimate, because the loop model is not built. In that commit the select generator times both sel edges from stage 1 and the ring carries a load dummy of the injecting mux (design-failure note `doc/failures/sel_gen-stage1-taps.md`).
 
 | Figure (bench) | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| Locked reference cycles at the end, after the gear change (loop) | >= 16 | 32 | 32 | no lock | unmet at ff |
-| Static phase error, worse of I and Q (loop) | <= 3.5 ps at ss | 5.05 (I) | 8.64 (Q) | no value | unmet at ss |
-| Reference spur, worse of I and Q (loop) | <= -35 dBc | -34.97 (Q) | -28.07 (I) | no value | unmet |
-| Power of the core, locked (loop) | <= 20 mW at tt | 0.227 mW | 0.198 mW | no value | met at tt |
-| Trim code from the calibration in the core (loop) | not 0 or 31 | 17 | 20 | 17 | for the datasheet |
-| Lowest frequency, code 0, fine low (ring) | <= 2.8 GHz | 2.10 | 1.93 | 2.36 | met |
-| Highest frequency, code 31, fine high (ring) | >= 4.4 GHz | 5.52 | 4.59 | 6.52 | met |
-| Least band overlap (ring) | >= 10% | 76.7 | 75.3 | 76.0 | met |
-| Fine gain at 4.0 GHz (ring) | | 1614 MHz/V | 965 MHz/V | 2157 MHz/V | for the datasheet |
-| Systematic I/Q spacing error (ring) | | 0.07 ps | 0.05 ps | 0.11 ps | for the datasheet |
+| Locked reference cycles at the end, worse of I and Q (loop) | >= 16 | 0 (I), 32 (Q) | 32 | 0 | unmet at tt and ff |
+| Static phase error, worse of I and Q (loop) | <= 3.5 ps at ss | 11.49 (I) | 6.96 (Q) | 21.01 (I), not locked | unmet at ss |
+| Reference spur, worse of I and Q (loop) | <= -35 dBc | -30.03 (I) | -26.41 (Q) | -26.50 (I) | unmet |
+| Power of the core, locked (loop) | <= 20 mW at tt | 0.261 mW | 0.229 mW | 0.316 mW | met at tt |
+| Trim code from the calibration in the core (loop) | not 0 or 31 | 21 | 25 | 19 | for the datasheet |
+| Lowest frequency, code 0, fine low (ring) | <= 2.8 GHz | 1.96 | 1.81 | 2.22 | met |
+| Highest frequency, code 31, fine high (ring) | >= 4.4 GHz | 5.20 | 4.33 | 6.15 | unmet at ss |
+| Least band overlap (ring) | >= 10% | 76.6 | 75.2 | 76.0 | met |
+| Systematic I/Q spacing error (ring) | | 0.51 ps | 0.48 ps | 0.68 ps | for the datasheet |
 | Divider maximum input, /16 and /8 (divider) | >= 4.4 GHz | >= 20 | >= 20 | >= 20 | met, top of the sweep |
-| Select delay, 2.8 and 4.4 GHz (sel_gen) | 45 to 85 ps | 61.3 to 62.2 | 77.4 to 79.6 | 50.9 to 51.2 | met, but the rule itself puts a sel edge on a stage-1 crossing (finding R11) |
-| Least sel edge distance from a feedback edge (sel_gen) | >= 0.125 T | 0.172 | 0.136 | 0.143 | met |
-| Detector offset after calibration (pd) | <= 1.0 ps | timed out | -0.75 | -0.58 | unmet at tt, where the bench passed its 20-minute limit on a loaded machine |
-| Detector trim code found (pd) | not 0 or 31 | timed out | 14 | 10 | as above |
-| Injection transfer, largest slope within 15 ps (injection) | <= 0.3 ps/ps | no figure | no figure | no figure | unmet: at 2.8 GHz a runt window precedes the real one and the ring slips, so the bench ends without a figure |
-| Replaced feedback edge moved by the window (injection) | <= 0.5 ps | -5.8 at 4.0 GHz | -6.0 at 4.0 GHz | no figure | unmet |
-| Injected edge moved over trim codes 0 to 31 (injection) | <= 0.3 ps | no figure | no figure | 1.19 | unmet |
+| Least sel edge distance from a stage-1 or feedback crossing (sel_gen) | >= 15 ps | 23.6 | 24.5 | 19.4 | met |
+| Least sel edge distance from a feedback crossing (sel_gen) | >= 0.125 T | 0.131 | 0.108 | 0.151 | unmet at ss |
+| Miss with the reference 0.3 T early and late / aligned (sel_gen) | 1 / 0 | 1 / 0 | 1 / 0 | 1 / 0 | met |
+| Detector offset after calibration (pd) | <= 1.0 ps | 0.025 | -0.354 | 0.688 | met |
+| Detector trim code found (pd) | not 0 or 31 | 15 | 18 | 13 | met |
+| Injection transfer, largest slope within 15 ps (injection) | <= 0.3 ps/ps | 0.078 at 4.4 GHz, none at 2.8 and 4.0 GHz | no figure | -0.31 at 4.0 GHz, none at 4.4 GHz | unmet |
+| Replaced feedback edge moved by the window (injection) | <= 0.5 ps | 11.5 at 2.8 GHz, 4.8 at 4.4 GHz | no figure | 12.6 at 2.8 GHz, 7.8 at 4.0 GHz | unmet |
+| Injected edge moved over trim codes 0 to 31 (injection) | <= 0.3 ps | no figure | no figure | 0.020 | met at ff |
 
-The injection bench shows why lock is fragile. With the present select generator the opening sel edge lands within 3.4 ps of a stage-1 crossing at 4.0 and 4.4 GHz, the window moves the replaced feedback edge by about 5 to 6 ps, and the trim bank moves the injected edge by 19 ps over its codes at tt (design-failure note `doc/failures/injection-select-edges.md`). At ff the loop did not lock: the ring slipped and fell back every 14 cycles (`doc/plots/lock_ff.png`), and the bench stopped before its lock figures. The lock transients of the three corners are `doc/plots/lock_tt.png`, `lock_ss.png` and `lock_ff.png`, drawn by `cirmo/plots.py`, which the loop bench calls, in that CI run. The run ended SIGNOFF FAIL, because the lock row at ff and the detector rows at tt (the pd bench passed its time limit) were not on the pending list; they are now. Rows that are not met stand in `signoff/pending` with their reasons.
+The new window lands its edges 19 to 35 ps after the stage-1 crossing, clear of both crossings, and at tt and 4.4 GHz the injection transfer fell to 0.078 ps/ps, inside its row. At tt the loop held Q within 2.3 ps of the reference for all 32 tracking cycles, but the injected I edge stayed 11.5 ps from the ring's own I timing, outside the 10 ps that counts a cycle as locked, so the lock row reads 0 on I. The load dummy did not stop the window from moving the replaced feedback edge, and the taps' load took the top of the band at ss below 4.4 GHz. The injection bench found no figure where the band was out of reach (ss, 4.4 GHz), where a transient stopped on its time step (tt, 2.8 GHz) and where a window of its placement or trim run did not close inside the run. The lock transients of the three corners are `doc/plots/lock_tt.png`, `lock_ss.png` and `lock_ff.png`, drawn by `cirmo/plots.py`, which the loop bench calls, in that CI run. Rows that are not met stand in `signoff/pending` with their reasons.
 
 ## 2 Simulation time
 
-The whole core holds 673 transistor instances, and a time point of its transient costs 16 to 18 ms of CPU, 91% of it in device evaluation, so every reference cycle of the whole core at a 2 ps step costs about 35 s. Every bench runs at most `OMP_NUM_THREADS` ngspice processes at once, which signoff sets to one.
+The whole core holds 759 transistor instances, and a time point of its transient costs 16 to 23 ms of CPU, 91% of it in device evaluation, so every reference cycle of the whole core at a 2 ps step costs about 35 to 45 s. Every bench runs at most `OMP_NUM_THREADS` ngspice processes at once, which signoff sets to one.
 
-The whole CI run of commit 2f3e3f4 (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 4,555 s of wall time (76 minutes) and 26,512 s of CPU (7.4 hours, user plus system of every process it started, read by `/usr/bin/time`), while other simulations of the project shared the machine. That is above the plan's 3 hours of CPU, so a two-core machine would not finish within its 120 minutes; it stands in `signoff/pending`. The largest shares are the loop bench (3,702 s of CPU at tt and 3,614 s at ss, of which the closed-loop transient of 53 reference cycles took about 2,450 s) and the injection bench (2,126 s at ff). The ring bench now steps its code through the bands inside one run a fine level (about 410 s a corner against 1,660 s before), and the pump bench, which no row uses and signoff therefore no longer runs, was moved to a 5 ps step. In that run the pd bench passed its 20-minute limit at tt; its leaner version in the next commit takes about 290 s of CPU a corner.
+The whole CI run of commit 406d519 (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 3,634 s of wall time and 22,826 s of CPU (6.3 hours, user plus system of every process it started, read by `/usr/bin/time`). That is above the plan's 3 hours of CPU, so a two-core machine would not finish within its 120 minutes; it stands in `signoff/pending`. The largest shares are the loop bench (3,365 s of CPU at tt and 3,236 s at ss, of which the closed-loop transient of 53 reference cycles took 2,339 s and 2,290 s), the injection bench (1,486 s at tt) and the sel_gen bench (about 1,200 s a corner in local runs).
 
 ## 3 Set-up
 
