@@ -28,7 +28,7 @@ Nlbn  outp outn tail vss nmos_rvt l=20n nfin=16  $ as Nlan
 * MOS capacitors set the node charge, so frequency follows the tail current
 * and not the pull-up strength. An nmos and a pmos side by side keep the load
 * flat over the swing.
-Ncpn  vss  outp vss  vss nmos_rvt l=80n nfin=10  $ sets the band with the tail current, less the select taps
+Ncpn  vss  outp vss  vss nmos_rvt l=80n nfin=10  $ sets the band with the tail current; 10 fins leave room for the select taps
 Ncpp  vdd  outp vdd  vdd pmos_rvt l=80n nfin=10  $ as Ncpn
 Ncnn  vss  outn vss  vss nmos_rvt l=80n nfin=10  $ as Ncpn
 Ncnp  vdd  outn vdd  vdd pmos_rvt l=80n nfin=10  $ as Ncpn

@@ -143,8 +143,9 @@ Ntln tbl  tb   vss  vss nmos_rvt l=20n nfin=2
 * Window timer
 * ----------------------------------------------------------------------------
 * A reference that stops while the window is open would hold stage 1, and the
-* whole ring, until it moves again. A window still open after about 0.35 ns at
-* ff closes through pass, which is longer than a whole window at 2.8 GHz.
+* whole ring, until it moves again. The RC trips late about 0.35 ns after sel
+* rises at tt and 0.22 ns at ff, longer than a whole window at 2.8 GHz
+* (0.18 ns), and the window then closes through pass.
 Nmtp tmb  sel  vdd  vdd pmos_rvt l=20n nfin=1
 Nmtn tmb  sel  vss  vss nmos_rvt l=20n nfin=1
 Nmsp tmd  selb vdd  vdd pmos_rvt l=20n nfin=1    $ same load on selb
