@@ -21,6 +21,7 @@ TRIM_OTHER      = 31
 ALIGN_RELEASE   = 0.8e-9
 ALIGN_EDGE      = 1.0e-9
 TAIL            = 0.25e-9
+TIMER_WAIT      = 1.0e-9
 GRID            = 10e-12
 MAX_STEP        = 2e-12
 FIT_EDGES       = 15
@@ -68,7 +69,12 @@ def alignment(period):
 
 
 def window_stop(period):
-    return ALIGN_EDGE + 16 * period + 3 * period / 4 + TAIL
+    """End of a window run: the first window opens about 16.75 periods after the
+    alignment edge and, with the reference held low, only the select generator's
+    timer closes it (0.50 ns at tt and 0.34 ns at ff in the CI run of commit
+    c367e43), so the run waits TIMER_WAIT past the opening for the close and the
+    ring's restart."""
+    return ALIGN_EDGE + 16 * period + 3 * period / 4 + TIMER_WAIT
 
 
 def closed_stop(place):
@@ -147,8 +153,12 @@ def placement(corner, run):
             replaced = injection.inside(found["feedback"], opening, closing)
         except ValueError:
             continue
+        # the timer closed the window, since the reference stayed low: the ring
+        # stood still while it was open and must run again after it
+        restarted = after(found["feedback"], closing)
         return {"period": period, "ref_delay": float(ref_mux[0] - ALIGN_EDGE), "open": replaced,
-                "feedback": found["feedback"], "runts": int(np.count_nonzero(opened[:, 0] < opening))}
+                "feedback": found["feedback"], "runts": int(np.count_nonzero(opened[:, 0] < opening)),
+                "timer": float(closing - opening), "restarted": int(restarted.size)}
     raise spice.SimulationError("window run: no window holds a feedback edge")
 
 
@@ -437,7 +447,9 @@ def main():
             place = places[key]
             spice.report({f"ring_{tag(f)}_ghz": 1e-9 / place["period"],
                           f"ref_delay_{tag(f)}_ps": place["ref_delay"] * 1e12,
-                          f"runt_windows_{tag(f)}": place["runts"]})
+                          f"runt_windows_{tag(f)}": place["runts"],
+                          f"window_timer_{tag(f)}_ns": place["timer"] * 1e9,
+                          f"feedback_after_timer_{tag(f)}": place["restarted"]})
         if f == TRIM_FREQUENCY and {(f, TRIM), (f, TRIM_OTHER)} <= places.keys():
             moved = places[(f, TRIM_OTHER)]["open"] - places[(f, TRIM)]["open"]
             spice.report({"trim_ring_shift_ps": moved * 1e12})

@@ -9,8 +9,14 @@ from cirmo import measure, spice, window_measure
 
 FREQUENCIES = (2.8e9, 4.4e9)
 OFFSET_T = 0.3
-REFS = 3.3
 CALIBRATION_REFS = 2.4
+# One train a frequency: the release edge and two reference edges on the
+# replaced edge, then one 0.3 T late and one 0.3 T early of the window centre.
+# The ring nodes come from sources, so the windows keep their place whatever
+# the reference does, and each window is read against its own reference edge.
+TRAIN = ("release", "aligned", "aligned", "late", "early")
+TRAIN_TAIL = 0.6     # the last window's miss is read as its reference falls, 0.5 on
+MAX_STEP = 2e-12
 SAVED = ["v(n2)", "v(p2)", "v(p1)", "v(n1)", "v(sel)", "v(selb)", "v(refp)", "v(refc)", "v(miss)", "v(ref_src)", "v(src_n)"]
 
 # Ring node driver. A ring node rises fast and falls slowly through the
@@ -32,7 +38,24 @@ def tag(frequency):
     return f"{frequency / 1e9:.1f}".replace(".", "g")
 
 
-def body(corner, frequency, ring_start, refs, align_refs=1):
+def reference_source(vdd, ref_period, refs, shifts):
+    """Reference edges every ref_period from ref_period on, each moved by its shift.
+
+    Without shifts the reference is periodic for refs periods."""
+    if shifts is None:
+        return (f"Vref ref_src 0 pulse(0 {vdd} {ref_period} 20p 20p {ref_period / 2 - 20e-12} "
+                f"{ref_period})")
+    points = ["0 0"]
+    for index, shift in enumerate(shifts, start=1):
+        if abs(shift) >= ref_period / 4:
+            raise ValueError(f"reference shift {shift:.6g} s is a quarter reference period or more")
+        rise = index * ref_period + shift
+        points += [f"{rise:.12g} 0", f"{rise + 20e-12:.12g} {vdd}",
+                   f"{rise + ref_period / 2:.12g} {vdd}", f"{rise + ref_period / 2 + 20e-12:.12g} 0"]
+    return "Vref ref_src 0 pwl(" + " ".join(points) + ")"
+
+
+def body(corner, frequency, ring_start, refs, align_refs=1, shifts=None):
     """Ring phase, reference at f/16, the whole timing path and its loads."""
     period = 1 / frequency
     ref_period = 16 * period
@@ -63,8 +86,7 @@ def body(corner, frequency, ring_start, refs, align_refs=1):
              "Xd1n drv_1n n1 vdd 0 ring_driver",
              "",
              "* reference through a pad-like source impedance",
-             f"Vref ref_src 0 pulse(0 {vdd} {ref_period} 20p 20p {ref_period / 2 - 20e-12} "
-             f"{ref_period})",
+             reference_source(vdd, ref_period, refs, shifts),
              "Rref ref_src ref_in 100",
              "Xref ref_in refp refn refc vdd 0 ref_buf",
              "",
@@ -107,7 +129,7 @@ def body(corner, frequency, ring_start, refs, align_refs=1):
              "* off stacks of the TSPC stages leave floating nodes that the OSDI models",
              "* cannot solve. Every block is held in reset while it settles.",
              ".options method=trap",
-             f".tran 0.2p {stop} 0 1p uic"]
+             f".tran 0.5p {stop} 0 {MAX_STEP} uic"]
     return "\n".join(lines), stop
 
 
@@ -155,27 +177,30 @@ def calibration(corner, result):
     return reference_delay, ring_delay, centre - inside[0]
 
 
-def windows(corner, frequency, result):
-    """Edges of sel against the ring node, and miss at every falling reference edge."""
+def windows(corner, frequency, result, kinds):
+    """Edges of sel against the ring node, and miss after each window.
+
+    kinds names each reference edge of the train; every window is read
+    against the reference edge nearest its centre."""
     period = 1 / frequency
     vdd = corner.vdd
     data = increasing(result.data)
     time = data["time"]
     n2_rise = measure.crossings(time, data["v(n2)"], vdd / 2, "rising")
-    n2_fall = measure.crossings(time, data["v(n2)"], vdd / 2, "falling")
     sel_rise = measure.crossings(time, data["v(sel)"], vdd / 2, "rising")
     sel_fall = measure.crossings(time, data["v(sel)"], vdd / 2, "falling")
+    # the train starts one reference period in; refp can cross while the
+    # supply settles at the start of a run without an operating point
     ref_rise = measure.crossings(time, data["v(refp)"], vdd / 2, "rising")
+    ref_rise = ref_rise[ref_rise > 8 * period]
     ref_fall = measure.crossings(time, data["v(refc)"], vdd / 2, "falling")
+    if ref_rise.size != len(kinds):
+        raise spice.SimulationError(f"{frequency / 1e9:.1f} GHz: {ref_rise.size} reference "
+                                    f"edges at refp for a train of {len(kinds)}")
     # edges from the settling of a run without an operating point are dropped
-    released = 16 * period
-    sel_rise, sel_fall = sel_rise[sel_rise > released], sel_fall[sel_fall > released]
-    if sel_rise.size < 2 or sel_fall.size < 2:
+    sel_rise, sel_fall = window_measure.pair_windows(sel_rise, sel_fall, after=16 * period)
+    if sel_rise.size < 2:
         raise spice.SimulationError(f"{frequency / 1e9:.1f} GHz: fewer than two windows")
-    if sel_fall[0] < sel_rise[0]:
-        sel_fall = sel_fall[1:]
-    count = min(sel_rise.size, sel_fall.size)
-    sel_rise, sel_fall = sel_rise[:count], sel_fall[:count]
 
     # sel edges against the stage-1 and feedback crossings
     stage1 = np.sort(np.concatenate([
@@ -184,80 +209,95 @@ def windows(corner, frequency, result):
     feedback = np.sort(np.concatenate([
         measure.crossings(time, data["v(p2)"] - data["v(n2)"], 0.0, direction)
         for direction in ("rising", "falling")]))
-    margins = window_measure.select_margins(sel_rise, sel_fall, stage1, feedback, period)
+    # The rows take the windows of aligned reference edges. A reference edge
+    # off the window kicks the feedback node through the muxes, and those
+    # windows' margins are printed apart.
+    nearest = window_measure.nearest_reference(sel_rise, sel_fall, ref_rise)
+    aligned = np.array([kinds[index] == "aligned" for index in nearest])
+    if not aligned.any() or aligned.all():
+        raise spice.SimulationError(f"{frequency / 1e9:.1f} GHz: the train needs windows of "
+                                    "aligned and of offset reference edges")
+    margins = window_measure.select_margins(sel_rise[aligned], sel_fall[aligned], stage1,
+                                            feedback, period)
+    offset = window_measure.select_margins(sel_rise[~aligned], sel_fall[~aligned], stage1,
+                                           feedback, period)
 
-    # each window must hold one rising n2 edge, the one nearest a reference edge
+    # each window must hold one rising n2 edge, the one nearest its reference edge
     landed = []
-    for opening, closing in zip(sel_rise, sel_fall):
+    for opening, closing, index in zip(sel_rise, sel_fall, nearest):
         inside = n2_rise[(n2_rise > opening) & (n2_rise < closing)]
-        reference = ref_rise[np.argmin(np.abs(ref_rise - (opening + closing) / 2))]
-        target = n2_rise[np.argmin(np.abs(n2_rise - reference))]
+        target = n2_rise[np.argmin(np.abs(n2_rise - ref_rise[index]))]
         landed.append(inside.size == 1 and inside[0] == target)
     spacing = np.diff(sel_rise) / period
 
-    # miss as the logic reads it, at falling reference edges after the first window
-    samples = ref_fall[ref_fall > sel_fall[0]]
-    if samples.size < 1:
-        raise spice.SimulationError(f"{frequency / 1e9:.1f} GHz: no reference edge after a window")
+    # miss as the logic reads it, at the falling reference edge after each window
+    samples = window_measure.sample_after(sel_fall, ref_fall)
     miss = digital(value_at(data, "v(miss)", samples), vdd)
+    by_kind = {}
+    for index, flag in zip(nearest, miss):
+        by_kind.setdefault(kinds[index], []).append(int(flag))
 
     return {**margins,
+            "offset_margin": offset["margin"], "offset_feedback_margin_t": offset["feedback_margin_t"],
             "width_min": (sel_fall - sel_rise).min(), "width_max": (sel_fall - sel_rise).max(),
             "landed": all(landed) and bool(np.all(np.abs(spacing - 16) < 0.25)),
-            "miss": miss}
+            "miss": by_kind}
 
 
 def main():
     corner = spice.corner_from_env()
-    figures = {}
-    worst = {"margin": np.inf, "feedback_margin_t": np.inf}
 
     # ring and reference delays at this corner
     jobs = [(corner, f"calibrate_{tag(f)}", *body(corner, f, 0.0, CALIBRATION_REFS), SAVED)
             for f in FREQUENCIES]
     delays = {f: calibration(corner, run) for f, run in zip(FREQUENCIES, spice.run_many(jobs))}
 
-    # reference on the edge, then 0.3 T late and early of the window centre
-    jobs, keys = [], []
+    # one train a frequency: on the edge, then 0.3 T late and early of the centre
+    jobs = []
     for frequency in FREQUENCIES:
         period = 1 / frequency
         reference_delay, ring_delay, centre = delays[frequency]
-        for name, shift in (("aligned", 0.0), ("late", centre + OFFSET_T * period),
-                            ("early", centre - OFFSET_T * period)):
-            # n2 rises half a period after its source starts, shift ahead of refp
-            start = (reference_delay - ring_delay - shift - period / 2) % period
-            text, stop = body(corner, frequency, start, REFS)
-            jobs.append((corner, f"{name}_{tag(frequency)}", text, stop, SAVED))
-            keys.append((frequency, name))
-    results = dict(zip(keys, spice.run_many(jobs)))
+        shift = {"release": 0.0, "aligned": 0.0, "late": centre + OFFSET_T * period,
+                 "early": centre - OFFSET_T * period}
+        # n2 rises half a period after its source starts, the reference delay ahead of refp
+        start = (reference_delay - ring_delay - period / 2) % period
+        text, stop = body(corner, frequency, start, len(TRAIN) + TRAIN_TAIL,
+                          shifts=[shift[kind] for kind in TRAIN])
+        jobs.append((corner, f"train_{tag(frequency)}", text, stop, SAVED))
+    trains = dict(zip(FREQUENCIES, spice.run_many(jobs)))
 
-    miss_aligned, miss_offset = 0, 1
+    margins, feedback_margins, aligned_flags, offset_flags = [], [], [], []
     for frequency in FREQUENCIES:
         label = tag(frequency)
         period = 1 / frequency
-        aligned = windows(corner, frequency, results[(frequency, "aligned")])
-        figures[f"sel_margin_{label}_ps"] = aligned["margin"] * 1e12
-        figures[f"sel_margin_{label}_t"] = aligned["feedback_margin_t"]
-        figures[f"select_delay_min_{label}_ps"] = aligned["delay_min"] * 1e12
-        figures[f"select_delay_max_{label}_ps"] = aligned["delay_max"] * 1e12
-        figures[f"window_width_min_{label}_t"] = aligned["width_min"] / period
-        figures[f"window_width_max_{label}_t"] = aligned["width_max"] / period
-        figures[f"window_on_edge_{label}"] = int(aligned["landed"])
-        figures[f"window_centre_{label}_t"] = delays[frequency][2] / period
-        spice.report({key: value for key, value in figures.items() if label in key})
-        worst["margin"] = min(worst["margin"], aligned["margin"])
-        worst["feedback_margin_t"] = min(worst["feedback_margin_t"], aligned["feedback_margin_t"])
-        miss_aligned = max(miss_aligned, int(aligned["miss"].max()))
-        for name in ("late", "early"):
-            moved = windows(corner, frequency, results[(frequency, name)])
-            spice.report({f"miss_{name}_{label}": int(moved["miss"].min())})
-            miss_offset = min(miss_offset, int(moved["miss"].min()))
-        spice.report({f"miss_aligned_{label}": int(aligned["miss"].max())})
+        found = windows(corner, frequency, trains[frequency], TRAIN)
+        for kind in ("aligned", "late", "early"):
+            if not found["miss"].get(kind):
+                raise spice.SimulationError(f"{frequency / 1e9:.1f} GHz: no window read "
+                                            f"against a {kind} reference edge")
+        spice.report({
+            f"sel_margin_{label}_ps": found["margin"] * 1e12,
+            f"sel_margin_{label}_t": found["feedback_margin_t"],
+            f"sel_margin_offset_ref_{label}_ps": found["offset_margin"] * 1e12,
+            f"sel_margin_offset_ref_{label}_t": found["offset_feedback_margin_t"],
+            f"select_delay_min_{label}_ps": found["delay_min"] * 1e12,
+            f"select_delay_max_{label}_ps": found["delay_max"] * 1e12,
+            f"window_width_min_{label}_t": found["width_min"] / period,
+            f"window_width_max_{label}_t": found["width_max"] / period,
+            f"window_on_edge_{label}": int(found["landed"]),
+            f"window_centre_{label}_t": delays[frequency][2] / period,
+            f"miss_late_{label}": min(found["miss"]["late"]),
+            f"miss_early_{label}": min(found["miss"]["early"]),
+            f"miss_aligned_{label}": max(found["miss"]["aligned"])})
+        margins.append(found["margin"])
+        feedback_margins.append(found["feedback_margin_t"])
+        aligned_flags += found["miss"]["aligned"]
+        offset_flags += found["miss"]["late"] + found["miss"]["early"]
 
-    spice.report({"sel_margin_ps": worst["margin"] * 1e12,
-                  "sel_margin_t": worst["feedback_margin_t"],
-                  "miss_aligned": miss_aligned,
-                  "miss_offset": miss_offset})
+    spice.report({"sel_margin_ps": min(margins) * 1e12,
+                  "sel_margin_t": min(feedback_margins),
+                  "miss_aligned": max(aligned_flags),
+                  "miss_offset": min(offset_flags)})
 
 
 if __name__ == "__main__":

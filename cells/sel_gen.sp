@@ -143,9 +143,10 @@ Ntln tbl  tb   vss  vss nmos_rvt l=20n nfin=2
 * Window timer
 * ----------------------------------------------------------------------------
 * A reference that stops while the window is open would hold stage 1, and the
-* whole ring, until it moves again. The RC trips late about 0.35 ns after sel
-* rises at tt and 0.22 ns at ff, longer than a whole window at 2.8 GHz
-* (0.18 ns), and the window then closes through pass.
+* whole ring, until it moves again. The RC trips late and closes the window
+* through pass 0.51 ns after sel rises at tt and 0.34 ns at ff, with the
+* reference held low in the core (window runs of the injection bench in the
+* CI run of commit c367e43), longer than a whole window at 2.8 GHz (0.18 ns).
 Nmtp tmb  sel  vdd  vdd pmos_rvt l=20n nfin=1
 Nmtn tmb  sel  vss  vss nmos_rvt l=20n nfin=1
 Nmsp tmd  selb vdd  vdd pmos_rvt l=20n nfin=1    $ same load on selb

@@ -128,7 +128,12 @@ def step(name, vdd, at, rising):
 
 
 def reference_source(setting, vdd):
-    """A periodic reference, or one with the explicit (rise, fall) times of ref_pulses."""
+    """A periodic reference, or one with the explicit (rise, fall) times of ref_pulses.
+
+    Pulse times keep 12 digits. Rounded to 6, they fell on a 10 fs grid that a
+    run pinned at its 2 ps largest step could reach within one rounding step,
+    and the transient then stopped on its time step at that breakpoint (the
+    2.8 GHz transfer run of the injection bench at tt, at 23.83 ns)."""
     if not setting.ref_pulses:
         return (f"Vref ref_src 0 pulse(0 {vdd} {setting.ref_delay} 20p 20p "
                 f"{REF_PERIOD / 2 - 20e-12} {REF_PERIOD})")
@@ -137,8 +142,8 @@ def reference_source(setting, vdd):
     for rise, fall in setting.ref_pulses:
         if not last < rise < fall - RAMP_REF:
             raise ValueError(f"reference pulse {rise:.6g} to {fall:.6g} s is out of order")
-        points += [f"{rise:.6g} 0", f"{rise + RAMP_REF:.6g} {vdd}",
-                   f"{fall:.6g} {vdd}", f"{fall + RAMP_REF:.6g} 0"]
+        points += [f"{rise:.12g} 0", f"{rise + RAMP_REF:.12g} {vdd}",
+                   f"{fall:.12g} {vdd}", f"{fall + RAMP_REF:.12g} 0"]
         last = fall + RAMP_REF
     return "Vref ref_src 0 pwl(" + " ".join(points) + ")"
 

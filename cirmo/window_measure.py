@@ -47,3 +47,51 @@ def select_margins(opening, closing, stage1, feedback, period):
     return {"margin": float(min(from_stage1.min(), from_feedback.min())),
             "feedback_margin_t": float(from_feedback.min() / period),
             "delay_min": float(delays.min()), "delay_max": float(delays.max())}
+
+
+def pair_windows(rises, falls, after=0.0):
+    """(opening, closing) of each window that opens after `after` and closes in the record.
+
+    A fall ahead of the first rise closes a window opened before `after`, so
+    it is dropped."""
+    rises = np.sort(np.asarray(rises, dtype=float))
+    falls = np.sort(np.asarray(falls, dtype=float))
+    if rises.ndim != 1 or falls.ndim != 1:
+        raise ValueError("sel edges must be 1-D")
+    if not (np.all(np.isfinite(rises)) and np.all(np.isfinite(falls))):
+        raise ValueError("a sel edge is not a number")
+    rises = rises[rises > after]
+    if rises.size == 0:
+        raise ValueError(f"no window opens after {after:.6g} s")
+    falls = falls[falls > rises[0]]
+    count = min(rises.size, falls.size)
+    if count == 0:
+        raise ValueError("no window closes after it opens")
+    rises, falls = rises[:count], falls[:count]
+    if np.any(falls <= rises) or np.any(rises[1:] <= falls[:-1]):
+        raise ValueError("sel rises and falls do not alternate")
+    return rises, falls
+
+
+def nearest_reference(opening, closing, references):
+    """Index of the reference edge nearest the centre of each window."""
+    opening = _edges(opening, "opening edges")
+    closing = _edges(closing, "closing edges")
+    references = _edges(references, "reference edges")
+    if opening.size != closing.size:
+        raise ValueError(f"{opening.size} openings for {closing.size} closings")
+    centre = (opening + closing) / 2
+    return np.abs(centre[:, None] - references[None, :]).argmin(axis=1)
+
+
+def sample_after(closing, samples):
+    """The first sample time after each window's closing edge.
+
+    A window with no sample after it has no reading, so it is an error."""
+    closing = _edges(closing, "closing edges")
+    samples = _edges(samples, "sample times")
+    index = np.searchsorted(samples, closing, side="right")
+    if np.any(index >= samples.size):
+        raise ValueError(f"no sample after the window that closes at "
+                         f"{closing[index >= samples.size][0]:.6g} s")
+    return samples[index]

@@ -57,3 +57,55 @@ def test_garbled_edges_fail():
 def test_edge_ahead_of_every_crossing_fails():
     with pytest.raises(ValueError):
         window_measure.delay_after([-1 * PS], STAGE1)
+
+
+# ----------------------------------------------------------------------------
+# Windows, their reference edges and their miss samples
+# ----------------------------------------------------------------------------
+
+def test_pair_windows_drops_a_leading_fall():
+    rises, falls = window_measure.pair_windows([3.0, 7.0, 11.0], [1.0, 4.0, 8.0], after=2.0)
+    assert list(rises) == [3.0, 7.0]
+    assert list(falls) == [4.0, 8.0]
+
+
+def test_pair_windows_ignores_edges_before_after():
+    rises, falls = window_measure.pair_windows([1.0, 5.0], [2.0, 6.0], after=3.0)
+    assert list(rises) == [5.0] and list(falls) == [6.0]
+
+
+def test_pair_windows_fails_without_a_close():
+    with pytest.raises(ValueError):
+        window_measure.pair_windows([5.0], [1.0], after=0.0)
+    with pytest.raises(ValueError):
+        window_measure.pair_windows([], [1.0])
+    with pytest.raises(ValueError):
+        window_measure.pair_windows([1.0, 2.0], [3.0, 4.0])
+    with pytest.raises(ValueError):
+        window_measure.pair_windows([1.0], [float("nan")])
+
+
+def test_nearest_reference_in_either_order_of_offsets():
+    opening = np.array([10.0, 30.0, 50.0])
+    closing = opening + 2.0
+    late_first = window_measure.nearest_reference(opening, closing, [11.6, 30.4, 51.0])
+    early_first = window_measure.nearest_reference(opening, closing, [10.4, 31.6, 51.0])
+    assert list(late_first) == [0, 1, 2]
+    assert list(early_first) == [0, 1, 2]
+
+
+def test_nearest_reference_fails_on_unequal_or_missing_edges():
+    with pytest.raises(ValueError):
+        window_measure.nearest_reference([1.0, 2.0], [1.5], [1.2])
+    with pytest.raises(ValueError):
+        window_measure.nearest_reference([1.0], [1.5], [])
+
+
+def test_sample_after_each_window():
+    found = window_measure.sample_after([2.0, 6.0], [1.0, 3.0, 5.0, 7.0])
+    assert list(found) == [3.0, 7.0]
+
+
+def test_sample_after_fails_for_the_last_window_without_a_sample():
+    with pytest.raises(ValueError):
+        window_measure.sample_after([2.0, 6.0], [1.0, 3.0, 5.0])
