@@ -362,7 +362,10 @@ class Figures:
         slopes = injection.neighbour_slopes(result["errors"], result["delays"])
         fitted = injection.fitted_slope(result["errors"], result["delays"])
         self.steepest[f] = injection.largest_magnitude(slopes)
+        # a loop held at the detector's null leaves the injected edge here
+        null = int(np.flatnonzero(OFFSETS == 0)[0])
         spice.report({f"transfer_slope_{label}": self.steepest[f], f"transfer_fit_{label}": fitted,
+                      f"error_at_null_{label}_ps": result["errors"][null] * 1e12,
                       f"error_min_{label}_ps": result["errors"].min() * 1e12,
                       f"error_max_{label}_ps": result["errors"].max() * 1e12})
         if len(self.steepest) == len(REF_FREQUENCIES):

@@ -255,3 +255,34 @@ its severity, the fix taken into the design and the run that covers it.
      - The spur and the locked figures take the worse of I and Q.
      - loop bench (figures on I and Q, the worse standing) and the tests of
        ``cirmo.measure.phase_figures`` and ``worse_of_phases``.
+
+4 Findings of the injection bench
+=================================
+
+The finding below came from the injection bench and the loop bench's waveforms, not from a
+review by readers outside the design. Its fix would change the reference path of the plan,
+and it is not yet taken.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R18
+     - ref_buf drove the mux with sharp rail-to-rail edges, and stage 1 answers them sooner
+       than a ring node's slow edge. With the reference at the mux together with the
+       ring's own edge, which is where the detector nulls, the injected edge came 10 to
+       18 ps ahead of the ring's own at tt (2.8 to 4.4 GHz), and the loop at tt ran past
+       10 ps of error on I without a turn of the detector.
+     - blocks lock
+     - Not yet taken. Two copies of the ring stage between ref_buf and the muxes, on the
+       ring's band code and bias, brought the error at the detector's null from -12.8 to
+       +0.66 ps at 4.0 GHz in a local injection run at tt, but moved the detector's null
+       out of its trim range in the core and delayed the logic clock; the design-failure
+       note on the reference's shape gives the runs and what the fix still needs.
+     - injection bench, every corner (figures error_at_null at 2.8, 4.0 and 4.4 GHz);
+       loop bench (static_phase_error, lock_tt, lock), both listed in the pending list.
