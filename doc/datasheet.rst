@@ -126,7 +126,7 @@ blocks above with their four output buffers.
 =================
 
 The figures below come from one whole CI run (``.ci/run``, which runs ``signoff run
-signoff/cirmo.toml``) on a clean clone of commit 406d519, on the transistor schematic at
+signoff/cirmo.toml``) on a clean clone of commit cf0fa41, on the transistor schematic at
 the three corners of the locked limits: tt (0.70 V, 25 C), ss (0.665 V, 125 C, R and C
 +20%) and ff (0.735 V, -40 C, R and C -20%). The loop figures come from the cycles after
 the gear change to tracking, on I and on Q, and the worse of the two stands. Section 4.4
@@ -176,9 +176,13 @@ The table gives the figures of that run.
 
 At tt the loop held Q within 2.3 ps of the reference for every tracking cycle, while the
 injected I edge stayed 11.5 ps from the ring's own I timing, outside the 10 ps lock window,
-so the worse of I and Q shows no locked cycle. At ss the loop locked on both phases, with
-7 ps of static error on Q. The window still moves the replaced feedback edge (4.8 to
-12.6 ps in the injection bench), so the static error and the spur miss. At ff the first injected error was 247 ps, and no tracking cycle came within 10 ps on either phase.
+so the worse of I and Q shows no locked cycle. In that run the detector decided early in
+every cycle from the third on and the error on I was still falling when the run ended. The
+detector nulls the reference at the mux against the ring's own edge, and there the sharp
+reference injects ahead of the ring's own edge (section 4.5): the loop's lock point lies
+outside the lock window on I. At ss the loop locked on both phases, with 7 ps of static
+error on Q. At ff the first injected error was 247 ps, and no tracking cycle came within
+10 ps on either phase. The design-failure note on the reference's shape has the runs.
 
 4.2 Ring
 --------
@@ -240,7 +244,10 @@ budget, so its jitter must be checked when the noise estimates are built.
 ----------------------------
 
 The sel_gen bench runs the window at 2.8 and 4.4 GHz with ring nodes shaped like the
-ring's (fast rise, slow fall, crossing near 0.6 of the supply), the pd bench the calibration search
+ring's (fast rise, slow fall, crossing near 0.6 of the supply), one reference train a
+frequency (two edges on the replaced edge, one 0.3 T late and one 0.3 T early of the window);
+the rows take the windows of the aligned edges. A reference edge off the window kicks the
+feedback node through the muxes, and those windows' margins are printed apart. The pd bench runs the calibration search
 and a bisection of the run-mode offset, and the divider bench the highest input that both
 dividers divide exactly.
 
@@ -252,17 +259,21 @@ dividers divide exactly.
      - ss
      - ff
    * - Delay from the stage-1 crossing to a sel edge (ps)
-     - 23.6 to 26.3
-     - 27.2 to 38.0
-     - 19.4 to 20.0
+     - 23.7 to 26.5
+     - 27.3 to 38.0
+     - 19.5 to 20.0
    * - Least sel edge distance from a stage-1 or feedback crossing (ps, at least 15)
-     - 23.6
-     - 24.5
-     - 19.4
+     - 23.7
+     - 24.4
+     - 19.5
    * - Least sel edge distance from a feedback crossing (T, at least 0.125)
      - 0.131
-     - 0.108
+     - 0.107
      - 0.151
+   * - The same with the reference 0.3 T off the window (T, no row)
+     - 0.086
+     - 0.040
+     - 0.129
    * - Miss with the reference 0.3 T early and late / aligned
      - 1 / 0
      - 1 / 0
@@ -322,18 +333,68 @@ The cp bench is not part of the sign-off rows. It was run at tt alone on this co
 An earlier run of the same pump with a 1 pF filter gave a drift of 20 uV a reference cycle
 at ss and 125 C, which is about a third of a tracking packet with the present filter.
 
+4.5 Injection
+-------------
+
+The injection bench runs the whole core with the loop open (fine input held, pump off) at
+175, 250 and 275 MHz of reference, each ring on the band and fine voltage that the ring's
+own deck gives. A window run with the reference held low places the replaced edge and
+measures the select generator's timer; a run with injection off gives the same edge without
+the window; one transient a frequency then injects at nine offsets (-15 to +15 ps) from the
+ring's own edge at the mux. The error at the detector's null is the injected edge's error
+with the reference on the ring's own edge, where a loop held at the detector's null sits.
+At ss the ring does not reach 4.4 GHz (section 4.2), so the bench stops there with a
+failure and signoff takes none of its ss figures; the ss figures below are printed ones.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (2.8, 4.0 and 4.4 GHz)
+     - tt
+     - ss
+     - ff
+   * - Transfer, largest slope within 15 ps (ps/ps, at most 0.3)
+     - -0.34, -0.10, 0.08
+     - -0.10, 0.10, none
+     - none, -0.31, -0.31
+   * - Error at the detector's null (ps)
+     - -17.5, -12.8, -10.1
+     - -17.2, -6.6, none
+     - none, -11.3, -13.1
+   * - Replaced edge moved by the window (ps, at most 0.5)
+     - 11.5, 5.4, 4.8
+     - 8.9, 6.2, none
+     - 12.6, 7.8, 6.4
+   * - Injected edge moved over trim codes 0 to 31 at 4.0 GHz (ps, at most 0.3)
+     - 0.010
+     - 0.007
+     - 0.019
+   * - Window closed by the timer, reference held low (ns)
+     - 0.51, 0.51, 0.50
+     - 0.69, 0.69, none
+     - 0.34, 0.34, 0.34
+
+With the reference held low the timer closed every window, and the ring ran again after
+it (one to four feedback edges before each run ended). The error at the detector's null is
+10 to 18 ps at tt and ff, which is the static error of a loop that holds there; the
+design-failure note on the reference's shape traces it to the sharp reference edge at the
+mux. The window still moves the replaced feedback edge by 5 to 13 ps. At ff the ring gave
+17 output periods in the cycle ahead of the injection at -15 ps at 2.8 GHz, so that
+frequency has no transfer there, and the bench failed at ff as well.
+
 5 Simulation time
 =================
 
 The core holds 759 transistor instances, and one time point of its transient costs 16 to
-23 ms of CPU. In the CI run of commit 406d519 the loop bench took 3,365 s of CPU at tt and
-3,236 s at ss, of which the closed-loop transient took 2,339 s and 2,290 s for 106,670
-time points. The README records the wall and CPU time of the whole run.
+28 ms of CPU. In the CI run of commit cf0fa41 the loop bench took 3,900 s of CPU at tt and
+3,774 s at ss, of which the closed-loop transient took 2,983 s and 2,877 s for 106,670
+time points, and the injection bench took 1,959 to 2,716 s a corner. The README records the
+wall and CPU time of the whole run.
 
 6 Open items
 ============
 
 The pending list ``signoff/pending`` holds every row that is not met and every part of
 the specification that is not built, with its reason. In short, the logic, the loop model,
-the mismatch bench, the four planted faults, the runs at the crossings of the
+the mismatch bench, three of the four planted faults, the runs at the crossings of the
 specification's ranges and the run with doubled wire loads are not built yet.

@@ -15,7 +15,7 @@ CIRMO is a multiplying DLL for the general clock generator of an ASAP7 system on
 
 ## 1 Results
 
-The figures below come from one whole CI run (`.ci/run`, which runs `signoff run signoff/cirmo.toml`) on a clean clone of commit 406d519, at the three corners of the locked limits (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.735 V -40 C). Every figure is from the transistor schematic with estimated wire loads, and the bench that printed it is named in the first column. Nothing here comes from a model or an estimate, because the loop model is not built. In that commit the select generator times both sel edges from stage 1 and the ring carries a load dummy of the injecting mux (design-failure note `doc/failures/sel_gen-stage1-taps.md`).
+The figures below come from one whole CI run (`.ci/run`, which runs `signoff run signoff/cirmo.toml`) on a clean clone of commit cf0fa41, at the three corners of the locked limits (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.735 V -40 C). Every figure is from the transistor schematic with estimated wire loads, and the bench that printed it is named in the first column. Nothing here comes from a model or an estimate, because the loop model is not built. The circuits of that commit are those of commit 406d519, and the loop, ring, divider and pd figures repeat that commit's CI run to every printed digit.
 
 | Figure (bench) | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
@@ -29,22 +29,25 @@ The figures below come from one whole CI run (`.ci/run`, which runs `signoff run
 | Least band overlap (ring) | >= 10% | 76.6 | 75.2 | 76.0 | met |
 | Systematic I/Q spacing error (ring) | | 0.51 ps | 0.48 ps | 0.68 ps | for the datasheet |
 | Divider maximum input, /16 and /8 (divider) | >= 4.4 GHz | >= 20 | >= 20 | >= 20 | met, top of the sweep |
-| Least sel edge distance from a stage-1 or feedback crossing (sel_gen) | >= 15 ps | 23.6 | 24.5 | 19.4 | met |
-| Least sel edge distance from a feedback crossing (sel_gen) | >= 0.125 T | 0.131 | 0.108 | 0.151 | unmet at ss |
+| Least sel edge distance from a stage-1 or feedback crossing (sel_gen) | >= 15 ps | 23.7 | 24.4 | 19.5 | met |
+| Least sel edge distance from a feedback crossing (sel_gen) | >= 0.125 T | 0.131 | 0.107 | 0.151 | unmet at ss |
 | Miss with the reference 0.3 T early and late / aligned (sel_gen) | 1 / 0 | 1 / 0 | 1 / 0 | 1 / 0 | met |
 | Detector offset after calibration (pd) | <= 1.0 ps | 0.025 | -0.354 | 0.688 | met |
 | Detector trim code found (pd) | not 0 or 31 | 15 | 18 | 13 | met |
-| Injection transfer, largest slope within 15 ps (injection) | <= 0.3 ps/ps | 0.078 at 4.4 GHz, none at 2.8 and 4.0 GHz | no figure | -0.31 at 4.0 GHz, none at 4.4 GHz | unmet |
-| Replaced feedback edge moved by the window (injection) | <= 0.5 ps | 11.5 at 2.8 GHz, 4.8 at 4.4 GHz | no figure | 12.6 at 2.8 GHz, 7.8 at 4.0 GHz | unmet |
-| Injected edge moved over trim codes 0 to 31 (injection) | <= 0.3 ps | no figure | no figure | 0.020 | met at ff |
+| Injection transfer, largest slope within 15 ps, 2.8 / 4.0 / 4.4 GHz (injection) | <= 0.3 ps/ps | -0.34 / -0.10 / 0.08 | bench failed | bench failed | unmet |
+| Replaced feedback edge moved by the window, worst (injection) | <= 0.5 ps | 11.5 | bench failed | bench failed | unmet |
+| Injected edge moved over trim codes 0 to 31 (injection) | <= 0.3 ps | 0.010 | bench failed | bench failed | met at tt |
+| Error of the injected edge at the detector's null, 2.8 / 4.0 / 4.4 GHz (injection) | | -17.5 / -12.8 / -10.1 ps | bench failed | bench failed | for the datasheet |
 
-The new window lands its edges 19 to 35 ps after the stage-1 crossing, clear of both crossings, and at tt and 4.4 GHz the injection transfer fell to 0.078 ps/ps, inside its row. At tt the loop held Q within 2.3 ps of the reference for all 32 tracking cycles, but the injected I edge stayed 11.5 ps from the ring's own I timing, outside the 10 ps that counts a cycle as locked, so the lock row reads 0 on I. The load dummy did not stop the window from moving the replaced feedback edge, and the taps' load took the top of the band at ss below 4.4 GHz. The injection bench found no figure where the band was out of reach (ss, 4.4 GHz), where a transient stopped on its time step (tt, 2.8 GHz) and where a window of its placement or trim run did not close inside the run. The lock transients of the three corners are `doc/plots/lock_tt.png`, `lock_ss.png` and `lock_ff.png`, drawn by `cirmo/plots.py`, which the loop bench calls, in that CI run. Rows that are not met stand in `signoff/pending` with their reasons.
+The injection bench now computes every figure at tt. It failed at ss, where the ring cannot reach 4.4 GHz, and at ff, where one injection at 2.8 GHz found 17 output periods in its cycle; signoff takes no figure of a bench that failed, and the figures it printed there are in the datasheet. The bench explains the loop at tt: the detector nulls the reference at the mux against the ring's own edge, and there stage 1 answers the sharp reference 10 to 18 ps sooner than it answers the ring's slow edge, so the loop's lock point on I lies outside the 10 ps lock window. In a local run, two copies of the ring stage ahead of the muxes took that error from -12.8 to +0.66 ps at 4.0 GHz, but they moved the detector's null out of its trim range in the core and are not in the product (design-failure note `doc/failures/injection-reference-shape.md`). The lock transients of the three corners are `doc/plots/lock_tt.png`, `lock_ss.png` and `lock_ff.png`, drawn by `cirmo/plots.py`, which the loop bench calls, in the CI run of commit 406d519, whose loop runs are the same. Rows that are not met stand in `signoff/pending` with their reasons.
+
+The planted fault `faults/miss_strobe_at_opening.patch` clocks the select generator's miss flop with the opening strobe; signoff applies it to a copy and requires the row `miss_flag_aligned` to fail there.
 
 ## 2 Simulation time
 
-The whole core holds 759 transistor instances, and a time point of its transient costs 16 to 23 ms of CPU, 91% of it in device evaluation, so every reference cycle of the whole core at a 2 ps step costs about 35 to 45 s. Every bench runs at most `OMP_NUM_THREADS` ngspice processes at once, which signoff sets to one.
+The whole core holds 759 transistor instances, and a time point of its transient cost 16 to 23 ms of CPU in local runs on a lightly loaded machine, 91% of it in device evaluation, and 28 ms in the loop bench of the CI run of commit cf0fa41, which shared the machine; every reference cycle of the whole core at a 2 ps step costs about 35 to 60 s. Every bench runs at most `OMP_NUM_THREADS` ngspice processes at once, which signoff sets to one.
 
-The whole CI run of commit 406d519 (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 3,634 s of wall time and 22,826 s of CPU (6.3 hours, user plus system of every process it started, read by `/usr/bin/time`). That is above the plan's 3 hours of CPU, so a two-core machine would not finish within its 120 minutes; it stands in `signoff/pending`. The largest shares are the loop bench (3,365 s of CPU at tt and 3,236 s at ss, of which the closed-loop transient of 53 reference cycles took 2,339 s and 2,290 s), the injection bench (1,486 s at tt) and the sel_gen bench (about 1,200 s a corner in local runs).
+The whole CI run of commit cf0fa41 (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 4,711 s of wall time and 26,730 s of CPU (7.4 hours, user plus system of every process it started, read by `/usr/bin/time`). Local bench runs shared the machine for part of that run, so its wall time is longer than the run alone would take; its CPU time counts only the run's own processes. That is above the plan's 3 hours of CPU, so a two-core machine would not finish within its 120 minutes; it stands in `signoff/pending`. The largest shares are the loop bench (3,900, 3,774 and 3,980 s of CPU at tt, ss and ff, of which the closed-loop transient of 53 reference cycles took 2,983, 2,877 and 3,036 s) and the injection bench (2,645, 1,959 and 2,716 s), which now runs all its runs at every corner. The sel_gen bench reads one reference train a frequency at a 2 ps step, which took it from about 1,300 s to 530 to 630 s of wall time a corner in that run. The planted fault's rerun of the sel_gen bench took 438 s.
 
 ## 3 Set-up
 

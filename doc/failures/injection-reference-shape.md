@@ -48,6 +48,8 @@ The shaped reference moved the detector's null, which its trim of about ±3 ps c
 
 In the core the detector behaved otherwise. With rvt first inverters and the 20 nm calibration switch, the loop bench's calibration in the core ended at code 0 at tt and at ss and at code 26 at ff. Two core calibration decks at tt (band code 17, cal_en high, clock and data of the comparator saved) gave late decisions at code 0 and early ones at code 31, with the comparator's clock 8.6 ps and 3.6 ps ahead of the data crossing, so the null sat between codes 0 and 1, about 2.5 ps from the middle of the range. In the core, refp also drives the input of the mux's load dummy and its stage copy, which the pd bench lumps as 4.5 fF; the bench would need that load before the clock leg can be centred on both.
 
+The loop bench at tt on the shaped reference, with the detector of the rvt clock leg and 20 nm calibration switch (local run, trim code 0 from its calibration in the core), read 0 locked cycles on I and 32 on Q, 9.54 ps of static error on I and 1.69 ps on Q, and spurs of -30.5 and -30.1 dBc. The detector decided early from the third cycle to the last, the error on I fell from +3.0 to -11.1 ps, and the error on Q stayed at -1.4 to -1.7 ps. With the detector's null at the end of its trim range this run does not show where a centred detector would hold the loop.
+
 The shaped refp also delayed the logic clock: refc trailed refp by 27 to 30 ps, against 5 to 7 ps before. In the sel_gen bench at tt a reference 0.3 T early of the window was then no longer flagged at 4.4 GHz (miss_early 0), and a resistor of 20 or 40 kOhm in the opening strobe, in place of 2 kOhm, restored the flag at 2.8 GHz only. The same bench read the least distance of a sel edge from a feedback crossing as 0.1205 T at 4.4 GHz, against 0.131 T before, below the 0.125 T of its row.
 
 ## 5 What it would take
