@@ -28,10 +28,10 @@ Nlbn  outp outn tail vss nmos_rvt l=20n nfin=16  $ as Nlan
 * MOS capacitors set the node charge, so frequency follows the tail current
 * and not the pull-up strength. An nmos and a pmos side by side keep the load
 * flat over the swing.
-Ncpn  vss  outp vss  vss nmos_rvt l=80n nfin=10  $ sets the band with the tail current; 10 fins leave room for the select taps
-Ncpp  vdd  outp vdd  vdd pmos_rvt l=80n nfin=10  $ as Ncpn
-Ncnn  vss  outn vss  vss nmos_rvt l=80n nfin=10  $ as Ncpn
-Ncnp  vdd  outn vdd  vdd pmos_rvt l=80n nfin=10  $ as Ncpn
+Ncpn  vss  outp vss  vss nmos_rvt l=80n nfin=7   $ puts the top band above 4.4 GHz at ss, about 85 MHz a fin there
+Ncpp  vdd  outp vdd  vdd pmos_rvt l=80n nfin=7   $ as Ncpn
+Ncnn  vss  outn vss  vss nmos_rvt l=80n nfin=7   $ as Ncpn
+Ncnp  vdd  outn vdd  vdd pmos_rvt l=80n nfin=7   $ as Ncpn
 
 * ============================================================================
 * Tail

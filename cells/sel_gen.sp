@@ -63,9 +63,8 @@ Cw10 f2   vss {cwire}
 * replaced feedback edge and, after an injection, a quarter period after the
 * reference. A ring node rises fast and falls slowly, and the two cross near
 * 0.6 of the supply, so each tap switches there and the taps of p1 and n1
-* move together. The feedback nodes carry identical taps that drive nothing,
-* so the four ring nodes see one load, and the ring bench hangs the same taps
-* on its ring.
+* move together. The feedback nodes carry identical taps, so the four ring
+* nodes see one load, and the ring bench hangs the same taps on its ring.
 .subckt sel_gen_tap s1p s1n s2p s2n ta tb vdd vss
 Ntap ta   s1n  vdd  vdd pmos_slvt l=20n nfin=8    $ 4:1 puts the threshold near the crossing level
 Ntan ta   s1n  vss  vss nmos_slvt l=20n nfin=2
@@ -75,6 +74,21 @@ Ntcp tc   s2p  vdd  vdd pmos_slvt l=20n nfin=8
 Ntcn tc   s2p  vss  vss nmos_slvt l=20n nfin=2
 Ntdp td   s2n  vdd  vdd pmos_slvt l=20n nfin=8
 Ntdn td   s2n  vss  vss nmos_slvt l=20n nfin=2
+
+* steering
+* Each tap output is also driven by a weak inverter from the tap that switched
+* a quarter period earlier, which already holds the level that this tap is
+* about to take. The tap then trips ahead of its own threshold by an amount
+* that grows as the ring edge slows, so the select delay spreads far less
+* from ss to ff. The steering adds no load on the ring nodes.
+Nsap ta   td   vdd  vdd pmos_slvt l=20n nfin=1
+Nsan ta   td   vss  vss nmos_slvt l=20n nfin=1
+Nsbp tb   tc   vdd  vdd pmos_slvt l=20n nfin=1
+Nsbn tb   tc   vss  vss nmos_slvt l=20n nfin=1
+Nscp tc   ta   vdd  vdd pmos_slvt l=20n nfin=1
+Nscn tc   ta   vss  vss nmos_slvt l=20n nfin=1
+Nsdp td   tb   vdd  vdd pmos_slvt l=20n nfin=1
+Nsdn td   tb   vss  vss nmos_slvt l=20n nfin=1
 
 Cw1  tc vss {cwire}
 Cw2  td vss {cwire}
@@ -191,10 +205,12 @@ Nvbp vb   ub   vdd  vdd pmos_slvt l=20n nfin=3
 Nvbn vb   ub   vss  vss nmos_slvt l=20n nfin=3
 
 * select drivers, each line on the mux and its load dummy
-Nsop sel   va   vdd  vdd pmos_slvt l=20n nfin=8    $ 64 fins of mux gate on each line
-Nson sel   va   vss  vss nmos_slvt l=20n nfin=8
-Nsbp selb  vb   vdd  vdd pmos_slvt l=20n nfin=8
-Nsbn selb  vb   vss  vss nmos_slvt l=20n nfin=8
+Rva  va    va_drv {5k*rscale}                      $ sets the delay level, about 1 ps a kOhm
+Rvb  vb    vb_drv {5k*rscale}
+Nsop sel   va_drv vdd vdd pmos_slvt l=20n nfin=8   $ 64 fins of mux gate on each line
+Nson sel   va_drv vss vss nmos_slvt l=20n nfin=8
+Nsbp selb  vb_drv vdd vdd pmos_slvt l=20n nfin=8
+Nsbn selb  vb_drv vss vss nmos_slvt l=20n nfin=8
 Nyap sel   selb vdd  vdd pmos_slvt l=20n nfin=1    $ weak cross-couple aligns the pair
 Nyan sel   selb vss  vss nmos_slvt l=20n nfin=1
 Nybp selb  sel  vdd  vdd pmos_slvt l=20n nfin=1
@@ -271,4 +287,6 @@ Cw39 opened   vss {cwire}
 Cw40 closeb   vss {cwire}
 Cw41 closex   vss {cwire}
 Cw42 closed   vss {cwire}
+Cw43 va_drv   vss {cwire}
+Cw44 vb_drv   vss {cwire}
 .ends sel_gen
