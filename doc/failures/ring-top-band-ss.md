@@ -29,7 +29,7 @@ The ring bench on commit 02f4e42 (`signoff sim signoff/cirmo.toml ring` at each 
 | ff | 2.400 GHz | 6.589 GHz | 75.6% | 5.14% | 4.03 steps | 0.72 ps | 0.082 mW |
 | ss -40 C | 1.605 GHz | 4.660 GHz | 78.4% | 5.15% | 4.55 steps | | |
 
-The band step near 2.8 GHz at ff is 5.1 to 5.2% of the frequency, against about 4.5% before and the 3% of the budget, which no 5-bit bank meets here. At ff 2.8 GHz needs about 14.5 units of tail current and at ss 4.4 GHz needs more than 45, so the 31 codes must span about 31 units, which makes one unit near 7% of the current at 2.8 GHz at ff. Smaller load capacitors lower the current at 2.8 GHz, so they raise that share a little.
+The band step near 2.8 GHz at ff is 5.1 to 5.2% of the frequency, against about 4.5% before and the 3% of the budget, which no 5-bit bank meets here. At ff 2.8 GHz needs 13 to 15 units of tail current and at ss 4.4 GHz needs more than 45, so the 31 codes must span about 31 units, which makes one unit near 7% of the current at 2.8 GHz at ff. Smaller load capacitors lower the current at 2.8 GHz, so they raise that share a little.
 
 ## Open
 

@@ -54,7 +54,7 @@ The bench on the kept circuits, `signoff sim signoff/cirmo.toml sel_gen` at each
 | ss | 20.2 to 27.7 ps | 24.5 to 25.3 ps | 20.2 ps | 0.147 T | met |
 | ff | 17.9 ps | 17.6 to 18.1 ps | 17.6 ps | 0.159 T | met |
 
-Local runs of the bench on the same circuits at the crossings gave 0.153 T and 18.7 ps at ss with the passives at -20%, and FFHIGH at ff with the passives at +20%, with the miss rows met in both.
+Local runs of the bench on the same circuits at the crossings gave 0.153 T and 18.7 ps at ss with the passives at -20%, and 0.150 T and 19.9 ps at ff with the passives at +20%, with the miss rows met in both. The divider bench, which carries the select generator, still divided at 20 GHz in a local run at ss.
 
 The select lines will change with the injection mux. In local runs of the calibration deck at 4.4 GHz on commit 02f4e42, 16 more rvt fins of gate on each line (a quarter of the mux load) made D 1.2 ps longer at ss and 0.9 ps longer at ff. Select drivers of 10 fins in place of 8 made it 0.7 ps longer at both corners, because the resistor then drives more gate, so the level is trimmed by the resistor and not by the driver. The window rows, the miss rows and the injection bench's window figures must be run again once the mux changes.
 
