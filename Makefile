@@ -7,11 +7,12 @@ PYTHON   ?= python3
 CORNER   ?= tt
 CONFIG   ?= signoff/cirmo.toml
 PACKAGES := numpy scipy numba matplotlib pytest
+BENCHES  := ring divider sel_gen pd cp
 
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all venv test loop ring divider sel_gen pd cp injection signoff clean
+.PHONY: all venv test loop sweep $(BENCHES) signoff clean
 
 all: test
 
@@ -32,8 +33,12 @@ loop: venv
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 	cp build/signoff/cirmo.sim.loop/spec/loop/$(CORNER)/lock_transient.png doc/plots/lock_$(CORNER).png
 
+# Full injection grid at 175 and 275 MHz, outside CI, into build/sweep/CORNER
+sweep: venv
+	SWEEP_CORNER=$(CORNER) OMP_NUM_THREADS=1 $(VENV)/bin/python -m benches.sweep
+
 # Block benches at one corner
-ring divider sel_gen pd cp injection: venv
+$(BENCHES): venv
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # Whole sign-off, as CI runs it

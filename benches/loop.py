@@ -1,96 +1,116 @@
 # ----------------------------------------------------------------------------
-# loop.py : closed transistor loop of the CIRMO core at one corner
+# loop.py : closed transistor loop and open-loop sweep of the core
 # ----------------------------------------------------------------------------
-import resource
 import sys
-from dataclasses import replace
 
-import numpy as np
-
-from cirmo import detector, loopdeck, measure, plots, spice, tuning
+from cirmo import injection, loopdeck, measure, plots, spice, sweep
 from cirmo.loopdeck import REF_PERIOD, Setting
 
-TARGET_HZ       = 16 / REF_PERIOD
-START_ERROR     = 17e-12
-START_RANGE     = (15e-12, 20e-12)
-ACQUISITION_REFS = 18
-TRACKING_REFS   = 34
-WINDOW          = measure.WINDOW
-MAX_STEP        = 2e-12
+TARGET_HZ        = 16 / REF_PERIOD
+REF_FREQUENCIES  = (250e6, 175e6, 275e6)
+FULL_GRID_AT     = 250e6
+TRIM_CODES       = (0, 31)
+START_ERROR      = 12e-12
+START_RANGE      = (10e-12, 20e-12)
+START_ATTEMPTS   = 2
+ACQUISITION_REFS = 15
+TRACKING_REFS    = 16
+MAX_STEP         = sweep.MAX_STEP
 
-
-def differential_edges(data, plus, minus):
-    return measure.crossings(data["time"], data[plus] - data[minus], 0.0, +1)
-
-
-PHASE_SAVED = ["v(i)", "v(ib)", "v(ref_in)", "v(xcore.refp)", "v(xcore.refn)", "v(xcore.p1)",
-               "v(xcore.n1)", "v(xcore.p2)", "v(xcore.n2)"]
-FIRST_WINDOW = 3
-
-
-def following(starts, ends):
-    """Delay from each start to the first end after it."""
-    index = np.searchsorted(ends, starts)
-    valid = index < len(ends)
-    return ends[index[valid]] - starts[valid]
-
-
-def free_run(corner, setting):
-    """The ring free in the whole core with the divider held: its period and edge delays.
-
-    The delay of an injected edge is taken as reference buffer, plus the first
-    stage from its feedback input, plus the output buffer, each measured in
-    the same run."""
-    free = replace(setting, inj_en=0, cp_en=0, align_refs=setting.refs)
-    body, stop = loopdeck.bench_body(corner, free)
-    data = spice.run(corner, "phase", body, tstop=stop, save=PHASE_SAVED).data
-    t, vdd = data["time"], corner.vdd
-    ref = measure.crossings(t, data["v(ref_in)"], vdd / 2, +1)
-    refp = measure.crossings(t, data["v(xcore.refp)"] - data["v(xcore.refn)"], 0.0, +1)
-    feedback = measure.crossings(t, data["v(xcore.n2)"] - data["v(xcore.p2)"], 0.0, +1)
-    stage = measure.crossings(t, data["v(xcore.p1)"] - data["v(xcore.n1)"], 0.0, +1)
-    own = differential_edges(data, "v(i)", "v(ib)")
-    settled = t[-1] / 3
-    steady = own[own > settled]
-    if steady.size < 16:
-        raise spice.SimulationError("phase run: the ring did not oscillate")
-    delay = (np.median(following(ref, refp))
-             + np.median(following(feedback[feedback > settled], stage))
-             + np.median(following(stage[stage > settled], own)))
-    period = (steady[-1] - steady[0]) / (steady.size - 1)
-    return period, delay, own
-
-
-def aligned_reference(setting, delay, own):
-    """Reference delay that puts the first injected edge START_ERROR after the ring's own."""
-    window = setting.ref_delay + FIRST_WINDOW * REF_PERIOD
-    nearest = own[np.argmin(abs(own - (window + delay)))]
-    return setting.ref_delay + nearest - delay + START_ERROR - window
-
-
-def start_setting(corner, tune, trim):
-    """Fine voltage START_ERROR of edge error per reference cycle fast of lock in the core.
-
-    The ring deck of the band search lacks the core's loads, so the core's own
-    period at the chosen voltage corrects it once. Returns the setting with
-    its reference placed, the start error and the injected edge's delay."""
-    setting = Setting(coarse=tune.code, trim=trim, refs=FIRST_WINDOW + 1, align_refs=1,
-                      max_step=MAX_STEP)
-    vstart = tune.vfine + START_ERROR / REF_PERIOD * TARGET_HZ / tune.gain
-    for attempt in range(2):
-        settled = loopdeck.settle_bias(corner, vstart, spice.run)
-        trial = replace(setting, vfine_start=vstart, settled=settled)
-        period, delay, own = free_run(corner, trial)
-        error = REF_PERIOD - 16 * period
-        if START_RANGE[0] <= error <= START_RANGE[1]:
-            return replace(trial, ref_delay=aligned_reference(trial, delay, own)), error, delay
-        vstart += (START_ERROR - error) / REF_PERIOD * TARGET_HZ / tune.gain
-    raise spice.SimulationError(f"start error {error * 1e12:.1f} ps a cycle is outside "
-                                f"{START_RANGE[0] * 1e12:.0f} to {START_RANGE[1] * 1e12:.0f} ps")
-
-
+LOOP_SAVED = ["v(ref_in)", "v(i)", "v(ib)", "v(q)", "v(qb)", "v(miss)", "v(early)", "v(late)",
+              "v(vfine)", "v(xcore.refp)", "v(xcore.refn)", "v(xcore.sel)", "v(xcore.p1)",
+              "v(xcore.n1)", "v(xcore.p2)", "v(xcore.n2)", "i(Vdd)"]
+CLOSED_SAVED = LOOP_SAVED + sweep.WINDOW_STATE
 FIGURE_NAMES = {"locked_refs": ("locked_refs{}", 1), "static_error": ("static_error{}_ps", 1e12),
                 "spur_dbc": ("spur{}_dbc", 1)}
+
+
+# ----------------------------------------------------------------------------
+# Open-loop sweep
+# ----------------------------------------------------------------------------
+
+def sweep_figures(runs, sweeps):
+    """Transfers of every frequency, the trim leads at 250 MHz, then the worst figures."""
+    results = {}
+    delays = {}
+
+    def transfer(item):
+        results[item.f] = item.transfer()
+
+    def lead(item, code):
+        delays[code] = item.lead(code)
+        if len(delays) == len(TRIM_CODES):
+            spice.report({"trim_shift_ps": abs(delays[TRIM_CODES[1]] - delays[TRIM_CODES[0]])
+                          * 1e12})
+
+    jobs = []
+    for item in sweeps:
+        if item.place is None:
+            continue
+        jobs.append((f"transfer {item.label}", lambda item=item: transfer(item)))
+        if item.f == FULL_GRID_AT:
+            jobs += [(f"trim {code} lead", lambda item=item, code=code: lead(item, code))
+                     for code in TRIM_CODES]
+    runs.each(jobs)
+
+    slopes = [results[f].slope for f in REF_FREQUENCIES if f in results]
+    if len(slopes) == len(REF_FREQUENCIES) and None not in slopes:
+        spice.report({"transfer_slope": abs(injection.largest_magnitude(slopes))})
+    else:
+        runs.explain("transfer_slope", f"{sum(s is not None for s in slopes)} of "
+                      f"{len(REF_FREQUENCIES)} frequencies gave a slope")
+    shifts = [results[f].shift for f in REF_FREQUENCIES if f in results]
+    if len(shifts) == len(REF_FREQUENCIES):
+        spice.report({"window_load_shift_ps": abs(injection.largest_magnitude(shifts)) * 1e12})
+    else:
+        runs.explain("window_load_shift_ps", f"{len(shifts)} of {len(REF_FREQUENCIES)} "
+                      "frequencies gave a shift")
+    null = results[FULL_GRID_AT].null if FULL_GRID_AT in results else None
+    if null is not None:
+        spice.report({"null_error_ps": abs(null) * 1e12})
+    else:
+        runs.explain("null_error_ps", "the 250 MHz sweep gave no null")
+    if len(delays) < len(TRIM_CODES):
+        runs.explain("trim_shift_ps", "a trim lead gave no injected edge")
+
+
+# ----------------------------------------------------------------------------
+# Closed loop
+# ----------------------------------------------------------------------------
+
+def loop_setting(tune, trim, settled, vstart, plan, inj_en=1, stop=None, saved=LOOP_SAVED):
+    return Setting(coarse=tune.code, trim=trim, inj_en=inj_en, cp_en=1, boost=1,
+                   boost_drop=plan.boost_drop, vfine_start=vstart, settled=settled,
+                   max_step=MAX_STEP, ref_pulses=plan.pulses, align_release=sweep.ALIGN_RELEASE,
+                   stop=sweep.grid(plan.stop if stop is None else stop),
+                   extra=[".options klu", ".save " + " ".join(saved)])
+
+
+def start(runs, corner, tune, trim, core_period):
+    """Fine voltage and first reference edge of the closed run.
+
+    The fine voltage comes from the ring's period in the core at the band's
+    fine voltage, and the run with the window held closed, which is the loop
+    deck with inj_en low, gives the error a cycle and the replaced edge. The
+    first reference reaches the mux that error after the replaced edge."""
+    folder = sweep.frequency_corner(corner, "loop")
+    vstart = loopdeck.start_voltage(tune.vfine, tune.gain, core_period, START_ERROR)
+    draft = loopdeck.loop_plan(sweep.ALIGN_EDGE, sweep.ALIGN_EDGE + REF_PERIOD, 1, 1)
+    for attempt in range(START_ATTEMPTS):
+        settled = loopdeck.settle_bias(folder, vstart, spice.run)
+        setting = loop_setting(tune, trim, settled, vstart, draft._replace(pulses=draft.pulses[:1]),
+                               inj_en=0, stop=sweep.closed_stop(REF_PERIOD / 16),
+                               saved=CLOSED_SAVED)
+        run = runs.simulate(sweep.job(folder, f"closed_{attempt}", setting, CLOSED_SAVED))
+        place = sweep.placement(run.data, corner.vdd)
+        error = REF_PERIOD - 16 * place.period
+        spice.report({"vfine_start_v": vstart, "start_error_ps": error * 1e12})
+        if START_RANGE[0] <= error <= START_RANGE[1]:
+            return vstart, settled, place, error
+        vstart = loopdeck.start_voltage(vstart, tune.gain, place.period, START_ERROR)
+    raise measure.Unmeasurable(f"the start error {error * 1e12:.1f} ps a cycle is outside "
+                               f"{START_RANGE[0] * 1e12:.0f} to {START_RANGE[1] * 1e12:.0f} ps "
+                               f"after {START_ATTEMPTS} attempts")
 
 
 def report_figure(figure, phase, value):
@@ -98,91 +118,109 @@ def report_figure(figure, phase, value):
     spice.report({name.format("" if phase is None else f"_{phase}"): value * scale})
 
 
-def measured(failures, name, compute):
-    """compute(), or None with its reason kept, so that later figures still print."""
-    try:
-        return compute()
-    except (spice.SimulationError, ValueError, IndexError) as error:
-        failures.append(f"{name}: {error}")
-        return None
+def closed_loop(runs, corner, tune, trim, core_period):
+    vstart, settled, place, error = start(runs, corner, tune, trim, core_period)
+    plan = loopdeck.loop_plan(sweep.ALIGN_EDGE, sweep.lead_rise(place, error),
+                              ACQUISITION_REFS, TRACKING_REFS)
+    print(f"loop: the gear changes at the fixed reference edge {plan.first_tracking}, "
+          "because the logic does not run in the deck", file=sys.stderr, flush=True)
+    folder = sweep.frequency_corner(corner, "loop")
+    before = sweep.child_cpu()
+    run = runs.simulate(sweep.job(folder, "loop", loop_setting(tune, trim, settled, vstart, plan),
+                                   LOOP_SAVED))
+    data, vdd = run.data, corner.vdd
+    t = data["time"]
+    spice.report({"gear_change_ref": plan.first_tracking, "gear_retries": int(run.retried),
+                  "loop_time_points": len(t), "loop_cpu_s": sweep.child_cpu() - before})
 
+    found = sweep.edges(data, vdd)
+    if found.ref.size != len(plan.pulses):
+        raise ValueError(f"{found.ref.size} reference edges for a plan of {len(plan.pulses)}")
+    reached = sweep.after(found.ref_mux, sweep.ALIGN_EDGE)
+    if reached.size < 2:
+        raise ValueError("the first injection never reaches the mux")
+    spice.report({"first_offset_ps": (reached[1] - place.replaced) * 1e12})
+    for name in ("feedback_all", "stage"):
+        opening = sweep.after(found.sel_rise, sweep.ALIGN_EDGE)
+        if opening.size and injection.disturbance(getattr(found, name), getattr(place.edges, name),
+                                                  sweep.ALIGN_EDGE, opening[0]) > sweep.DISTURBANCE:
+            runs.explain("start", f"a {name.split('_')[0]} crossing moved against the closed "
+                          "run before the first window")
+
+    falls = measure.crossings(t, data["v(ref_in)"], vdd / 2, "falling")
+    if falls.size != found.ref.size:
+        raise ValueError(f"{falls.size} falling reference edges for {found.ref.size} rising")
+    misses = measure.levels_after(t, data["v(miss)"], falls, loopdeck.MISS_READ, vdd)
+    q_edges = measure.crossings(t, data["v(q)"] - data["v(qb)"], 0.0, "rising")
+    worse, failures = measure.report_phases({"i": found.i, "q": q_edges}, found.ref, misses,
+                                            plan.first_tracking, REF_PERIOD, report_figure)
+    for failure in failures:
+        runs.explain("phase figure", failure)
+
+    # power from the locked cycles alone
+    locked = worse.get("locked_refs")
+    if not locked:
+        runs.explain("power_mw", "no locked cycle at the end of the run"
+                      if locked == 0 else "the locked count is unknown")
+    else:
+        begin, end, cycles = measure.locked_span(found.ref, int(locked))
+        spice.report({"power_mw": measure.average_power_mw(t, -data["i(Vdd)"], vdd, begin, end),
+                      "power_cycles": cycles})
+
+    errors = measure.injected_errors(found.i, found.ref)
+    first = errors.errors[errors.refs == 1]
+    if first.size:
+        spice.report({"first_error_ps": first[0] * 1e12})
+    plots.lock_transient(errors, corner.folder / "lock_transient.png",
+                         f"loop bench at {corner.name}")
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
 
 def main():
     corner = spice.corner_from_env()
-    cpu_start = child_cpu()
+    runs = sweep.Runs(corner, "loop")
+    begin = sweep.child_cpu()
+    spent = {}
 
-    # band, fine voltage and trim at this corner
-    tune = tuning.find_setting(corner, TARGET_HZ)
-    spice.report({"band_code": tune.code, "vfine_ring_v": tune.vfine,
-                  "kvco_mhz_per_v": tune.gain / 1e6})
-    settled = loopdeck.settle_bias(corner, tune.vfine, spice.run)
-    calibration = detector.core_trim_search(
-        corner, Setting(coarse=tune.code, vfine_start=tune.vfine, vfine_forced=tune.vfine,
-                        settled=settled, max_step=MAX_STEP))
-    trim = calibration.code
-    spice.report({"trim_code": trim, "trim_end": int(trim in (0, 31))})
+    def lap(part, since):
+        spent[part] = sweep.child_cpu() - since
+        return sweep.child_cpu()
 
-    # start fast of lock, with the divider aligned
-    setting, start_error, injection_delay = start_setting(corner, tune, trim)
-    spice.report({"vfine_start_v": setting.vfine_start, "start_error_ps": start_error * 1e12,
-                  "injection_delay_ps": injection_delay * 1e12})
-    setting = replace(setting, refs=1 + ACQUISITION_REFS + TRACKING_REFS,
-                      boost_refs=1 + ACQUISITION_REFS)
+    # bands, bias and the trim calibrated in the core
+    ready = sweep.prepare(runs, corner, REF_FREQUENCIES, FULL_GRID_AT)
+    tune = ready.tunes[FULL_GRID_AT]
+    spice.report({"band_code": tune.code, "kvco_mhz_per_v": tune.gain / 1e6})
+    since = lap("setup", begin)
 
-    body, stop = loopdeck.bench_body(corner, setting)
-    before = child_cpu()
-    run = spice.run(corner, "loop", body, tstop=stop, save=loopdeck.SAVED)
-    loop_cpu = child_cpu() - before
-    data, vdd = run.data, corner.vdd
-    t = data["time"]
-    spice.report({"gear_retries": int(run.retried), "time_points": len(t),
-                  "loop_cpu_s": loop_cpu, "point_cost_ms": 1e3 * loop_cpu / len(t)})
+    # open-loop sweep: windows held closed, then the injections
+    sweeps = [sweep.Frequency(runs, corner, f, ready.tunes[f], ready.biases[f], ready.trim,
+                              f == FULL_GRID_AT)
+              for f in REF_FREQUENCIES if f in ready.biases]
+    runs.each([(f"closed {item.label}", item.closed) for item in sweeps])
+    sweep_figures(runs, sweeps)
+    since = lap("sweep", since)
 
-    # Every figure is printed as soon as it is known, and a figure that cannot be
-    # computed stops the bench only after all the others are out.
-    failures = []
-    i_edges = differential_edges(data, "v(i)", "v(ib)")
-    q_edges = differential_edges(data, "v(q)", "v(qb)")
-    ref_edges = measure.crossings(t, data["v(ref_in)"], vdd / 2, +1)
-    misses = measured(failures, "misses", lambda: miss_flags(data, ref_edges, vdd))
+    # closed transistor loop
+    core = next((item.place for item in sweeps if item.f == FULL_GRID_AT), None)
+    if core is None:
+        runs.explain("loop figures", "the 250 MHz closed run gave no core period")
+    else:
+        runs.each([("loop", lambda: closed_loop(runs, corner, tune, ready.trim, core.period))])
+    lap("loop", since)
+    print("loop: agreement_pct is not printed, because the loop model is not built",
+          file=sys.stderr, flush=True)
 
-    # power over the last whole reference cycles of tracking
-    measured(failures, "power", lambda: spice.report({
-        "power_mw": measure.average_power_mw(t, -data["i(Vdd)"], vdd,
-                                             ref_edges[-WINDOW - 1], ref_edges[-1])}))
-
-    # figures from the tracking gear, after boost has dropped, on I and on Q
-    first_tracking = 1 + ACQUISITION_REFS + 1
-    _, phase_failures = measure.report_phases({"i": i_edges, "q": q_edges}, ref_edges, misses,
-                                              first_tracking, REF_PERIOD, report_figure)
-    failures += phase_failures
-
-    # the plot also for a run that loses lock, to show how
-    errors = measured(failures, "injected errors",
-                      lambda: measure.injected_errors(i_edges, ref_edges))
-    if errors is not None:
-        plots.lock_transient(errors, corner.folder / "lock_transient.png",
-                             f"loop bench at {corner.name}")
-        measured(failures, "first error", lambda: spice.report(
-            {"first_error_ps": errors.errors[errors.refs >= FIRST_WINDOW][0] * 1e12}))
-
-    spice.report({"bench_cpu_s": child_cpu() - cpu_start})
-    if failures:
-        raise spice.SimulationError("; ".join(failures))
-
-
-def miss_flags(data, ref_edges, vdd):
-    """The miss output read 100 ps after each falling reference edge."""
-    t = data["time"]
-    ref_falls = measure.crossings(t, data["v(ref_in)"], vdd / 2, -1)
-    if ref_falls.size < ref_edges.size:
-        raise spice.SimulationError("the run ends before the last reference edge falls")
-    return np.interp(ref_falls[:ref_edges.size] + 100e-12, t, data["v(miss)"]) > vdd / 2
-
-
-def child_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+    if spice.workers() == 1 and runs.spent:
+        sweep.write_rows(corner.folder / "core_runs.csv", runs.spent)
+    spice.report({"core_time_points": runs.points, "ring_probes": ready.probes,
+                  **{f"cpu_{part}_s": seconds for part, seconds in spent.items()},
+                  "bench_cpu_s": sweep.child_cpu() - begin})
+    if runs.failures:
+        raise spice.SimulationError(f"{len(runs.failures)} failures, the first: "
+                                    f"{runs.failures[0]}")
 
 
 if __name__ == "__main__":

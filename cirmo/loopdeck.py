@@ -1,10 +1,9 @@
 # ----------------------------------------------------------------------------
 # loopdeck.py : closed-loop and open-loop decks of the CIRMO core
 # ----------------------------------------------------------------------------
-import os
-import re
 from dataclasses import dataclass, field
 from pathlib import Path
+from typing import NamedTuple
 
 from cirmo.spice import ROOT, Corner, pdk_root
 
@@ -88,6 +87,7 @@ class Setting:
     pre_rstb: int = 1
     align_refs: int = 2
     boost_refs: int = None
+    boost_drop: float = None
     vfine_start: float = 0.35
     vfine_forced: float = None
     refs: int = 40
@@ -180,7 +180,9 @@ def bench_body(corner, setting):
         lines.append(step("cp_en", vdd, release, rising=True))
     else:
         lines.append(level("cp_en", 0, vdd))
-    if setting.boost_refs is None:
+    if setting.boost_drop is not None:
+        lines.append(step("boost", vdd, setting.boost_drop, rising=False))
+    elif setting.boost_refs is None:
         lines.append(level("boost", setting.boost, vdd))
     else:
         drop = 1e-9 + setting.boost_refs * REF_PERIOD + REF_PERIOD / 2
@@ -243,3 +245,50 @@ def settle_bias(corner, vfine, run):
 
 SAVED = ["v(ref_in)", "v(i)", "v(ib)", "v(q)", "v(qb)", "v(miss)", "v(early)", "v(vfine)",
          "v(ref_clk)", "v(pre_clk)", "i(Vdd)"]
+
+
+# ----------------------------------------------------------------------------
+# Closed-loop run plan
+# ----------------------------------------------------------------------------
+
+class LoopPlan(NamedTuple):
+    pulses: tuple
+    boost_drop: float
+    first_tracking: int
+    stop: float
+
+
+MISS_READ = 100e-12
+
+
+def loop_plan(align, first_rise, acquisition, tracking, ref_period=REF_PERIOD):
+    """Reference pulses, gear change and end of a closed run.
+
+    Reference edge 0 aligns the divider and edge 1 is the first injection.
+    Edges 1 to acquisition run in the acquisition gear, the next tracking
+    edges in the tracking gear, and one edge more closes the last cycle. The
+    gear drops as the first tracking edge rises, after the last acquisition
+    packet (which follows its falling edge) and ahead of the first tracking
+    one. The run ends once the miss flag of the last edge has been read."""
+    if acquisition < 1 or tracking < 1:
+        raise ValueError(f"{acquisition} acquisition and {tracking} tracking cycles")
+    if not first_rise > align + ref_period / 2 + RAMP_REF:
+        raise ValueError(f"the first injection at {first_rise:.6g} s overlaps the alignment pulse")
+    high = ref_period / 2
+    pulses = [(align, align + high)]
+    pulses += [(first_rise + k * ref_period, first_rise + k * ref_period + high)
+               for k in range(acquisition + tracking + 1)]
+    first_tracking = acquisition + 1
+    stop = pulses[-1][1] + RAMP_REF + 2 * MISS_READ
+    return LoopPlan(tuple(pulses), pulses[first_tracking][0], first_tracking, stop)
+
+
+def start_voltage(vfine, gain, period, target_error, ref_period=REF_PERIOD):
+    """Fine voltage that leaves target_error of edge error a reference cycle.
+
+    period is the ring's period in the core at vfine and gain its fine gain in
+    Hz/V; a positive error is a ring that runs fast of the reference."""
+    if not (gain > 0 and period > 0):
+        raise ValueError(f"gain {gain} and period {period} must be positive")
+    wanted = (ref_period - target_error) / 16
+    return vfine + (1 / wanted - 1 / period) / gain

@@ -6,6 +6,13 @@ from typing import NamedTuple
 import numpy as np
 
 
+class Unmeasurable(Exception):
+    """A figure that the circuit's behaviour leaves without a value, with the reason.
+
+    It is not a ValueError, because a garbled input must fail the bench and
+    this must not."""
+
+
 class EdgeErrors(NamedTuple):
     errors: np.ndarray
     refs: np.ndarray
@@ -50,16 +57,20 @@ def _waveform(t, v, name):
 def crossings(t, v, level=0.0, direction="rising"):
     """Linearly interpolated times at which v passes level.
 
-    direction is "rising" (or +1) or "falling" (or -1).
+    direction is "rising" (or +1), "falling" (or -1) or "both" (or 0), the
+    last in time order.
     """
     t, v = _waveform(t, v, "v")
     if direction in ("falling", -1):
         v, level = -v, -level
-    elif direction not in ("rising", 1):
-        raise ValueError(f"direction must be 'rising' or 'falling', not {direction!r}")
+    elif direction not in ("rising", 1, "both", 0):
+        raise ValueError(f"direction must be 'rising', 'falling' or 'both', not {direction!r}")
 
     below = v < level
-    index = np.flatnonzero(below[:-1] & ~below[1:])
+    if direction in ("both", 0):
+        index = np.flatnonzero(below[:-1] != below[1:])
+    else:
+        index = np.flatnonzero(below[:-1] & ~below[1:])
     fraction = (level - v[index]) / (v[index + 1] - v[index])
     return t[index] + fraction * (t[index + 1] - t[index])
 
@@ -169,7 +180,7 @@ def spur_dbc(edges, ref_period, cycles=32):
 # Figures of I and Q
 # ----------------------------------------------------------------------------
 
-WINDOW = 32
+WINDOW = 16
 PHASE_FIGURES = ("locked_refs", "static_error", "spur_dbc")
 
 
@@ -188,7 +199,11 @@ class PhaseCycles(NamedTuple):
 
 
 def phase_cycles(edges, ref_edges, first, name):
-    """Injected errors and periods of one output phase from reference edge first on."""
+    """Injected errors and periods of one output phase from reference edge first on.
+
+    The edges kept are those of the counted cycles, after reference edge first
+    and up to the last reference edge, so that a spur over the last cycles
+    reads exactly the cycles that the other figures count."""
     edges = _increasing(edges, f"{name} edges")
     ref_edges = _increasing(ref_edges, "ref_edges")
     if not 0 <= first < ref_edges.size - 1:
@@ -200,7 +215,7 @@ def phase_cycles(edges, ref_edges, first, name):
     if not np.any(keep):
         raise ValueError(f"{name}: no injected edge from cycle {first} on")
     return PhaseCycles(errors[keep], refs[keep], periods[refs[keep]],
-                       edges[edges >= ref_edges[first]], ref_edges)
+                       edges[(edges > ref_edges[first]) & (edges <= ref_edges[-1])], ref_edges)
 
 
 def phase_figure(figure, cycles, misses, ref_period, window=WINDOW):
@@ -290,6 +305,35 @@ def monitor_count(pre_clk_edges, ref_edges, window=64):
 
     start, stop = ref_edges[-window - 1], ref_edges[-1]
     return int(np.count_nonzero((pre_clk_edges >= start) & (pre_clk_edges < stop)))
+
+
+def locked_span(ref_edges, locked, window=WINDOW):
+    """Start and end of the locked cycles at the end of a run, at most window of them.
+
+    A cycle runs from its reference edge to the next, so the last reference
+    edge closes the last counted cycle."""
+    ref_edges = _increasing(ref_edges, "ref_edges")
+    if isinstance(locked, bool) or not isinstance(locked, (int, np.integer)) or locked < 1:
+        raise ValueError(f"{locked!r} locked cycles hold no span")
+    cycles = min(int(locked), window)
+    if cycles >= ref_edges.size:
+        raise ValueError(f"{cycles} cycles need {cycles + 1} reference edges, "
+                         f"got {ref_edges.size}")
+    return float(ref_edges[-1 - cycles]), float(ref_edges[-1]), cycles
+
+
+def levels_after(t, v, times, delay, vdd):
+    """Whether v is high delay after each of times (1) or low (0)."""
+    t, v = _waveform(t, v, "v")
+    times = _vector(times, "times")
+    if not (np.isfinite(vdd) and vdd > 0):
+        raise ValueError(f"vdd must be positive, got {vdd}")
+    if not (np.isfinite(delay) and delay >= 0):
+        raise ValueError(f"delay must be zero or positive, got {delay}")
+    if times.min() + delay < t[0] or times.max() + delay > t[-1]:
+        raise ValueError(f"a reading {delay:.3g} s after {times.max():.6g} s lies outside the run "
+                         f"{t[0]:.6g} to {t[-1]:.6g} s")
+    return (np.interp(times + delay, t, v) > vdd / 2).astype(int)
 
 
 def average_power_mw(t, supply_current, vdd, start, stop):

@@ -83,12 +83,17 @@ def find_setting(corner, target_hz):
     def frequency(code, vfine):
         key = (code, round(vfine, 5))
         if key not in seen:
-            name = f"tune_{label}/c{code:02d}_v{vfine:.4f}"
-            body = benchdeck.ring(benchdeck.static_code(code), vfine, MAX_STEP, STOP, trap=True)
-            data = spice.run(corner, name, body, tstop=STOP, save=SAVED).data
-            period = ring_measure.settled_period(data["time"], data["v(i)"], data["v(ib)"],
-                                                 SETTLE, name, MIN_PERIODS)
-            seen[key] = 1 / period
+            seen[key] = ring_frequency(corner, code, vfine, f"tune_{label}")
         return seen[key]
 
     return search(frequency, target_hz)
+
+
+def ring_frequency(corner, code, vfine, folder="tune"):
+    """Settled frequency of the tuning deck at one code and fine voltage, in Hz."""
+    name = f"{folder}/c{code:02d}_v{vfine:.4f}"
+    body = benchdeck.ring(benchdeck.static_code(code), vfine, MAX_STEP, STOP, trap=True)
+    data = spice.run(corner, name, body, tstop=STOP, save=SAVED).data
+    period = ring_measure.settled_period(data["time"], data["v(i)"], data["v(ib)"],
+                                         SETTLE, name, MIN_PERIODS)
+    return 1 / period

@@ -4,18 +4,20 @@
 import numpy as np
 
 
-def _edges(values, name):
+def _edges(values, name, ordered=True):
     edges = np.asarray(values, dtype=float)
     if edges.ndim != 1 or edges.size == 0:
         raise ValueError(f"{name} holds no edge")
     if not np.all(np.isfinite(edges)):
         raise ValueError(f"{name} holds an edge that is not a number")
-    return np.sort(edges)
+    if ordered and np.any(np.diff(edges) <= 0):
+        raise ValueError(f"{name} is not strictly increasing")
+    return edges
 
 
 def nearest_distance(edges, crossings, name="crossings"):
     """Distance of each edge from the nearest crossing, in the units given."""
-    edges = _edges(edges, "edges")
+    edges = _edges(edges, "edges", ordered=False)
     crossings = _edges(crossings, name)
     return np.min(np.abs(edges[:, None] - crossings[None, :]), axis=1)
 
@@ -24,7 +26,7 @@ def delay_after(edges, crossings, name="crossings"):
     """Time from the last crossing before each edge to that edge.
 
     An edge with no crossing ahead of it has no delay, so it is an error."""
-    edges = _edges(edges, "edges")
+    edges = _edges(edges, "edges", ordered=False)
     crossings = _edges(crossings, name)
     index = np.searchsorted(crossings, edges) - 1
     if np.any(index < 0):
@@ -54,12 +56,14 @@ def pair_windows(rises, falls, after=0.0):
 
     A fall ahead of the first rise closes a window opened before `after`, so
     it is dropped."""
-    rises = np.sort(np.asarray(rises, dtype=float))
-    falls = np.sort(np.asarray(falls, dtype=float))
+    rises = np.asarray(rises, dtype=float)
+    falls = np.asarray(falls, dtype=float)
     if rises.ndim != 1 or falls.ndim != 1:
         raise ValueError("sel edges must be 1-D")
     if not (np.all(np.isfinite(rises)) and np.all(np.isfinite(falls))):
         raise ValueError("a sel edge is not a number")
+    if np.any(np.diff(rises) <= 0) or np.any(np.diff(falls) <= 0):
+        raise ValueError("sel edges are not strictly increasing")
     rises = rises[rises > after]
     if rises.size == 0:
         raise ValueError(f"no window opens after {after:.6g} s")

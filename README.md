@@ -53,14 +53,17 @@ The whole CI run of commit cf0fa41 (`.ci/run` on a clean clone with an empty HOM
 
 The project needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT/asap7`, GNU make, Python 3.11 with `venv`, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list `signoff/pending`.
 
-Two commands do all the set-up on a fresh machine:
+Every command below builds the Python environment (`.venv`, with numpy, scipy, numba, matplotlib and pytest from PyPI) when it is missing. The commands are listed in the table below.
 
 | Command | What it does |
 |---|---|
-| `make loop` | Builds the Python environment and runs the main job, the closed transistor loop at typical, which writes its lock transient plot and copies it to `doc/plots/lock_tt.png` when the bench passes |
-| `make test` | Builds the Python environment and passes the tests of the measurement code |
+| `make loop` | Main job: the loop bench at typical, which calibrates the detector in the core, makes the open-loop injection sweep and runs the closed transistor loop, and copies its lock transient plot to `doc/plots/lock_tt.png` when the bench passes |
+| `make test` | Passes the tests of the measurement code |
+| `make sweep` | The full injection grid at 175 and 275 MHz outside CI, written to `build/sweep/CORNER` |
+| `make ring` | One block bench at one corner, likewise `divider`, `sel_gen`, `pd` and `cp` |
+| `make signoff` | The whole sign-off, as CI runs it |
 
-`make loop CORNER=ss` runs another corner, `make ring` (also `divider`, `sel_gen`, `pd`, `cp`, `injection`) runs one bench, and `make signoff` runs the whole sign-off as CI does. CI (`.ci/run`) runs `make test` and then `signoff run` on every configuration in `signoff/`.
+`CORNER=ss` (or `ff`) selects another corner for `loop`, `sweep` and the block benches. CI (`.ci/run`) installs make and the venv module where they are missing, runs `make test` and then `signoff run` on every configuration in `signoff/`, with a scratch HOME when HOME is empty.
 
 ## 4 Repository
 
@@ -68,7 +71,7 @@ Two commands do all the set-up on a fresh machine:
 |---|---|
 | `cells/` | The eleven leaf blocks, one subcircuit a file |
 | `core/` | The assemblies `ring.sp` and `cirmo_core.sp` |
-| `benches/` | Block benches and the loop bench; `standins/` holds the behavioural stand-ins of the first closed loop |
+| `benches/` | Block benches, the loop bench and the full injection sweep; `standins/` holds the behavioural stand-ins of the first closed loop |
 | `cirmo/` | Runner, deck builder, measurements and plots in Python |
 | `tests/` | pytest cases of the measurements; `cases/` holds the inputs written here |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
