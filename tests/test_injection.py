@@ -333,10 +333,8 @@ def test_a_failed_probe_is_measured_again():
     assert probes.runs == 1
 
 
-def test_bench_probe_is_the_deck_and_measure_of_find_setting(monkeypatch, tmp_path):
+def test_shared_probe_is_the_deck_and_measure_of_find_setting(monkeypatch, tmp_path):
     import re
-
-    from benches import injection as bench
 
     frequency, _ = ring_model()
     decks = []
@@ -354,6 +352,6 @@ def test_bench_probe_is_the_deck_and_measure_of_find_setting(monkeypatch, tmp_pa
     found = tuning.find_setting(corner, 4.0e9)
     alone = list(decks)
     decks.clear()
-    probes = injection.Probes(lambda code, vfine: bench.ring_probe(corner, code, vfine))
+    probes = injection.Probes(lambda code, vfine: tuning.ring_frequency(corner, code, vfine))
     assert tuning.search(probes.frequency, 4.0e9) == found
     assert decks == alone
