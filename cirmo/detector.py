@@ -194,7 +194,8 @@ def core_trim_search(corner, setting, run=spice.run):
             coarse=setting.coarse, trim=code, ring_en=1, inj_en=0, cp_en=0, boost=0, cal_en=1,
             vf_preset=0, fup=0, fdn=0, pre_rstb=1, align_refs=refs, vfine_start=vfine,
             vfine_forced=vfine, refs=stop / REF_PERIOD, max_step=setting.max_step,
-            settled=dict(setting.settled), ref_delay=setting.ref_delay)
+            settled=dict(setting.settled), ref_delay=setting.ref_delay,
+            extra=[".save v(early) v(late)"])
         body, tstop = loopdeck.bench_body(corner, step)
         data = run(corner, f"core_trim_{code}", body, tstop=tstop,
                    save=["v(early)", "v(late)"]).data

@@ -267,9 +267,11 @@ def loop_plan(align, first_rise, acquisition, tracking, ref_period=REF_PERIOD):
     Reference edge 0 aligns the divider and edge 1 is the first injection.
     Edges 1 to acquisition run in the acquisition gear, the next tracking
     edges in the tracking gear, and one edge more closes the last cycle. The
-    gear drops as the first tracking edge rises, after the last acquisition
-    packet (which follows its falling edge) and ahead of the first tracking
-    one. The run ends once the miss flag of the last edge has been read."""
+    gear drops a quarter reference period after the first tracking edge
+    rises, after the last acquisition packet (which follows a falling edge)
+    and ahead of the first tracking one. A drop on the rising edge put two
+    breakpoints 1e-22 s apart and stopped the transient on its time step.
+    The run ends once the miss flag of the last edge has been read."""
     if acquisition < 1 or tracking < 1:
         raise ValueError(f"{acquisition} acquisition and {tracking} tracking cycles")
     if not first_rise > align + ref_period / 2 + RAMP_REF:
@@ -280,7 +282,8 @@ def loop_plan(align, first_rise, acquisition, tracking, ref_period=REF_PERIOD):
                for k in range(acquisition + tracking + 1)]
     first_tracking = acquisition + 1
     stop = pulses[-1][1] + RAMP_REF + 2 * MISS_READ
-    return LoopPlan(tuple(pulses), pulses[first_tracking][0], first_tracking, stop)
+    drop = pulses[first_tracking][0] + ref_period / 4
+    return LoopPlan(tuple(pulses), drop, first_tracking, stop)
 
 
 def start_voltage(vfine, gain, period, target_error, ref_period=REF_PERIOD):

@@ -19,7 +19,8 @@ ALIGN_EDGE     = 1.0e-9
 CLOSED_PERIODS = 18
 TAIL           = 0.6e-9
 GRID           = 10e-12
-MAX_STEP       = 2e-12
+MAX_STEP       = 1.5e-12
+CAL_STEP       = 2e-12
 FIT_EDGES      = 15
 MIN_FREE_EDGES = 8
 DISTURBANCE    = 0.1e-12
@@ -244,19 +245,22 @@ def injections(found, decide, place, counted):
 
     Reference edge 0 aligns the divider, edge 1 is the lead injection on the
     replaced edge, and edges 2 on are the counted ones. decide(times) gives
-    the detector's decision read at each time. A window that holds no
-    feedback edge or more than one, a lead window on another edge than the
-    closed run's, or a ring crossing that moves against the closed run before
-    the lead window opens leaves the run without figures."""
+    the detector's decision read at each time. A runt window (one that holds
+    no feedback edge), a lead window on another edge than the closed run's,
+    or a ring crossing that moves against the closed run before the lead
+    window opens leaves the run without figures. A later window that holds
+    two feedback edges only makes its point no injection."""
     rises = after(found.sel_rise, ALIGN_EDGE)
     if rises.size == 0:
         raise measure.Unmeasurable("no window opens after the alignment edge")
     opened = injection.windows(rises, after(found.sel_fall, ALIGN_EDGE))
     holds = injection.window_holds(opened, found.feedback)
-    if np.any(holds != 1):
-        index = int(np.flatnonzero(holds != 1)[0])
-        raise measure.Unmeasurable(f"window {index} ({opened[index, 0] * 1e9:.4f} ns) holds "
-                                   f"{holds[index]} feedback edges, not one")
+    if np.any(holds == 0):
+        index = int(np.flatnonzero(holds == 0)[0])
+        raise measure.Unmeasurable(f"window {index} ({opened[index, 0] * 1e9:.4f} ns) is a runt, "
+                                   "it holds no feedback edge")
+    if holds[0] != 1:
+        raise measure.Unmeasurable(f"the lead window holds {holds[0]} feedback edges, not one")
 
     # the lead window and the ring ahead of it
     open_edge = injection.inside(found.feedback, *opened[0])
@@ -286,8 +290,16 @@ def injections(found, decide, place, counted):
     following = np.searchsorted(found.ref_mux, found.ref[refs])
     if np.any(following >= found.ref_mux.size):
         raise ValueError("a reference edge never reaches the mux")
-    inside = injection.held(found.ref_mux[following], opened)
+    at_mux = found.ref_mux[following]
+    inside = injection.held(at_mux, opened)
     faults = injection.injection_faults(refs, periods, inside)
+
+    # An early reference can kick the feedback node back across zero inside its
+    # window, so that window holds two crossings; the point is then no injection.
+    for index, time in enumerate(at_mux):
+        window = np.flatnonzero((opened[:, 0] < time) & (opened[:, 1] > time))
+        if not faults[index] and window.size and holds[window[0]] != 1:
+            faults[index] = f"its window holds {holds[window[0]]} feedback edges"
     try:
         decisions = np.asarray(decide(found.ref[refs] + detector.SAMPLE_AFTER))
     except ValueError as error:
@@ -442,6 +454,6 @@ def prepare(runs, corner, frequencies, calibrate_at):
     calibration = detector.core_trim_search(
         frequency_corner(corner, "calibration"),
         Setting(coarse=tune.code, vfine_start=tune.vfine, vfine_forced=tune.vfine,
-                settled=biases[calibrate_at], max_step=MAX_STEP))
+                settled=biases[calibrate_at], max_step=CAL_STEP))
     spice.report({"trim_code": calibration.code, "trim_end": detector.trim_end(calibration.code)})
     return Prepared(tunes, biases, calibration.code, probes.runs)

@@ -25,8 +25,8 @@ def test_plan_counts_its_reference_edges():
     assert rises[1:] == pytest.approx(FIRST + np.arange(8) * T_REF)
     assert [fall - rise for rise, fall in plan.pulses] == pytest.approx([T_REF / 2] * 9)
     assert plan.first_tracking == 4
-    # the gear drops as edge 4 rises, after the packet of edge 3
-    assert plan.boost_drop == pytest.approx(FIRST + 3 * T_REF)
+    # the gear drops while edge 4 is high, after the packet of edge 3
+    assert plan.boost_drop == pytest.approx(FIRST + 3 * T_REF + T_REF / 4)
     assert plan.stop > plan.pulses[-1][1] + loopdeck.MISS_READ
 
 

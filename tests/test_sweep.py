@@ -249,7 +249,7 @@ def test_injections_take_the_counted_reference_edges():
 def test_a_runt_window_fails_the_run():
     offsets = injection.sweep_offsets(T, full=False)
     place, found, errors = synthetic(offsets, runt=True)
-    with pytest.raises(measure.Unmeasurable, match="holds 0 feedback edges"):
+    with pytest.raises(measure.Unmeasurable, match="runt"):
         sweep.injections(found, decide_on(errors), place, offsets.size)
 
 
@@ -274,3 +274,22 @@ def test_a_train_of_the_wrong_length_fails():
     place, found, errors = synthetic(offsets)
     with pytest.raises(ValueError, match="reference edges for a train"):
         sweep.injections(found, decide_on(errors), place, offsets.size + 1)
+
+
+def test_a_window_with_two_crossings_makes_its_point_no_injection():
+    offsets = injection.sweep_offsets(T, full=False)
+    place, found, errors = synthetic(offsets)
+    # the feedback node of the third counted window crosses back and again
+    kicked = found.sel_rise[3] + 60 * PS
+    feedback = np.sort(np.append(found.feedback, [kicked, kicked + 5 * PS]))
+    run = sweep.injections(found._replace(feedback=feedback), decide_on(errors), place,
+                           offsets.size)
+    assert run.faults == ["", "", "its window holds 3 feedback edges", "", ""]
+    result = sweep.figures("4g0", run, offsets, T)
+    assert result.slope is None
+    assert result.null == pytest.approx(((-6 - 2) + (6 - 2)) / 2 * PS)
+    with pytest.raises(measure.Unmeasurable, match="lead window holds 3"):
+        lead = found.sel_rise[0] + 60 * PS
+        sweep.injections(found._replace(feedback=np.sort(np.append(found.feedback,
+                                                                   [lead, lead + 5 * PS]))),
+                         decide_on(errors), place, offsets.size)
