@@ -29,9 +29,14 @@ test: venv
 	$(VENV)/bin/python -m pytest tests -q
 
 # Main job: the closed transistor loop at one corner, with its lock transient plot
+# signoff sim exits non-zero while a row is missed, so the plot is copied
+# whenever the bench drew one, and the status is passed on.
+LOCK_PLOT := build/signoff/cirmo.sim.loop/spec/loop/$(CORNER)/lock_transient.png
+
 loop: venv
-	signoff sim $(CONFIG) loop --corner $(CORNER)
-	cp build/signoff/cirmo.sim.loop/spec/loop/$(CORNER)/lock_transient.png doc/plots/lock_$(CORNER).png
+	signoff sim $(CONFIG) loop --corner $(CORNER); status=$$?; \
+	if [ -f $(LOCK_PLOT) ]; then cp $(LOCK_PLOT) doc/plots/lock_$(CORNER).png; fi; \
+	exit $$status
 
 # Full injection grid at 175 and 275 MHz, outside CI, into build/sweep/CORNER
 sweep: venv

@@ -6,7 +6,7 @@ The core runs of the loop bench used a largest step of 2 ps, which was never com
 
 ## 2 Runs
 
-All runs were local runs at tt on the circuits of commit b7c6680 with the benches of commit 7ff8a9b, on a corner from `cirmo.loopdeck.local_corner`, trim code 21 and the band of the loop bench's own search (code 22 at 4.4 GHz, code 17 at 4.0 GHz). The sweep run is the bench's 4.4 GHz sweep (a run with the window held closed, then the lead and the five points at -15, -6, 0, 6 and 15 ps). The closed run is the bench's start (a run with the window held closed at the start voltage) and a closed loop of 3 acquisition and 3 tracking cycles. Each step got its own start voltage and placement, as the bench makes them.
+All runs were local runs at tt on the circuits of commit b7c6680 with the sweep and loop code of commit ae1213d (at 2 ps the closed run used the gear drop of that commit), on a corner from `cirmo.loopdeck.local_corner`, trim code 21 and the band of the loop bench's own search (code 22 at 4.4 GHz, code 17 at 4.0 GHz). The sweep run is the bench's 4.4 GHz sweep (a run with the window held closed, then the lead and the five points at -15, -6, 0, 6 and 15 ps). The closed run is the bench's start (a run with the window held closed at the start voltage) and a closed loop of 3 acquisition and 3 tracking cycles. Each step got its own start voltage and placement, as the bench makes them.
 
 The sweep figures are compared with the 1 ps run in the table below (ps unless stated).
 
@@ -41,4 +41,4 @@ Every core run of the sweep and of the closed loop now takes a largest step of 1
 
 ## 4 Calibration
 
-The trim search in the core deck (five steps, cal_en high) found code 21 at 2 ps, with late at 16, early at 24, late at 20, early at 22 and late at 21.
+The trim search in the core deck (five steps, cal_en high, band code 17, fine input 0.3851 V) found code 21 at 2 ps and at 1 ps, with the same decisions at both steps: late at 16, early at 24, late at 20, early at 22 and late at 21. It took 236 s of CPU at 2 ps and 367 s at 1 ps, on a machine that other simulations shared.
