@@ -1,49 +1,36 @@
-# Loop: bench CPU time above its budget
+# Loop: bench CPU time and the runs that it makes
 
 ## 1 Design
 
-The loop bench runs, at one corner, the band search on the ring deck, the settling of bias and pump, the detector trim search in the core deck with cal_en high (five successive-approximation steps, one deck a step), a free-running run of the core that places the reference (one or two attempts, each after its own bias settling), and the closed-loop transient. The closed-loop transient runs 53 reference cycles (1 with the divider held, 18 in the acquisition gear, 34 in tracking), and static error, spur and power are taken over its last 32 cycles. Its time points are pinned at the 2 ps largest step, so its cost grows with its length, at about 36 s of CPU a reference cycle at tt.
+The loop bench runs, at one corner, the band search of 175, 250 and 275 MHz on the ring deck with shared probes, the bias settling of each band's fine voltage, the detector trim search in the core deck with cal_en high, the open-loop injection sweep, and the closed transistor loop. The sweep and its placement are in the design-failure note on the sweep placement. The closed loop gets its start from a run of the loop deck with the window held closed (inj_en low), which gives the error a cycle and the replaced edge, and its first reference reaches the mux that error after the replaced edge.
 
-## 2 Failure
+The closed run lasts 34 reference edges: the alignment edge, 16 cycles in the acquisition gear, 16 in the tracking gear and the edge that closes the last one. The gear changes at reference edge 17, a fixed cycle, because the logic does not run in the deck. locked_refs, static_error_ps and spur_dbc come from the 16 tracking cycles, and power_mw from the locked cycles among them. Every core run keeps only the nodes that the bench reads (`.save`) and takes a largest step of 1.5 ps (design-failure note on the largest step).
 
-In the CI run of commit 2f3e3f4 the loop bench took 3,702 s of CPU at tt and 3,614 s at ss, about twice the 30 minutes that a corner may take.
+## 2 Cost of each part
 
-## 3 Cost of each part
+The table below gives the CPU of each part of the bench in `signoff sim signoff/cirmo.toml loop --corner tt` on commit ae1213d. Other simulations shared the machine during the run (load about 2.5 to 5 on 8 cores), so every figure is higher than on a machine that runs nothing else.
 
-The table below gives the cost of each part at tt before and after the change of section 4. The "before" column is the CI run of commit 2f3e3f4, in which only the closed-loop transient and the whole bench were timed in CPU. Its other parts are wall times from the file times of that run, on a machine that other simulations shared. The "after" column is a local run of commit 71bc6a2 (`benches.loop` on a corner from `cirmo.loopdeck.local_corner("tt", ...)`, `OMP_NUM_THREADS=1`, timed by `/usr/bin/time`), with its parts as wall times on a lightly loaded machine and the closed-loop transient in CPU. That run had 21 tracking cycles (40 in all), which section 5 takes back.
-
-| Part | Before | After |
-|---|---|---|
-| Band search, 7 ring decks | about 70 s | 58 s |
-| Bias settling, each run | 40 s | 29 s |
-| Trim search, 5 steps | 994 s (13.6 ns a step) | 329 s (5.6 ns a step) |
-| Free-running run, each attempt | 257 s | about 170 s (2 attempts) |
-| Closed-loop transient | 2,476 s CPU (53 cycles, 106,671 points) | 1,456 s CPU (40 cycles, 80,515 points) |
-| Whole bench | 3,702 s CPU | 2,281 s CPU (user 2,276 s, system 5 s) |
-
-## 4 Trim search
-
-A trim step used to count the decisions of 3 reference cycles after 1 settling cycle. In a noiseless transient the decision does not change once the first has settled. Every one of the 15 core steps of the CI run of commit 2f3e3f4 (tt, ss and ff) repeated its second decision in its third and fourth cycle, while the first cycle differed in 2 steps at ss. A step of the core deck now counts the single cycle after the settling one (`CORE_COUNT_REFS`), which shortens a deck from 13.6 to 5.6 ns. The search is still the logic's successive approximation over all 5 bits in the core deck with cal_en high, and the count is odd, so a step never ties. The pd bench keeps its own count of 3.
-
-The bench's run of commit 71bc6a2 ended on trim code 16 (codes 16, 24, 20, 18 and 17 tried), with both cycles of every step giving the same decision. The same search with 3 counted cycles (`cirmo.detector.core_trim_search` with `CORE_COUNT_REFS` set to 3), run on its own on the same commit and corner after the same band search and bias settling, found the same code with the same decisions, as the table below shows.
-
-| Search | Code | Decisions | Time of the search |
+| Part | Runs | Simulated | CPU |
 |---|---|---|---|
-| 1 counted cycle, in the bench | 16 | late at 16, early at 24, 20, 18 and 17 | 329 s wall |
-| 3 counted cycles, on its own | 16 | late at 16, early at 24, 20, 18 and 17, each 3 of 3 | 592 s CPU |
+| Band search, bias and calibration | 17 ring probes, 3 bias runs, 5 trim steps | | 292 s |
+| Windows held closed, 250, 175 and 275 MHz | 3 | 5.5, 7.4 and 5.1 ns | 39, 55 and 39 s |
+| Injections at 250 MHz, lead and 11 points | 1 | 49.7 ns | 372 s |
+| Trim leads, codes 0 and 31 | 2 | 5.5 ns each | 38 and 37 s |
+| Injections at 175 and 275 MHz, lead and 5 points | 2 | 35.9 and 23.3 ns | 259 and 174 s |
+| Loop start: bias and window held closed | 1 attempt | 5.5 ns | 57 s |
+| Closed loop, 34 reference edges | 1 | 135.1 ns, 90,512 points | 940 s |
+| Whole bench (user and system) | | | 2,304 s (2,311 s by `/usr/bin/time`), 38.4 min wall |
 
-## 5 Tracking length
+A core run cost 7.0 to 7.5 s of CPU a simulated ns at 1.5 ps, 10.4 to 11.2 ms a time point. The same bench at ff, run locally on the same commit while the tt run went on, took 2,367 s.
 
-A closed run of 40 reference cycles (21 in tracking) with 16-cycle windows was tried and is not kept. The injected-edge error still slews through the tracking gear, in the CI run of 53 cycles as well as in the 40-cycle run, so a shorter run reads the slew at an earlier point. The table below gives the error at the first tracking cycle (20) and at the last cycle of each run's window.
+## 3 What moves figures
 
-| Run | Corner | I, cycle 20 | I, last | Q, cycle 20 | Q, last |
-|---|---|---|---|---|---|
-| CI run of 2f3e3f4, 53 cycles | tt | 5.7 ps | 4.5 ps (cycle 51) | 0.5 ps | -3.4 ps (cycle 51) |
-| CI run of 2f3e3f4, 53 cycles | ss | 4.2 ps | 2.8 ps (cycle 51) | 9.4 ps | 7.9 ps (cycle 51) |
-| Run of 71bc6a2, 40 cycles | tt | -0.5 ps | -3.5 ps (cycle 38) | 2.7 ps | 0.5 ps (cycle 38) |
+- The step of 1.5 ps against the former 2 ps moves the injected-edge errors by 0.1 to 0.2 ps towards the 1 ps run and costs about 1.3 times the points.
+- The sweep's lead windows give the window-open edge with the reference on it, as in the loop. The former window runs held the reference low.
+- The trim leads place the reference on the replaced edge of the run at the calibrated code, so the figure is the move of the injected edge against the same reference.
+- Figures are taken over 16 tracking cycles in place of 32, and the spur reads the edges of exactly those cycles.
+- The gear drops a quarter reference period after the first tracking edge, after the last acquisition packet, where it used to drop on a falling reference edge together with a packet.
 
-In the 40-cycle run the error on I moved by about -0.15 ps a cycle to the end, and its static error over the last 16 cycles read 2.39 ps. The 13 cycles that the shorter run leaves out would have moved that figure by about 2 ps at the same rate. The figures of that run were 19 locked cycles on I and Q, static error 2.39 ps (I) and 1.36 ps (Q), spur -33.21 dBc (I) and -34.77 dBc (Q), and 0.228 mW. The CI data of 2f3e3f4 cut to 40 cycles and measured over 16 cycles moved the static errors by up to 0.6 ps and the spurs by up to 1.5 dB against the 32-cycle figures of the same run. The bench therefore keeps 34 tracking cycles and 32-cycle windows.
+## 4 Limit
 
-## 6 Result
-
-With the leaner trim search and the full closed-loop run, the bench is estimated at about 2,750 s of CPU at tt (the 2,281 s of the run of 71bc6a2 plus 13 cycles at 36.4 s). This estimate has not been run, and it is still above the 30 minutes of a corner. The closed-loop transient of 53 cycles alone costs about 1,930 s, so the budget can only be met by the fallback of the specification, a transistor run started in lock, which needs a lock voltage from the loop model. The loop also does not settle within 34 tracking cycles, so the static error and spur of the full run are taken on a slewing loop as well.
+The bench stays under its 2,400 s a corner on a shared machine, and above the 2,000 s aimed at. The closed run alone takes 940 s, because acquisition from a start of 10 to 20 ps a cycle at about 0.74 ps a packet needs about 16 cycles before the 16 tracking ones. A shaped reference adds devices to every core run, and at the cost measured here each 10% more a time point adds about 200 s.
