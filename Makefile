@@ -7,11 +7,12 @@ PYTHON   ?= python3
 CORNER   ?= tt
 CONFIG   ?= signoff/cirmo.toml
 PACKAGES := numpy scipy numba matplotlib pytest
+BENCHES  := ring divider sel_gen pd cp
 
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all venv test loop ring divider sel_gen pd cp injection signoff clean
+.PHONY: all venv test loop sweep $(BENCHES) signoff clean
 
 all: test
 
@@ -28,12 +29,21 @@ test: venv
 	$(VENV)/bin/python -m pytest tests -q
 
 # Main job: the closed transistor loop at one corner, with its lock transient plot
+# signoff sim exits non-zero while a row is missed, so the plot is copied
+# whenever the bench drew one, and the status is passed on.
+LOCK_PLOT := build/signoff/cirmo.sim.loop/spec/loop/$(CORNER)/lock_transient.png
+
 loop: venv
-	signoff sim $(CONFIG) loop --corner $(CORNER)
-	cp build/signoff/cirmo.sim.loop/spec/loop/$(CORNER)/lock_transient.png doc/plots/lock_$(CORNER).png
+	signoff sim $(CONFIG) loop --corner $(CORNER); status=$$?; \
+	if [ -f $(LOCK_PLOT) ]; then cp $(LOCK_PLOT) doc/plots/lock_$(CORNER).png; fi; \
+	exit $$status
+
+# Full injection grid at 175 and 275 MHz, outside CI, into build/sweep/CORNER
+sweep: venv
+	SWEEP_CORNER=$(CORNER) OMP_NUM_THREADS=1 $(VENV)/bin/python -m benches.sweep
 
 # Block benches at one corner
-ring divider sel_gen pd cp injection: venv
+$(BENCHES): venv
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # Whole sign-off, as CI runs it
