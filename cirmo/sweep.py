@@ -23,7 +23,10 @@ MAX_STEP       = 1.5e-12
 CAL_STEP       = 2e-12
 FIT_EDGES      = 15
 MIN_FREE_EDGES = 8
-DISTURBANCE    = 0.1e-12
+# A crossing ahead of the window may move by the numerical noise of two runs
+# whose breakpoints differ (0.1 to 0.2 ps at the 1.5 ps step), but not by the
+# window_load_shift row's 0.5 ps, which is what the window may do to the ring.
+DISTURBANCE    = 0.5e-12
 
 SAVED = ["v(ref_in)", "v(i)", "v(ib)", "v(xcore.refp)", "v(xcore.refn)", "v(xcore.sel)",
          "v(xcore.p1)", "v(xcore.n1)", "v(xcore.p2)", "v(xcore.n2)", "v(early)", "v(late)"]
@@ -228,6 +231,7 @@ class SweepRun(NamedTuple):
     open_edge: float
     shift: float
     windows: np.ndarray
+    ahead: float = 0.0
 
 
 def read_run(data, vdd, place, counted):
@@ -269,9 +273,11 @@ def injections(found, decide, place, counted):
         raise measure.Unmeasurable(f"the lead window holds feedback edge {count} after the "
                                    f"alignment edge, the closed run's replaced edge is "
                                    f"{place.count}")
+    ahead = 0.0
     for name in ("feedback_all", "stage"):
         moved = injection.disturbance(getattr(found, name), getattr(place.edges, name),
                                       ALIGN_EDGE, opened[0, 0])
+        ahead = max(ahead, moved)
         if moved > DISTURBANCE:
             raise measure.Unmeasurable(f"a {name.split('_')[0]} crossing moved by "
                                        f"{moved * 1e12:.3g} ps against the closed run before "
@@ -307,7 +313,7 @@ def injections(found, decide, place, counted):
 
     errors, delays = points.errors[keep], points.delays[keep]
     return SweepRun(refs[1:], errors[1:], delays[1:], decisions[1:], faults[1:],
-                    float(delays[0]), open_edge, open_edge - place.replaced, opened)
+                    float(delays[0]), open_edge, open_edge - place.replaced, opened, ahead)
 
 
 # ----------------------------------------------------------------------------
@@ -358,6 +364,7 @@ def figures(label, run, offsets, ring_period):
         except measure.Unmeasurable as error:
             reasons.append(f"null_error_{label}_ps: {error}")
     values[f"window_load_shift_{label}_ps"] = run.shift * 1e12
+    values[f"moved_ahead_{label}_ps"] = run.ahead * 1e12
     return Result(values, reasons, slope, null, run.shift)
 
 
