@@ -10,8 +10,8 @@ from cirmo import divider_measure, spice
 STEP_GHZ = 0.2
 START_GHZ = 2.8
 LAST_GHZ = 20.0
-SETTLE_CYCLES = 2
-COUNTED_PERIODS = 4
+SETTLE_CYCLES = 1
+COUNTED_PERIODS = 3
 RELEASE = 0.2e-9
 SAVED = ["v(q)", "v(i)", "v(d3)", "v(pre_clk)"]
 

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # ring.py : ring tuning curves, quadrature and power
 # ----------------------------------------------------------------------------
+import math
 import resource
 import sys
 from pathlib import Path
@@ -16,16 +17,38 @@ FINE_HIGH    = 0.50
 FINE_LEVELS  = (FINE_LOW, FINE_MID, FINE_HIGH)
 TARGET       = 4.0e9
 SWEEP_START  = 3.0e-9
-SEGMENT      = 2.4e-9
 SEGMENT_SETTLE = 0.4e-9
 SEGMENT_PERIODS = 2
+HELD_PERIODS = 3
+FLOOR_GHZ    = 1.4
+FLOOR_STEP_GHZ = 0.06
 CODE_EDGE    = 20e-12
-SWEEP_STOP   = SWEEP_START + len(CODES) * SEGMENT
 SWEEP_STEP   = 2e-12
 IQ_STOP      = 9.0e-9
 IQ_SETTLE    = 4.0e-9
 IQ_STEP      = 0.5e-12
 SAVED        = ["v(i)", "v(ib)", "v(q)", "v(qb)", "i(vring)"]
+
+# ----------------------------------------------------------------------------
+# Segments
+# ----------------------------------------------------------------------------
+
+# Each code holds its settling time and then HELD_PERIODS periods at a floor
+# frequency that lies below every corner and crossing run (code 0 reached
+# 1.52 GHz at ss and -40 C with the fine input low), so a fast code gets a
+# short segment. Times are kept on a 1 ps grid, which the sources print exactly.
+
+def segments():
+    """Start of each code's segment, and the end of the sweep on a 0.1 ns grid,
+    which the deck's stop time prints exactly."""
+    lengths = [SEGMENT_SETTLE + HELD_PERIODS / ((FLOOR_GHZ + FLOOR_STEP_GHZ * code) * 1e9)
+               for code in CODES]
+    edges = np.round(SWEEP_START + np.concatenate(([0.0], np.cumsum(lengths))), 12)
+    return edges[:-1], math.ceil(edges[-1] * 1e10 - 1e-6) / 1e10
+
+
+SEGMENT_STARTS, SWEEP_STOP = segments()
+
 
 # ----------------------------------------------------------------------------
 # Bench circuit
@@ -37,7 +60,7 @@ def stepped_source(bit, vdd):
     for code in CODES:
         new = code >> bit & 1
         if new != level:
-            at = SWEEP_START + code * SEGMENT
+            at = SEGMENT_STARTS[code]
             points += [f"{at:.6g} {level * vdd:.4g}", f"{at + CODE_EDGE:.6g} {new * vdd:.4g}"]
             level = new
     return "\n".join([f"Vcb{bit} cbs{bit} 0 pwl({' '.join(points)})",
@@ -78,8 +101,8 @@ def sweep(corner):
         data = run.data
         time = data["time"]
         for code in CODES:
-            begin = SWEEP_START + code * SEGMENT
-            inside = time < begin + SEGMENT
+            begin = SEGMENT_STARTS[code]
+            inside = time < (SEGMENT_STARTS[code + 1] if code + 1 < len(CODES) else SWEEP_STOP)
             period = ring_measure.settled_period(time[inside], data["v(i)"][inside],
                                                  data["v(ib)"][inside], begin + SEGMENT_SETTLE,
                                                  f"{name} code {code}", SEGMENT_PERIODS)
