@@ -256,12 +256,18 @@ its severity, the fix taken into the design and the run that covers it.
      - loop bench (figures on I and Q, the worse standing) and the tests of
        ``cirmo.measure.phase_figures`` and ``worse_of_phases``.
 
-4 Findings of the injection bench
-=================================
+4 Findings of the clean-injection review
+========================================
 
-The finding below came from the injection bench and the loop bench's waveforms, not from a
-review by readers outside the design. Its fix would change the reference path of the plan,
-and it is not yet taken.
+The clean-injection work landed the injection bench, the select generator timed from
+stage 1, the detector's private clock leg and the calibration in the core; the loop held
+at ss and not at tt or ff. Its netlists, benches and figures were read again and the five
+findings below were raised. R20 to R22 are fixed in the benches and the tests. R18 and R19
+need circuit changes; the third attempt at them was run locally and did not land
+(design-failure note on the third attempt), so their rows stay in the pending list with
+the figures of the loop bench. The figures below come from local ``signoff sim`` runs of
+the loop bench at tt, ss and ff on commit e3b2c22, one corner a run folder, whose
+circuits are those that CI runs.
 
 .. list-table::
    :header-rows: 1
@@ -273,16 +279,69 @@ and it is not yet taken.
      - Fix
      - Covered by
    * - R18
-     - ref_buf drove the mux with sharp rail-to-rail edges, and stage 1 answers them sooner
-       than a ring node's slow edge. With the reference at the mux together with the
-       ring's own edge, which is where the detector nulls, the injected edge came 10 to
-       18 ps ahead of the ring's own at tt (2.8 to 4.4 GHz), and the loop at tt ran past
-       10 ps of error on I without a turn of the detector.
+     - ref_buf drives the muxes with sharp rail-to-rail edges, and stage 1 answers them
+       sooner than a ring node's slow edge. The earlier bench placed its offset 0 on the
+       replaced edge as the window had already moved it, so its 10 to 18 ps at tt held
+       the window's shift (R19) as well as the edge's shape. Measured against the
+       window-closed edge, where the detector's decisions turn, the injected edge comes
+       20.2 ps ahead of the ring's own at 250 MHz at tt and 18.4 ps at ff; at ss every
+       decision of the grid is early, so the null lies outside ±T/8.
      - blocks lock
-     - Not yet taken. Two copies of the ring stage between ref_buf and the muxes, on the
-       ring's band code and bias, brought the error at the detector's null from -12.8 to
-       +0.66 ps at 4.0 GHz in a local injection run at tt, but moved the detector's null
-       out of its trim range in the core and delayed the logic clock; the design-failure
-       note on the reference's shape gives the runs and what the fix still needs.
-     - injection bench, every corner (figures error_at_null at 2.8, 4.0 and 4.4 GHz);
-       loop bench (static_phase_error, lock_tt, lock), both listed in the pending list.
+     - Not taken. A copy of the ring stage ahead of the muxes on a mirror of the ring's
+       bias was run locally; it moved the pd bench's residual to 2.62 ps, lost the miss
+       flag 0.3 T early at tt and still left +8.6 ps in the core, so it did not land
+       (design-failure note on the third attempt).
+     - loop bench, ``null_error_ps`` at every corner (row null_error); static_phase_error,
+       lock_tt, lock and ref_spur. All but static_phase_error are in the pending list.
+   * - R19
+     - Opening the window moves the replaced feedback edge: the load dummy's idle input
+       sits at the reference's rail level and meets n2 in its transition, and the
+       injecting mux swaps two pass gates on a node in transition. The loop bench reads
+       7.72 ps at 175 MHz, 4.14 ps at 250 MHz and 3.81 ps at 275 MHz at tt, and up to
+       9.38 ps at ff.
+     - misses a row
+     - Not taken. The split between the dummy and the injecting mux, an idle input that
+       follows the node, and five muxes of gates only are in the design-failure note on
+       the window's load shift; no pass-gate mux meets 0.5 ps, and the muxes of gates lost
+       the range. A stage with two input pairs behind select devices met it at 4.0 and
+       4.4 GHz (0.03 and 0.11 ps) but not at 2.8 GHz at tt (-0.62 ps), and lost the ring's
+       restart and the window margin at ss, so it did not land (note on the third attempt).
+     - loop bench, ``window_load_shift_ps`` on the core at every corner (row
+       window_load_shift, pending).
+   * - R20
+     - The injection bench's error at offset 0 was not the detector's null: it saved no
+       decision, ran at trim code 0, fitted its slope to points beyond ±15 ps and had
+       none between +3 and +15 ps, and accepted a runt window.
+     - figures undecided
+     - Taken. The loop bench's open-loop sweep (``cirmo/sweep.py``) runs one transient a
+       frequency at the calibrated trim, placing the reference against the window-closed
+       edge at ±T/8, ±15, ±6, ±2, ±1 and 0 ps at 250 MHz and at ±15, ±6 and 0 ps at 175
+       and 275 MHz; it saves each decision and interpolates the null where they turn,
+       fits the slope to points within ±15 ps and prints the others. A runt window, or a
+       crossing ahead of the window moved by more than 0.5 ps, fails the frequency's run;
+       a point whose window holds two feedback edges, or whose cycle ahead does not hold
+       16 output periods, is no injection and gives no figure. ``make sweep`` runs the full grid at 175 and 275 MHz.
+     - tests ``tests/test_sweep.py`` (placement, null in both orders, garbled input,
+       slope, runt, disturbance) and the loop bench's injection figures.
+   * - R21
+     - A whole sign-off run took 14,200 s of CPU on a machine that ran nothing else,
+       about 118 minutes on two cores against CI's 120; the injection bench repeated the
+       loop bench's band search, bias settling and placement.
+     - blocks landing
+     - Taken. The injection bench left the configuration, and the loop bench makes the
+       calibration and the sweep once. The closed run starts 10 to 20 ps from lock and
+       runs 34 reference edges, the gear changing at the fixed edge 17 because the logic
+       does not run in the deck. The largest step is 1.5 ps, chosen on a recorded
+       comparison with 1 ps (design-failure note on the loop's largest step). The ring
+       bench holds each code for three periods at a floor frequency, and the divider
+       counts three periods after one settling cycle.
+     - the recorded wall and CPU time of a whole CI run, in the README.
+   * - R22
+     - The power was printed whether or not the loop locked, the edge lists were sorted
+       rather than checked, and no test reached the benches' placement, reference
+       indices or lock windows.
+     - misses honesty
+     - Taken. Power comes from locked cycles only, and none is printed without them; an
+       edge list that is not strictly increasing raises an error; synthetic tests reach
+       the plan of reference edges, the lock windows and the spur's cycles.
+     - tests ``tests/test_loop_plan.py`` and ``tests/test_sweep.py``.
