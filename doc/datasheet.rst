@@ -118,7 +118,7 @@ property that sets its size.
      - 0
      - 2.2 pF and 0.22 pF with 500 ohm, for about 0.05 ps of edge error a tracking packet
 
-The whole core holds 759 transistor instances: 182 in the ring assembly (two cells, four
+The whole core holds 775 transistor instances: 182 in the ring assembly (two cells, four
 muxes and the copy of stage 1 behind the injecting mux's load dummy) and the rest in the
 blocks above with their four output buffers.
 
@@ -126,21 +126,24 @@ blocks above with their four output buffers.
 =================
 
 The figures below come from one whole CI run (``.ci/run``, which runs ``signoff run
-signoff/cirmo.toml``) on a clean clone of commit cf0fa41, on the transistor schematic at
+signoff/cirmo.toml``) on a clean clone of commit 7e2a2e7, on the transistor schematic at
 the three corners of the locked limits: tt (0.70 V, 25 C), ss (0.665 V, 125 C, R and C
-+20%) and ff (0.735 V, -40 C, R and C -20%). The loop figures come from the cycles after
-the gear change to tracking, on I and on Q, and the worse of the two stands. Section 4.4
-keeps the figures of the earlier run of commit 2b5b633.
++20%) and ff (0.735 V, -40 C, R and C -20%), except where a section names another run.
+The loop figures come from the cycles after the gear change to tracking, on I and on Q,
+and the worse of the two stands. Section 4.4 keeps the figures of the earlier run of
+commit 2b5b633.
 
 4.1 Closed loop
 ---------------
 
 The loop bench finds the band and fine voltage on the ring's own deck, calibrates the
-detector's trim in the whole core with cal_en high, sets the fine input 15 to 20 ps of
-edge error a cycle from lock, places the reference from the free-running ring's phase, and
-runs 53 reference cycles (18 in the acquisition gear, 34 in tracking).
-
-The table gives the figures of that run.
+detector's trim in the whole core with cal_en high, makes the open-loop sweep of section
+4.5, sets the fine input 10 to 20 ps of edge error a cycle from lock, places the reference
+from the window-closed ring's phase, and runs 34 reference edges at a largest step of
+1.5 ps. The gear changes from acquisition to tracking at the fixed reference edge 17,
+because the logic does not run in the deck; the locked figures come from the 16 tracking
+cycles. Power is taken over the locked cycles alone, and a corner without them has no
+power figure.
 
 .. list-table::
    :header-rows: 1
@@ -150,44 +153,50 @@ The table gives the figures of that run.
      - ss
      - ff
    * - Band code, trim code
-     - 17, 21
-     - 26, 25
-     - 11, 19
+     - 14, 21
+     - 23, 25
+     - 8, 19
    * - Start error a cycle, first injected error (ps)
-     - 17.1, -5.4
-     - 17.6, -0.6
-     - 16.9, 247.5
+     - 12.5, -15.8
+     - 11.7, -14.3
+     - 12.0, -15.1
    * - Locked cycles at the end, I and Q (at least 16)
-     - 0, 32
-     - 32, 32
-     - 0, 0
+     - 0, 16
+     - 16, 16
+     - 0, 1
    * - Static phase error, I and Q (ps, at most 3.5 at ss)
-     - 11.49, 2.27
-     - 1.88, 6.96
-     - 21.01, 10.87
+     - 14.06, 5.90
+     - 1.84, 3.09
+     - 21.18, 10.87
    * - Reference spur, I and Q (dBc, at most -35)
-     - -30.03, -32.34
-     - -26.54, -26.41
-     - -26.50, -29.37
-   * - Core power (mW, at most 20 at tt)
-     - 0.261
-     - 0.229
-     - 0.316
+     - -30.70, -34.42
+     - -29.45, -29.44
+     - -25.80, -28.57
+   * - Core power over the locked cycles (mW, at most 20 at tt)
+     - none, no locked cycle
+     - 0.259
+     - none, no locked cycle
+   * - Time points of the closed run, CPU of the whole bench (s)
+     - 90,559; 2,552
+     - 90,619; 2,426
+     - 90,332; 2,701
 
-At tt the loop held Q within 2.3 ps of the reference for every tracking cycle, while the
-injected I edge stayed 11.5 ps from the ring's own I timing, outside the 10 ps lock window,
-so the worse of I and Q shows no locked cycle. In that run the detector decided early in
-every cycle from the third on and the error on I was still falling when the run ended. The
-detector nulls the reference at the mux against the ring's own edge, and there the sharp
-reference injects ahead of the ring's own edge (section 4.5): the loop's lock point lies
-outside the lock window on I. At ss the loop locked on both phases, with 7 ps of static
-error on Q. At ff the first injected error was 247 ps, and no tracking cycle came within
-10 ps on either phase. The design-failure note on the reference's shape has the runs.
+At ss the loop locked on both phases and met the static phase error, 3.09 ps against
+3.5 ps, with spurs of -29.4 dBc. At tt the error on I fell through the lock window in the
+acquisition gear and kept falling in tracking, to 14 ps ahead of the ring's own edge at
+the end, and at ff to 21 ps. The open-loop sweep puts the detector's null where the
+injected edge is 20 ps (tt) and 18 ps (ff) ahead of the ring's own (section 4.5), so a
+loop that holds at the null lies outside the 10 ps lock window on I. The ff start now
+puts the first injection 15 ps from lock (247 ps, one period, in the earlier run). The lock
+plots of the three corners are ``doc/plots/lock_tt.png``, ``lock_ss.png`` and
+``lock_ff.png``, drawn by ``cirmo/plots.py``, which the loop bench calls.
 
 4.2 Ring
 --------
 
-The ring bench sweeps every code at fine inputs of 0.20, 0.35 and 0.50 V from power-up.
+The ring bench steps every code at fine inputs of 0.20, 0.35 and 0.50 V from power-up,
+each code held for its settling time and three periods at a floor frequency below every
+corner, and runs the quadrature apart at 4.0 GHz.
 
 .. list-table::
    :header-rows: 1
@@ -197,59 +206,60 @@ The ring bench sweeps every code at fine inputs of 0.20, 0.35 and 0.50 V from po
      - ss
      - ff
    * - Code 0, fine 0.20 V (GHz, at most 2.8)
-     - 1.963
-     - 1.806
-     - 2.223
+     - 2.098
+     - 1.922
+     - 2.400
    * - Code 31, fine 0.50 V (GHz, at least 4.4)
-     - 5.199
-     - 4.331
-     - 6.148
+     - 5.531
+     - 4.589
+     - 6.589
    * - Least band overlap (%, at least 10)
-     - 76.6
-     - 75.2
-     - 76.0
+     - 76.4
+     - 75.3
+     - 75.8
    * - Largest band step at mid fine (%)
-     - 4.82
-     - 4.34
-     - 5.15
+     - 4.83
+     - 4.32
+     - 5.13
    * - Least fine span (band steps)
-     - 4.20
-     - 3.97
+     - 4.17
+     - 3.98
      - 4.10
    * - Code and fine voltage for 4.0 GHz
-     - 18, 0.326 V
-     - 27, 0.341 V
-     - 11, 0.375 V
+     - 15, 0.344 V
+     - 23, 0.348 V
+     - 9, 0.344 V
    * - Fine gain at 4.0 GHz (MHz/V)
-     - 1461
-     - 856
-     - 1967
+     - 1621
+     - 970
+     - 2177
    * - Systematic I/Q spacing error (ps)
+     - 0.55
      - 0.51
-     - 0.48
-     - 0.68
+     - 0.72
    * - Ring power, ring assembly only (mW)
-     - 0.078
-     - 0.070
-     - 0.091
+     - 0.072
+     - 0.064
+     - 0.082
 
-The top of the band at ss is 4.33 GHz, below the 4.4 GHz row, since the select
-generator's taps and the injecting mux's load dummy were added to the ring's load. The
-ring bench carries the same taps on its ring. The load dummy sits on the feedback nodes
-alone, which puts 0.5 to 0.7 ps of systematic error into the I/Q spacing. The band step at ff is 5.2% against a budget of 3%, which costs margin on the least
-overlap with mismatch but keeps the range. The ring draws about a tenth of its power
-budget, so its jitter must be checked when the noise estimates are built.
+The top of the band at ss is 4.59 GHz, above the 4.4 GHz row, since the select generator
+taps the ring through steered taps and the load capacitors are 7 fins (design-failure note
+on the ring's top band at ss). The injecting mux's load dummy sits on the feedback nodes
+alone, which puts 0.5 to 0.7 ps of systematic error into the I/Q spacing. The band step at
+ff is 5.1% against a budget of 3%, which costs margin on the least overlap with mismatch
+but keeps the range. The ring draws about a tenth of its power budget, so its jitter must
+be checked when the noise estimates are built.
 
 4.3 Timing path and detector
 ----------------------------
 
 The sel_gen bench runs the window at 2.8 and 4.4 GHz with ring nodes shaped like the
 ring's (fast rise, slow fall, crossing near 0.6 of the supply), one reference train a
-frequency (two edges on the replaced edge, one 0.3 T late and one 0.3 T early of the window);
-the rows take the windows of the aligned edges. A reference edge off the window kicks the
-feedback node through the muxes, and those windows' margins are printed apart. The pd bench runs the calibration search
-and a bisection of the run-mode offset, and the divider bench the highest input that both
-dividers divide exactly.
+frequency (two edges on the replaced edge, one 0.3 T late and one 0.3 T early of the
+window); the rows take the windows of the aligned edges. A reference edge off the window
+kicks the feedback node through the muxes, and those windows' margins are printed apart.
+The pd bench runs the calibration search and a bisection of the run-mode offset, and the
+divider bench the highest input that both dividers divide exactly.
 
 .. list-table::
    :header-rows: 1
@@ -259,21 +269,21 @@ dividers divide exactly.
      - ss
      - ff
    * - Delay from the stage-1 crossing to a sel edge (ps)
-     - 23.7 to 26.5
-     - 27.3 to 38.0
-     - 19.5 to 20.0
+     - 19.7 to 21.7
+     - 20.2 to 27.7
+     - 17.6 to 18.1
    * - Least sel edge distance from a stage-1 or feedback crossing (ps, at least 15)
-     - 23.7
-     - 24.4
-     - 19.5
+     - 19.7
+     - 20.2
+     - 17.6
    * - Least sel edge distance from a feedback crossing (T, at least 0.125)
-     - 0.131
-     - 0.107
-     - 0.151
+     - 0.149
+     - 0.147
+     - 0.159
    * - The same with the reference 0.3 T off the window (T, no row)
-     - 0.086
-     - 0.040
-     - 0.129
+     - 0.105
+     - 0.079
+     - 0.140
    * - Miss with the reference 0.3 T early and late / aligned
      - 1 / 0
      - 1 / 0
@@ -336,65 +346,227 @@ at ss and 125 C, which is about a third of a tracking packet with the present fi
 4.5 Injection
 -------------
 
-The injection bench runs the whole core with the loop open (fine input held, pump off) at
-175, 250 and 275 MHz of reference, each ring on the band and fine voltage that the ring's
-own deck gives. A window run with the reference held low places the replaced edge and
-measures the select generator's timer; a run with injection off gives the same edge without
-the window; one transient a frequency then injects at nine offsets (-15 to +15 ps) from the
-ring's own edge at the mux. The error at the detector's null is the injected edge's error
-with the reference on the ring's own edge, where a loop held at the detector's null sits.
-At ss the ring does not reach 4.4 GHz (section 4.2), so the bench stops there with a
-failure and signoff takes none of its ss figures; the ss figures below are printed ones.
+The loop bench makes the open-loop sweep once a corner, in the whole core at the
+calibrated trim with the fine input held and the pump off, at 175, 250 and 275 MHz of
+reference, each ring on the band and fine voltage that the ring's own deck gives. A run
+with the window held closed gives the ring's own edge; one transient a frequency then
+places the reference against that edge at ±T/8, ±15, ±6, ±2, ±1 and 0 ps at 250 MHz and
+at ±15, ±6 and 0 ps at 175 and 275 MHz, saves the detector's decision at each point and
+interpolates the null where the decisions turn. The slope is fitted to points within
+±15 ps. The window's shift is the move of the replaced feedback edge against the
+window-closed run; the trim shift is the injected edge's move between trim codes 0 and
+31 at 250 MHz. A runt window, or a crossing ahead of the window moved by more than 0.5 ps,
+fails the frequency's run; a point whose window holds two feedback edges, or whose cycle
+ahead does not hold 16 output periods, is no injection.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (2.8, 4.0 and 4.4 GHz)
+   * - Figure (175, 250 and 275 MHz)
      - tt
      - ss
      - ff
    * - Transfer, largest slope within 15 ps (ps/ps, at most 0.3)
-     - -0.34, -0.10, 0.08
-     - -0.10, 0.10, none
-     - none, -0.31, -0.31
-   * - Error at the detector's null (ps)
-     - -17.5, -12.8, -10.1
-     - -17.2, -6.6, none
-     - none, -11.3, -13.1
+     - -0.527, -0.356, -0.067
+     - -0.134, run failed, 0.108
+     - none, none, -0.596
+   * - Error at the detector's null (ps, row at 250 MHz: at most 2)
+     - -27.9, -20.2, -21.0
+     - outside, run failed, outside
+     - none, -18.4, -18.1
    * - Replaced edge moved by the window (ps, at most 0.5)
-     - 11.5, 5.4, 4.8
-     - 8.9, 6.2, none
-     - 12.6, 7.8, 6.4
-   * - Injected edge moved over trim codes 0 to 31 at 4.0 GHz (ps, at most 0.3)
-     - 0.010
-     - 0.007
-     - 0.019
-   * - Window closed by the timer, reference held low (ns)
-     - 0.51, 0.51, 0.50
-     - 0.69, 0.69, none
-     - 0.34, 0.34, 0.34
+     - 7.72, 4.14, 3.81
+     - 6.02, run failed, 5.06
+     - 9.38, 5.67, 4.73
+   * - Injected edge moved over trim codes 0 to 31 at 250 MHz (ps, at most 0.3)
+     - 0.003
+     - 0.002
+     - 0.083
 
-With the reference held low the timer closed every window, and the ring ran again after
-it (one to four feedback edges before each run ended). The error at the detector's null is
-10 to 18 ps at tt and ff, which is the static error of a loop that holds there; the
-design-failure note on the reference's shape traces it to the sharp reference edge at the
-mux. The window still moves the replaced feedback edge by 5 to 13 ps. At ff the ring gave
-17 output periods in the cycle ahead of the injection at -15 ps at 2.8 GHz, so that
-frequency has no transfer there, and the bench failed at ff as well.
+'Outside' is a grid on which every decision was early, so the null lies beyond it
+(-31.3 to -0.2 ps at 175 MHz and -17.5 to +10.0 ps at 275 MHz at ss). 'None' is a
+frequency where too few points were injections: at ff the points at -15, -6, 0, +6 and
++15 ps at 175 MHz and at -15 and -6 ps at 250 MHz found 17 output periods in the cycle
+ahead of them. At ss the 250 MHz run failed on a window that held no feedback edge.
+The injected-edge errors at 250 MHz were, from -T/8 to +T/8 (ps):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Offset (ps)
+     - tt error, decision
+     - ff error, decision
+   * - -T/8
+     - -37.5, late (window of two feedback edges)
+     - -83.0, late
+   * - -15
+     - -33.2, late
+     - -80.1, late (17 periods ahead)
+   * - -6
+     - -25.7, late
+     - -27.6, late (17 periods ahead)
+   * - -2
+     - -14.6, early
+     - -21.4, late
+   * - -1
+     - -12.6, early
+     - -15.4, early
+   * - 0
+     - -11.5, early
+     - -13.0, early
+   * - +1
+     - -10.5, early
+     - -11.4, early
+   * - +2
+     - -9.5, early
+     - -10.3, early
+   * - +6
+     - -5.5, early
+     - -6.8, early
+   * - +15
+     - +3.8, early
+     - +2.3, early
+   * - +T/8
+     - +21.3, early
+     - +19.9, early
+
+The decisions turn between -6 and -2 ps at tt and between -2 and -1 ps at ff, where the
+injected edge is 18 to 20 ps ahead of the ring's own: the sharp reference edge at the mux
+and the window's shift of the feedback edge (design-failure notes on the reference's
+shape, the window's load shift and the third attempt).
+
+4.6 Full injection grid at 175 and 275 MHz
+------------------------------------------
+
+``make sweep`` runs the 250 MHz grid of section 4.5 at 175 and 275 MHz, outside CI. The
+table gives the local runs at tt, ss and ff on commit e3b2c22 (``make sweep CORNER=tt``,
+``ss`` and ``ff``, one run a folder; the circuits are those of the CI run), which took
+1,529, 1,408 and 1,527 s of CPU. Each cell is the injected-edge error in ps and the
+decision (E early, L late); a point that the bench rejected is marked.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Offset (ps)
+     - 175 MHz tt
+     - 175 MHz ss
+     - 175 MHz ff
+     - 275 MHz tt
+     - 275 MHz ff
+   * - -T/8
+     - -119.2 L
+     - -54.5 L
+     - -159.7 L, 17 periods ahead
+     - -35.0 L, two feedback edges
+     - -31.2 L
+   * - -15
+     - -40.3 L, 17 periods ahead
+     - -42.0 L
+     - -139.4 L, 17 periods ahead
+     - -30.8 L
+     - -30.4 L
+   * - -6
+     - -30.4 L
+     - -28.5 E
+     - -121.8 L, 17 periods ahead
+     - -23.1 E
+     - -25.5 L
+   * - -2
+     - -21.9 E
+     - -18.5 E
+     - -109.3 L, 17 periods ahead
+     - -12.5 E
+     - -18.0 E
+   * - -1
+     - -17.9 E
+     - -16.5 E
+     - -109.9 L, 17 periods ahead
+     - -11.2 E
+     - -12.7 E
+   * - 0
+     - -15.9 E
+     - -15.3 E
+     - -105.7 L, 17 periods ahead
+     - -10.2 E
+     - -10.9 E
+   * - +1
+     - -14.6 E
+     - -14.3 E
+     - -101.7 L, 17 periods ahead
+     - -9.2 E
+     - -9.7 E
+   * - +2
+     - -13.5 E
+     - -13.3 E
+     - -98.0 L, 17 periods ahead
+     - -8.2 E
+     - -8.7 E
+   * - +6
+     - -10.0 E
+     - -9.4 E
+     - -91.3 L, 17 periods ahead
+     - -4.1 E
+     - -4.9 E
+   * - +15
+     - -1.5 E
+     - -0.4 E
+     - -9.8 E, 17 periods ahead
+     - +5.3 E
+     - +4.3 E
+   * - +T/8
+     - +29.2 E
+     - +30.8 E
+     - +15.1 E
+     - +19.7 E
+     - +18.8 E
+   * - Slope within 15 ps (ps/ps)
+     - none
+     - -0.198
+     - none
+     - -0.212
+     - -1.334
+   * - Null (ps)
+     - -26.2
+     - -35.2
+     - none
+     - -27.0
+     - -21.7
+   * - Window's shift (ps)
+     - 7.72
+     - 6.02
+     - 9.38
+     - 3.81
+     - 4.73
+
+At ss the 275 MHz run failed on a window that held no feedback edge, so it has no column.
+At tt and 175 MHz the point at -T/8 moved the ring so far that the cycle ahead of the
+-15 ps point held 17 output periods, and at ff and 175 MHz every point but +T/8 found 17
+periods ahead of it, so those points are no injections. Why the ring in the core fits a
+seventeenth period into a reference cycle at ff and 175 MHz, on the band and fine voltage
+that the ring's deck gives for 2.8 GHz, has not been run down. The steep slope at ff and
+275 MHz comes from the points at -2 and -1 ps, between which the injected edge moved by
+5.3 ps.
 
 5 Simulation time
 =================
 
-The core holds 759 transistor instances, and one time point of its transient costs 16 to
-28 ms of CPU. In the CI run of commit cf0fa41 the loop bench took 3,900 s of CPU at tt and
-3,774 s at ss, of which the closed-loop transient took 2,983 s and 2,877 s for 106,670
-time points, and the injection bench took 1,959 to 2,716 s a corner. The README records the
-wall and CPU time of the whole run.
+The core holds 775 transistor instances, and one time point of its transient cost about
+12 to 14.5 ms of CPU in the closed runs of the CI run of commit 7e2a2e7 (about 90,500
+time points at a largest step of 1.5 ps). In that run the loop bench took 2,552, 2,426
+and 2,701 s of CPU at tt, ss and ff: 332 to 337 s of band search and calibration, 1,000
+to 1,063 s of open-loop sweep and 1,089 to 1,306 s of closed run. The whole run took
+3,084 s of wall time and 11,567 s of CPU on 8 cores, above the plan's 3 hours; the README
+gives the split.
 
 6 Open items
 ============
 
 The pending list ``signoff/pending`` holds every row that is not met and every part of
-the specification that is not built, with its reason. In short, the logic, the loop model,
-the mismatch bench, three of the four planted faults, the runs at the crossings of the
-specification's ranges and the run with doubled wire loads are not built yet.
+the specification that is not built, with its reason. Of the loop's rows, lock_tt, lock
+(tt and ff), ref_spur, injection_transfer, window_load_shift, null_error and power (no
+locked cycle at tt) are not met after three attempts at the injection (two for the
+window's shift and the null); static_phase_error, trim_injection_shift and the block rows
+are met. The CPU of a whole CI run is above the 3 hours of the plan (section 5). The
+logic, the loop model, the mismatch bench, three of the four planted faults, the runs at
+the crossings of the specification's ranges and the run with doubled wire loads are not
+built yet.

@@ -203,8 +203,8 @@ its severity, the fix taken into the design and the run that covers it.
        timer closes a window that a stopped reference holds open. sel and selb come
        from identical pass-gate legs on the taps of p1 and n1.
      - sel_gen bench at 2.8 and 4.4 GHz, every corner (own rows select_margin and
-       window_margin); injection bench at 175, 250 and 275 MHz, every corner (own row
-       injection_transfer); loop bench (lock_tt, lock). The runs are in the
+       window_margin); the loop bench's open-loop sweep at 175, 250 and 275 MHz, every
+       corner (own row injection_transfer); loop bench (lock_tt, lock). The runs are in the
        design-failure note on the stage-1 taps.
    * - R12
      - While sel is high the feedback leg is off, so the feedback nodes lose the
@@ -214,15 +214,16 @@ its severity, the fix taken into the design and the run that covers it.
      - A load dummy of the injecting mux, with sel and selb swapped, takes the
        feedback nodes into a copy of stage 1 while the window is open, and the
        reference while it is closed.
-     - injection bench, every corner (own row window_load_shift); loop bench
-       (ref_spur).
+     - the loop bench's open-loop sweep, every corner (own row window_load_shift);
+       loop bench (ref_spur). The row is not met (section 4, R19).
    * - R13
      - The comparator's clock was refp through a replica gate into the trim bank, so
        refp carried more load than refn and every trim step moved the injected edge.
      - misses a row
      - The detector's clock has its own reference leg, and refp and refn carry equal
        loads.
-     - injection bench, every corner (own row trim_shift_ps); pd bench.
+     - the loop bench's open-loop sweep, every corner (own row
+       trim_injection_shift); pd bench.
    * - R14
      - The loop's trim came from the stand-alone detector deck, so the static error
        was not the error after a calibration of the core.
@@ -266,8 +267,8 @@ findings below were raised. R20 to R22 are fixed in the benches and the tests. R
 need circuit changes; the third attempt at them was run locally and did not land
 (design-failure note on the third attempt), so their rows stay in the pending list with
 the figures of the loop bench. The figures below come from local ``signoff sim`` runs of
-the loop bench at tt, ss and ff on commit e3b2c22, one corner a run folder, whose
-circuits are those that CI runs.
+the loop bench at tt, ss and ff on commit e3b2c22, one corner a run folder, and the CI run
+of commit 7e2a2e7 printed the same figures to every digit.
 
 .. list-table::
    :header-rows: 1
@@ -334,7 +335,10 @@ circuits are those that CI runs.
        does not run in the deck. The largest step is 1.5 ps, chosen on a recorded
        comparison with 1 ps (design-failure note on the loop's largest step). The ring
        bench holds each code for three periods at a floor frequency, and the divider
-       counts three periods after one settling cycle.
+       counts three periods after one settling cycle. The CI run of commit 7e2a2e7 still
+       took 11,567 s of CPU (3.21 hours), the loop bench 2,426 to 2,701 s a corner, so
+       the budget is not met and stands in the pending list; the two-run fallback needs
+       the loop model.
      - the recorded wall and CPU time of a whole CI run, in the README.
    * - R22
      - The power was printed whether or not the loop locked, the edge lists were sorted
