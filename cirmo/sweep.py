@@ -23,10 +23,11 @@ MAX_STEP       = 1.5e-12
 CAL_STEP       = 2e-12
 FIT_EDGES      = 15
 MIN_FREE_EDGES = 8
-# A crossing ahead of the window may move by the numerical noise of two runs
-# whose breakpoints differ (0.1 to 0.2 ps at the 1.5 ps step), but not by the
-# window_load_shift row's 0.5 ps, which is what the window may do to the ring.
-DISTURBANCE    = 0.5e-12
+# A crossing ahead of the window may not move by more than this against the
+# run with the window held closed. Two runs that differ only in their stop
+# time give the same crossings to 0.0001 ps, so any larger move is the circuit's
+# (design-failure note on the disturbance ahead of the window).
+DISTURBANCE    = 0.1e-12
 
 SAVED = ["v(ref_in)", "v(i)", "v(ib)", "v(xcore.refp)", "v(xcore.refn)", "v(xcore.sel)",
          "v(xcore.p1)", "v(xcore.n1)", "v(xcore.p2)", "v(xcore.n2)", "v(early)", "v(late)"]

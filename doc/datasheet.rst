@@ -355,7 +355,7 @@ at ±15, ±6 and 0 ps at 175 and 275 MHz, saves the detector's decision at each 
 interpolates the null where the decisions turn. The slope is fitted to points within
 ±15 ps. The window's shift is the move of the replaced feedback edge against the
 window-closed run; the trim shift is the injected edge's move between trim codes 0 and
-31 at 250 MHz. A runt window, or a crossing ahead of the window moved by more than 0.5 ps,
+31 at 250 MHz. A runt window, or a crossing ahead of the window moved by more than 0.1 ps,
 fails the frequency's run; a point whose window holds two feedback edges, or whose cycle
 ahead does not hold 16 output periods, is no injection.
 

@@ -319,7 +319,7 @@ of commit 7e2a2e7 printed the same figures to every digit.
        edge at ±T/8, ±15, ±6, ±2, ±1 and 0 ps at 250 MHz and at ±15, ±6 and 0 ps at 175
        and 275 MHz; it saves each decision and interpolates the null where they turn,
        fits the slope to points within ±15 ps and prints the others. A runt window, or a
-       crossing ahead of the window moved by more than 0.5 ps, fails the frequency's run;
+       crossing ahead of the window moved by more than 0.1 ps, fails the frequency's run;
        a point whose window holds two feedback edges, or whose cycle ahead does not hold
        16 output periods, is no injection and gives no figure. ``make sweep`` runs the full grid at 175 and 275 MHz.
      - tests ``tests/test_sweep.py`` (placement, null in both orders, garbled input,

@@ -255,13 +255,13 @@ def test_a_runt_window_fails_the_run():
 
 def test_a_ring_moved_ahead_of_the_window_fails_the_run():
     offsets = injection.sweep_offsets(T, full=False)
-    place, found, errors = synthetic(offsets, kick=0.7 * PS)
-    with pytest.raises(measure.Unmeasurable, match="stage crossing moved by 0.7 ps"):
-        sweep.injections(found, decide_on(errors), place, offsets.size)
     place, found, errors = synthetic(offsets, kick=0.3 * PS)
+    with pytest.raises(measure.Unmeasurable, match="stage crossing moved by 0.3 ps"):
+        sweep.injections(found, decide_on(errors), place, offsets.size)
+    place, found, errors = synthetic(offsets, kick=0.05 * PS)
     run = sweep.injections(found, decide_on(errors), place, offsets.size)
     assert run.refs.size == 5
-    assert run.ahead == pytest.approx(0.3 * PS, abs=1e-3 * PS)
+    assert run.ahead == pytest.approx(0.05 * PS, abs=1e-3 * PS)
 
 
 def test_a_lead_on_another_edge_fails_the_run():
