@@ -126,7 +126,7 @@ blocks above with their four output buffers.
 =================
 
 The figures below come from one whole CI run (``.ci/run``, which runs ``signoff run
-signoff/cirmo.toml``) on a clean clone of commit 7e2a2e7, on the transistor schematic at
+signoff/cirmo.toml``) on a clean clone of commit 0d074df, on the transistor schematic at
 the three corners of the locked limits: tt (0.70 V, 25 C), ss (0.665 V, 125 C, R and C
 +20%) and ff (0.735 V, -40 C, R and C -20%), except where a section names another run.
 The loop figures come from the cycles after the gear change to tracking, on I and on Q,
@@ -177,9 +177,9 @@ power figure.
      - 0.259
      - none, no locked cycle
    * - Time points of the closed run, CPU of the whole bench (s)
-     - 90,559; 2,552
-     - 90,619; 2,426
-     - 90,332; 2,701
+     - 90,559; 2,910
+     - 90,619; 2,675
+     - 90,332; 3,041
 
 At ss the loop locked on both phases and met the static phase error, 3.09 ps against
 3.5 ps, with spurs of -29.4 dBc. At tt the error on I fell through the lock window in the
@@ -359,6 +359,14 @@ window-closed run; the trim shift is the injected edge's move between trim codes
 fails the frequency's run; a point whose window holds two feedback edges, or whose cycle
 ahead does not hold 16 output periods, is no injection.
 
+The figures of the table come from the CI run of commit 7e2a2e7, whose bench took a
+crossing ahead of the window moved by up to 0.5 ps. Runs that differ only in their stop
+time agree to 0.0001 ps, and at 250 MHz at tt and ff the window's enable alone moved a
+stage-1 crossing ahead of the window by 0.16 and 0.08 ps, so the moves of the last row
+are not numerical noise (design-failure note on the disturbance ahead of the window). The bench now rejects a run above 0.1 ps, as it did before that
+commit, so the figures of the rejected runs (marked) are not printed any more. They are
+kept here, marked (r), because they are the only injection figures of those frequencies.
+
 .. list-table::
    :header-rows: 1
 
@@ -367,21 +375,31 @@ ahead does not hold 16 output periods, is no injection.
      - ss
      - ff
    * - Transfer, largest slope within 15 ps (ps/ps, at most 0.3)
-     - -0.527, -0.356, -0.067
-     - -0.134, run failed, 0.108
-     - none, none, -0.596
+     - -0.527, -0.356 (r), -0.067 (r)
+     - -0.134 (r), run failed, 0.108 (r)
+     - none, none, -0.596 (r)
    * - Error at the detector's null (ps, row at 250 MHz: at most 2)
-     - -27.9, -20.2, -21.0
-     - outside, run failed, outside
-     - none, -18.4, -18.1
+     - -27.9, -20.2 (r), -21.0 (r)
+     - outside (r), run failed, outside (r)
+     - none, -18.4, -18.1 (r)
    * - Replaced edge moved by the window (ps, at most 0.5)
-     - 7.72, 4.14, 3.81
-     - 6.02, run failed, 5.06
-     - 9.38, 5.67, 4.73
+     - 7.72, 4.14 (r), 3.81 (r)
+     - 6.02 (r), run failed, 5.06 (r)
+     - 9.38, 5.67, 4.73 (r)
    * - Injected edge moved over trim codes 0 to 31 at 250 MHz (ps, at most 0.3)
-     - 0.003
-     - 0.002
-     - 0.083
+     - 0.003 (r)
+     - 0.002 (r)
+     - 0.083 (r)
+   * - Largest move of a crossing ahead of the window (ps, at most 0.1)
+     - 0.066, 0.162 rejected, 0.147 rejected
+     - 0.187 rejected, run failed, 0.109 rejected
+     - 0.046, 0.077, 0.100 rejected
+
+The trim leads were run again locally with the check at 0.1 ps on the bench's own decks
+(diagnostic runs of the circuits of commit 4c076f4): the stage crossings ahead of the
+window moved by 0.163 and 0.156 ps at tt and by 0.107 and 0.152 ps at ss at trim codes
+0 and 31, and at ff a feedback crossing moved by 0.132 ps at trim code 0, so no corner has
+a trim shift.
 
 'Outside' is a grid on which every decision was early, so the null lies beyond it
 (-31.3 to -0.2 ps at 175 MHz and -17.5 to +10.0 ps at 275 MHz at ss). 'None' is a
@@ -394,7 +412,7 @@ The injected-edge errors at 250 MHz were, from -T/8 to +T/8 (ps):
    :header-rows: 1
 
    * - Offset (ps)
-     - tt error, decision
+     - tt error, decision (r)
      - ff error, decision
    * - -T/8
      - -37.5, late (window of two feedback edges)
@@ -442,7 +460,10 @@ shape, the window's load shift and the third attempt).
 table gives the local runs at tt, ss and ff on commit e3b2c22 (``make sweep CORNER=tt``,
 ``ss`` and ``ff``, one run a folder; the circuits are those of the CI run), which took
 1,529, 1,408 and 1,527 s of CPU. Each cell is the injected-edge error in ps and the
-decision (E early, L late); a point that the bench rejected is marked.
+decision (E early, L late); a point that the bench rejected is marked. Those runs took a
+crossing ahead of the window moved by up to 0.5 ps; the bench now rejects a run above
+0.1 ps (section 4.5), which takes out the columns at 175 MHz at ss (0.187 ps), at 275 MHz
+at tt (0.147 ps) and at 275 MHz at ff (0.100 ps).
 
 .. list-table::
    :header-rows: 1
@@ -537,6 +558,12 @@ decision (E early, L late); a point that the bench rejected is marked.
      - 9.38
      - 3.81
      - 4.73
+   * - Largest move of a crossing ahead of the window (ps)
+     - 0.066
+     - 0.187
+     - 0.046
+     - 0.147
+     - 0.100
 
 At ss the 275 MHz run failed on a window that held no feedback edge, so it has no column.
 At tt and 175 MHz the point at -T/8 moved the ring so far that the cycle ahead of the
@@ -551,22 +578,22 @@ that the ring's deck gives for 2.8 GHz, has not been run down. The steep slope a
 =================
 
 The core holds 775 transistor instances, and one time point of its transient cost about
-12 to 14.5 ms of CPU in the closed runs of the CI run of commit 7e2a2e7 (about 90,500
-time points at a largest step of 1.5 ps). In that run the loop bench took 2,552, 2,426
-and 2,701 s of CPU at tt, ss and ff: 332 to 337 s of band search and calibration, 1,000
-to 1,063 s of open-loop sweep and 1,089 to 1,306 s of closed run. The whole run took
-3,084 s of wall time and 11,567 s of CPU on 8 cores, above the plan's 3 hours; the README
-gives the split.
+12.4 to 14.8 ms of CPU in the closed runs of the CI run of commit 0d074df (about 90,500
+time points at a largest step of 1.5 ps). In that run the loop bench took 2,910, 2,675
+and 3,041 s of CPU at tt, ss and ff: 387 to 411 s of band search and calibration, 1,168
+to 1,303 s of open-loop sweep and 1,120 to 1,338 s of closed run. The whole run took
+3,354 s of wall time and 12,769 s of CPU on 8 cores, above the plan's 3 hours; the
+README gives the split and the earlier run of the same simulations.
 
 6 Open items
 ============
 
 The pending list ``signoff/pending`` holds every row that is not met and every part of
 the specification that is not built, with its reason. Of the loop's rows, lock_tt, lock
-(tt and ff), ref_spur, injection_transfer, window_load_shift, null_error and power (no
-locked cycle at tt) are not met after three attempts at the injection (two for the
-window's shift and the null); static_phase_error, trim_injection_shift and the block rows
-are met. The CPU of a whole CI run is above the 3 hours of the plan (section 5). The
+(tt and ff), ref_spur, injection_transfer, window_load_shift, null_error, power (no
+locked cycle at tt) and trim_injection_shift (every lead run rejected ahead of the
+window) are not met; the injection rows after three attempts, the window's shift, the null
+and the trim shift after two. static_phase_error and the block rows are met. The CPU of a whole CI run is above the 3 hours of the plan (section 5). The
 logic, the loop model, the mismatch bench, three of the four planted faults, the runs at
 the crossings of the specification's ranges and the run with doubled wire loads are not
 built yet.

@@ -268,7 +268,12 @@ need circuit changes; the third attempt at them was run locally and did not land
 (design-failure note on the third attempt), so their rows stay in the pending list with
 the figures of the loop bench. The figures below come from local ``signoff sim`` runs of
 the loop bench at tt, ss and ff on commit e3b2c22, one corner a run folder, and the CI run
-of commit 7e2a2e7 printed the same figures to every digit.
+of commit 7e2a2e7 printed the same figures to every digit. Those runs took a crossing
+ahead of the window moved by up to 0.5 ps. The bench now rejects a run above 0.1 ps, as
+it did before: runs that differ only in their stop time agree to 0.0001 ps, and at
+250 MHz at tt and ff the window's enable alone moved a stage-1 crossing by 0.16 and
+0.08 ps (design-failure note on the disturbance ahead of the window). Of the figures below, the
+tt figures at 250 and 275 MHz come from runs that the bench now rejects.
 
 .. list-table::
    :header-rows: 1
@@ -335,8 +340,9 @@ of commit 7e2a2e7 printed the same figures to every digit.
        does not run in the deck. The largest step is 1.5 ps, chosen on a recorded
        comparison with 1 ps (design-failure note on the loop's largest step). The ring
        bench holds each code for three periods at a floor frequency, and the divider
-       counts three periods after one settling cycle. The CI run of commit 7e2a2e7 still
-       took 11,567 s of CPU (3.21 hours), the loop bench 2,426 to 2,701 s a corner, so
+       counts three periods after one settling cycle. The CI runs of commits 7e2a2e7 and
+       0d074df still took 11,567 and 12,769 s of CPU (3.21 and 3.55 hours) and the loop
+       bench 2,426 to 3,041 s a corner, so
        the budget is not met and stands in the pending list; the two-run fallback needs
        the loop model.
      - the recorded wall and CPU time of a whole CI run, in the README.
