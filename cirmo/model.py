@@ -43,6 +43,7 @@ class Parameters:
     detector_offset: float
     detector_noise: float
     transfer_slope: float
+    injection_offset: float
     window_shift: float
     reference_jitter: float
     ring_white: float
@@ -177,7 +178,8 @@ C_CODE, C_INJ, C_CP, C_BOOST, C_REQUEST, C_ALIGN, C_PRESET = range(7)
 # Records, one row a reference cycle
 R_EDGES, R_PRE, R_DECISION, R_MISS, R_LATENESS, R_ERROR, R_VFINE, R_START = range(8)
 # Constants of a run
-N_RESISTOR, N_SERIES, N_SHUNT, N_PUMP, N_OFFSET, N_SLOPE, N_SHIFT, N_HIGH, N_REF = range(9)
+N_RESISTOR, N_SERIES, N_SHUNT, N_PUMP, N_OFFSET, N_SLOPE, N_SHIFT, N_HIGH, N_REF, N_INJECT = \
+    range(10)
 
 NO_PACKET = 1e30
 STOPPED_CYCLES, STOPPED_TIME, OUT_OF_CONTROLS, OUT_OF_NOISE = range(4)
@@ -277,7 +279,7 @@ def advance(state, index, controls, cycles, t_stop, refs, table, numbers, charge
                 lateness = own - refs[pick]
             if row[C_INJ]:
                 if abs(lateness) <= half:
-                    t_new = refs[pick] + numbers[N_SLOPE] * lateness
+                    t_new = refs[pick] + numbers[N_SLOPE] * lateness + numbers[N_INJECT]
                 elif lateness > half and lateness - half < numbers[N_HIGH]:
                     t_new = own - half
                     records[cycle, R_MISS] = 1
@@ -413,7 +415,7 @@ class Loop:
         self.numbers = np.array([parameters.resistor, parameters.c_series, parameters.c_shunt,
                                  parameters.pump_delay, parameters.detector_offset,
                                  parameters.transfer_slope, parameters.window_shift,
-                                 0.5 * ref_period, ref_period])
+                                 0.5 * ref_period, ref_period, parameters.injection_offset])
         self.charges = parameters.charges()
 
     @property

@@ -50,3 +50,51 @@ def lock_transient(errors, path, title, limit=10e-12):
     path.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, format="png", dpi=DPI)
     return path
+
+
+def phase_noise(f, spectra, carrier, path, title, low=10e3, high=125e6):
+    """Single-sideband phase noise of each source's jitter density, dBc/Hz against offset."""
+    f = np.asarray(f, dtype=float)
+    inside = (f >= low) & (f <= high)
+    if not inside.any() or not spectra:
+        raise ValueError("phase_noise needs densities with bins from 10 kHz to 125 MHz")
+    figure = Figure(figsize=(WIDTH, HEIGHT), dpi=DPI)
+    axes = figure.add_subplot()
+    for name, density in spectra.items():
+        density = np.asarray(density, dtype=float)
+        if density.shape != f.shape or not np.all(np.isfinite(density)):
+            raise ValueError(f"density of {name} does not match its frequencies")
+        level = 10 * np.log10((2 * np.pi * carrier) ** 2 * np.maximum(density[inside], 1e-60) / 2)
+        axes.semilogx(f[inside], level, linewidth=1.0, label=name)
+    axes.set_xlabel("offset frequency (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    axes.set_title(title, fontsize="medium")
+    axes.grid(True, which="both", linewidth=0.4, alpha=0.5)
+    axes.legend(loc="lower left", fontsize="small")
+    figure.tight_layout()
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, format="png", dpi=DPI)
+    return path
+
+
+def agreement(transistor, modelled, path, title):
+    """Injected-edge error of the transistor run and of the model, one point a cycle."""
+    figure = Figure(figsize=(WIDTH, HEIGHT), dpi=DPI)
+    axes = figure.add_subplot()
+    for name, (cycles, values) in (("transistors", transistor), ("model", modelled)):
+        values = np.asarray(values, dtype=float)
+        if values.size == 0 or not np.all(np.isfinite(values)) or np.max(np.abs(values)) > 1e-6:
+            raise ValueError(f"agreement needs finite {name} errors in seconds")
+        axes.plot(cycles, values * 1e12, marker=".", markersize=4, linewidth=1.0, label=name)
+    axes.axhline(0, color="grey", linewidth=0.6)
+    axes.set_xlabel("reference cycle")
+    axes.set_ylabel("injected-edge error (ps)")
+    axes.set_title(title)
+    axes.grid(True, linewidth=0.4, alpha=0.5)
+    axes.legend(loc="upper right", fontsize="small")
+    figure.tight_layout()
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, format="png", dpi=DPI)
+    return path
