@@ -3,107 +3,20 @@
 # ----------------------------------------------------------------------------
 import sys
 
-from cirmo import benchdeck, pump_measure, spice
+from cirmo import pump_measure, spice
+from cirmo.pumpdeck import PATTERN, cycle, deck, samples
 
-REF_PERIOD   = 4e-9
-EDGE         = 18e-12
-WIN_RISE     = 0.5e-9
-CONTROL_TIME = 0.7e-9
-SAMPLE_TIME  = 2.4e-9
 LEVELS       = (0.20, 0.35, 0.50)
 MID_LEVEL    = 0.35
-MAX_STEP     = 5e-12
 PRESET_START = 0.20
 PRESET_REFS  = 60
 HOLD_REFS    = 3
 DRIFT_REFS   = 4
-COLD_SHUNT   = 1e10
 TAIL_REFS    = 2
-
-# ----------------------------------------------------------------------------
-# Bench circuit
-# ----------------------------------------------------------------------------
-
-CIRCUIT = benchdeck.DRIVERS + """
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-
-* bias block, enabled, with vfine as its V-to-I input
-Xbias vfine vdd vbn vfn vbp vdd vss bias
-Cw1 vbn vss {cwire}
-Cw2 vfn vss {cwire}
-Cw3 vbp vss {cwire}
-
-Xcp early late win cp_en boost fup fdn vf_preset vfine vbp vbn vdd vss cp
-Xlpf vfine vss lpf
-"""
-
-SIGNALS = ("early", "late", "boost", "fup", "fdn", "cp_en", "vf_preset")
-
-
-def source(name, levels, vdd):
-    """PWL source for one control, changed CONTROL_TIME into each reference cycle."""
-    points = [(0.0, levels[0])]
-    for cycle in range(1, len(levels)):
-        if levels[cycle] != levels[cycle - 1]:
-            start = cycle * REF_PERIOD + CONTROL_TIME
-            points.append((start, levels[cycle - 1]))
-            points.append((start + EDGE, levels[cycle]))
-    text = " ".join(f"{t:.6g} {vdd if bit else 0}" for t, bit in points)
-    return [f"V{name} {name}_src 0 pwl({text})",
-            f"X{name} {name}_src {name} vdd vss bench_drive"]
-
-
-def deck(corner, program, start_level):
-    """Deck for a list of per-cycle control dicts, vfine starting at start_level."""
-    vdd = corner.vdd
-    cycles = len(program)
-    lines = [CIRCUIT,
-             f"Vwin win_src 0 pulse(0 {vdd} {WIN_RISE:.6g} {EDGE:.6g} {EDGE:.6g}"
-             f" {REF_PERIOD / 2 - EDGE:.6g} {REF_PERIOD:.6g})",
-             "Xwin win_src win vdd vss bench_drive"]
-    for name in SIGNALS:
-        lines += source(name, [step[name] for step in program], vdd)
-    if corner.temp < 0:
-        # Below 0 C the off devices leave some inner nodes of the gates with too
-        # little conductance for the operating point, so every node gets a shunt.
-        # The shunts draw up to 1 nA from vfine through the stacks and the preset
-        # divider, so the cold drift figure is an upper bound.
-        lines.append(f".options rshunt={COLD_SHUNT:.3g}")
-    lines.append(f".ic v(vfine)={start_level} v(xlpf.mid)={start_level}")
-    stop = cycles * REF_PERIOD
-
-    # A 5 ps step gave packets within 2% of a 2 ps step at tt in a third of the
-    # CPU; 10 ps stopped on its time step in the bias enable.
-    lines.append(f".tran 1p {stop:.6g} 0 {MAX_STEP:.3g}")
-    return "\n".join(lines), stop
-
 
 # ----------------------------------------------------------------------------
 # Programs
 # ----------------------------------------------------------------------------
-
-def cycle(direction=None, boost=0, enable=1, request=None, preset=0):
-    """One reference cycle: direction 'up' or 'down' on early and late, or a
-    logic request that overrides the detector with the opposite decision."""
-    step = {"early": 0, "late": 0, "boost": boost, "fup": 0, "fdn": 0,
-            "cp_en": enable, "vf_preset": preset}
-    if direction == "up":
-        step["late"] = 1
-    elif direction == "down":
-        step["early"] = 1
-    if request == "up":
-        step.update(fup=1, early=1, late=0)
-    elif request == "down":
-        step.update(fdn=1, late=1, early=0)
-    return step
-
-
-# Each gear is warmed up before its measured packets, because a leg that has
-# been idle since the start needs more charge on its inner nodes than one used
-# a cycle earlier.
-PATTERN = ("up", "up", "down", "down", "up", "down")
-
 
 def packet_program():
     """Leakage cycles from the operating point, then the measured packets, then
@@ -133,12 +46,6 @@ def preset_program():
 # ----------------------------------------------------------------------------
 # Measurement
 # ----------------------------------------------------------------------------
-
-def samples(run, cycles):
-    """vfine just before each falling edge of win."""
-    return pump_measure.samples(run.data["time"], run.data["v(vfine)"], cycles,
-                                REF_PERIOD, SAMPLE_TIME)
-
 
 def packets(run, program, marks, tail_start):
     return pump_measure.packets(samples(run, len(program)), marks, tail_start,
