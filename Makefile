@@ -12,7 +12,7 @@ BENCHES  := ring divider sel_gen pd cp
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all venv test loop sweep $(BENCHES) signoff clean
+.PHONY: all venv test loop model model-parameters sweep $(BENCHES) signoff clean
 
 all: test
 
@@ -33,10 +33,30 @@ test: venv
 # whenever the bench drew one, and the status is passed on.
 LOCK_PLOT := build/signoff/cirmo.sim.loop/spec/loop/$(CORNER)/lock_transient.png
 
+AGREEMENT_PLOT := build/signoff/cirmo.sim.loop/spec/loop/$(CORNER)/agreement.png
+
 loop: venv
 	signoff sim $(CONFIG) loop --corner $(CORNER); status=$$?; \
 	if [ -f $(LOCK_PLOT) ]; then cp $(LOCK_PLOT) doc/plots/lock_$(CORNER).png; fi; \
+	if [ -f $(AGREEMENT_PLOT) ]; then cp $(AGREEMENT_PLOT) doc/plots/agreement_$(CORNER).png; fi; \
 	exit $$status
+
+# Loop model fitted at one corner, with its phase-noise plot by source
+MODEL_RUN := build/signoff/cirmo.sim.model/spec/model
+
+model: venv
+	signoff sim $(CONFIG) model --corner $(CORNER); status=$$?; \
+	if [ -f $(MODEL_RUN)/$(CORNER)/phase_noise.png ]; then \
+	  cp $(MODEL_RUN)/$(CORNER)/phase_noise.png doc/plots/phase_noise_$(CORNER).png; fi; \
+	exit $$status
+
+# Parameter files of the logic bench, from the model bench's fit at each corner
+model-parameters: venv
+	for corner in tt ss ff; do \
+	  signoff sim $(CONFIG) model --corner $$corner; \
+	  test -f $(MODEL_RUN)/$$corner/model_parameters.toml || exit 1; \
+	  cp $(MODEL_RUN)/$$corner/model_parameters.toml tests/cases/model_$$corner.toml; \
+	done
 
 # Full injection grid at 175 and 275 MHz, outside CI, into build/sweep/CORNER
 sweep: venv

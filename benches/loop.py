@@ -3,7 +3,10 @@
 # ----------------------------------------------------------------------------
 import sys
 
-from cirmo import injection, loopdeck, measure, plots, spice, sweep
+import numpy as np
+
+from cirmo import (agreement, injection, loopdeck, measure, model, netlist, plots, pumpdeck,
+                   spice, sweep)
 from cirmo.loopdeck import REF_PERIOD, Setting
 
 TARGET_HZ        = 16 / REF_PERIOD
@@ -173,6 +176,63 @@ def closed_loop(runs, corner, tune, trim, core_period):
         spice.report({"first_error_ps": first[0] * 1e12})
     plots.lock_transient(errors, corner.folder / "lock_transient.png",
                          f"loop bench at {corner.name}")
+    return vstart, place, error, errors
+
+
+# ----------------------------------------------------------------------------
+# Model from the same start
+# ----------------------------------------------------------------------------
+
+def compare(runs, corner, tune, start, core):
+    """Model run from the closed run's band, fine voltage and first error, against it.
+
+    The ring is the core's own period at the start voltage with the fine gain
+    of the band search, the pump's packets come from a lean pump run at that
+    voltage, and the injection from the 250 MHz sweep. Both runs are noiseless."""
+    vstart, place, error, errors = start
+    if core.sweep is None:
+        runs.explain("agreement_pct", "the 250 MHz sweep gave no injections to fit the model to")
+        return
+    offsets, sweep_run, result = core.sweep
+    if result.null is None:
+        runs.explain("agreement_pct", "the 250 MHz sweep gave no detector null")
+        return
+    slope, own, offset = agreement.injection_fit(offsets, sweep_run.errors, sweep_run.faults,
+                                                 result.null, result.shift)
+    pump = pumpdeck.measure_packets(sweep.frequency_corner(corner, "pump"), vfine=vstart)
+    params = {name: corner.params[name] for name in ("rscale", "cscale", "cwire")}
+    parameters = model.check(model.Parameters(
+        corner=corner.name,
+        ring_table=agreement.core_table(1 / place.period, tune.gain, vstart),
+        resistor=netlist.element_value(corner.netlist, "lpf", "R1", params),
+        c_series=netlist.element_value(corner.netlist, "lpf", "C1", params),
+        c_shunt=netlist.element_value(corner.netlist, "lpf", "C2", params),
+        acquisition_up=pump.acquisition_up, acquisition_down=pump.acquisition_down,
+        tracking_up=pump.tracking_up, tracking_down=pump.tracking_down,
+        pump_delay=agreement.PUMP_DELAY, detector_offset=offset, detector_noise=0.0,
+        transfer_slope=slope, injection_offset=own, window_shift=result.shift,
+        reference_jitter=0.0, ring_white=0.0, ring_flicker=0.0, fine_white=0.0,
+        fine_flicker=0.0))
+    cycles, modelled = agreement.model_run(model, parameters, tune.code, vstart, REF_PERIOD,
+                                           error, ACQUISITION_REFS, TRACKING_REFS)
+    keep = np.isin(errors.refs, cycles)
+    measured = (errors.refs[keep], errors.errors[keep])
+    if not np.array_equal(measured[0], cycles):
+        raise ValueError(f"the transistor run has e_k for {measured[0].size} of the model's "
+                         f"{cycles.size} cycles")
+    spice.report({"model_slope": slope, "model_own_offset_ps": own * 1e12,
+                  "model_detector_offset_ps": offset * 1e12,
+                  "model_first_error_ps": modelled[0] * 1e12,
+                  "model_packet_acq_mv": pump.acquisition_up * 1e3,
+                  "model_packet_trk_mv": pump.tracking_up * 1e3})
+    plots.agreement(measured, (cycles, modelled), corner.folder / "agreement.png",
+                    f"loop bench at {corner.name}, model from the same start")
+    try:
+        spice.report({"agreement_pct": agreement.agreement_pct(measured, (cycles, modelled)),
+                      "settle_transistor_refs": agreement.settle_cycle(*measured),
+                      "settle_model_refs": agreement.settle_cycle(cycles, modelled)})
+    except ValueError as reason:
+        runs.explain("agreement_pct", str(reason))
 
 
 # ----------------------------------------------------------------------------
@@ -208,10 +268,13 @@ def main():
     if core is None:
         runs.explain("loop figures", "the 250 MHz closed run gave no core period")
     else:
-        runs.each([("loop", lambda: closed_loop(runs, corner, tune, ready.trim, core.period))])
-    lap("loop", since)
-    print("loop: agreement_pct is not printed, because the loop model is not built",
-          file=sys.stderr, flush=True)
+        started = runs.each([("loop", lambda: closed_loop(runs, corner, tune, ready.trim,
+                                                        core.period))])
+        since = lap("loop", since)
+        if started[0] is not None:
+            core_sweep = next(item for item in sweeps if item.f == FULL_GRID_AT)
+            runs.each([("model", lambda: compare(runs, corner, tune, started[0], core_sweep))])
+        lap("model", since)
 
     if spice.workers() == 1 and runs.spent:
         sweep.write_rows(corner.folder / "core_runs.csv", runs.spent)

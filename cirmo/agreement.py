@@ -4,6 +4,7 @@
 import numpy as np
 
 SETTLE_SHARE = 0.10
+PUMP_DELAY   = 0.5e-9
 FINAL_CYCLES = 4
 STILL_CYCLES = 8
 

@@ -52,6 +52,19 @@ def lock_transient(errors, path, title, limit=10e-12):
     return path
 
 
+def log_bins(f, density, per_decade=20):
+    """Mean density in bins of equal width on a log axis, empty bins left out."""
+    edges = np.logspace(np.log10(f[0]), np.log10(f[-1]) + 1e-9,
+                        int(np.ceil(np.log10(f[-1] / f[0]) * per_decade)) + 1)
+    index = np.digitize(f, edges) - 1
+    centres, means = [], []
+    for bin_index in np.unique(index):
+        chosen = index == bin_index
+        centres.append(np.exp(np.mean(np.log(f[chosen]))))
+        means.append(density[chosen].mean())
+    return np.array(centres), np.array(means)
+
+
 def phase_noise(f, spectra, carrier, path, title, low=10e3, high=125e6):
     """Single-sideband phase noise of each source's jitter density, dBc/Hz against offset."""
     f = np.asarray(f, dtype=float)
@@ -64,8 +77,9 @@ def phase_noise(f, spectra, carrier, path, title, low=10e3, high=125e6):
         density = np.asarray(density, dtype=float)
         if density.shape != f.shape or not np.all(np.isfinite(density)):
             raise ValueError(f"density of {name} does not match its frequencies")
-        level = 10 * np.log10((2 * np.pi * carrier) ** 2 * np.maximum(density[inside], 1e-60) / 2)
-        axes.semilogx(f[inside], level, linewidth=1.0, label=name)
+        centres, means = log_bins(f[inside], density[inside])
+        level = 10 * np.log10((2 * np.pi * carrier) ** 2 * np.maximum(means, 1e-60) / 2)
+        axes.semilogx(centres, level, linewidth=1.0, label=name)
     axes.set_xlabel("offset frequency (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.set_title(title, fontsize="medium")

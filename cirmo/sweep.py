@@ -386,6 +386,7 @@ class Frequency:
         self.trim = trim
         self.full = full
         self.place = None
+        self.sweep = None
 
     def closed(self):
         period = 1 / (16 * self.f)
@@ -410,6 +411,7 @@ class Frequency:
         offsets = injection.sweep_offsets(self.place.period, self.full)
         run = self.injections("transfer", offsets, self.trim)
         result = figures(self.label, run, offsets, self.place.period)
+        self.sweep = (offsets, run, result)
         spice.report(result.values)
         for reason in result.reasons:
             self.runs.explain(reason.split(":")[0], reason.split(": ", 1)[1])
