@@ -115,5 +115,5 @@ def ring(code_lines, vfine, step, stop, own_supply=False, trap=False):
                        en_start=f"{EN_RISE:.4g}", en_end=f"{EN_RISE + EN_EDGE:.4g}",
                        code_lines="\n".join(code_lines), vfine=f"{vfine:.5f}",
                        options=".options method=trap" if trap else "",
-                       step=f"{step:.3g}", stop=f"{stop:.4g}")
+                       step=f"{step:.3g}", stop=f"{stop:.6g}")
     return assembly + "\n" + DRIVERS + body
