@@ -17,12 +17,12 @@ MIN_LEVELS    = 3
 MAX_ERROR_PCT = 1.0
 FOLDER        = "ring_law"
 
-# Five codes at mid fine set the coarse slope and the compression of the top
+# Four codes at mid fine set the coarse slope and the compression of the top
 # bands, and two codes at each fine limit set the fine terms. At ss the ring's
 # start-up still reaches into the tuning deck's window on slow settings, and
 # codes 0 and 4 at 0.20 V failed its drift check there, so the low fine probes
 # sit on codes 8 and 24 and the lowest mid fine probe on code 2.
-PROBES = ([(code, FINE_MID) for code in (2, 9, 16, 24, 31)]
+PROBES = ([(code, FINE_MID) for code in (2, 9, 16, 31)]
           + [(code, FINE_SPAN[0]) for code in (8, 24)]
           + [(code, FINE_SPAN[1]) for code in (0, 31)])
 

@@ -140,7 +140,7 @@ def test_measure_probes_the_tuning_deck(monkeypatch):
     law = ring_law.measure(object())
     assert sorted(asked) == sorted((code, vfine, ring_law.FOLDER)
                                    for code, vfine in ring_law.PROBES)
-    assert {code for code, vfine, _ in asked if vfine == 0.35} == {2, 9, 16, 24, 31}
+    assert {code for code, vfine, _ in asked if vfine == 0.35} == {2, 9, 16, 31}
     assert {vfine for _, vfine, _ in asked} == {0.20, 0.35, 0.50}
     np.testing.assert_allclose(law.coefficients, KNOWN.coefficients, rtol=1e-6)
 
