@@ -80,18 +80,18 @@ def core_table(frequency_hz, gain, vfine, codes=32, fine_mid=0.35):
 def model_run(model, parameters, code, vfine, ref_period, first_offset, acquisition, tracking):
     """Injected-edge errors of the model from the transistor run's start.
 
-    The ring starts at vfine with its 16th edge after the alignment reference
-    first_offset ahead of reference 1, as the closed run's first reference is
+    The ring starts at vfine with its replaced edge, 16 periods after the first
+    edge that follows the alignment reference, first_offset ahead of reference 1, as the closed run's first reference is
     placed. Reference 1 to acquisition run in the acquisition gear, the
     following tracking ones in the tracking gear. Returns (cycles, errors)
     with cycles numbered as the transistor run's reference edges."""
     count = acquisition + tracking + 1
     first = 10 * ref_period
     period = 1 / model.frequency(np.array(parameters.ring_table), code, vfine)
-    align = first - ref_period + period / 2
+    align = first - ref_period - period / 2
     refs = np.concatenate(([align], first + ref_period * np.arange(count)))
     loop = model.Loop(parameters, refs, seed=1, sources=(), ref_period=ref_period)
-    loop.state[model.T_EDGE] = first - first_offset - 16 * period
+    loop.state[model.T_EDGE] = first - first_offset - 17 * period
     loop.state[model.V_OUT] = loop.state[model.V_SERIES] = vfine
     loop.controls[0] = (code, 0, 0, 1, 0, 1, 0)
     loop.run(1, align=0, inj_en=1, cp_en=1, boost=1, preset=0)

@@ -176,7 +176,7 @@ DIV, PRE, EDGE, REF, CYCLE, NOISE, CLAMPED, PRE_EDGES = range(8)
 # Controls, one row a reference cycle
 C_CODE, C_INJ, C_CP, C_BOOST, C_REQUEST, C_ALIGN, C_PRESET = range(7)
 # Records, one row a reference cycle
-R_EDGES, R_PRE, R_DECISION, R_MISS, R_LATENESS, R_ERROR, R_VFINE, R_START = range(8)
+R_EDGES, R_PRE, R_DECISION, R_MISS, R_LATENESS, R_ERROR, R_VFINE, R_START, R_PERIODS = range(9)
 # Constants of a run
 N_RESISTOR, N_SERIES, N_SHUNT, N_PUMP, N_OFFSET, N_SLOPE, N_SHIFT, N_HIGH, N_REF, N_INJECT = \
     range(10)
@@ -196,9 +196,10 @@ def advance(state, index, controls, cycles, t_stop, refs, table, numbers, charge
     and the call returns before the start of a cycle that it was not asked to
     run, so the caller can set that cycle's controls first.
 
-    The 16th edge after alignment is the replaced one. The window opens a
-    quarter period before the ring's own edge and closes a quarter period
-    after it: a reference inside it injects, one outside is clamped to the
+    After alignment the divider counts from the first edge after the
+    reference, and the edge 16 periods later is the replaced one. The window
+    opens a quarter period before the ring's own edge and closes a quarter
+    period after it: a reference inside it injects, one outside is clamped to the
     window's edge and sets miss. The detector compares the ring's own edge
     with the reference that clocks it, and the packet reaches the filter
     pump_delay after the later of the two."""
@@ -253,7 +254,7 @@ def advance(state, index, controls, cycles, t_stop, refs, table, numbers, charge
             row = controls[cycle]
             code = row[C_CODE]
             if previous[C_ALIGN] == 1 and row[C_ALIGN] == 0:
-                index[DIV] = 0 if t_free >= ref else -1
+                index[DIV] = -1 if t_free >= ref else -2
             if row[C_REQUEST] != 0:
                 packet_at = ref + numbers[N_PUMP]
                 state[PACKET_Q] = charges[0] if row[C_REQUEST] > 0 else charges[1]
@@ -297,7 +298,7 @@ def advance(state, index, controls, cycles, t_stop, refs, table, numbers, charge
                     else:
                         state[PACKET_Q] = charges[2] if late else charges[3]
                     state[PACKET_AT] = max(own, refs[pick]) + numbers[N_PUMP]
-        index[DIV] = (index[DIV] + 1) % DIVIDE
+        index[DIV] = 0 if index[DIV] == DIVIDE - 1 else index[DIV] + 1
 
         # edge and prescaler
         state[T_EDGE] = t_new
@@ -305,6 +306,7 @@ def advance(state, index, controls, cycles, t_stop, refs, table, numbers, charge
             edge_times[index[EDGE]] = t_new
         index[EDGE] += 1
         records[cycle, R_EDGES] += 1
+        records[cycle, R_PERIODS] += period
         index[PRE] += 1
         if index[PRE] == PRESCALE:
             index[PRE] = 0
@@ -407,7 +409,7 @@ class Loop:
         self.controls[:, C_CODE] = 16
         self.controls[:, C_PRESET] = 1
         self.controls[:, C_ALIGN] = 1
-        self.records = np.zeros((self.refs.size + 2, 8))
+        self.records = np.zeros((self.refs.size + 2, 9))
         self.state = np.array([0.0, FINE_MID, FINE_MID, NO_PACKET, 0.0])
         self.index = np.zeros(8, dtype=np.int64)
         self.pre_times = np.zeros(edges // PRESCALE + 2)
@@ -571,7 +573,7 @@ class Controller:
             if error == 0:
                 spent = self.loop.cycle - begin
                 if spent < TRIM_REFS:
-                    self.loop.run(TRIM_REFS - spent, preset=0, request=0)
+                    self.loop.run(TRIM_REFS - spent, code=code, preset=0, request=0)
                 self.outcome.fine_end = self.loop.time()
                 return not self.loop.clamped()
             if moved_from is not None and pulses:
@@ -582,7 +584,7 @@ class Controller:
                     per_count /= 2
             pulses = int(np.clip(round(error / per_count), -MOST_PULSES, MOST_PULSES)) or \
                 int(np.sign(error))
-            self.loop.run(abs(pulses), preset=0, request=np.sign(pulses))
+            self.loop.run(abs(pulses), code=code, preset=0, request=np.sign(pulses))
             moved_from = value
             value = self.count(FINE_WINDOW, code=code, preset=0, request=0)
             if self.loop.clamped():
@@ -803,15 +805,16 @@ def random_jitter(parameters, ref_frequency, cycles, seed=1, sources=SOURCES):
 
 
 def ring_sums(loop, first, last):
-    """The ring's 16 periods of each cycle, from the lateness at consecutive replaced edges.
+    """The ring's 16 free periods of each cycle, the reference periods and the cycle starts.
 
-    With t_inj = r_k + s y_k and y_{k+1} = t_inj + P_k + shift - r_{k+1}, the
-    sum is P_k = y_{k+1} - s y_k - shift + (r_{k+1} - r_k)."""
-    p = loop.parameters
-    y = loop.records[first:last + 1, R_LATENESS]
-    refs = loop.refs[first - 1:last]
-    return y[1:] - p.transfer_slope * y[:-1] - p.window_shift + np.diff(refs), np.diff(refs), \
-        refs[:-1]
+    The free periods are those that the fine voltage sets, before any
+    injection moves an edge, scaled to 16 where a cycle holds another count."""
+    rows = loop.records[first:last + 1]
+    if np.any(rows[:, R_EDGES] == 0):
+        raise ValueError("a cycle holds no ring edge")
+    sums = DIVIDE * rows[:, R_PERIODS] / rows[:, R_EDGES]
+    periods = np.diff(loop.refs[first - 1:last + 1])
+    return sums, periods, loop.refs[first - 1:last]
 
 
 def tracking_gain(loop, first, last, frequency_hz):
@@ -830,12 +833,15 @@ def bandwidth(parameters, ref_frequency, seed=1, points=14, periods=64, least_cy
 
     The phase modulation's period step is a third of the rms lateness that the
     unmodulated loop shows at the detector, so the bang-bang gain stays in its
-    linear range. Returns (bandwidth in Hz, frequencies, gains); the bandwidth is
-    None when the gain does not cross 1/sqrt(2) inside the swept frequencies."""
+    linear range. Returns (bandwidth in Hz, bound, frequencies, gains). Where the
+    gain does not cross 1/sqrt(2) inside the swept 0.1 MHz to a third of the
+    reference, the bandwidth is the top of the sweep and bound says "at least";
+    otherwise bound is empty. A loop that does not follow the slowest
+    modulation fails."""
     loop, first = locked_loop(parameters, ref_frequency, least_cycles, seed, keep_edges=False)
     spread = float(np.std(loop.records[first:loop.cycle + 1, R_LATENESS]))
     step = max(spread / 3, 0.02e-12)
-    frequencies = np.geomspace(0.1e6, ref_frequency / 8, points)
+    frequencies = np.geomspace(0.1e6, ref_frequency / 3, points)
     gains = []
     for index, fm in enumerate(frequencies):
         amplitude = step / (2 * math.sin(math.pi * fm / ref_frequency))
@@ -846,14 +852,18 @@ def bandwidth(parameters, ref_frequency, seed=1, points=14, periods=64, least_cy
         gains.append(tracking_gain(loop, first, loop.cycle, fm))
     gains = np.array(gains)
     below = np.flatnonzero(gains < 1 / math.sqrt(2))
-    if not below.size or below[0] == 0:
-        return None, frequencies, gains
+    if not below.size:
+        return float(frequencies[-1]), "at least", frequencies, gains
+    if below[0] == 0:
+        raise ValueError(f"the ring's periods follow the reference by {gains[0]:.2f} at "
+                         f"{frequencies[0] / 1e6:.2g} MHz, below -3 dB at the slowest "
+                         "modulation, so the loop does not track")
     upper = below[0]
     lower = upper - 1
     x = np.log([frequencies[lower], frequencies[upper]])
     g = np.log([gains[lower], gains[upper]])
     crossing = x[0] + (math.log(1 / math.sqrt(2)) - g[0]) * (x[1] - x[0]) / (g[1] - g[0])
-    return float(math.exp(crossing)), frequencies, gains
+    return float(math.exp(crossing)), "", frequencies, gains
 
 
 # ----------------------------------------------------------------------------

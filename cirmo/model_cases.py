@@ -77,13 +77,14 @@ def cold(parameters, case, hold=HOLD_REFS):
     loop = model.Loop(parameters, model.reference_train(ref, TRAIN_REFS), seed=case.seed)
     outcome = model.Controller(loop).cold_start(hold=hold)
     if outcome.search_fail:
-        return loop, outcome, Result(case, False, note="search_fail set")
+        return loop, outcome, Result(case, False, loop.time(),
+                                     note=unlocked(loop, "search_fail set"))
     locked = model.lock_time(loop, outcome)
     false = model.false_lock_cycles(loop, outcome, ref)
     monitor = tuple(outcome.monitor)
     if locked is None:
-        return loop, outcome, Result(case, False, search_time=outcome.fine_end, monitor=monitor,
-                                     note="lock not reached and held")
+        return loop, outcome, Result(case, False, loop.time(), outcome.fine_end, monitor,
+                                     note=unlocked(loop, "lock not reached and held"))
     return loop, outcome, Result(case, false == 0, locked, outcome.fine_end, monitor,
                                  note=f"{false} flagged cycles beyond the pull-in" if false else "")
 
@@ -96,12 +97,19 @@ def residual(parameters, case, search_time):
     outcome = model.Controller(loop).residual_start(code, vfine, hold=HOLD_REFS)
     locked = model.lock_time(loop, outcome)
     false = model.false_lock_cycles(loop, outcome, ref)
-    if locked is None or search_time is None:
-        return Result(case, False, note="lock not reached and held" if locked is None
-                      else "no cold start gave a search time")
+    if search_time is None:
+        return Result(case, False, note="no cold start gave a search time")
+    if locked is None:
+        return Result(case, False, search_time + loop.time() - outcome.search_end, search_time,
+                      note=unlocked(loop, "lock not reached and held"))
     total = search_time + locked - outcome.search_end
     return Result(case, false == 0, total, search_time, tuple(outcome.monitor),
                   note=f"{false} flagged cycles beyond the pull-in" if false else "")
+
+
+def unlocked(loop, reason):
+    """Note of a case without lock, whose lock time is then the end of its run, a bound."""
+    return f"{reason}, so its lock time is at least the run's {loop.time() * 1e6:.2f} us"
 
 
 def false_lock(parameters, case):
@@ -202,13 +210,17 @@ def worst(values):
 
 
 def rows(results):
-    """Row figures from the passed cases, and the reasons for each figure that has none."""
+    """Row figures over the cases, and the reasons for each figure that has none.
+
+    A cold or residual case that does not lock counts with the end of its run,
+    which its note names as a bound, so the worst lock time is never less than
+    the truth."""
     figures, missing = {}, {}
     timed = [r for r in results if r.case.kind in ("cold", "residual")]
     if timed and all(r.lock_time is not None for r in timed):
         figures["lock_time_us"] = worst(r.lock_time for r in timed) * 1e6
     else:
-        missing["lock_time_us"] = "a cold or residual case did not lock: " + ", ".join(
+        missing["lock_time_us"] = "a cold or residual case gave no time: " + ", ".join(
             r.case.name for r in timed if r.lock_time is None)
     counts = [abs(count - model.MONITOR_TARGET) for r in timed for count in r.monitor]
     if counts:

@@ -185,12 +185,11 @@ def test_tracking_gain_of_synthetic_sums():
     n = 4001
     refs = np.cumsum(np.full(n, 4e-9) + 1e-13 * np.sin(2 * math.pi * 1e6 * np.arange(n) * 4e-9))
     loop.refs = refs
-    loop.records = np.zeros((n + 1, 8))
+    loop.records = np.zeros((n + 1, 9))
+    loop.records[:, model.R_EDGES] = 16
     periods = np.diff(refs)
     for ratio in (1.0, 0.5):
-        y = np.zeros(n)
-        y[1:] = (ratio - 1) * (periods - 4e-9)
-        loop.records[1:, model.R_LATENESS] = y
+        loop.records[1:n, model.R_PERIODS] = 4e-9 + ratio * (periods - 4e-9)
         assert model.tracking_gain(loop, 1, n - 1, 1e6) == pytest.approx(ratio, abs=0.02)
 
 
@@ -239,3 +238,17 @@ def test_garbled_or_missing_parameter_fails(tmp_path):
 def test_wrong_sign_of_a_packet_fails():
     with pytest.raises(ValueError):
         model.check(parameters(tracking_down=0.05e-3))
+
+
+def test_bandwidth_crosses_inside_the_sweep_and_grows_with_the_step():
+    value, bound, _, gains = model.bandwidth(parameters(), REF)
+    assert bound == "" and 0.3e6 < value < 30e6
+    assert gains[0] > 0.8 and gains[-1] < 0.5
+    bigger, _, _, _ = model.bandwidth(parameters(tracking_up=0.2e-3, tracking_down=-0.2e-3), REF)
+    assert bigger > 1.5 * value
+
+
+def test_bandwidth_beyond_the_sweep_is_a_bound():
+    value, bound, frequencies, _ = model.bandwidth(
+        parameters(tracking_up=1e-3, tracking_down=-1e-3, detector_noise=0.05e-12), REF)
+    assert bound == "at least" and value == frequencies[-1]

@@ -50,6 +50,9 @@ def test_rows_take_the_worst_and_name_what_is_missing():
     figures, missing = model_cases.rows([Result(cold, False, None, 1e-6),
                                          Result(loss, False, note="no flag")])
     assert "lock_time_us" in missing and "watchdog_refs" in missing
+    figures, _ = model_cases.rows([Result(cold, False, 34e-6, note="at least"),
+                                   Result(late, True, 3e-6, 1e-6, (128,))])
+    assert figures["lock_time_us"] == pytest.approx(34.0)
 
 
 def test_every_case_passes_on_a_plain_loop():
