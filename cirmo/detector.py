@@ -11,11 +11,12 @@ from cirmo.loopdeck import REF_PERIOD
 BITS         = 5
 SAMPLE_AFTER = 500e-12
 
-# A noiseless transient repeats one decision every cycle once the first has
-# settled, so a calibration step counts 3 cycles after 1 and not the logic's
-# 16. The count is odd, so a step never ties at half. A step of the whole core
-# costs about 35 s of CPU a cycle, so the core deck counts the one cycle that
-# follows the settling one.
+# A noiseless transient mostly repeats one decision every cycle once the first
+# has settled, so a calibration step counts 3 cycles after 1 and not the
+# logic's 16. A step near the turn can still change later: at ss the pd
+# bench's step at code 19 read late, late, early, early. The count is odd, so
+# a step never ties at half. A step of the whole core costs about 35 s of CPU a
+# cycle, so the core deck counts the one cycle that follows the settling one.
 SETTLE_REFS      = 1
 COUNT_REFS       = 3
 CORE_COUNT_REFS  = 1
