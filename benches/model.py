@@ -104,10 +104,11 @@ def jitter(corner, parameters):
 def loop_bandwidth(parameters):
     values = []
     for ref in model_cases.BANDWIDTH_REFS:
-        value, _, _ = model.bandwidth(parameters, ref)
-        if value is None:
-            raise ValueError(f"the tracking gain at {ref / 1e6:.0f} MHz did not cross -3 dB "
-                             "inside the swept modulation")
+        value, bound, _, _ = model.bandwidth(parameters, ref)
+        if bound:
+            print(f"model: at {ref / 1e6:.0f} MHz the tracking gain does not cross -3 dB "
+                  f"inside the sweep, so the bandwidth is {bound} {value / 1e6:.3g} MHz",
+                  file=sys.stderr, flush=True)
         spice.report({f"loop_bw_{ref / 1e6:.0f}_mhz": value / 1e6})
         values.append(value)
     spice.report({"loop_bw_mhz": model_cases.worst(values) / 1e6})
