@@ -78,13 +78,13 @@ def cold(parameters, case, hold=HOLD_REFS):
     outcome = model.Controller(loop).cold_start(hold=hold)
     if outcome.search_fail:
         return loop, outcome, Result(case, False, loop.time(),
-                                     note=unlocked(loop, "search_fail set"))
+                                     note=unlocked(loop.time(), "search_fail set"))
     locked = model.lock_time(loop, outcome)
     false = model.false_lock_cycles(loop, outcome, ref)
     monitor = tuple(outcome.monitor)
     if locked is None:
         return loop, outcome, Result(case, False, loop.time(), outcome.fine_end, monitor,
-                                     note=unlocked(loop, "lock not reached and held"))
+                                     note=unlocked(loop.time(), "lock not reached and held"))
     return loop, outcome, Result(case, false == 0, locked, outcome.fine_end, monitor,
                                  note=f"{false} flagged cycles beyond the pull-in" if false else "")
 
@@ -100,16 +100,17 @@ def residual(parameters, case, search_time):
     if search_time is None:
         return Result(case, False, note="no cold start gave a search time")
     if locked is None:
-        return Result(case, False, search_time + loop.time() - outcome.search_end, search_time,
-                      note=unlocked(loop, "lock not reached and held"))
+        bound = search_time + loop.time() - outcome.search_end
+        return Result(case, False, bound, search_time,
+                      note=unlocked(bound, "lock not reached and held"))
     total = search_time + locked - outcome.search_end
     return Result(case, false == 0, total, search_time, tuple(outcome.monitor),
                   note=f"{false} flagged cycles beyond the pull-in" if false else "")
 
 
-def unlocked(loop, reason):
+def unlocked(bound, reason):
     """Note of a case without lock, whose lock time is then the end of its run, a bound."""
-    return f"{reason}, so its lock time is at least the run's {loop.time() * 1e6:.2f} us"
+    return f"{reason}, so its lock time is at least {bound * 1e6:.2f} us, the end of its run"
 
 
 def false_lock(parameters, case):
