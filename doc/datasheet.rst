@@ -574,6 +574,228 @@ that the ring's deck gives for 2.8 GHz, has not been run down. The steep slope a
 275 MHz comes from the points at -2 and -1 ps, between which the injected edge moved by
 5.3 ps.
 
+4.7 Loop model
+--------------
+
+The loop model (``cirmo/model.py``) runs the core edge by edge, one reference cycle after
+another, with the blocks reduced to the figures that the model bench fits at each corner.
+The model bench measures the ring on a few codes and fine voltages, the pump's packets in
+both gears, the detector's offset after its trim search, and the noise of the ring, the
+detector, the reference path and the fine input, all on the blocks' own transistor decks.
+Its injection is ideal (no transfer slope, no own offset and no window shift), because
+those figures need the whole core, which only the loop bench runs. The loop bench fits the
+same model to its own sweep and closed run for the agreement figure. The equations are
+listed below beside the function that computes each of them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Equation
+     - Function
+   * - Ring frequency
+     - f = a0(c) + a1(c) u + a2(c) u², u = v - 0.35 V, v held to 0.20 to 0.50 V
+     - ``ring_table``, ``frequency``
+   * - Filter between packets
+     - τ = R C1 C2 / (C1 + C2); v2(t) = v̄ + C1 (v2 - v1) e^(-t/τ) / (C1 + C2), v̄ the
+       charge-weighted mean of both capacitors
+     - ``filter_step``
+   * - Packet
+     - v2 += Q / C2, with Q = ΔV (C1 + C2) from the pump's settled step ΔV
+     - ``Parameters.charges``, ``advance``
+   * - Ring period
+     - T = 1 / f(c, v̄ + v_n) + δT, v̄ the filter node's mean over the period, v_n the fine
+       input's noise, δT the ring's own (white σ_T and 1/f)
+     - ``advance``, ``noise_arrays``
+   * - Window and injection
+     - y = t_own - r with t_own = t_free + w; for |y| ≤ T/4 the injected edge is
+       r + s y + c0, otherwise the window's edge t_own ∓ T/4, with miss set
+     - ``advance``
+   * - Detector
+     - late when y + offset + n > 0, n Gaussian with the detector's timing noise
+     - ``advance``
+   * - Pump timing
+     - packet of the gear and decision at max(t_own, r) + 0.5 ns
+     - ``advance``
+   * - Prescaler and monitor
+     - a pre_clk edge every 8 ring edges; the count is the pre_clk edges in 64 cycles
+     - ``advance``, ``Controller.count``
+   * - Watchdog
+     - flag when the pre_clk cycles since the last synchronised reference edge pass
+       5/8 of their sum over the previous 8 reference periods (16 at reset)
+     - ``watchdog``
+   * - Jitter
+     - x_n = t_n less its straight-line fit; S_x by Welch; σ² = ∫ S_x df from 10 kHz to
+       125 MHz; L(f) = 10 log10((2π f0)² S_x / 2)
+     - ``time_deviation``, ``jitter_spectrum``, ``integrate``
+   * - Bandwidth
+     - |H| = |Σ (P_k - P̄) e^(-jω r_k)| / |Σ (R_k - R̄) e^(-jω r_k)|, with the ring's 16
+       periods P_k = y_(k+1) - s y_k - w + R_k and the reference periods R_k
+     - ``ring_sums``, ``tracking_gain``, ``bandwidth``
+
+The start-up sequence is the reference that the logic will follow. Every count waits 4
+settling cycles. The table gives its steps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Cycles
+     - Action
+   * - Start
+     - 8
+     - Ring at code 16 with the fine input preset to 0.35 V, injection off
+   * - Coarse search
+     - 3 x 20, 2 x 68
+     - Successive approximation on the count, keeping a bit while the count is at or
+       below 2 per cycle (16-cycle windows, then 64)
+   * - Neighbour
+     - 68
+     - Count of the code or its upper neighbour, the nearer to 128 kept
+   * - Fine step
+     - 68 a count, plus the pulses
+     - Acquisition packets after each count until it reads exactly 128, 24 pulses a count
+       of error first, then as many as the last burst moved a count; at least 80 cycles
+       for the detector trim; search_fail after 8 counts or with the fine input at an end
+   * - Alignment
+     - 7
+     - Divider held, released by a reference edge, then injection and pump on
+   * - Acquisition
+     - until lock
+     - Acquisition gear until 32 cycles without a miss hold 8 to 24 early decisions
+   * - Tracking
+     - from lock
+     - Tracking gear; loss of lock on a miss, 16 equal decisions or a count outside 128 ± 2
+
+The model bench's fitted figures are given below for each corner. Every noise figure is an
+estimate from simulated sensitivities and device noise, because ngspice has no periodic
+noise analysis and its devices are silent in transient. The ring's period jitter comes
+from the impulse sensitivity of p1, n1, p2 and n2, read from 24 charge kicks of 40 aC in
+one transient against a run without kicks, and from ``.noise`` of the ring's devices held
+at 12 bias points of one period (``cirmo/ring_noise.py``). The detector's timing noise
+comes from ``.noise`` of its input pair at the middle of its integration window, referred
+to time by the slope at its gates; the reference path's from each ref_buf stage at its
+crossing; the fine input's from the pump, filter and bias at the locked fine voltage,
+with the bias's own noise at vfn referred back to vfine (``cirmo/block_noise.py``). The
+noise of vbn (base and coarse tails) and of the ring's loads is left out of the estimate,
+and the detector's slope comes from the pd deck's stand-in feedback, which is slower than
+the ring at ss and faster at ff.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fitted figure (model bench)
+     - tt
+     - ss
+     - ff
+   * - Ring law probes, largest error of the law at them (%)
+     - 8, 0.14
+     - 8, 0.10
+     - 8, 0.18
+   * - Code and fine voltage for 4.0 GHz, fine gain (MHz/V)
+     - 15, 0.334 V, 1624
+     - 23, 0.350 V, 979
+     - 9, 0.342 V, 2176
+   * - Packet on the filter, acquisition and tracking (mV)
+     - 0.469, 0.0587
+     - 0.414, 0.0524
+     - 0.555, 0.0727
+   * - Trim code, detector offset after trim (ps)
+     - 15, 0.025
+     - 19, -0.353
+     - 13, 0.688
+   * - Detector timing noise, estimate (ps rms)
+     - 0.192
+     - 0.403
+     - 0.100
+   * - Reference path jitter a edge, estimate (ps rms)
+     - 0.134
+     - 0.232
+     - 0.086
+   * - Ring period jitter, white, estimate (fs rms a period)
+     - 550
+     - 539
+     - 524
+   * - Fine input noise referred to vfine, estimate (nV/√Hz, flicker corner kHz)
+     - 79, 31
+     - 100, 37
+     - 66, 28
+
+The model's rows follow. Random jitter is an estimate, integrated from 10 kHz to 125 MHz
+over 100,000 reference cycles at 250 MHz in lock, with every source and with each source
+alone; the noiseless run's jitter is the bang-bang dither and is not random jitter. The
+bandwidth is the -3 dB point of the ring's period tracking under reference phase
+modulation. Lock time, monitor and watchdog are the worst of the named cases in
+``tests/cases/model_cases.toml``: cold starts at 175, 250 and 275 MHz with the search, starts at
+the fine step's worst residual (±0.77%) at 175 and 275 MHz after the longest search of the
+cold starts, a residual of 2.5% above the pull-in that must not be flagged as lock, the
+reference lost in lock, during the search and absent from power-on (in periods of 275
+MHz), and a 120 MHz reference that the search cannot land.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (model bench)
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - Random jitter, every source, estimate (ps rms)
+     - 4 (stretch 3)
+     - 1.35
+     - 1.24
+     - 1.39
+   * - Ring, fine input, detector, reference path alone, estimate (ps rms)
+     -
+     - 1.14, 0.73, 0.05, 0.14
+     - 1.11, 0.51, 0.05, 0.22
+     - 1.09, 0.88, 0.06, 0.11
+   * - Dither of the noiseless model, not random jitter (ps rms)
+     -
+     - 0.028
+     - 0.018
+     - 0.034
+   * - Loop bandwidth at 175, 250 and 275 MHz, model (MHz)
+     - 12
+     - 1.27, 1.14, 1.10
+     - 0.86, 0.61, 0.52
+     - 1.82, 2.24, 2.04
+   * - Lock time from cold start, worst case, model (us)
+     - 5
+     - 3.24
+     - 4.34
+     - 2.26
+   * - Monitor reading against 128 in lock, model (counts)
+     - 1
+     - 0
+     - 0
+     - 0
+   * - Reference periods to the loss flag, worst case, model
+     - 8
+     - 6.53
+     - 6.86
+     - 6.34
+   * - Cases missed
+     -
+     - 0 of 13
+     - 0 of 13
+     - 0 of 13
+
+The ring's own noise dominates the jitter. Its period jitter of about 0.55 ps a period
+adds up to about 2.2 ps over the 16 periods between injections, far above the 0.8 ps of
+the plan's budget, because the ring runs on about a tenth of its power budget (section
+4.2). The fine input adds 0.5 to 0.9 ps against 0.3 ps of budget, mostly the bias's noise
+at vfn. The same noise at the detector sets the bang-bang gain, so the bandwidth lies
+well below 12 MHz. The monitor reads exactly 128 in lock because the prescaled edges keep
+a fixed phase to the reference, a quarter period from the cycle's boundary, so jitter of
+a few ps cannot move one across it. The phase noise by source at tt is
+``doc/plots/phase_noise_tt.png``, drawn by ``cirmo/plots.py``, which the model bench
+calls (``make model`` copies it).
+
+One run of 100,000 reference cycles (1.63 million ring edges) took 2.2 s of CPU on this
+machine once numba had compiled the kernel, and the same run with its spectrum 4.4 s,
+while a CI run of the project was using the machine.
+
 5 Simulation time
 =================
 

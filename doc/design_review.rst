@@ -42,8 +42,10 @@ finding whose covering run does not exist yet says so.
      - Final comparison with the neighbouring code, a fine step on the count until it
        reads exactly 128 with injection off, a window-miss flag, lock only after 32
        cycles without a miss.
-     - Not yet built: model and logic-bench cases at the worst search residual and a
-       false-lock case. The window-miss flag is in sel_gen and its bench.
+     - Model bench cases residual_175_fast, residual_175_slow, residual_275_fast and
+       residual_275_slow (±0.77% after the longest search) and false_lock_250 (2.5%, no
+       cycle flagged beyond the pull-in), in ``tests/cases/model_cases.toml``. The
+       window-miss flag is in sel_gen and its bench. Not yet built: the logic-bench cases.
    * - R3
      - A comparator clocked through the mux's reference replica, with a trim on shorted
        inputs, leaves its aperture and the replica skew (about 15 ps at ss) untrimmed.
@@ -76,8 +78,8 @@ finding whose covering run does not exist yet says so.
      - misses a row
      - Tracking step of 0.10 ps at 4.0 GHz with a fixed pump charge, 8x acquisition gear,
        bandwidth reported as the worst over 175 to 275 MHz.
-     - Not yet built: loop_bandwidth in the model bench. The cp bench reports the packet
-       sizes of both gears.
+     - loop_bandwidth in the model bench, worst of 175, 250 and 275 MHz at every corner,
+       from the packets that the model bench measures in both gears.
    * - R7
      - One 12 mV offset per unit gives a 3-sigma step error of 1.42 steps at the 15 to 16
        carry, so a fine span of 2 steps leaves a gap between bands.
@@ -92,8 +94,10 @@ finding whose covering run does not exist yet says so.
      - blocks lock at range ends
      - Range budgeted at mid fine; the search always counts its final code; search_fail
        only when no code and fine setting reaches 128.
-     - Ring bench prints the mid-fine curve at every corner. Not yet built: lock_time at
-       175 and 275 MHz in the model, cannot-land case in the logic bench.
+     - Ring bench prints the mid-fine curve at every corner. lock_time in the model bench
+       from cold starts at 175, 250 and 275 MHz at every corner, and its case
+       cannot_land_120 (search_fail set, nothing flagged). Not yet built: the logic bench's
+       cannot-land case.
    * - R9
      - About 400 BSIM-CMG instances at a 1 ps step for 436 ns cost 32 to 40 minutes a
        corner, and ten fallback cycles cannot give 16 locked cycles or 32-cycle averages.
@@ -107,7 +111,9 @@ finding whose covering run does not exist yet says so.
      - misses a row
      - The ring starts from reset, alignment never stops the ring, and the watchdog limit
        is 5/8 of the count over the previous 8 reference periods.
-     - Not yet built: reference-loss cases in the model and the logic bench.
+     - reference_loss in the model bench, from the cases loss_in_lock_250,
+       loss_in_search_175, loss_in_search_275 and loss_at_power_on. Not yet built: the
+       logic bench's cases.
 
 2 Cases of the second review
 ============================
