@@ -213,8 +213,8 @@ def compare(runs, corner, tune, start, core):
         transfer_slope=slope, injection_offset=own, window_shift=result.shift,
         reference_jitter=0.0, ring_white=0.0, ring_flicker=0.0, fine_white=0.0,
         fine_flicker=0.0))
-    cycles, modelled = agreement.model_run(model, parameters, tune.code, vstart, REF_PERIOD,
-                                           error, ACQUISITION_REFS, TRACKING_REFS)
+    cycles, modelled = agreement.model_run(parameters, tune.code, vstart, REF_PERIOD, error,
+                                           ACQUISITION_REFS, TRACKING_REFS)
     keep = np.isin(errors.refs, cycles)
     measured = (errors.refs[keep], errors.errors[keep])
     if not np.array_equal(measured[0], cycles):

@@ -38,7 +38,8 @@ def fit(corner):
     partial = model.Parameters(
         corner=corner.name, ring_table=table, resistor=1.0, c_series=1.0, c_shunt=1.0,
         acquisition_up=1.0, acquisition_down=-1.0, tracking_up=1.0, tracking_down=-1.0,
-        pump_delay=0.0, detector_offset=0.0, detector_noise=0.0, transfer_slope=0.0, injection_offset=0.0,
+        pump_delay=0.0, detector_offset=0.0, detector_noise=0.0, transfer_slope=0.0,
+        injection_offset=0.0,
         window_shift=0.0, reference_jitter=0.0, ring_white=0.0, ring_flicker=0.0,
         fine_white=0.0, fine_flicker=0.0)
     code, vfine = model.tuning(partial, TARGET_HZ)
@@ -59,7 +60,8 @@ def fit(corner):
         acquisition_up=pump.acquisition_up, acquisition_down=pump.acquisition_down,
         tracking_up=pump.tracking_up, tracking_down=pump.tracking_down,
         pump_delay=PUMP_DELAY, detector_offset=offset, detector_noise=detector.timing_noise,
-        transfer_slope=0.0, injection_offset=0.0, window_shift=0.0, reference_jitter=reference.edge_jitter,
+        transfer_slope=0.0, injection_offset=0.0, window_shift=0.0,
+        reference_jitter=reference.edge_jitter,
         ring_white=ring.white_jitter, ring_flicker=ring.flicker_coefficient,
         fine_white=fine.white, fine_flicker=fine.flicker))
 

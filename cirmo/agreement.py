@@ -3,6 +3,8 @@
 # ----------------------------------------------------------------------------
 import numpy as np
 
+from cirmo import model
+
 SETTLE_SHARE = 0.10
 PUMP_DELAY   = 0.5e-9
 FINAL_CYCLES = 4
@@ -23,8 +25,9 @@ def settle_cycle(cycles, errors, share=SETTLE_SHARE):
     final = errors[-FINAL_CYCLES:].mean()
     band = share * abs(errors[0] - final)
     if np.ptp(errors[-STILL_CYCLES:]) > band:
-        raise ValueError(f"the last {STILL_CYCLES} errors spread {np.ptp(errors[-STILL_CYCLES:]) * 1e12:.2f}"
-                         f" ps, wider than the band of {band * 1e12:.2f} ps, so the run has not settled")
+        spread = np.ptp(errors[-STILL_CYCLES:])
+        raise ValueError(f"the last {STILL_CYCLES} errors spread {spread * 1e12:.2f} ps, wider "
+                         f"than the band of {band * 1e12:.2f} ps, so the run has not settled")
     outside = np.flatnonzero(np.abs(errors - final) > band)
     index = outside[-1] + 1 if outside.size else 0
     return int(cycles[index])
@@ -77,13 +80,14 @@ def core_table(frequency_hz, gain, vfine, codes=32, fine_mid=0.35):
     return tuple(row for _ in range(codes))
 
 
-def model_run(model, parameters, code, vfine, ref_period, first_offset, acquisition, tracking):
+def model_run(parameters, code, vfine, ref_period, first_offset, acquisition, tracking):
     """Injected-edge errors of the model from the transistor run's start.
 
     The ring starts at vfine with its replaced edge, 16 periods after the first
-    edge that follows the alignment reference, first_offset ahead of reference 1, as the closed run's first reference is
-    placed. Reference 1 to acquisition run in the acquisition gear, the
-    following tracking ones in the tracking gear. Returns (cycles, errors)
+    edge that follows the alignment reference, first_offset ahead of
+    reference 1, as the closed run's first reference is placed. References 1
+    to acquisition run in the acquisition gear, the following tracking ones
+    in the tracking gear. Returns (cycles, errors)
     with cycles numbered as the transistor run's reference edges."""
     count = acquisition + tracking + 1
     first = 10 * ref_period

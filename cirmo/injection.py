@@ -6,7 +6,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from cirmo import measure
+from cirmo import checks, measure
 
 
 class Transfer(NamedTuple):
@@ -19,23 +19,8 @@ class Transfer(NamedTuple):
 # Input checks
 # ----------------------------------------------------------------------------
 
-def _values(values, name, least=1):
-    if values is None:
-        raise ValueError(f"{name} is missing")
-    array = np.asarray(values, dtype=float)
-    if array.ndim != 1 or array.size < least:
-        raise ValueError(f"{name} must be a 1-D array of at least {least} values, "
-                         f"got shape {array.shape}")
-    if not np.all(np.isfinite(array)):
-        raise ValueError(f"{name} holds NaN or infinite values")
-    return array
-
-
-def _increasing(values, name, least=1):
-    array = _values(values, name, least)
-    if np.any(np.diff(array) <= 0):
-        raise ValueError(f"{name} is not strictly increasing")
-    return array
+_values = checks.finite
+_increasing = checks.increasing
 
 
 # ----------------------------------------------------------------------------

@@ -104,7 +104,8 @@ def write(parameters, path, first_line):
     lines = [f"# {first_line}", f'corner = "{parameters.corner}"']
     lines += [f"{name:<17s}= {float(getattr(parameters, name))!r}" for name in NUMBERS]
     lines.append("ring_table = [")
-    lines += [f"  [{float(a0)!r}, {float(a1)!r}, {float(a2)!r}]," for a0, a1, a2 in parameters.ring_table]
+    lines += [f"  [{float(a0)!r}, {float(a1)!r}, {float(a2)!r}],"
+              for a0, a1, a2 in parameters.ring_table]
     lines.append("]")
     Path(path).write_text("\n".join(lines) + "\n")
 

@@ -11,6 +11,20 @@ HEIGHT = 4.0
 DPI    = 100
 
 
+def finish(figure, axes, xlabel, ylabel, title, path, legend):
+    """Labels, grid and legend, then the PNG at path."""
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title)
+    axes.grid(True, which="both", linewidth=0.4, alpha=0.5)
+    axes.legend(loc=legend, fontsize="small")
+    figure.tight_layout()
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, format="png", dpi=DPI)
+    return path
+
+
 def lock_transient(errors, path, title, limit=10e-12):
     """Edge error in ps against reference cycle, with the lock band, as a PNG.
 
@@ -39,17 +53,8 @@ def lock_transient(errors, path, title, limit=10e-12):
     axes.axhline(0, color="grey", linewidth=0.6)
     axes.plot(refs, values * 1e12, marker=".", markersize=4, linewidth=1.0, label="e_k")
 
-    axes.set_xlabel("reference cycle")
-    axes.set_ylabel("injected-edge error (ps)")
-    axes.set_title(title)
-    axes.grid(True, linewidth=0.4, alpha=0.5)
-    axes.legend(loc="upper right", fontsize="small")
-    figure.tight_layout()
-
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, format="png", dpi=DPI)
-    return path
+    return finish(figure, axes, "reference cycle", "injected-edge error (ps)", title, path,
+                  "upper right")
 
 
 def log_bins(f, density, per_decade=20):
@@ -80,16 +85,8 @@ def phase_noise(f, spectra, carrier, path, title, low=10e3, high=125e6):
         centres, means = log_bins(f[inside], density[inside])
         level = 10 * np.log10((2 * np.pi * carrier) ** 2 * np.maximum(means, 1e-60) / 2)
         axes.semilogx(centres, level, linewidth=1.0, label=name)
-    axes.set_xlabel("offset frequency (Hz)")
-    axes.set_ylabel("L(f) (dBc/Hz)")
-    axes.set_title(title, fontsize="medium")
-    axes.grid(True, which="both", linewidth=0.4, alpha=0.5)
-    axes.legend(loc="lower left", fontsize="small")
-    figure.tight_layout()
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, format="png", dpi=DPI)
-    return path
+    return finish(figure, axes, "offset frequency (Hz)", "L(f) (dBc/Hz)", title, path,
+                  "lower left")
 
 
 def agreement(transistor, modelled, path, title):
@@ -102,13 +99,5 @@ def agreement(transistor, modelled, path, title):
             raise ValueError(f"agreement needs finite {name} errors in seconds")
         axes.plot(cycles, values * 1e12, marker=".", markersize=4, linewidth=1.0, label=name)
     axes.axhline(0, color="grey", linewidth=0.6)
-    axes.set_xlabel("reference cycle")
-    axes.set_ylabel("injected-edge error (ps)")
-    axes.set_title(title)
-    axes.grid(True, linewidth=0.4, alpha=0.5)
-    axes.legend(loc="upper right", fontsize="small")
-    figure.tight_layout()
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, format="png", dpi=DPI)
-    return path
+    return finish(figure, axes, "reference cycle", "injected-edge error (ps)", title, path,
+                  "upper right")

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 import numpy as np
 
-from cirmo import measure
+from cirmo import checks, measure
 from cirmo.spice import SimulationError
 
 MIN_PERIODS  = 8
@@ -14,16 +14,7 @@ PERIOD_DRIFT = 0.005
 # Input checks
 # ----------------------------------------------------------------------------
 
-def _column(values, name, least=1):
-    if values is None:
-        raise ValueError(f"{name} is missing")
-    array = np.asarray(values, dtype=float)
-    if array.ndim != 1 or array.size < least:
-        raise ValueError(f"{name} must be a 1-D array of at least {least} values, "
-                         f"got shape {array.shape}")
-    if not np.all(np.isfinite(array)):
-        raise ValueError(f"{name} holds NaN or infinite values")
-    return array
+_column = checks.finite
 
 
 def _pair(plus, minus, name):

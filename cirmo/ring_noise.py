@@ -5,7 +5,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from cirmo import benchdeck, loopdeck, measure, spice
+from cirmo import benchdeck, checks, loopdeck, measure, spice
 from cirmo.spice import SimulationError
 
 NODES          = ("p1", "n1", "p2", "n2")
@@ -116,23 +116,11 @@ class Analysis(NamedTuple):
 # Input checks
 # ----------------------------------------------------------------------------
 
-def _finite(values, name, least=1):
-    if values is None:
-        raise ValueError(f"{name} is missing")
-    array = np.asarray(values, dtype=float)
-    if array.ndim != 1 or array.size < least:
-        raise ValueError(f"{name} must be a 1-D array of at least {least} values, "
-                         f"got shape {array.shape}")
-    if not np.all(np.isfinite(array)):
-        raise ValueError(f"{name} holds NaN or infinite values")
-    return array
+_finite = checks.finite
 
 
 def _increasing(values, name, least=2):
-    array = _finite(values, name, least)
-    if np.any(np.diff(array) <= 0):
-        raise ValueError(f"{name} is not strictly increasing")
-    return array
+    return checks.increasing(values, name, least)
 
 
 def _phases(values, name):

@@ -68,6 +68,6 @@ def test_model_run_starts_at_the_placed_error():
     p = parameters(transfer_slope=0.3, injection_offset=-5e-12, window_shift=4e-12,
                    detector_noise=0.0, reference_jitter=0.0, ring_white=0.0,
                    ring_table=agreement.core_table(3.995e9, 1.6e9, 0.34))
-    cycles, errors = agreement.model_run(model, p, 15, 0.34, 4e-9, 12e-12, 16, 16)
+    cycles, errors = agreement.model_run(p, 15, 0.34, 4e-9, 12e-12, 16, 16)
     assert cycles[0] == 1 and cycles.size == 32
     assert errors[0] == pytest.approx(-5e-12 + 0.7 * 12e-12 + 0.3 * 4e-12, abs=0.05e-12)

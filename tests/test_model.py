@@ -21,7 +21,8 @@ def parameters(**changes):
                   c_series=2.2e-12, c_shunt=0.22e-12, acquisition_up=0.46e-3,
                   acquisition_down=-0.46e-3, tracking_up=0.058e-3, tracking_down=-0.058e-3,
                   pump_delay=0.5e-9, detector_offset=0.0, detector_noise=0.3e-12,
-                  transfer_slope=0.0, injection_offset=0.0, window_shift=0.0, reference_jitter=0.1e-12,
+                  transfer_slope=0.0, injection_offset=0.0, window_shift=0.0,
+                  reference_jitter=0.1e-12,
                   ring_white=0.1e-12, ring_flicker=0.0, fine_white=0.0, fine_flicker=0.0)
     values.update(changes)
     return model.Parameters(**values)
