@@ -188,7 +188,9 @@ def compare(runs, corner, tune, start, core):
 
     The ring is the core's own period at the start voltage with the fine gain
     of the band search, the pump's packets come from a lean pump run at that
-    voltage, and the injection from the 250 MHz sweep. Both runs are noiseless."""
+    voltage, and the injection from the 250 MHz sweep. Both runs are noiseless.
+    The first injection is the lead, as in the sweep, so both are compared
+    from reference 2."""
     vstart, place, error, errors = start
     if core.sweep is None:
         runs.explain("agreement_pct", "the 250 MHz sweep gave no injections to fit the model to")
@@ -197,8 +199,8 @@ def compare(runs, corner, tune, start, core):
     if result.null is None:
         runs.explain("agreement_pct", "the 250 MHz sweep gave no detector null")
         return
-    slope, own, offset = agreement.injection_fit(offsets, sweep_run.errors, sweep_run.faults,
-                                                 result.null, result.shift)
+    slope, own, offset = agreement.injection_fit(offsets, sweep_run.errors, sweep_run.decisions,
+                                                 sweep_run.faults, result.null, result.shift)
     pump = pumpdeck.measure_packets(sweep.frequency_corner(corner, "pump"), vfine=vstart)
     params = {name: corner.params[name] for name in ("rscale", "cscale", "cwire")}
     parameters = model.check(model.Parameters(
@@ -222,7 +224,7 @@ def compare(runs, corner, tune, start, core):
                          f"{cycles.size} cycles")
     spice.report({"model_slope": slope, "model_own_offset_ps": own * 1e12,
                   "model_detector_offset_ps": offset * 1e12,
-                  "model_first_error_ps": modelled[0] * 1e12,
+                  "model_error_2_ps": modelled[0] * 1e12, "error_2_ps": measured[1][0] * 1e12,
                   "model_packet_acq_mv": pump.acquisition_up * 1e3,
                   "model_packet_trk_mv": pump.tracking_up * 1e3})
     plots.agreement(measured, (cycles, modelled), corner.folder / "agreement.png",

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 import numpy as np
 
-from cirmo import model
+from cirmo import injection, model
 
 SETTLE_SHARE = 0.10
 PUMP_DELAY   = 0.5e-9
@@ -51,27 +51,34 @@ def agreement_pct(transistor, modelled):
 # Model of the core's closed run
 # ----------------------------------------------------------------------------
 
-def injection_fit(offsets, errors, faults, null, shift, span=15e-12):
+def injection_fit(offsets, errors, decisions, faults, null, shift, span=15e-12):
     """Transfer, own offset and detector offset of the model from an open-loop sweep.
 
     The model injects at t = r + s (t_own - r) + c, so a reference placed o
-    after the closed run's own edge gives e = c + (1 - s) o + s shift, and the
-    decisions turn at o = shift + offset. The fit takes the injections placed
-    within span. Returns (s, c, offset)."""
+    after the ring's own edge gives e = c + (1 - s) o + s shift, and the
+    decisions turn at o = shift + offset. The slope comes from a straight line
+    through the injections placed within span, the turn o* from the decisions
+    of every injection, and c puts the model's error at o* on the sweep's
+    null. A gain above 1, so s below 0, is an injected edge that moves further
+    than the reference does (the CI run of commit e80f5f4 read 1.196 at ff).
+    Returns (s, c, offset)."""
     offsets = np.asarray(offsets, dtype=float)
     errors = np.asarray(errors, dtype=float)
-    good = np.array([not fault for fault in faults]) & (np.abs(offsets) <= span * (1 + 1e-9))
-    if offsets.shape != errors.shape or len(faults) != offsets.size:
-        raise ValueError("the sweep needs one error and one fault entry an offset")
-    if np.count_nonzero(good) < 2 or np.ptp(offsets[good]) == 0:
+    decisions = np.asarray(decisions)
+    if not offsets.shape == errors.shape == decisions.shape or len(faults) != offsets.size:
+        raise ValueError("the sweep needs one error, decision and fault entry an offset")
+    injected = np.array([not fault for fault in faults])
+    inner = injected & (np.abs(offsets) <= span * (1 + 1e-9))
+    if np.count_nonzero(inner) < 2 or np.ptp(offsets[inner]) == 0:
         raise ValueError("fewer than two injections within the span")
-    gain, intercept = np.polyfit(offsets[good], errors[good], 1)
+    gain = np.polyfit(offsets[inner], errors[inner], 1)[0]
     slope = 1 - gain
-    if not 0 <= slope < 1:
-        raise ValueError(f"the sweep's errors follow the offset with a gain of {gain:.3f}")
-    own = intercept - slope * shift
-    offset = (null - intercept) / (1 - slope) - shift
-    return float(slope), float(own), float(offset)
+    if not -1 < slope < 1:
+        raise ValueError(f"the sweep's errors follow the offset with a gain of {gain:.3f}, "
+                         "outside 0 to 2")
+    turn = injection.detector_null(offsets[injected], decisions[injected])
+    own = null - (1 - slope) * turn - slope * shift
+    return float(slope), float(own), float(turn - shift)
 
 
 def core_table(frequency_hz, gain, vfine, codes=32, fine_mid=0.35):
@@ -87,8 +94,8 @@ def model_run(parameters, code, vfine, ref_period, first_offset, acquisition, tr
     edge that follows the alignment reference, first_offset ahead of
     reference 1, as the closed run's first reference is placed. References 1
     to acquisition run in the acquisition gear, the following tracking ones
-    in the tracking gear. Returns (cycles, errors)
-    with cycles numbered as the transistor run's reference edges."""
+    in the tracking gear. Returns (cycles, errors) from reference 2, with
+    cycles numbered as the transistor run's reference edges."""
     count = acquisition + tracking + 1
     first = 10 * ref_period
     period = 1 / model.frequency(np.array(parameters.ring_table), code, vfine)
@@ -99,7 +106,15 @@ def model_run(parameters, code, vfine, ref_period, first_offset, acquisition, tr
     loop.state[model.V_OUT] = loop.state[model.V_SERIES] = vfine
     loop.controls[0] = (code, 0, 0, 1, 0, 1, 0)
     loop.run(1, align=0, inj_en=1, cp_en=1, boost=1, preset=0)
-    loop.run(acquisition, boost=1)
+
+    # The first injection is the lead that phases the ring to the reference,
+    # as in the open-loop sweep, which places its points from the ring after
+    # that lead; it injects exactly, and its cycle is left out of the result.
+    kept = loop.numbers.copy()
+    loop.numbers[[model.N_SLOPE, model.N_INJECT, model.N_SHIFT]] = 0.0
+    loop.run(1, boost=1)
+    loop.numbers[:] = kept
+    loop.run(acquisition - 1, boost=1)
     loop.run(tracking, boost=0)
-    rows = np.arange(2, count + 1)
+    rows = np.arange(3, count + 1)
     return rows - 1, loop.records[rows, model.R_ERROR]

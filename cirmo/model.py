@@ -86,8 +86,8 @@ def check(parameters):
                  "fine_white", "fine_flicker", "pump_delay"):
         if getattr(parameters, name) < 0:
             raise ValueError(f"parameter {name} is negative")
-    if not 0 <= parameters.transfer_slope < 1:
-        raise ValueError(f"transfer slope {parameters.transfer_slope} is outside 0 to 1")
+    if not -1 < parameters.transfer_slope < 1:
+        raise ValueError(f"transfer slope {parameters.transfer_slope} is outside -1 to 1")
     table = parameters.table()
     if not np.all(np.isfinite(table)):
         raise ValueError("ring table holds a value that is not finite")
@@ -200,10 +200,13 @@ def advance(state, index, controls, cycles, t_stop, refs, table, numbers, charge
     After alignment the divider counts from the first edge after the
     reference, and the edge 16 periods later is the replaced one. The window
     opens a quarter period before the ring's own edge and closes a quarter
-    period after it: a reference inside it injects, one outside is clamped to the
-    window's edge and sets miss. The detector compares the ring's own edge
-    with the reference that clocks it, and the packet reaches the filter
-    pump_delay after the later of the two."""
+    period after it: a reference inside it injects, one outside is clamped to
+    the window's edge and sets miss. The injection's own offset moves the
+    injected edge that the error is read on, not the ring's phase after it,
+    as the core's closed runs show (-15 ps of error at the first injection at
+    ff, and the next cycle's error set by the period alone). The detector
+    compares the ring's own edge with the reference that clocks it, and the
+    packet reaches the filter pump_delay after the later of the two."""
     resistor, c_series, c_shunt = numbers[N_RESISTOR], numbers[N_SERIES], numbers[N_SHUNT]
     done = 0
     while True:
@@ -280,15 +283,17 @@ def advance(state, index, controls, cycles, t_stop, refs, table, numbers, charge
             if pick >= 0:
                 lateness = own - refs[pick]
             if row[C_INJ]:
+                shape = 0.0
                 if abs(lateness) <= half:
-                    t_new = refs[pick] + numbers[N_SLOPE] * lateness + numbers[N_INJECT]
+                    t_new = refs[pick] + numbers[N_SLOPE] * lateness
+                    shape = numbers[N_INJECT]
                 elif lateness > half and lateness - half < numbers[N_HIGH]:
                     t_new = own - half
                     records[cycle, R_MISS] = 1
                 else:
                     t_new = own + half
                     records[cycle, R_MISS] = 1
-                records[cycle, R_ERROR] = t_new - t_free
+                records[cycle, R_ERROR] = t_new - t_free + shape
             if pick >= 0 and abs(lateness) < 0.5 * numbers[N_REF]:
                 records[cycle, R_LATENESS] = lateness
                 late = lateness + numbers[N_OFFSET] + decision_noise[pick] > 0

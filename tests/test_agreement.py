@@ -52,22 +52,40 @@ def test_injection_fit_recovers_the_model():
     slope, own, shift, offset = 0.3, -5e-12, 4e-12, 1e-12
     offsets = np.array([-31, -15, -6, -2, -1, 0, 1, 2, 6, 15, 31]) * 1e-12
     errors = own + (1 - slope) * offsets + slope * shift
-    null = own + (1 - slope) * (shift + offset) + slope * shift
+    decisions = (offsets > shift + offset).astype(int)
+    turn = (2e-12 + 6e-12) / 2
+    null = own + (1 - slope) * turn + slope * shift
     faults = [""] * offsets.size
     faults[0] = "no injection"
     errors[0] = 99e-12
-    fitted = agreement.injection_fit(offsets, errors, faults, null, shift)
-    assert fitted == pytest.approx((slope, own, offset), abs=1e-15)
+    fitted = agreement.injection_fit(offsets, errors, decisions, faults, null, shift)
+    assert fitted == pytest.approx((slope, own, turn - shift), abs=1e-15)
     with pytest.raises(ValueError):
-        agreement.injection_fit(offsets[:2], errors[:2], ["x", "x"], null, shift)
+        agreement.injection_fit(offsets[:2], errors[:2], decisions[:2], ["x", "x"], null, shift)
 
 
-def test_model_run_starts_at_the_placed_error():
+def test_injection_fit_takes_a_gain_above_one():
+    offsets = np.array([-15, -6, 0, 6, 15]) * 1e-12
+    errors = -20e-12 + 1.2 * offsets
+    decisions = np.array([0, 0, 1, 1, 1])
+    slope, own, offset = agreement.injection_fit(offsets, errors, decisions, [""] * 5,
+                                                 -23.6e-12, 0.0)
+    assert slope == pytest.approx(-0.2)
+    assert offset == pytest.approx(-3e-12)
+    assert own == pytest.approx(-23.6e-12 + 1.2 * 3e-12)
+    with pytest.raises(ValueError):
+        agreement.injection_fit(offsets, -20e-12 + 2.5 * offsets, decisions, [""] * 5,
+                                -20e-12, 0.0)
+
+
+def test_model_run_starts_after_the_lead():
     from cirmo import model
     from test_model import parameters
     p = parameters(transfer_slope=0.3, injection_offset=-5e-12, window_shift=4e-12,
                    detector_noise=0.0, reference_jitter=0.0, ring_white=0.0,
                    ring_table=agreement.core_table(3.995e9, 1.6e9, 0.34))
     cycles, errors = agreement.model_run(p, 15, 0.34, 4e-9, 12e-12, 16, 16)
-    assert cycles[0] == 1 and cycles.size == 32
-    assert errors[0] == pytest.approx(-5e-12 + 0.7 * 12e-12 + 0.3 * 4e-12, abs=0.05e-12)
+    assert cycles[0] == 2 and cycles.size == 31
+    start = 4e-9 - 16 / 3.995e9
+    # the lead cycle's acquisition packet moves the second error by about 0.5 ps
+    assert errors[0] == pytest.approx(-5e-12 + 0.7 * start + 0.3 * 4e-12, abs=1e-12)

@@ -241,6 +241,13 @@ def test_wrong_sign_of_a_packet_fails():
         model.check(parameters(tracking_down=0.05e-3))
 
 
+def test_transfer_slope_inside_minus_one_to_one():
+    model.check(parameters(transfer_slope=-0.2))
+    for slope in (-1.0, 1.0):
+        with pytest.raises(ValueError):
+            model.check(parameters(transfer_slope=slope))
+
+
 def test_bandwidth_crosses_inside_the_sweep_and_grows_with_the_step():
     value, bound, _, gains = model.bandwidth(parameters(), REF)
     assert bound == "" and 0.3e6 < value < 30e6
