@@ -126,9 +126,11 @@ blocks above with their four output buffers.
 =================
 
 The figures below come from one whole CI run (``.ci/run``, which runs ``signoff run
-signoff/cirmo.toml``) on a clean clone of commit 0d074df, on the transistor schematic at
+signoff/cirmo.toml``) on a clean clone of commit 0800bf0, on the transistor schematic at
 the three corners of the locked limits: tt (0.70 V, 25 C), ss (0.665 V, 125 C, R and C
 +20%) and ff (0.735 V, -40 C, R and C -20%), except where a section names another run.
+Section 4.7 holds the loop model's figures, which come from the model fitted to the
+blocks at each corner and say where they are estimates.
 The loop figures come from the cycles after the gear change to tracking, on I and on Q,
 and the worse of the two stands. Section 4.4 keeps the figures of the earlier run of
 commit 2b5b633.
@@ -177,9 +179,13 @@ power figure.
      - 0.259
      - none, no locked cycle
    * - Time points of the closed run, CPU of the whole bench (s)
-     - 90,559; 2,910
-     - 90,619; 2,675
-     - 90,332; 3,041
+     - 90,559; 3,117
+     - 90,619; 2,982
+     - 90,332; 3,275
+   * - Model against transistors, settling from reference 2 (%, at most 20)
+     - none, no 250 MHz injections
+     - none, no 250 MHz injections
+     - 0 (both settle at reference 17)
 
 At ss the loop locked on both phases and met the static phase error, 3.09 ps against
 3.5 ps, with spurs of -29.4 dBc. At tt the error on I fell through the lock window in the
@@ -190,6 +196,28 @@ loop that holds at the null lies outside the 10 ps lock window on I. The ff star
 puts the first injection 15 ps from lock (247 ps, one period, in the earlier run). The lock
 plots of the three corners are ``doc/plots/lock_tt.png``, ``lock_ss.png`` and
 ``lock_ff.png``, drawn by ``cirmo/plots.py``, which the loop bench calls.
+
+After the closed run the loop bench runs the loop model (section 4.7) from the same band,
+fine voltage and first placement, with no noise. The model's ring is the core's own
+period at the start voltage with the fine gain of the band search, its packets come from
+a lean pump run at that voltage, and its injection is fitted to the bench's own 250 MHz
+sweep: the transfer slope from a straight line through the injections within 15 ps, the
+detector's turn from the sweep's decisions, and the injection's own offset so that the
+model's error at that turn equals the sweep's null. The first injection after alignment
+is the lead, as in the sweep, whose points are placed from the ring after it (the
+closed runs read -15 to -16 ps there and a cycle later the error that the period alone
+sets), so both runs are compared from reference 2. The agreement is the difference of
+the cycles at which each error stays within 10% of its distance from its end value (the
+mean of its last 4 cycles), against the transistors' cycles; a run whose last 8 errors
+spread wider than that band has not settled and gives no figure. At tt and ss the 250 MHz
+sweep gave no injections (section 4.5), so the model has no injection to take there.
+At ff the model and the transistors settle at the same reference, 17, so the figure is 0%;
+the model's error at reference 2 reads -3.82 ps against -1.37 ps, its slope through the
+acquisition is close to the transistors', and in tracking it holds at the sweep's null of
+-18.4 ps while the transistors pass it to -22 ps and creep back to -20 ps
+(``doc/plots/agreement_ff.png``, drawn by ``cirmo/plots.py``, which the loop bench calls).
+The fit gave a transfer slope of -0.196 (the sweep's errors follow the offset with a gain
+of 1.196), an own offset of -15.5 ps and a detector offset of -7.2 ps.
 
 4.2 Ring
 --------
@@ -608,8 +636,9 @@ listed below beside the function that computes each of them.
        input's noise, δT the ring's own (white σ_T and 1/f)
      - ``advance``, ``noise_arrays``
    * - Window and injection
-     - y = t_own - r with t_own = t_free + w; for |y| ≤ T/4 the injected edge is
-       r + s y + c0, otherwise the window's edge t_own ∓ T/4, with miss set
+     - y = t_own - r with t_own = t_free + w; for |y| ≤ T/4 the ring continues from
+       r + s y and the injected edge reads c0 later, otherwise from the window's edge
+       t_own ∓ T/4, with miss set
      - ``advance``
    * - Detector
      - late when y + offset + n > 0, n Gaussian with the detector's timing noise
@@ -667,6 +696,8 @@ settling cycles. The table gives its steps.
      - from lock
      - Tracking gear; loss of lock on a miss, 16 equal decisions or a count outside 128 ± 2
 
+The figures of this section come from the model bench in the CI run of commit 0800bf0;
+local ``signoff sim`` runs of the same code gave the same figures to every printed digit.
 The model bench's fitted figures are given below for each corner. Every noise figure is an
 estimate from simulated sensitivities and device noise, because ngspice has no periodic
 noise analysis and its devices are silent in transient. The ring's period jitter comes
@@ -800,12 +831,11 @@ while a CI run of the project was using the machine.
 =================
 
 The core holds 775 transistor instances, and one time point of its transient cost about
-12.4 to 14.8 ms of CPU in the closed runs of the CI run of commit 0d074df (about 90,500
-time points at a largest step of 1.5 ps). In that run the loop bench took 2,910, 2,675
-and 3,041 s of CPU at tt, ss and ff: 387 to 411 s of band search and calibration, 1,168
-to 1,303 s of open-loop sweep and 1,120 to 1,338 s of closed run. The whole run took
-3,354 s of wall time and 12,769 s of CPU on 8 cores, above the plan's 3 hours; the
-README gives the split and the earlier run of the same simulations.
+12 to 15 ms of CPU in the closed runs of the CI run of commit 0800bf0 (about 90,500 time
+points at a largest step of 1.5 ps). In that run the loop bench took 3,117, 2,982 and 3,275 s of
+ngspice CPU at tt, ss and ff, and the model bench 229, 208 and 209 s of ngspice CPU and about
+25 s of Python a corner. The whole run took 3,573 s of wall time and 14,958 s (4.15 hours) of CPU on 8
+cores, above the plan's 3 hours; the README gives the split.
 
 6 Open items
 ============
@@ -815,7 +845,11 @@ the specification that is not built, with its reason. Of the loop's rows, lock_t
 (tt and ff), ref_spur, injection_transfer, window_load_shift, null_error, power (no
 locked cycle at tt) and trim_injection_shift (every lead run rejected ahead of the
 window) are not met; the injection rows after three attempts, the window's shift, the null
-and the trim shift after two. static_phase_error and the block rows are met. The CPU of a whole CI run is above the 3 hours of the plan (section 5). The
-logic, the loop model, the mismatch bench, three of the four planted faults, the runs at
+and the trim shift after two. model_agreement has no figure at tt and ss, where the 250
+MHz sweep gave no injections. static_phase_error, the block rows and the model's rows
+(random jitter, loop bandwidth, lock time, monitor and watchdog) are met. The model
+bench takes the injection as ideal, and its jitter estimate leaves out the noise of vbn
+and of the ring's loads. The CPU of a whole CI run is above the 3 hours of the plan
+(section 5). The logic, the mismatch bench, two of the four planted faults, the runs at
 the crossings of the specification's ranges and the run with doubled wire loads are not
 built yet.
