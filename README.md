@@ -55,7 +55,7 @@ Two faults are planted. `faults/miss_strobe_at_opening.patch` clocks the select 
 
 The whole core holds 775 transistor instances (counted over the netlists). In the CI run of commit 0800bf0 a time point of its transient cost about 12 to 15 ms of CPU in the loop bench's closed runs (about 90,500 time points at a largest step of 1.5 ps), about 33 to 40 s a reference edge. Every bench runs at most `OMP_NUM_THREADS` ngspice processes at once, which signoff sets for each bench.
 
-The whole CI run of commit 0800bf0 (`.ci/run` on a clean clone with an empty HOME, 8 cores, on a machine that ran nothing else) took 3,573 s of wall time and 14,958 s (4.15 hours) of CPU (user plus system of every process it started, read by `/usr/bin/time`). The CI run of commit e80f5f4 an hour earlier, with the same circuits and benches but for the loop bench's comparison at ff, took 3,400 s and 14,174 s (3.94 hours). Both are above the plan's 3 hours of CPU, and the budget stands in `signoff/pending` (key `ci-cpu`). On two cores 14,174 s comes to about 118 minutes if the runs pack evenly, at CI's 120. The loop bench took 2,896, 2,739 and 3,064 s of ngspice CPU at tt, ss and ff in the run of commit e80f5f4, against 2,400 s a corner: band search and calibration 359 to 384 s, open-loop sweep 1,241 to 1,324 s, closed run 1,138 to 1,363 s. The model bench took 179, 187 and 201 s of ngspice CPU (ring law 43 to 52 s, pump 24 to 27 s, detector offset 43 to 56 s, ring noise 59 to 61 s, block noise 6 to 9 s) and about 25 s of Python a corner, and its planted fault runs it again at the three corners. The block benches, the two planted faults' reruns, the set-up of the Python environment and the tests (about 11 s) took the rest. In local runs at ss of an earlier commit, which shared the machine, the ring, sel_gen, divider and pd benches took 428, 255, 190 and 152 s of user CPU.
+The whole CI run of commit 0800bf0 (`.ci/run` on a clean clone with an empty HOME, 8 cores, on a machine that ran nothing else) took 3,573 s of wall time and 14,958 s (4.15 hours) of CPU (user plus system of every process it started, read by `/usr/bin/time`). The CI run of commit e80f5f4 an hour earlier, with the same circuits and benches but for the loop bench's comparison at ff, took 3,400 s and 14,174 s (3.94 hours). Both are above the plan's 3 hours of CPU, and the budget stands in `signoff/pending` (key `ci-cpu`). On two cores 14,958 s comes to about 125 minutes if the runs pack evenly, above CI's 120. The loop bench took 2,896, 2,739 and 3,064 s of ngspice CPU at tt, ss and ff in the run of commit e80f5f4, against 2,400 s a corner: band search and calibration 359 to 384 s, open-loop sweep 1,241 to 1,324 s, closed run 1,138 to 1,363 s. The model bench took 179, 187 and 201 s of ngspice CPU (ring law 43 to 52 s, pump 24 to 27 s, detector offset 43 to 56 s, ring noise 59 to 61 s, block noise 6 to 9 s) and about 25 s of Python a corner, and its planted fault runs it again at the three corners. The block benches, the two planted faults' reruns, the set-up of the Python environment and the tests (about 11 s) took the rest. In local runs at ss of an earlier commit, which shared the machine, the ring, sel_gen, divider and pd benches took 428, 255, 190 and 152 s of user CPU.
 
 ## 3 Set-up
 
