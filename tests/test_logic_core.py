@@ -1,0 +1,191 @@
+# ----------------------------------------------------------------------------
+# test_logic_core.py : known answers of the model core for the logic
+# ----------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from cirmo import logic_core, model
+from tests.test_model import flat, parameters
+
+REF = 250e6
+
+
+def quiet(**changes):
+    values = dict(ring_table=flat(4.0e9), ring_white=0.0, reference_jitter=0.0,
+                  detector_noise=0.0)
+    values.update(changes)
+    return parameters(**values)
+
+
+def core(cycles=200, **changes):
+    return logic_core.Core(quiet(**changes), model.reference_train(REF, cycles), seed=1)
+
+
+def run(core, cycles, **outputs):
+    state = logic_core.RESET._replace(**outputs)
+    return [core.step(state) for _ in range(cycles)]
+
+
+# ----------------------------------------------------------------------------
+# Events
+# ----------------------------------------------------------------------------
+
+def test_events_of_a_cycle_in_order():
+    unit = core()
+    run(unit, 3)
+    sample = unit.next_sample()
+    events = unit.step(logic_core.RESET)
+    times = [event.time for event in events]
+    assert times == sorted(times)
+    assert min(times) > sample
+    ref = unit.refs[unit.cycle - 1]
+    rises = [e.time for e in events if e.signal == "ref_clk" and e.value == 1]
+    falls = [e.time for e in events if e.signal == "ref_clk" and e.value == 0]
+    assert rises == [ref]
+    assert falls == [pytest.approx(ref + 0.5 / REF)]
+    for name in ("early", "miss"):
+        assert [e.time for e in events if e.signal == name] == falls
+    assert sample == pytest.approx(ref - 0.25e-9)
+
+
+def test_sixteen_prescaled_edges_in_eight_cycles():
+    unit = core()
+    run(unit, 20)
+    events = [e for step in run(unit, 8) for e in step if e.signal == "pre_clk"]
+    rises = [e.time for e in events if e.value == 1]
+    assert len(rises) == 16
+    assert np.diff(rises) == pytest.approx(np.full(15, 2e-9), abs=1e-15)
+
+
+def test_prescaled_edge_falls_half_way_to_the_next():
+    unit = core()
+    events = [e for step in run(unit, 12) for e in step if e.signal == "pre_clk"]
+    values = [e.value for e in events]
+    assert values[:6] == [1, 0, 1, 0, 1, 0]
+    times = np.array([e.time for e in events])
+    assert np.diff(times)[:10] == pytest.approx(np.full(10, 1e-9), abs=1e-15)
+    assert times[0] == pytest.approx(8 / 4.0e9, abs=1e-15)
+
+
+def test_control_change_takes_effect_in_the_next_cycle():
+    unit = logic_core.Core(parameters(ring_white=0.0, reference_jitter=0.0),
+                           model.reference_train(REF, 100), seed=1)
+    run(unit, 10)
+    run(unit, 1, coarse=31)
+    records = unit.loop.records
+    before = records[9, model.R_PERIODS] / records[9, model.R_EDGES]
+    after = records[10, model.R_PERIODS] / records[10, model.R_EDGES]
+    table = unit.loop.table
+    assert before == pytest.approx(1 / model.frequency(table, 16, model.FINE_MID), rel=1e-3)
+    assert after == pytest.approx(1 / model.frequency(table, 31, model.FINE_MID), rel=0.05)
+    assert unit.loop.controls[10, model.C_CODE] == 31
+    assert unit.loop.controls[9, model.C_CODE] == 16
+
+
+def test_pump_requests_give_one_packet_a_cycle():
+    unit = core(acquisition_up=1e-3, acquisition_down=-1e-3)
+    run(unit, 4, vf_preset=0)
+    run(unit, 24, vf_preset=0, fup=1)
+    run(unit, 6, vf_preset=0, fdn=1)
+    run(unit, 20, vf_preset=0)
+    loop = unit.loop
+    total = loop.parameters.c_series + loop.parameters.c_shunt
+    shared = (loop.parameters.c_series * loop.state[model.V_SERIES]
+              + loop.parameters.c_shunt * loop.state[model.V_OUT]) / total
+    assert shared == pytest.approx(model.FINE_MID + 18e-3, abs=1e-6)
+
+
+# ----------------------------------------------------------------------------
+# Calibrating detector
+# ----------------------------------------------------------------------------
+
+def trim_search(unit):
+    """The logic's trim search: keep a bit while fewer than 8 of 16 decisions are early."""
+    trim = 0
+    for bit in (16, 8, 4, 2, 1):
+        trial = trim | bit
+        early = sum(e.value for step in run(unit, 16, trim=trial, cal_en=1, vf_preset=0)
+                    for e in step if e.signal == "early")
+        if early < 8:
+            trim = trial
+    return trim
+
+
+@pytest.mark.parametrize("raw, expected", [(2.0e-12, 22), (-2.0e-12, 9), (0.0, 16)])
+def test_trim_search_converges_on_the_raw_offset(raw, expected):
+    unit = logic_core.Core(quiet(), model.reference_train(REF, 200), seed=1, raw_offset=raw,
+                           trim_step=0.3e-12)
+    run(unit, 2)
+    trim = trim_search(unit)
+    assert trim == expected
+    assert abs(unit.residual(trim)) <= 0.3e-12
+    run(unit, 1, trim=trim)
+    assert unit.loop.numbers[model.N_OFFSET] == pytest.approx(unit.residual(trim))
+
+
+def test_calibration_decisions_follow_the_trim_sign():
+    unit = logic_core.Core(quiet(), model.reference_train(REF, 100), seed=1,
+                           raw_offset=1.0e-12)
+    low = [e.value for s in run(unit, 8, trim=0, cal_en=1) for e in s if e.signal == "early"]
+    high = [e.value for s in run(unit, 8, trim=31, cal_en=1) for e in s if e.signal == "early"]
+    assert set(low) == {0} and set(high) == {1}
+
+
+# ----------------------------------------------------------------------------
+# Reference loss
+# ----------------------------------------------------------------------------
+
+def test_prescaler_runs_on_after_the_reference_ends():
+    refs = model.reference_train(REF, 20)
+    unit = logic_core.Core(quiet(), refs, seed=1, stop_time=refs[-1] + 30 / REF)
+    steps = run(unit, 40)
+    late = [e for step in steps[25:] for e in step]
+    assert {e.signal for e in late} == {"pre_clk"}
+    assert sum(e.value for e in late) == 2 * 15
+    flag = model.watchdog(unit.loop.prescaled(), unit.refs)
+    assert 0 < flag - unit.refs[-1] < 8 / REF
+
+
+def test_absent_reference_runs_the_ring_from_power_on():
+    unit = logic_core.Core(quiet(), None, seed=1, ref_period=1 / 275e6, stop_time=100e-9)
+    events = [e for step in run(unit, 20) for e in step]
+    assert {e.signal for e in events} == {"pre_clk"}
+    rises = [e.time for e in events if e.value == 1]
+    assert rises[-1] == pytest.approx(20 / 275e6, abs=2.1e-9)
+    flag = model.watchdog(unit.loop.prescaled(), [])
+    assert flag * 275e6 < 8
+
+
+def test_lock_time_from_flags_of_the_logic():
+    unit = logic_core.Core(quiet(), model.reference_train(REF, 300), seed=1)
+    run(unit, 10)
+    run(unit, 6, align=1, vf_preset=0)
+    run(unit, 100, align=0, inj_en=1, cp_en=1, vf_preset=0)
+    flags = np.zeros(unit.cycle + 1, dtype=bool)
+    flags[60:] = True
+    assert unit.lock_time(flags) == pytest.approx(unit.loop.records[60, model.R_START])
+    assert unit.false_lock_cycles(flags) == 0
+    flags[-1] = False
+    assert unit.lock_time(flags) is None
+    with pytest.raises(ValueError):
+        unit.lock_time(flags[:-1])
+
+
+# ----------------------------------------------------------------------------
+# Garbled inputs
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("change", [dict(coarse=32), dict(trim=-1), dict(fup=1, fdn=1),
+                                    dict(ring_en=0), dict(inj_en=2), dict(coarse=3.5),
+                                    dict(cal_en=1, cp_en=1), dict(boost=None)])
+def test_garbled_outputs_fail(change):
+    unit = core()
+    with pytest.raises(ValueError):
+        unit.step(logic_core.RESET._replace(**change))
+
+
+def test_core_without_reference_needs_a_stop_time():
+    with pytest.raises(ValueError):
+        logic_core.Core(quiet(), None, seed=1, ref_period=4e-9)
+    with pytest.raises(ValueError):
+        logic_core.Core(quiet(), model.reference_train(REF, 10), seed=1, trim_step=0.0)
