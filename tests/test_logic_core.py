@@ -146,6 +146,19 @@ def test_prescaler_runs_on_after_the_reference_ends():
     assert 0 < flag - unit.refs[-1] < 8 / REF
 
 
+def test_reference_ends_and_jumps_during_a_run():
+    unit = core(cycles=100)
+    run(unit, 10)
+    unit.jump_reference(20, 1e-9)
+    unit.end_reference(30)
+    assert unit.refs.size == 30
+    assert unit.refs[20] - unit.refs[19] == pytest.approx(5e-9)
+    with pytest.raises(ValueError):
+        unit.end_reference(5)
+    with pytest.raises(ValueError):
+        unit.jump_reference(3, 1e-9)
+
+
 def test_absent_reference_runs_the_ring_from_power_on():
     unit = logic_core.Core(quiet(), None, seed=1, ref_period=1 / 275e6, stop_time=100e-9)
     events = [e for step in run(unit, 20) for e in step]
@@ -189,3 +202,74 @@ def test_core_without_reference_needs_a_stop_time():
         logic_core.Core(quiet(), None, seed=1, ref_period=4e-9)
     with pytest.raises(ValueError):
         logic_core.Core(quiet(), model.reference_train(REF, 10), seed=1, trim_step=0.0)
+
+
+# ----------------------------------------------------------------------------
+# Cases of the logic bench
+# ----------------------------------------------------------------------------
+
+from tests.logic import cases  # noqa: E402
+
+
+def test_case_file_reads():
+    read = cases.read_cases()
+    kinds = {case.kind for case in read}
+    assert kinds == set(cases.KINDS)
+    cold = [(c.parameters, c.ref_mhz) for c in read if c.kind == "cold"]
+    assert sorted(cold) == sorted((s, r) for s in cases.SETS for r in (175, 250, 275))
+
+
+@pytest.mark.parametrize("text", [
+    'name = "a"\nkind = "warm"\nexpect = "lock"\nparameters = "tt"\nref_mhz = 250\nseed = 1',
+    'name = "a"\nkind = "cold"\nexpect = "relock"\nparameters = "tt"\nref_mhz = 250\nseed = 1',
+    'name = "a"\nkind = "cold"\nexpect = "lock"\nparameters = "sf"\nref_mhz = 250\nseed = 1',
+    'name = "a"\nkind = "cold"\nexpect = "lock"\nparameters = "tt"\nref_mhz = 250\nsead = 1',
+    'name = "a"\nkind = "cold"\nexpect = "lock"\nparameters = "tt"\nref_mhz = 250'])
+def test_garbled_case_fails(tmp_path, text):
+    path = tmp_path / "cases.toml"
+    path.write_text("[[case]]\n" + text + "\n")
+    with pytest.raises(ValueError):
+        cases.read_cases(path)
+
+
+def results(first, second):
+    read = [cases.Case("a", "cold", "lock", "tt", 250, 1),
+            cases.Case("b", "cold", "lock", "ss", 175, 2),
+            cases.Case("c", "loss_in_lock", "ref_lost", "tt", 250, 3)]
+    found = [cases.Result("a", True, {"lock_time_us": first, "monitor_error_counts": 1.0}, []),
+             cases.Result("b", False, {"lock_time_us": second, "monitor_error_counts": 0.0}, []),
+             cases.Result("c", True, {"watchdog_refs": 6.5}, [])]
+    return read, found
+
+
+@pytest.mark.parametrize("first, second", [(2.0, 3.5), (3.5, 2.0)])
+def test_rows_take_the_worst_in_either_order(first, second):
+    figures = cases.rows(*results(first, second))
+    assert figures == {"failures": 1, "lock_time_us": 3.5, "monitor_error_counts": 1.0,
+                       "watchdog_refs": 6.5}
+
+
+def test_rows_fail_on_a_cold_case_without_time():
+    with pytest.raises(ValueError):
+        cases.rows(*results(2.0, None))
+
+
+def test_results_missing_or_garbled_fail(tmp_path):
+    read, found = results(2.0, 3.0)
+    for result in found:
+        cases.write_result(tmp_path, result)
+    assert cases.read_results(tmp_path, read) == found
+    (tmp_path / "b.json").write_text("{")
+    with pytest.raises(ValueError):
+        cases.read_results(tmp_path, read)
+    (tmp_path / "b.json").unlink()
+    with pytest.raises(ValueError):
+        cases.read_results(tmp_path, read)
+
+
+def test_fallback_sets_reach_the_reference_range():
+    for name in cases.SETS:
+        table = cases.fallback(name).table()
+        low = model.frequency(table, 0, model.FINE_MID)
+        high = model.frequency(table, model.CODES - 1, model.FINE_MID)
+        assert low < 16 * 175e6 and high > 16 * 275e6
