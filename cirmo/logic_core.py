@@ -188,6 +188,20 @@ class Core:
             self.falls += 1
         return events
 
+    def end_reference(self, count):
+        """The reference stops after its first `count` edges, none of them yet run."""
+        if count < self.loop.index[model.REF] or count > self.refs.size:
+            raise ValueError(f"the reference cannot end at edge {count}")
+        self.loop.refs = self.loop.refs[:count]
+
+    def jump_reference(self, count, shift):
+        """Every reference edge from edge `count` on moves by `shift` seconds."""
+        if count <= self.loop.index[model.REF] or count >= self.refs.size:
+            raise ValueError(f"the reference cannot jump at edge {count}")
+        if shift <= -self.period:
+            raise ValueError("a jump of a period or more back would reorder the edges")
+        self.loop.refs[count:] += shift
+
     def locked_cycles(self, flags):
         """Flagged cycles as the model's lock criterion counts them, and its lock time."""
         flags = np.asarray(flags, dtype=bool)
