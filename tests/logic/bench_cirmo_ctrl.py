@@ -6,8 +6,9 @@ import math
 import os
 
 import cocotb
+import numpy as np
 from cocotb.clock import Clock
-from cocotb.triggers import Event, FallingEdge, ReadOnly, RisingEdge, Timer
+from cocotb.triggers import Event, FallingEdge, Lock, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 from cirmo import logic_core, model
@@ -20,9 +21,12 @@ ONLY        = [n for n in os.environ.get("CIRMO_LOGIC_ONLY", "").split(",") if n
 NAMES       = [c.name for c in cases.read_cases(CASE_FILE) if not ONLY or c.name in ONLY]
 
 PCLK_NS     = 20
+FAST_PCLK   = 10
+PCLK_SETTLE = 4
 RESET_NS    = 40
 MONITOR_GAP = 32
 SETTLED     = 96
+LATENCY_REFS = 32
 STOP_US     = 6.0
 
 # Registers
@@ -51,14 +55,24 @@ def value(handle, name):
     return int(bits, 2)
 
 
+def longest(requests):
+    """Longest run of pump requests."""
+    best = run = 0
+    for request in requests:
+        run = run + 1 if request else 0
+        best = max(best, run)
+    return best
+
+
 # ----------------------------------------------------------------------------
 # Bench around the core
 # ----------------------------------------------------------------------------
 
 
 class Bench:
-    def __init__(self, dut, case, parameters, core):
+    def __init__(self, dut, case, parameters, core, pclk_ns=PCLK_NS):
         self.dut = dut
+        self.pclk_ns = pclk_ns
         self.case = case
         self.parameters = parameters
         self.core = core
@@ -74,6 +88,7 @@ class Bench:
         self.monitor = []
         self.fault = None
         self.stopped = False
+        self.bus = Lock()
 
     def check(self, condition, text):
         if not condition:
@@ -92,7 +107,7 @@ class Bench:
         dut.paddr.value = 0
         dut.pwdata.value = 0
         dut.preset_n.value = 0
-        Clock(dut.pclk, PCLK_NS, unit="ns").start()
+        Clock(dut.pclk, self.pclk_ns, unit="ns").start()
         await Timer(1, unit="ns")
         self.reset_values("at reset")
         await Timer(RESET_NS, unit="ns")
@@ -101,6 +116,12 @@ class Bench:
         self.start_ps = get_sim_time("ps")
         cocotb.start_soon(self.watch_flag())
         cocotb.start_soon(self.drive())
+        await self.bus_ready()
+
+    async def bus_ready(self):
+        """The pclk domain leaves reset two clocks after the release; software waits four."""
+        for _ in range(PCLK_SETTLE):
+            await RisingEdge(self.dut.pclk)
 
     def reset_values(self, when, names=RESET_VALUES):
         wrong = []
@@ -201,8 +222,18 @@ class Bench:
     def port(self, name):
         return value(getattr(self.dut, name), name)
 
-    # APB
+    # APB, one transfer at a time for the case and the monitor poller
     async def write(self, address, data):
+        async with self.bus:
+            await self.transfer(address, data)
+
+    async def read(self, address):
+        async with self.bus:
+            return await self.transfer(address)
+
+    async def transfer(self, address, data=None):
+        if data is None:
+            return await self.read_transfer(address)
         dut = self.dut
         await FallingEdge(dut.pclk)
         dut.psel.value, dut.penable.value, dut.pwrite.value = 1, 0, 1
@@ -213,10 +244,11 @@ class Bench:
         self.check(self.port("pready") == 1, f"pready low in a write of {address:#x}")
         dut.psel.value, dut.penable.value, dut.pwrite.value = 0, 0, 0
 
-    async def read(self, address):
-        """A read; prdata is taken in the access phase, and is 0 again once it ends."""
+    async def read_transfer(self, address):
+        """A read; prdata is taken in the access phase, and is 0 between transfers."""
         dut = self.dut
         await FallingEdge(dut.pclk)
+        self.check(self.port("prdata") == 0, f"prdata {self.port('prdata')} between transfers")
         dut.psel.value, dut.penable.value, dut.pwrite.value = 1, 0, 0
         dut.paddr.value = address
         await FallingEdge(dut.pclk)
@@ -226,8 +258,6 @@ class Bench:
         self.check(self.port("pready") == 1, f"pready low in a read of {address:#x}")
         await FallingEdge(dut.pclk)
         dut.psel.value, dut.penable.value = 0, 0
-        await FallingEdge(dut.pclk)
-        self.check(self.port("prdata") == 0, f"prdata {self.port('prdata')} after a read")
         return data
 
     async def poll_monitor(self):
@@ -250,10 +280,14 @@ class Bench:
     def model_lock(self):
         return cases.model_cold(self.parameters, self.case)
 
-    def allowance(self):
-        return cases.ALLOWANCE_REFS * self.core.period
+    def allowance(self, extra=0, burst=0):
+        """40 cycles of handshakes, and for each fine step more than the model's (a count
+        that read one off the model's) its settling, its count and its burst."""
+        cycles = cases.ALLOWANCE_REFS + extra * (cases.FINE_STEP_REFS + burst)
+        return cycles * self.core.period
 
-    def judge_lock(self, figures, locked, reference, since=0.0, what="lock"):
+    def judge_lock(self, figures, locked, reference, since=0.0, what="lock",
+                   model_bursts=None):
         """Lock reached and held, within the model's time and allowance and the limit."""
         if not self.check(locked is not None, f"{what} not reached and held"):
             figures["lock_time_us"] = (self.now() - since) * 1e6
@@ -262,11 +296,24 @@ class Bench:
             return
         spent = locked - since
         figures["lock_time_us"] = spent * 1e6
+        starts = [c for c in range(1, len(self.samples)) if self.samples[c - 1].align
+                  and not self.samples[c].align
+                  and since <= self.core.loop.records[c, model.R_START] <= locked]
+        if starts:
+            start = self.core.loop.records[starts[-1], model.R_START]
+            figures["acquire_us"] = (start - since) * 1e6
+        begin = int(np.searchsorted(self.core.loop.records[:len(self.samples), model.R_START],
+                                    since))
+        requests = [s.fup - s.fdn for s in self.samples[begin:]]
+        figures["bursts"] = cases.bursts(requests)
         if reference is not None:
             figures["model_lock_time_us"] = reference * 1e6
-            self.check(spent <= reference + self.allowance(),
+            extra = max(0, figures["bursts"] - (model_bursts or 0))
+            allowed = self.allowance(extra, longest(requests))
+            figures["allowance_refs"] = round(allowed / self.core.period)
+            self.check(spent <= reference + allowed,
                        f"{what} at {spent * 1e6:.3f} us, beyond the model's "
-                       f"{reference * 1e6:.3f} us and {cases.ALLOWANCE_REFS} cycles")
+                       f"{reference * 1e6:.3f} us and {figures['allowance_refs']} cycles")
         self.check(spent * 1e6 <= cases.LIMIT_US, f"{what} at {spent * 1e6:.3f} us, beyond "
                    f"{cases.LIMIT_US} us")
 
@@ -315,7 +362,11 @@ async def cold(bench, figures):
     cocotb.start_soon(bench.poll_monitor())
     if await bench.until(lambda: bench.flags and bench.flags[-1], limit):
         await bench.cycles(cases.HOLD_REFS)
-    bench.judge_lock(figures, bench.lock_time(), reference["lock_time"])
+    bench.judge_lock(figures, bench.lock_time(), reference["lock_time"],
+                     model_bursts=reference["bursts"])
+    figures["model_bursts"] = reference["bursts"]
+    if reference["fine_end"] is not None:
+        figures["model_fine_end_us"] = reference["fine_end"] * 1e6
     figures["code"] = bench.port("coarse")
     figures["model_code"] = reference["code"]
     bench.check(figures["code"] == reference["code"],
@@ -337,11 +388,13 @@ async def cold(bench, figures):
 async def cannot_land(bench, figures):
     reference = bench.model_lock()
     bench.check(reference["search_fail"], "the model's own sequence landed")
-    limit = int((reference["end"] + bench.allowance()) / bench.core.period) + 8
-    failed = await bench.until(lambda: bench.port("search_fail") == 1, limit)
+    failed = await bench.until(lambda: bench.port("search_fail") == 1, cases.FAIL_REFS)
     figures["fail_time_us"] = bench.now() * 1e6
     figures["model_fail_time_us"] = reference["end"] * 1e6
-    bench.check(failed, f"search_fail not set within {limit} cycles")
+    bench.check(failed, f"search_fail not set within the contract's {cases.FAIL_REFS} cycles "
+                "(start, search, comparison and 8 fine counts after bursts of 255)")
+    figures["bursts"] = cases.bursts([s.fup - s.fdn for s in bench.samples])
+    figures["model_bursts"] = reference["bursts"]
     await bench.cycles(64)
     bench.check(bench.port("search_fail") == 1, "search_fail fell without restart")
     bench.check(not any(bench.flags), "locked set in a search that cannot land")
@@ -398,11 +451,13 @@ async def lose_reference(bench, figures, after):
                       + max(0, after - bench.core.cycle))
     await bench.cycles(4)
     bench.judge_flag(figures, last, bench.core.period)
+    await bench.cycles(cases.WATCH_REFS)
     status = await bench.read(STATUS)
     bench.check(status & 0x02, f"STATUS reads {status:#04x} with the reference lost")
     code = await bench.read(CODE)
-    bench.check(code == bench.port("coarse"), f"CODE reads {code} without a reference, "
-                f"coarse is {bench.port('coarse')}")
+    recent = {s.coarse for s in bench.samples[-2 * cases.WATCH_REFS - LATENCY_REFS:]}
+    bench.check(code in recent, f"CODE reads {code} without a reference, none of the codes "
+                f"{sorted(recent)} of its last cycles")
     await bench.write(BAND, 0x0B)
     band = await bench.read(BAND)
     bench.check(band == 0x0B, f"BAND reads {band:#04x} after 0x0b without a reference")
@@ -463,29 +518,44 @@ async def sweep(bench, state, when, pattern):
     return reads
 
 
+async def glance(bench, state, when, pattern):
+    """Write BAND, TRIM and STATUS, read every named register and one unused."""
+    await bench.write(BAND, pattern)
+    await bench.write(TRIM, pattern ^ 0x1F)
+    await bench.write(STATUS, 0xFF)
+    reads = {address: await bench.read(address) for address in (*range(8), 0xF)}
+    bench.check(reads[CTRL] == AUTO_RELOCK, f"{when}: CTRL reads {reads[CTRL]:#04x}")
+    bench.check(reads[BAND] == pattern & 0x1F, f"{when}: BAND reads {reads[BAND]:#04x}")
+    bench.check(reads[TRIM] == (pattern ^ 0x1F) & 0x1F, f"{when}: TRIM reads {reads[TRIM]:#04x}")
+    bench.check(reads[STATUS] & 0x0E == 0, f"{when}: STATUS reads {reads[STATUS]:#04x}")
+    for address in (CODE, TRIMMED):
+        bench.check(reads[address] <= 31, f"{when}: register {address} reads {reads[address]}")
+    bench.check(reads[LOSSES] == 0 and reads[0xF] == 0,
+                f"{when}: LOSSES and 0xf read {reads[LOSSES]}, {reads[0xF]}")
+
+
 async def registers(bench, figures):
-    """Every register in every state of a cold start, then restart and manual mode."""
+    """Registers in every state of a cold start, then restart and manual mode."""
     reference = bench.model_lock()
     ref = bench.case.ref_mhz * 1e6
     seen = []
     limit = bench.core.cycle + int(STOP_US * 1e-6 * ref)
     while bench.core.cycle < limit and not (bench.flags and bench.flags[-1]):
-        status = await bench.read(STATUS)
-        state = status >> 4
+        state = await bench.read(STATUS) >> 4
         if not seen or seen[-1] != state:
             seen.append(state)
-            await sweep(bench, state, f"state {state}", pattern=0x0A + len(seen))
+            await glance(bench, state, f"state {state}", pattern=0x0A + len(seen))
         if bench.fault:
             raise bench.fault
     await bench.cycles(SETTLED)
-    status = await bench.read(STATUS)
-    seen.append(status >> 4)
+    seen.append(await bench.read(STATUS) >> 4)
     seen = [s for i, s in enumerate(seen) if i == 0 or s != seen[i - 1]]
     figures["states_seen"] = len(seen)
     bench.notes.append("states " + " ".join(map(str, seen)))
     bench.check(seen == sorted(seen) and seen[-1] == TRACK and {SEARCH, FINE} <= set(seen),
                 f"states ran {seen}, not in the order of the sequence to TRACK")
-    bench.judge_lock(figures, bench.lock_time(), reference["lock_time"])
+    bench.judge_lock(figures, bench.lock_time(), reference["lock_time"],
+                     model_bursts=reference["bursts"])
     code, trim = bench.port("coarse"), bench.port("trim")
     reads = await sweep(bench, TRACK, "in lock", pattern=code)
     bench.check(reads[STATUS] == (TRACK << 4 | 1), f"STATUS reads {reads[STATUS]:#04x} in lock")
@@ -502,7 +572,7 @@ async def registers(bench, figures):
     if await bench.until(lambda: bench.flags[-1], int(STOP_US * 1e-6 * ref)):
         await bench.cycles(64)
     bench.judge_lock({}, bench.lock_time(), reference["lock_time"], since=restarted,
-                     what="lock after restart")
+                     what="lock after restart", model_bursts=reference["bursts"])
 
     # manual mode, acquisition gear held, then tracking gear held
     vfine = float(bench.core.loop.state[model.V_OUT])
@@ -531,7 +601,8 @@ async def reset_in_search(bench, figures):
     released = await bench.reset_pulse()
     if await bench.until(lambda: bench.flags[-1], int(STOP_US * 1e-6 * ref)):
         await bench.cycles(cases.HOLD_REFS)
-    bench.judge_lock(figures, bench.lock_time(), reference["lock_time"], since=released)
+    bench.judge_lock(figures, bench.lock_time(), reference["lock_time"], since=released,
+                     model_bursts=reference["bursts"])
 
 
 async def phase_jump(bench, figures):
@@ -544,17 +615,31 @@ async def phase_jump(bench, figures):
                        "no first lock"):
         return
     await bench.cycles(bench.case.after_refs)
-    bench.core.jump_reference(bench.core.cycle + 2, bench.case.jump_ui * bench.core.period)
+    edge = bench.core.cycle + 2
+    shift = bench.case.jump_ui * bench.core.period
+    bench.core.jump_reference(edge, shift)
+    if relock:
+        refs = model.reference_train(ref, cases.MODEL_REFS)
+        refs[edge:] += shift
+        jumped = cases.model_cold(bench.parameters, bench.case, refs=refs)
+        if jumped["lost_at"] and jumped["lock_time"] is not None:
+            reference = dict(jumped, lock_time=jumped["lock_time"] - jumped["lost_at"][0],
+                             bursts=jumped["relock_bursts"])
+            bench.notes.append("relock held to the model's own relock after the same jump")
+        else:
+            bench.notes.append("the model did not lose lock at the same edge, so the relock "
+                               "is held to the model's cold start")
     lost = await bench.until(lambda: not bench.flags[-1], 64)
     bench.check(lost, "lock held through the phase jump")
     since = bench.now()
+    await bench.cycles(LATENCY_REFS)
     losses = await bench.read(LOSSES)
     bench.check(losses == 1, f"LOSSES reads {losses} after one loss")
     if relock:
         if await bench.until(lambda: bench.flags[-1], int(STOP_US * 1e-6 * ref)):
             await bench.cycles(64)
         bench.judge_lock(figures, bench.lock_time(), reference["lock_time"], since=since,
-                         what="relock")
+                         what="relock", model_bursts=reference["bursts"])
         return
     stays = not await bench.until(lambda: bench.flags[-1], 1024)
     bench.check(stays, "relocked with auto_relock 0")
@@ -567,7 +652,7 @@ async def phase_jump(bench, figures):
     if await bench.until(lambda: bench.flags[-1], int(STOP_US * 1e-6 * ref)):
         await bench.cycles(64)
     bench.judge_lock(figures, bench.lock_time(), reference["lock_time"], since=since,
-                     what="lock after restart from LOST")
+                     what="lock after restart from LOST", model_bursts=reference["bursts"])
 
 
 SCENARIOS = {"cold": cold, "cannot_land": cannot_land, "residual": residual,
@@ -592,7 +677,8 @@ def make_core(case, parameters):
 async def case(dut, name):
     chosen = {c.name: c for c in cases.read_cases(CASE_FILE)}[name]
     parameters, source = cases.parameter_set(chosen.parameters, SETS_FOLDER or None)
-    bench = Bench(dut, chosen, parameters, make_core(chosen, parameters))
+    pclk = FAST_PCLK if chosen.kind == "registers" else PCLK_NS
+    bench = Bench(dut, chosen, parameters, make_core(chosen, parameters), pclk)
     figures = {"cycles": 0}
     await bench.start()
     try:

@@ -28,6 +28,13 @@ WATCH_LIMIT    = 8
 TRIM_LIMIT     = 1.0e-12
 FASTEST_REF    = 275e6
 MODEL_REFS     = 6000
+FINE_STEP_REFS = model.SETTLE_REFS + model.FINE_WINDOW
+
+# Longest run of the contract's sequence to FAIL: start, search, comparison and
+# 8 fine counts, each after a burst of the most pulses, with the allowance.
+FAIL_REFS = (model.START_REFS + sum(model.SETTLE_REFS + w for w in model.SEARCH_WINDOWS)
+             + 2 * FINE_STEP_REFS + model.FINE_STEPS * (FINE_STEP_REFS + model.MOST_PULSES)
+             + ALLOWANCE_REFS)
 
 
 class Case(NamedTuple):
@@ -133,10 +140,14 @@ def model_cold(parameters, case, hold=HOLD_REFS, refs=None, auto_relock=True):
     loop = model.Loop(parameters, refs, seed=case.seed)
     outcome = model.Controller(loop, auto_relock=auto_relock).cold_start(hold=hold)
     locked = None if outcome.search_fail else model.lock_time(loop, outcome)
-    return {"code": outcome.code, "search_fail": bool(outcome.search_fail),
+    first = outcome.locked_at[0] if outcome.locked_at else loop.cycle
+    return {"code": outcome.code, "bursts": bursts(loop.controls[:first + 1, model.C_REQUEST]),
+            "search_fail": bool(outcome.search_fail),
             "lock_time": locked, "fine_end": outcome.fine_end, "end": loop.time(),
             "locked_at": [float(loop.records[c, model.R_START]) for c in outcome.locked_at],
-            "lost_at": [float(loop.records[c, model.R_START]) for c in outcome.lost_at]}
+            "lost_at": [float(loop.records[c, model.R_START]) for c in outcome.lost_at],
+            "relock_bursts": bursts(loop.controls[outcome.lost_at[0]:loop.cycle + 1,
+                                                  model.C_REQUEST]) if outcome.lost_at else 0}
 
 
 def model_residual(parameters, case):
@@ -212,6 +223,12 @@ def rows(cases, results):
     if flags:
         figures["watchdog_refs"] = worst(flags, "watchdog_refs")
     return figures
+
+
+def bursts(requests):
+    """Runs of pump requests, one a step of the fine search."""
+    active = np.asarray(requests) != 0
+    return int(np.sum(active[1:] & ~active[:-1]) + (active[0] if active.size else 0))
 
 
 def counts_in_lock(values):
