@@ -41,19 +41,18 @@ module sequence_tb;
 
     real offset_ghz = 3.2;
     real vfine      = FINE_MID;
-    real fout_ghz;
     bit  ref_on     = 1'b1;
     int  failures   = 0;
     int  cycles     = 0;
     logic [15:0] lfsr = 16'hace1;
 
-    always @* begin
-        fout_ghz = offset_ghz + 0.07 * coarse + 2.0 * (vfine - FINE_MID);
-    end
+    function automatic real fout_ghz();
+        return offset_ghz + 0.07 * coarse + 2.0 * (vfine - FINE_MID);
+    endfunction
 
     function automatic bit pulled_in();
-        return inj_en && (fout_ghz / TARGET_GHZ - 1.0) < 1.0 / 64 &&
-               (TARGET_GHZ / fout_ghz - 1.0) < 1.0 / 64;
+        return inj_en && (fout_ghz() / TARGET_GHZ - 1.0) < 1.0 / 64 &&
+               (TARGET_GHZ / fout_ghz() - 1.0) < 1.0 / 64;
     endfunction
 
     always begin
@@ -62,7 +61,7 @@ module sequence_tb;
     end
 
     always begin
-        #(pulled_in() ? REF_NS / 4 : 4.0 / fout_ghz);
+        #(pulled_in() ? REF_NS / 4 : 4.0 / fout_ghz());
         pre_clk = !pre_clk;
     end
 
@@ -86,7 +85,7 @@ module sequence_tb;
             early = lfsr[0];
             miss  = 1'b0;
         end else begin
-            early = fout_ghz > TARGET_GHZ;
+            early = fout_ghz() > TARGET_GHZ;
             miss  = inj_en;
         end
     end
