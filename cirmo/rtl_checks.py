@@ -143,12 +143,15 @@ def synthesis(folder=RTL, top=TOP):
 # ----------------------------------------------------------------------------
 
 def icarus_build(output, folder=RTL, top=TOP, testbench=None):
-    """iverilog -g2012 of the RTL, with a testbench when given; any message fails."""
+    """iverilog -g2012 of the RTL, with a testbench when given; any message fails.
+
+    A testbench's top module is named after its file."""
     files = [*map(str, sources(folder, top))]
     command = [tool("iverilog"), "-g2012", "-o", str(output)]
     if testbench is None:
         command += ["-s", top]
     else:
+        command += ["-s", Path(testbench).stem]
         files.insert(0, str(testbench))
     returncode, text = run(command + files)
     if returncode != 0 or text.strip():

@@ -33,9 +33,10 @@ module cirmo_counter (
     end
 
     // prescaled side
-    // Every mark returns the edges counted since the one before. The sequencer
-    // keeps its marks at least 16 reference cycles apart, so a count has been
-    // taken before the next one is sent.
+    // Every mark sends the edges counted since the mark before, tagged with the
+    // window level so that only the latest count is taken. A count that finds
+    // the handshake busy is dropped, which can only be the one of a start mark,
+    // since an end mark comes 16 or 64 cycles after its start.
     cirmo_sync window_sync (.clk(pre_clk), .rst_n(pre_rst_n), .d(window_q), .q(window_seen));
 
     assign boundary   = window_seen != window_last_q;

@@ -198,9 +198,10 @@ module cirmo_sequencer (
     // ------------------------------------------------------------------------
     // Fine step
     // ------------------------------------------------------------------------
-    // pulses = round(error / per_count) with per_count = num / (base << shift),
-    // rounded half to even. The burst runs while the quotient is being found:
-    // after burst pulses it stops once (2 burst + 1) num reaches 2 error base << shift.
+    // The burst starts at once and stops after c pulses when (2c + 1) num exceeds
+    // 2 error (base << shift), or equals it with c even. That is round(error /
+    // per_count) with per_count = num / (base << shift), halves to even as in
+    // the model, found while the pulses run instead of by a divider ahead of them.
     logic [9:0]  fine_count;
     logic [6:0]  fine_elapsed;
     logic        on_target;

@@ -9,6 +9,7 @@ import pytest
 from cirmo import rtl_checks
 
 SEQUENCE_TESTBENCH = rtl_checks.ROOT / "tests" / "logic" / "sequence_tb.sv"
+FINE_TESTBENCH     = rtl_checks.ROOT / "tests" / "logic" / "fine_step_tb.sv"
 WIDTH = rtl_checks.OUTPUTS
 
 
@@ -66,6 +67,14 @@ def test_sequence_testbench_passes(tmp_path):
     assert "failures = 0" in text
     assert "FAIL" not in text
     assert text.count("ok   ") == 16
+
+
+def test_fine_step_rounds_half_to_even(tmp_path):
+    compiled = rtl_checks.icarus_build(tmp_path / "fine.vvp", testbench=FINE_TESTBENCH)
+    text = rtl_checks.icarus_run(compiled)
+    assert "ok   burst 1: 22 pulses, up 0" in text
+    assert "failures = 0" in text
+    assert "FAIL" not in text
 
 
 # ----------------------------------------------------------------------------
