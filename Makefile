@@ -6,8 +6,8 @@ VENV     ?= .venv
 PYTHON   ?= python3
 CORNER   ?= tt
 CONFIG   ?= signoff/cirmo.toml
-PACKAGES := numpy scipy numba matplotlib pytest
-BENCHES  := ring divider sel_gen pd cp
+PACKAGES := numpy scipy numba matplotlib pytest cocotb
+BENCHES  := ring divider sel_gen pd cp logic logic_reset
 
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PYTHONDONTWRITEBYTECODE := 1
@@ -62,7 +62,7 @@ model-parameters: venv
 sweep: venv
 	SWEEP_CORNER=$(CORNER) OMP_NUM_THREADS=1 $(VENV)/bin/python -m benches.sweep
 
-# Block benches at one corner
+# Block benches at one corner (the logic benches have none)
 $(BENCHES): venv
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 

@@ -31,17 +31,20 @@ def work_folder():
 
 
 def rtl_problems(folder):
-    """Lint and synthesis problems from the RTL's own check, as lines; a missing check fails."""
-    if not (ROOT / "cirmo" / "rtl_checks.py").is_file():
-        raise spice.SimulationError("cirmo/rtl_checks.py is missing, so lint and synthesis "
-                                    "were not checked")
-    done = subprocess.run([sys.executable, "-m", "cirmo.rtl_checks", str(folder / "rtl_checks")],
-                          cwd=ROOT, capture_output=True, text=True)
-    (folder / "rtl_checks.log").write_text(done.stdout + done.stderr)
-    if done.returncode == 0:
-        return []
-    lines = [line for line in (done.stdout + done.stderr).splitlines() if line.strip()]
-    return lines[-5:] or [f"exit status {done.returncode}"]
+    """Lint and synthesis problems from the RTL's own check, as lines."""
+    from cirmo import rtl_checks
+
+    work = folder / "rtl_checks"
+    work.mkdir(parents=True, exist_ok=True)
+    try:
+        summary = rtl_checks.check(work=work)
+    except ValueError as error:
+        lines = [line for line in str(error).splitlines() if line.strip()]
+        (folder / "rtl_checks.log").write_text(str(error) + "\n")
+        return lines[-5:] or ["the RTL check failed without a message"]
+    (folder / "rtl_checks.log").write_text(
+        "".join(f"{name} = {value}\n" for name, value in summary.items()))
+    return []
 
 
 def simulate(folder, chosen):

@@ -281,13 +281,15 @@ class Bench:
         return cases.model_cold(self.parameters, self.case)
 
     def allowance(self, extra=0, burst=0):
-        """40 cycles of handshakes, and for each fine step more than the model's (a count
-        that read one off the model's) its settling, its count and its burst."""
+        """40 cycles of handshakes, and for each count more than the model's its settling,
+        its count and the longest burst. A count can read one off the model's, because
+        the logic's window starts a synchroniser later, and that costs one more band or
+        fine step."""
         cycles = cases.ALLOWANCE_REFS + extra * (cases.FINE_STEP_REFS + burst)
         return cycles * self.core.period
 
     def judge_lock(self, figures, locked, reference, since=0.0, what="lock",
-                   model_bursts=None):
+                   model_counts=None):
         """Lock reached and held, within the model's time and allowance and the limit."""
         if not self.check(locked is not None, f"{what} not reached and held"):
             figures["lock_time_us"] = (self.now() - since) * 1e6
@@ -306,9 +308,16 @@ class Bench:
                                     since))
         requests = [s.fup - s.fdn for s in self.samples[begin:]]
         figures["bursts"] = cases.bursts(requests)
+        ending = int(np.searchsorted(self.core.loop.records[:len(self.samples), model.R_START],
+                                     locked))
+        logic_counts = cases.counts(self.samples[begin:ending])
+        figures["band_trials"], figures["fine_steps"] = logic_counts
         if reference is not None:
             figures["model_lock_time_us"] = reference * 1e6
-            extra = max(0, figures["bursts"] - (model_bursts or 0))
+            extra = 0
+            if model_counts is not None:
+                figures["model_band_trials"], figures["model_fine_steps"] = model_counts
+                extra = cases.extra_counts(logic_counts, model_counts)
             allowed = self.allowance(extra, longest(requests))
             figures["allowance_refs"] = round(allowed / self.core.period)
             self.check(spent <= reference + allowed,
@@ -363,7 +372,7 @@ async def cold(bench, figures):
     if await bench.until(lambda: bench.flags and bench.flags[-1], limit):
         await bench.cycles(cases.HOLD_REFS)
     bench.judge_lock(figures, bench.lock_time(), reference["lock_time"],
-                     model_bursts=reference["bursts"])
+                     model_counts=reference["counts"])
     figures["model_bursts"] = reference["bursts"]
     if reference["fine_end"] is not None:
         figures["model_fine_end_us"] = reference["fine_end"] * 1e6
@@ -555,7 +564,7 @@ async def registers(bench, figures):
     bench.check(seen == sorted(seen) and seen[-1] == TRACK and {SEARCH, FINE} <= set(seen),
                 f"states ran {seen}, not in the order of the sequence to TRACK")
     bench.judge_lock(figures, bench.lock_time(), reference["lock_time"],
-                     model_bursts=reference["bursts"])
+                     model_counts=reference["counts"])
     code, trim = bench.port("coarse"), bench.port("trim")
     reads = await sweep(bench, TRACK, "in lock", pattern=code)
     bench.check(reads[STATUS] == (TRACK << 4 | 1), f"STATUS reads {reads[STATUS]:#04x} in lock")
@@ -572,7 +581,7 @@ async def registers(bench, figures):
     if await bench.until(lambda: bench.flags[-1], int(STOP_US * 1e-6 * ref)):
         await bench.cycles(64)
     bench.judge_lock({}, bench.lock_time(), reference["lock_time"], since=restarted,
-                     what="lock after restart", model_bursts=reference["bursts"])
+                     what="lock after restart", model_counts=reference["counts"])
 
     # manual mode, acquisition gear held, then tracking gear held
     vfine = float(bench.core.loop.state[model.V_OUT])
@@ -602,7 +611,7 @@ async def reset_in_search(bench, figures):
     if await bench.until(lambda: bench.flags[-1], int(STOP_US * 1e-6 * ref)):
         await bench.cycles(cases.HOLD_REFS)
     bench.judge_lock(figures, bench.lock_time(), reference["lock_time"], since=released,
-                     model_bursts=reference["bursts"])
+                     model_counts=reference["counts"])
 
 
 async def phase_jump(bench, figures):
@@ -624,7 +633,7 @@ async def phase_jump(bench, figures):
         jumped = cases.model_cold(bench.parameters, bench.case, refs=refs)
         if jumped["lost_at"] and jumped["lock_time"] is not None:
             reference = dict(jumped, lock_time=jumped["lock_time"] - jumped["lost_at"][0],
-                             bursts=jumped["relock_bursts"])
+                             bursts=jumped["relock_bursts"], counts=jumped["relock_counts"])
             bench.notes.append("relock held to the model's own relock after the same jump")
         else:
             bench.notes.append("the model did not lose lock at the same edge, so the relock "
@@ -639,7 +648,7 @@ async def phase_jump(bench, figures):
         if await bench.until(lambda: bench.flags[-1], int(STOP_US * 1e-6 * ref)):
             await bench.cycles(64)
         bench.judge_lock(figures, bench.lock_time(), reference["lock_time"], since=since,
-                         what="relock", model_bursts=reference["bursts"])
+                         what="relock", model_counts=reference["counts"])
         return
     stays = not await bench.until(lambda: bench.flags[-1], 1024)
     bench.check(stays, "relocked with auto_relock 0")
@@ -652,7 +661,7 @@ async def phase_jump(bench, figures):
     if await bench.until(lambda: bench.flags[-1], int(STOP_US * 1e-6 * ref)):
         await bench.cycles(64)
     bench.judge_lock(figures, bench.lock_time(), reference["lock_time"], since=since,
-                     what="lock after restart from LOST", model_bursts=reference["bursts"])
+                     what="lock after restart from LOST", model_counts=reference["counts"])
 
 
 SCENARIOS = {"cold": cold, "cannot_land": cannot_land, "residual": residual,

@@ -133,6 +133,13 @@ def reference(case, parameters):
     return refs
 
 
+def split(counted, first, last, controls):
+    """The model's band trials and fine bursts between two cycles."""
+    inside = sum(1 for count in counted if first <= count[0] <= last)
+    fine = bursts(controls[first:last + 1, model.C_REQUEST])
+    return inside - fine, fine
+
+
 def model_cold(parameters, case, hold=HOLD_REFS, refs=None, auto_relock=True):
     """The model's own sequence on the same reference, seed and parameters."""
     ref = case.ref_mhz * 1e6
@@ -141,7 +148,10 @@ def model_cold(parameters, case, hold=HOLD_REFS, refs=None, auto_relock=True):
     outcome = model.Controller(loop, auto_relock=auto_relock).cold_start(hold=hold)
     locked = None if outcome.search_fail else model.lock_time(loop, outcome)
     first = outcome.locked_at[0] if outcome.locked_at else loop.cycle
+    lost = outcome.lost_at[0] if outcome.lost_at else loop.cycle
     return {"code": outcome.code, "bursts": bursts(loop.controls[:first + 1, model.C_REQUEST]),
+            "counts": split(outcome.counts, 0, first, loop.controls),
+            "relock_counts": split(outcome.counts, lost + 1, loop.cycle, loop.controls),
             "search_fail": bool(outcome.search_fail),
             "lock_time": locked, "fine_end": outcome.fine_end, "end": loop.time(),
             "locked_at": [float(loop.records[c, model.R_START]) for c in outcome.locked_at],
@@ -223,6 +233,26 @@ def rows(cases, results):
     if flags:
         figures["watchdog_refs"] = worst(flags, "watchdog_refs")
     return figures
+
+
+def counts(samples):
+    """Band trials and fine bursts that the logic ran, each followed by a count.
+
+    A band trial shows as a run of one code with the fine preset held, and
+    two trials in a row never share a code."""
+    trials = 0
+    last = None
+    for sample in samples:
+        code = sample.coarse if sample.vf_preset else None
+        if code is not None and code != last:
+            trials += 1
+        last = code
+    return trials, bursts([sample.fup - sample.fdn for sample in samples])
+
+
+def extra_counts(logic, reference):
+    """Counts that the logic ran beyond the model's, band trials and fine steps apart."""
+    return max(0, logic[0] - reference[0]) + max(0, logic[1] - reference[1])
 
 
 def bursts(requests):
