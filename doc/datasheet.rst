@@ -827,7 +827,274 @@ One run of 100,000 reference cycles (1.63 million ring edges) took 2.2 s of CPU 
 machine once numba had compiled the kernel, and the same run with its spectrum 4.4 s,
 while a CI run of the project was using the machine.
 
-5 Simulation time
+5 Control logic
+===============
+
+The control logic ``cirmo_ctrl`` (``rtl/``, one module a file) runs the start-up sequence,
+the band search, the fine step, the detector trim, the lock detector, loss of lock, the
+frequency monitor, the watchdog and the register block. It has three clock domains: the
+reference ``ref_clk`` (the core's sharp ``refc``), the prescaled output ``pre_clk`` and the
+bus clock ``pclk``. The ring runs from reset at code 16 with the fine input preset, so
+``pre_clk``, the watchdog and the registers work with no reference at all.
+
+5.1 Sequence
+------------
+
+The sequencer runs in the reference domain and follows the loop model's start-up sequence
+(section 4.7). Its states and their exits are shown below; the state code is the one that
+``STATUS`` reads.
+
+.. code-block:: text
+
+   preset_n released
+        │
+        ▼
+   START (0)     8 cycles at code 16, fine preset
+        │ manual 0                                    │ manual 1
+        ▼                                             ▼
+   SEARCH (1)    5 counts over 16, 16, 16, 64, 64    MANUAL (9)   band and trim from registers
+        ▼                                             │
+   COMPARE (2)   the code or its neighbour            │
+        ▼                                             │
+   FINE (3)      bursts and 64-cycle counts,          │
+                 trim search beside it ──► FAIL (8)   │  after 8 counts without 128
+        │ count reads 128, trim done                  │
+        ▼                                             │
+   ALIGN (4)     6 cycles ◄───────────────────────────┘
+        ▼
+   ACQUIRE (5)   until 32 clean cycles with 8 to 24 early (512 cycles at most)
+        ▼
+   TRACK (6)     locked, tracking gear
+        │ miss, 16 equal decisions, count outside 128 ± 2, ref_lost
+        ▼
+   LOST (7)      to SEARCH with auto_relock, to ALIGN in manual mode, else wait for restart
+
+A count is taken over 16 or 64 reference cycles after 4 cycles of settling. Its window is
+marked by two toggles from the reference domain, counted in the ``pre_clk`` domain and
+handed back by a toggle handshake, which adds about 4 reference cycles a count. The band
+search keeps a bit when the count is at most twice its window, and the comparison counts
+whichever of the last code and its neighbour the search has not counted over 64 cycles.
+The fine step's first burst is 24 pulses a count of error, and each later burst uses the
+counts that the previous one moved, rounded half to even; a burst is at most 255 pulses,
+one a reference cycle. The trim search is a successive approximation from code 0 that keeps
+a bit while fewer than 8 of the 16 decisions are early. A loss of lock restarts the search
+when ``auto_relock`` is set and otherwise waits in LOST, with injection and pump off, for a
+restart.
+
+The watchdog runs in the ``pre_clk`` domain. A toggle flop that flips on every reference
+edge is synchronised into it, and the watchdog counts ``pre_clk`` cycles since the last
+change. It sets ``ref_lost`` when that count passes 5/8 of the counts of the previous 8
+reference periods, and clears it after 8 reference periods within the limit. ``ref_lost``
+drops ``inj_en`` and ``cp_en`` through a gate after the reference domain's flops, so the
+ring holds its frequency without a reference clock.
+
+5.2 Ports
+---------
+
+The logic's ports are listed below. Every output but ``inj_en`` and ``cp_en`` comes from a
+flop, and ``early`` and ``miss`` are registered on the rising reference edge, half a period
+after they become valid.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Reset
+     - Function
+   * - ref_clk, pre_clk
+     - in
+     -
+     - Reference clock from the core (175 to 275 MHz); prescaled output (fout/8)
+   * - early, miss
+     - in
+     -
+     - Detector decision and window miss of the last reference edge
+   * - coarse[4:0], trim[4:0]
+     - out
+     - 16, 16
+     - Band code; detector trim
+   * - ring_en, inj_en, align
+     - out
+     - 1, 0, 1
+     - Ring enable; injection enable; divider alignment
+   * - cp_en, boost, fup, fdn, vf_preset, cal_en
+     - out
+     - 0, 1, 0, 0, 1, 0
+     - Pump enable; acquisition gear; fine-step pulses; fine preset; detector calibration
+   * - pclk, preset_n
+     - in
+     -
+     - Bus clock; reset, active low, asynchronous for every domain
+   * - paddr[3:0], pwdata[7:0], psel, penable, pwrite
+     - in
+     -
+     - APB request
+   * - prdata[7:0], pready
+     - out
+     - 0, 1
+     - APB read data; ready (no wait states)
+   * - locked, ref_lost, search_fail
+     - out
+     - 0, 0, 0
+     - Status, also in ``STATUS``
+
+5.3 Register map
+----------------
+
+The registers are 8 bits wide on the APB and are read and written on ``pclk``, with or
+without a reference. The table gives each field.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Field (bits)
+     - Reset
+     - Access
+     - Function
+   * - 0x0
+     - CTRL
+     - auto_relock (0)
+     - 1
+     - rw
+     - Restart the search after a loss of lock
+   * - 0x0
+     - CTRL
+     - manual (1)
+     - 0
+     - rw
+     - Band, trim and gear from the registers, without search or trim
+   * - 0x0
+     - CTRL
+     - restart (2)
+     - 0
+     - w1, reads 0
+     - Restart the sequence
+   * - 0x0
+     - CTRL
+     - gear (5:4)
+     - 0
+     - rw
+     - Manual mode: 0 or 3 from the lock detector, 1 acquisition held, 2 tracking held
+   * - 0x1
+     - BAND
+     - band (4:0)
+     - 16
+     - rw
+     - Band code of manual mode
+   * - 0x2
+     - TRIM
+     - trim (4:0)
+     - 16
+     - rw
+     - Trim code of manual mode
+   * - 0x3
+     - STATUS
+     - locked (0), ref_lost (1), search_fail (2), state (7:4)
+     - 0
+     - ro
+     - Status and sequencer state (section 5.1)
+   * - 0x4
+     - CODE
+     - coarse (4:0)
+     - 16
+     - ro
+     - Band code in use
+   * - 0x5
+     - TRIMMED
+     - trim (4:0)
+     - 16
+     - ro
+     - Trim code in use
+   * - 0x6
+     - MONITOR
+     - count (7:0)
+     - 0
+     - ro
+     - Last monitor count over 64 reference cycles, saturating at 255
+   * - 0x7
+     - LOSSES
+     - count (7:0)
+     - 0
+     - ro
+     - Losses of lock since reset, saturating at 255
+
+Other addresses read 0. The configuration fields cross into the reference domain through
+two-flop synchronisers, one a bit, and must be written before ``manual`` or ``restart``;
+``restart`` crosses as a toggle. Status and the read-only values cross into ``pclk`` by a
+toggle handshake that holds its data until it is acknowledged.
+
+5.4 Verification
+----------------
+
+Yosys (``read_slang``, ``synth``, ``check -assert``) maps the logic to 2,998 generic cells,
+512 of them flops, with no problem reported, and Verilator's lint with ``-Wall`` gives no
+warning. Both run in the logic bench, which fails on any message. The reset test
+(``logic_reset``) runs 11 orders of reset and the three clocks in Icarus (each clock first,
+each absent during reset, the reference absent throughout, a 0.3 ns reset pulse, resets in
+lock and during a bus read, a reset with the reference stopped) and checks every output
+for an unknown bit from 1 ps after each reset edge and on every clock edge after it.
+
+The logic bench (``logic``) drives ``cirmo_ctrl`` in Icarus through cocotb, with the analog
+core played by the loop model (``cirmo/logic_core.py``) on the parameter files that the
+model bench's fit wrote at tt, ss and ff (``tests/cases/model_CORNER.toml``, generated by
+``make model-parameters``, which says so in their first line). Each reference cycle the
+model takes the logic's outputs as its controls and returns the reference, ``pre_clk``,
+``early`` and ``miss`` edges of that cycle. The model plays the calibrating detector with a
+raw offset set by each case and a trim step of 0.3 ps. Each case compares the logic with
+the model's own sequence on the same parameters, seed and reference: the band code, and
+the lock time within the model's plus 40 reference cycles and, for each count more than
+the model's, its settling, its window and the longest burst (design-failure note
+``doc/failures/logic-count-boundary.md``). The 23 cases are in
+``tests/cases/logic_cases.toml``, and the table below gives their results in the local
+``make logic`` run of commit 311dbfb.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - What it runs
+     - Result (logic; model)
+   * - cold_{tt,ss,ff}_{175,250,275}
+     - Cold start at each frequency on each parameter set, raw detector offsets of -4 to 4 ps
+     - All 9 locked with the model's band code and a trim residual of 0.1 to 0.3 ps; worst
+       lock 3.32 us (ss, 175 MHz; model 3.12 us); monitor 128 in lock
+   * - cannot_land_120
+     - 120 MHz, below the range
+     - search_fail after 8 bursts at 24.2 us, the bus still answering
+   * - residual_{175,275}_{ss,ff}_{fast,slow}
+     - Manual start at the search's worst residual (1/128) at the range ends (R2, R8)
+     - Locked in 0.22 to 0.44 us (model 0.21 to 0.43 us)
+   * - false_lock_250
+     - Manual start on a band 2.5% off
+     - 502 misses, never flagged locked
+   * - loss_in_lock_250, loss_in_search_{175,275}, loss_at_power_on
+     - Reference lost in lock, during the search, and absent from power-on (R10)
+     - ref_lost after 6.90, 7.18, 7.68 and 6.95 reference periods (model 6.40, 6.69, 7.11,
+       5.88), with inj_en and cp_en dropped
+   * - reset_in_search_250
+     - Reset in the middle of the search
+     - Locked 1.45 us after the reset (model 1.34 us)
+   * - registers_250
+     - Every register read and written in every state, with and without a reference,
+       restart and manual mode
+     - Passed; locked at 1.77 us with one band trial more than the model (model 1.35 us)
+   * - relock_250, no_relock_250
+     - A 0.3 UI reference phase jump in lock, with and without auto-relock
+     - Relocked 1.99 us after the loss (the model's own relock 1.32 us); without auto-relock
+       it stayed in LOST until a restart, then locked
+
+The bench printed ``failures`` 0, ``lock_time_us`` 3.3152 (worst cold start), 
+``monitor_error_counts`` 0 and ``watchdog_refs`` 7.6793, and the reset test
+``unknown_outputs`` 0, in the same run. The whole logic bench took about 18 s of CPU.
+
+The planted logic fault ``faults/search_keeps_farther_code.patch`` turns the band
+comparison's test round, so it keeps the farther code. On a patched copy the logic bench
+failed 11 cases, the cold starts on their band code.
+
+6 Simulation time
 =================
 
 The core holds 775 transistor instances, and one time point of its transient cost about
@@ -837,7 +1104,7 @@ ngspice CPU at tt, ss and ff, and the model bench 229, 208 and 209 s of ngspice 
 25 s of Python a corner. The whole run took 3,573 s of wall time and 14,958 s (4.15 hours) of CPU on 8
 cores, above the plan's 3 hours; the README gives the split.
 
-6 Open items
+7 Open items
 ============
 
 The pending list ``signoff/pending`` holds every row that is not met and every part of
@@ -850,6 +1117,6 @@ MHz sweep gave no injections. static_phase_error, the block rows and the model's
 (random jitter, loop bandwidth, lock time, monitor and watchdog) are met. The model
 bench takes the injection as ideal, and its jitter estimate leaves out the noise of vbn
 and of the ring's loads. The CPU of a whole CI run is above the 3 hours of the plan
-(section 5). The logic, the mismatch bench, two of the four planted faults, the runs at
+(section 6). The logic, the mismatch bench, two of the four planted faults, the runs at
 the crossings of the specification's ranges and the run with doubled wire loads are not
 built yet.

@@ -45,7 +45,9 @@ finding whose covering run does not exist yet says so.
      - Model bench cases residual_175_fast, residual_175_slow, residual_275_fast and
        residual_275_slow (±0.77% after the longest search) and false_lock_250 (2.5%, no
        cycle flagged beyond the pull-in), in ``tests/cases/model_cases.toml``. The
-       window-miss flag is in sel_gen and its bench. Not yet built: the logic-bench cases.
+       window-miss flag is in sel_gen and its bench. Logic bench cases residual_175_ss_fast,
+       residual_175_ff_slow, residual_275_ss_slow and residual_275_ff_fast (±0.77%) and
+       false_lock_250, in ``tests/cases/logic_cases.toml``.
    * - R3
      - A comparator clocked through the mux's reference replica, with a trim on shorted
        inputs, leaves its aperture and the replica skew (about 15 ps at ss) untrimmed.
@@ -96,8 +98,9 @@ finding whose covering run does not exist yet says so.
        only when no code and fine setting reaches 128.
      - Ring bench prints the mid-fine curve at every corner. lock_time in the model bench
        from cold starts at 175, 250 and 275 MHz at every corner, and its case
-       cannot_land_120 (search_fail set, nothing flagged). Not yet built: the logic bench's
-       cannot-land case.
+       cannot_land_120 (search_fail set, nothing flagged). The logic bench's cold starts at
+       175, 250 and 275 MHz on the parameters of each corner, the residual cases at the
+       range ends and its case cannot_land_120 (search_fail set, the bus still answering).
    * - R9
      - About 400 BSIM-CMG instances at a 1 ps step for 436 ns cost 32 to 40 minutes a
        corner, and ten fallback cycles cannot give 16 locked cycles or 32-cycle averages.
@@ -112,8 +115,8 @@ finding whose covering run does not exist yet says so.
      - The ring starts from reset, alignment never stops the ring, and the watchdog limit
        is 5/8 of the count over the previous 8 reference periods.
      - reference_loss in the model bench, from the cases loss_in_lock_250,
-       loss_in_search_175, loss_in_search_275 and loss_at_power_on. Not yet built: the
-       logic bench's cases.
+       loss_in_search_175, loss_in_search_275 and loss_at_power_on, and the logic bench's
+       cases of the same names (logic_reference_loss).
 
 2 Cases of the second review
 ============================
@@ -138,8 +141,8 @@ it stands.
      - The detector switches fb onto an equal dummy load during calibration, so the ring
        sees one load in both modes (a change of 0.34% at tt and 1.19% at ff in the pd
        bench).
-     - pd bench, fb_load_change_pct. Not yet built: the logic's sequence, which can also
-       run the trim before the coarse search.
+     - pd bench, fb_load_change_pct. The logic runs the trim during the fine step, after
+       the band is chosen, because the reference's shaping copies run on the band code.
    * - S2
      - With 45 ps of select delay at 175 MHz, pull-in falls to 1/128, and a residual of
        0.7% can leave the loop one ring period off with balanced decisions and a miss
@@ -147,7 +150,9 @@ it stands.
      - blocks lock
      - While miss is set, the logic takes the pump direction from the reference level in
        the window. The model's lock run sweeps the starting phase and the select delay.
-     - Not yet built: logic and model. Listed in the pending list. A related hazard was
+     - Not built: the logic takes the detector's decision on a miss as the model does,
+       since the core has no port for the reference level in the window. Listed in the
+       pending list (logic-miss-direction). A related hazard was
        found in the loop bench: a window that opens on an early reference stalls the
        ring (see the design-failure note on the window stall), also listed.
    * - S3
