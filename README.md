@@ -10,7 +10,7 @@ CIRMO is a multiplying DLL for the general clock generator of an ASAP7 system on
               |                                                               +-> div16 -> sel_gen -> sel, miss
               +-> pd (clock and data through replicas of the two mux paths) <- fb
               |     early -> cp -> lpf -> vfine -> bias -> vfn, vbn -> tails of both stages
-              +-> ref_clk -> logic (not built yet; its sequence is in the loop model)
+              +-> ref_clk -> cirmo_ctrl (sequencer, band search, trim, lock, monitor, watchdog, registers)
 ```
 
 ## 1 Results
@@ -34,6 +34,11 @@ The figures below come from one whole CI run (`.ci/run`, which runs `signoff run
 | Lock from cold start, worst case (model) | <= 5 us | 3.24 | 4.34 | 2.26 | model | met |
 | Monitor reading against 128 (model) | <= 1 count | 0 | 0 | 0 | model | met |
 | Reference periods to the loss flag (model) | <= 8 | 6.53 | 6.86 | 6.34 | model | met |
+| Failed cases of the logic bench (logic) | 0 | 0 (one run on the parameters of all three corners) | | | logic around the model | met |
+| Lock from cold start, worst of 175, 250, 275 MHz (logic) | <= 5 us | 3.32 (on the ss parameters) | | | logic around the model | met |
+| Monitor reading against 128 (logic) | <= 1 count | 0 | | | logic around the model | met |
+| Reference periods to the loss flag (logic) | <= 8 | 7.68 | | | logic around the model | met |
+| Outputs unknown after reset (logic_reset) | 0 | 0 | | | logic in Icarus | met |
 | Lowest frequency, code 0, fine low (ring) | <= 2.8 GHz | 2.10 | 1.92 | 2.40 | transistors | met |
 | Highest frequency, code 31, fine high (ring) | >= 4.4 GHz | 5.53 | 4.59 | 6.59 | transistors | met |
 | Least band overlap (ring) | >= 10% | 76.4 | 75.3 | 75.8 | transistors | met |
@@ -49,7 +54,9 @@ The loop locks and holds at ss. At tt and ff the error on I runs past the 10 ps 
 
 The loop model (`cirmo/model.py`) runs the core edge by edge and reference cycle by reference cycle, and the model bench fits it at each corner to lean block runs of its own: the ring on eight probes, the pump's packets in both gears, the detector's offset after its trim search, and noise estimates of the ring (24 charge kicks and `.noise` at 12 bias points), the detector, the reference path and the fine input. Its injection is ideal, because the injection's figures need the whole core, which only the loop bench runs. The model's jitter is dominated by the ring's own noise, about 2.2 ps accumulated over the 16 periods between injections against the plan's 0.8 ps, and the fine input's, 0.5 to 0.9 ps against 0.3 ps; the datasheet, section 4.7, gives the equations, the fitted figures, the noise by source and the 13 named cases of `tests/cases/model_cases.toml`, every one of which passed at every corner. The phase noise by source at tt is `doc/plots/phase_noise_tt.png`, drawn by `cirmo/plots.py`, which the model bench calls. One run of 100,000 reference cycles (1.63 million ring edges) took 2.2 s of CPU on this machine once numba had compiled the kernel, and 4.4 s with its spectrum, while a CI run of the project was using the machine.
 
-Two faults are planted. `faults/miss_strobe_at_opening.patch` clocks the select generator's miss flop with the opening strobe, and the row `miss_flag_aligned` must fail on the patched copy. `faults/acquisition_gate_without_boost.patch` draws the pump's up acquisition gate without boost, so the tracking gear's up packets carry the acquisition leg and the model bench's `lock_time` must fail; on a patched copy at tt it printed at least 6.32 us.
+The control logic `cirmo_ctrl` (`rtl/`) runs the start-up sequence of the loop model in three clock domains (reference, prescaled output and bus), with a synchroniser on every crossing, and its registers answer on the APB with or without a reference. The datasheet, section 5, gives its sequence, ports and register map. The logic bench drives it in Icarus through cocotb with the analog core played by the loop model on the parameter files that the model bench's fit wrote at tt, ss and ff (`tests/cases/model_CORNER.toml`, from `make model-parameters`), over 23 named cases in `tests/cases/logic_cases.toml`: cold starts at three frequencies on each parameter set, a search that cannot land, the worst residual of the search at the range ends, a false lock, reference losses in lock, in the search and from power-on, a reset in the search, every register in every state, and relock after a phase jump. The logic figures above come from the local `make logic` and `make logic_reset` runs of commit 311dbfb.
+
+Three faults are planted. `faults/miss_strobe_at_opening.patch` clocks the select generator's miss flop with the opening strobe, and the row `miss_flag_aligned` must fail on the patched copy. `faults/acquisition_gate_without_boost.patch` draws the pump's up acquisition gate without boost, so the tracking gear's up packets carry the acquisition leg and the model bench's `lock_time` must fail; on a patched copy at tt it printed at least 6.32 us. `faults/search_keeps_farther_code.patch` turns the band comparison's test round in the logic, so it keeps the farther code, and the row `logic_bench` must fail; on a patched copy it failed 11 cases.
 
 ## 2 Simulation time
 
@@ -59,15 +66,17 @@ The whole CI run of commit 0800bf0 (`.ci/run` on a clean clone with an empty HOM
 
 ## 3 Set-up
 
-The project needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT/asap7`, GNU make, Python 3.11 with `venv`, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list `signoff/pending`.
+The project needs ngspice 45 with OSDI and XSPICE, the ASAP7 kit under `$PDK_ROOT/asap7`, Icarus Verilog 13, Verilator, Yosys with `read_slang`, GNU make, Python 3.11 with `venv`, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list `signoff/pending`.
 
-Every command below builds the Python environment (`.venv`, with numpy, scipy, numba, matplotlib and pytest from PyPI) when it is missing. The commands are listed in the table below.
+Every command below builds the Python environment (`.venv`, with numpy, scipy, numba, matplotlib, pytest and cocotb from PyPI) when it is missing. The commands are listed in the table below.
 
 | Command | What it does |
 |---|---|
 | `make loop` | Main job: the loop bench at typical, which calibrates the detector in the core, makes the open-loop injection sweep, runs the closed transistor loop and the model from the same start, and copies its lock transient and agreement plots to `doc/plots/` whenever the bench drew them |
 | `make model` | The model bench at one corner (lean block runs, fit, jitter, bandwidth and the named cases), which copies its phase-noise plot to `doc/plots/phase_noise_CORNER.png` |
 | `make model-parameters` | The model bench at tt, ss and ff, each fitted parameter file copied to `tests/cases/model_CORNER.toml` |
+| `make logic` | The logic bench: lint and synthesis of `rtl/`, then cocotb cases of `cirmo_ctrl` in Icarus around the loop model |
+| `make logic_reset` | The reset test of `cirmo_ctrl` in Icarus |
 | `make test` | Passes the tests of the measurement code |
 | `make sweep` | The full injection grid at 175 and 275 MHz outside CI, written to `build/sweep/CORNER` |
 | `make ring` | One block bench at one corner, likewise `divider`, `sel_gen`, `pd` and `cp` |
@@ -82,8 +91,9 @@ Every command below builds the Python environment (`.venv`, with numpy, scipy, n
 | `cells/` | The eleven leaf blocks, one subcircuit a file |
 | `core/` | The assemblies `ring.sp` and `cirmo_core.sp` |
 | `benches/` | Block benches, the model bench, the loop bench and the full injection sweep; `standins/` holds the behavioural stand-ins of the first closed loop |
-| `cirmo/` | Runner, deck builders, measurements, noise estimates, the loop model with its cases and plots, in Python |
-| `tests/` | pytest cases of the measurements and the model; `cases/` holds the inputs written here, among them the model's named cases |
+| `rtl/` | The control logic `cirmo_ctrl` in SystemVerilog, one module a file |
+| `cirmo/` | Runner, deck builders, measurements, noise estimates, the loop model with its cases and plots, the model core of the logic bench and the RTL checks, in Python |
+| `tests/` | pytest cases of the measurements and the model; `logic/` holds the cocotb bench and the Icarus testbenches of the logic; `cases/` holds the inputs written here, among them the model's and the logic's named cases and the model's parameter files |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `doc/` | Design review record, datasheet, design-failure notes and plots |
 | `faults/` | Planted faults, each a patch that signoff applies to a copy |
