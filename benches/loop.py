@@ -5,8 +5,8 @@ import sys
 
 import numpy as np
 
-from cirmo import (agreement, injection, loopdeck, measure, model, netlist, plots, pumpdeck,
-                   spice, sweep)
+from cirmo import (agreement, cosim, injection, loopdeck, measure, model, netlist, plots,
+                   pumpdeck, spice, sweep)
 from cirmo.loopdeck import REF_PERIOD, Setting
 
 TARGET_HZ        = 16 / REF_PERIOD
@@ -16,14 +16,15 @@ TRIM_CODES       = (0, 31)
 START_ERROR      = 12e-12
 START_RANGE      = (10e-12, 20e-12)
 START_ATTEMPTS   = 2
-ACQUISITION_REFS = 16
 TRACKING_REFS    = 16
+LOOP_REF_LIMIT   = 64
 MAX_STEP         = sweep.MAX_STEP
 
 LOOP_SAVED = ["v(ref_in)", "v(i)", "v(ib)", "v(q)", "v(qb)", "v(miss)", "v(early)", "v(late)",
               "v(vfine)", "v(xcore.refp)", "v(xcore.refn)", "v(xcore.sel)", "v(xcore.p1)",
               "v(xcore.n1)", "v(xcore.p2)", "v(xcore.n2)", "i(Vdd)"]
 CLOSED_SAVED = LOOP_SAVED + sweep.WINDOW_STATE
+LOGIC_SAVED  = LOOP_SAVED + cosim.SAVED + ["v(ref_clk)"]
 FIGURE_NAMES = {"locked_refs": ("locked_refs{}", 1), "static_error": ("static_error{}_ps", 1e12),
                 "spur_dbc": ("spur{}_dbc", 1)}
 
@@ -81,29 +82,41 @@ def sweep_figures(runs, sweeps):
 # Closed loop
 # ----------------------------------------------------------------------------
 
-def loop_setting(tune, trim, settled, vstart, plan, inj_en=1, stop=None, saved=LOOP_SAVED):
+def loop_setting(tune, trim, settled, vstart, pulses, stop, inj_en=1, saved=LOOP_SAVED):
     return Setting(coarse=tune.code, trim=trim, inj_en=inj_en, cp_en=1, boost=1,
-                   boost_drop=plan.boost_drop, vfine_start=vstart, settled=settled,
-                   max_step=MAX_STEP, ref_pulses=plan.pulses, align_release=sweep.ALIGN_RELEASE,
-                   stop=sweep.grid(plan.stop if stop is None else stop),
+                   vfine_start=vstart, settled=settled, max_step=MAX_STEP, ref_pulses=pulses,
+                   align_release=sweep.ALIGN_RELEASE, stop=sweep.grid(stop),
                    extra=[".options klu", ".save " + " ".join(saved)])
 
 
-def start(runs, corner, tune, trim, core_period):
+def with_logic(setting, vvp, vdd, end):
+    """The lock detector logic in place of the cp_en and boost sources."""
+    setting.logic = cosim.lock_lines(vvp, vdd)
+    setting.extra += cosim.control_lines(vdd, end)
+    return setting
+
+
+def start(runs, corner, tune, trim, core_period, vvp):
     """Fine voltage and first reference edge of the closed run.
 
     The fine voltage comes from the ring's period in the core at the band's
     fine voltage, and the run with the window held closed, which is the loop
     deck with inj_en low, gives the error a cycle and the replaced edge. The
-    first reference reaches the mux that error after the replaced edge."""
+    first reference reaches the mux that error after the replaced edge.
+
+    That run carries the lock detector logic too. The logic enables the pump
+    50 ps after the align release and raises boost only after its reset, and
+    a window-closed run with sources in their place had the ring's crossings
+    ahead of the first window 0.95 ps away from the closed run's at tt."""
     folder = sweep.frequency_corner(corner, "loop")
     vstart = loopdeck.start_voltage(tune.vfine, tune.gain, core_period, START_ERROR)
     draft = loopdeck.loop_plan(sweep.ALIGN_EDGE, sweep.ALIGN_EDGE + REF_PERIOD, 1, 1)
     for attempt in range(START_ATTEMPTS):
         settled = loopdeck.settle_bias(folder, vstart, spice.run)
-        setting = loop_setting(tune, trim, settled, vstart, draft._replace(pulses=draft.pulses[:1]),
-                               inj_en=0, stop=sweep.closed_stop(REF_PERIOD / 16),
-                               saved=CLOSED_SAVED)
+        setting = with_logic(loop_setting(tune, trim, settled, vstart, draft.pulses[:1],
+                                          sweep.closed_stop(REF_PERIOD / 16), inj_en=0,
+                                          saved=CLOSED_SAVED),
+                             vvp, corner.vdd, end=False)
         run = runs.simulate(sweep.job(folder, f"closed_{attempt}", setting, CLOSED_SAVED))
         place = sweep.placement(run.data, corner.vdd)
         error = REF_PERIOD - 16 * place.period
@@ -121,24 +134,91 @@ def report_figure(figure, phase, value):
     spice.report({name.format("" if phase is None else f"_{phase}"): value * scale})
 
 
-def closed_loop(runs, corner, tune, trim, core_period):
-    vstart, settled, place, error = start(runs, corner, tune, trim, core_period)
-    plan = loopdeck.loop_plan(sweep.ALIGN_EDGE, sweep.lead_rise(place, error),
-                              ACQUISITION_REFS, TRACKING_REFS)
-    print(f"loop: the gear changes at the fixed reference edge {plan.first_tracking}, "
-          "because the logic does not run in the deck", file=sys.stderr, flush=True)
+def logic_run(runs, corner, tune, trim, settled, vstart, plan, vvp):
+    """The closed run with the lock detector logic, which ends it by its own marker.
+
+    The run stops at the logic's end marker, short of the plan's stop, so it is
+    checked here to have ended either there or at the cap."""
     folder = sweep.frequency_corner(corner, "loop")
+    setting = with_logic(loop_setting(tune, trim, settled, vstart, plan.pulses, plan.stop,
+                                      saved=LOGIC_SAVED), vvp, corner.vdd, end=True)
+    body, stop = loopdeck.bench_body(folder, setting)
     before = sweep.child_cpu()
-    run = runs.simulate(sweep.job(folder, "loop", loop_setting(tune, trim, settled, vstart, plan),
-                                   LOOP_SAVED))
+    run = spice.run(folder, "loop", body, save=LOGIC_SAVED)
+    t = run.data["time"]
+    runs.points += len(t)
+    runs.spent.append({"run": f"{folder.folder.name}/loop", "stop_ns": t[-1] * 1e9,
+                       "points": len(t), "cpu_s": sweep.child_cpu() - before})
+    finished = run.data["v(lock_finish)"][-1] > corner.vdd / 2
+    if not finished and t[-1] < stop * (1 - 1e-6):
+        raise spice.SimulationError(f"loop: transient stopped at {t[-1]:.6g} s, before the "
+                                    f"logic's end marker and the cap at {stop:.6g} s")
+    return run, finished, sweep.child_cpu() - before
+
+
+def gear_change(data, found, falls, vdd):
+    """Reference edge after which the logic's boost falls, read from the deck."""
+    t = data["time"]
+    drops = sweep.after(measure.crossings(t, data["v(boost)"], vdd / 2, "falling"),
+                        sweep.ALIGN_EDGE)
+    rises = sweep.after(measure.crossings(t, data["v(boost)"], vdd / 2, "rising"),
+                        sweep.ALIGN_EDGE)
+    if drops.size != 1 or rises.size:
+        raise ValueError(f"boost fell {drops.size} and rose {rises.size} times in the run")
+    edge = int(np.searchsorted(found.ref, drops[0])) - 1
+    if edge < 1:
+        raise ValueError(f"boost fell at {drops[0]:.6g} s, before the first injection")
+    # the gear must change between the rising edge and the packet after its fall
+    if not drops[0] < falls[edge]:
+        raise ValueError(f"boost fell at {drops[0]:.6g} s, after the falling edge of "
+                         f"reference {edge}")
+    return edge
+
+
+def input_margin(data, vdd):
+    """Least time between a rising ref_clk and a change of early or miss.
+
+    The logic registers both on that edge with no hold time of its own, so a
+    change close to it would be a race between the bridges."""
+    t = data["time"]
+    clocks = measure.crossings(t, data["v(ref_clk)"], vdd / 2, "rising")
+    changes = np.concatenate([measure.crossings(t, data[name], vdd / 2, "both")
+                              for name in ("v(early)", "v(miss)")])
+    changes = changes[changes > sweep.ALIGN_RELEASE]
+    if clocks.size == 0 or changes.size == 0:
+        raise ValueError("the run holds no ref_clk edge or no decision to time against it")
+    return float(np.min(np.abs(changes[:, None] - clocks[None, :])))
+
+
+def closed_loop(runs, corner, tune, trim, core_period):
+    vvp = cosim.compile_lock(corner.folder / "loop" / "logic", TRACKING_REFS)
+    vstart, settled, place, error = start(runs, corner, tune, trim, core_period, vvp)
+    plan = loopdeck.logic_plan(sweep.ALIGN_EDGE, sweep.lead_rise(place, error), LOOP_REF_LIMIT)
+    print("loop: the lock detector logic runs in the deck through d_cosim, and the gear "
+          "change is read from the deck's boost", file=sys.stderr, flush=True)
+    run, finished, spent = logic_run(runs, corner, tune, trim, settled, vstart, plan, vvp)
     data, vdd = run.data, corner.vdd
     t = data["time"]
-    spice.report({"gear_change_ref": plan.first_tracking, "gear_retries": int(run.retried),
-                  "loop_time_points": len(t), "loop_cpu_s": sweep.child_cpu() - before})
+    spice.report({"gear_retries": int(run.retried), "loop_time_points": len(t),
+                  "loop_cpu_s": spent})
+    if data["v(lock_lost)"][-1] > vdd / 2:
+        raise measure.Unmeasurable(f"the lock detector lost lock, the run ended at "
+                                   f"{t[-1]:.6g} s")
+    if not finished:
+        raise measure.Unmeasurable(f"the lock detector did not change gear and track "
+                                   f"{TRACKING_REFS} cycles within {LOOP_REF_LIMIT} reference "
+                                   "edges")
 
     found = sweep.edges(data, vdd)
-    if found.ref.size != len(plan.pulses):
-        raise ValueError(f"{found.ref.size} reference edges for a plan of {len(plan.pulses)}")
+    falls = measure.crossings(t, data["v(ref_in)"], vdd / 2, "falling")
+    if falls.size != found.ref.size:
+        raise ValueError(f"{falls.size} falling reference edges for {found.ref.size} rising")
+    first_tracking = gear_change(data, found, falls, vdd)
+    spice.report({"gear_change_ref": first_tracking, "loop_refs": found.ref.size - 1,
+                  "logic_input_margin_ps": input_margin(data, vdd) * 1e12})
+    if found.ref.size != first_tracking + TRACKING_REFS + 1:
+        raise ValueError(f"{found.ref.size} reference edges for a gear change at edge "
+                         f"{first_tracking} and {TRACKING_REFS} tracking cycles")
     reached = sweep.after(found.ref_mux, sweep.ALIGN_EDGE)
     if reached.size < 2:
         raise ValueError("the first injection never reaches the mux")
@@ -150,13 +230,10 @@ def closed_loop(runs, corner, tune, trim, core_period):
             runs.explain("start", f"a {name.split('_')[0]} crossing moved against the closed "
                           "run before the first window")
 
-    falls = measure.crossings(t, data["v(ref_in)"], vdd / 2, "falling")
-    if falls.size != found.ref.size:
-        raise ValueError(f"{falls.size} falling reference edges for {found.ref.size} rising")
     misses = measure.levels_after(t, data["v(miss)"], falls, loopdeck.MISS_READ, vdd)
     q_edges = measure.crossings(t, data["v(q)"] - data["v(qb)"], 0.0, "rising")
     worse, failures = measure.report_phases({"i": found.i, "q": q_edges}, found.ref, misses,
-                                            plan.first_tracking, REF_PERIOD, report_figure)
+                                            first_tracking, REF_PERIOD, report_figure)
     for failure in failures:
         runs.explain("phase figure", failure)
 
@@ -176,7 +253,7 @@ def closed_loop(runs, corner, tune, trim, core_period):
         spice.report({"first_error_ps": first[0] * 1e12})
     plots.lock_transient(errors, corner.folder / "lock_transient.png",
                          f"loop bench at {corner.name}")
-    return vstart, place, error, errors
+    return vstart, place, error, errors, first_tracking
 
 
 # ----------------------------------------------------------------------------
@@ -191,7 +268,7 @@ def compare(runs, corner, tune, start, core):
     voltage, and the injection from the 250 MHz sweep. Both runs are noiseless.
     The first injection is the lead, as in the sweep, so both are compared
     from reference 2."""
-    vstart, place, error, errors = start
+    vstart, place, error, errors, first_tracking = start
     if core.sweep is None:
         runs.explain("agreement_pct", "the 250 MHz sweep gave no injections to fit the model to")
         return
@@ -216,7 +293,7 @@ def compare(runs, corner, tune, start, core):
         reference_jitter=0.0, ring_white=0.0, ring_flicker=0.0, fine_white=0.0,
         fine_flicker=0.0))
     cycles, modelled = agreement.model_run(parameters, tune.code, vstart, REF_PERIOD, error,
-                                           ACQUISITION_REFS, TRACKING_REFS)
+                                           first_tracking - 1, TRACKING_REFS)
     keep = np.isin(errors.refs, cycles)
     measured = (errors.refs[keep], errors.errors[keep])
     if not np.array_equal(measured[0], cycles):

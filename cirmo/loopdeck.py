@@ -97,6 +97,7 @@ class Setting:
     ref_delay: float = 1e-9
     ref_pulses: tuple = ()
     align_release: float = None
+    logic: list = field(default_factory=list)
     extra: list = field(default_factory=list)
 
 
@@ -148,6 +149,22 @@ def reference_source(setting, vdd):
     return "Vref ref_src 0 pwl(" + " ".join(points) + ")"
 
 
+def pump_controls(setting, release, vdd):
+    """cp_en and boost from sources, for a run without the lock detector logic."""
+    if setting.cp_en:
+        lines = [step("cp_en", vdd, release, rising=True)]
+    else:
+        lines = [level("cp_en", 0, vdd)]
+    if setting.boost_drop is not None:
+        lines.append(step("boost", vdd, setting.boost_drop, rising=False))
+    elif setting.boost_refs is None:
+        lines.append(level("boost", setting.boost, vdd))
+    else:
+        drop = 1e-9 + setting.boost_refs * REF_PERIOD + REF_PERIOD / 2
+        lines.append(step("boost", vdd, drop, rising=False))
+    return lines
+
+
 def bench_body(corner, setting):
     """Stimulus, controls, loads and transient of one core run.
 
@@ -176,17 +193,10 @@ def bench_body(corner, setting):
     if release is None:
         release = 1e-9 + setting.align_refs * REF_PERIOD + REF_PERIOD / 2
     lines.append(step("align", vdd, release, rising=False))
-    if setting.cp_en:
-        lines.append(step("cp_en", vdd, release, rising=True))
+    if setting.logic:
+        lines += ["", "* lock detector logic, which drives cp_en and boost", *setting.logic]
     else:
-        lines.append(level("cp_en", 0, vdd))
-    if setting.boost_drop is not None:
-        lines.append(step("boost", vdd, setting.boost_drop, rising=False))
-    elif setting.boost_refs is None:
-        lines.append(level("boost", setting.boost, vdd))
-    else:
-        drop = 1e-9 + setting.boost_refs * REF_PERIOD + REF_PERIOD / 2
-        lines.append(step("boost", vdd, drop, rising=False))
+        lines += pump_controls(setting, release, vdd)
     lines += ["", "* core and output loads", f"Xcore {PORTS} cirmo_core"]
     for name in ("i", "ib", "q", "qb"):
         lines.append(f"Cload_{name} {name} 0 {OUTPUT_LOAD}")
@@ -284,6 +294,29 @@ def loop_plan(align, first_rise, acquisition, tracking, ref_period=REF_PERIOD):
     stop = pulses[-1][1] + RAMP_REF + 2 * MISS_READ
     drop = pulses[first_tracking][0] + ref_period / 4
     return LoopPlan(tuple(pulses), drop, first_tracking, stop)
+
+
+class LogicPlan(NamedTuple):
+    pulses: tuple
+    limit: int
+    stop: float
+
+
+def logic_plan(align, first_rise, limit, ref_period=REF_PERIOD):
+    """Reference pulses and end of a closed run whose gear the lock detector sets.
+
+    Reference edge 0 aligns the divider and edges 1 to limit follow it. The
+    logic ends the run once its tracking cycles are done, so limit is only the
+    cap, and the run stops at it once the miss flag of edge limit is read."""
+    if not isinstance(limit, int) or limit < 2:
+        raise ValueError(f"{limit!r} reference edges is not a count of at least 2")
+    if not first_rise > align + ref_period / 2 + RAMP_REF:
+        raise ValueError(f"the first injection at {first_rise:.6g} s overlaps the alignment pulse")
+    high = ref_period / 2
+    pulses = [(align, align + high)]
+    pulses += [(first_rise + k * ref_period, first_rise + k * ref_period + high)
+               for k in range(limit)]
+    return LogicPlan(tuple(pulses), limit, pulses[-1][1] + RAMP_REF + 2 * MISS_READ)
 
 
 def start_voltage(vfine, gain, period, target_error, ref_period=REF_PERIOD):
