@@ -20,8 +20,9 @@ every local net, and names the bench and corner that made it. Nothing is drawn.
 2 Core ports
 ============
 
-The analog core ``cirmo_core`` has the ports below. The logic that drives the control
-inputs is not built yet, so the benches hold them.
+The analog core ``cirmo_core`` has the ports below. The control logic (section 5) drives
+its control inputs. The block benches hold them, and in the loop bench's closed run the
+logic's lock detector drives ``cp_en`` and ``boost``.
 
 .. list-table::
    :header-rows: 1
@@ -141,11 +142,13 @@ commit 2b5b633.
 The loop bench finds the band and fine voltage on the ring's own deck, calibrates the
 detector's trim in the whole core with cal_en high, makes the open-loop sweep of section
 4.5, sets the fine input 10 to 20 ps of edge error a cycle from lock, places the reference
-from the window-closed ring's phase, and runs 34 reference edges at a largest step of
-1.5 ps. The gear changes from acquisition to tracking at the fixed reference edge 17,
-because the logic does not run in the deck; the locked figures come from the 16 tracking
-cycles. Power is taken over the locked cycles alone, and a corner without them has no
-power figure.
+from the window-closed ring's phase, and runs at a largest step of 1.5 ps. The logic's
+lock detector (``rtl/cirmo_lock.sv``) runs inside the deck through XSPICE ``d_cosim`` with
+Icarus (section 5.5), so the gear changes from acquisition to tracking when the logic has
+seen 32 cycles without a miss and with 8 to 24 early decisions, and the run ends 16
+reference cycles later, or at 64 reference edges. The locked figures come from the
+tracking cycles. Power is taken over the locked cycles alone, and a corner without them
+has no power figure.
 
 .. list-table::
    :header-rows: 1
@@ -1093,6 +1096,23 @@ The bench printed ``failures`` 0, ``lock_time_us`` 3.3152 (worst cold start),
 The planted logic fault ``faults/search_keeps_farther_code.patch`` turns the band
 comparison's test round, so it keeps the farther code. On a patched copy the logic bench
 failed 11 cases, the cold starts on their band code.
+
+5.5 In the transistor loop
+--------------------------
+
+The part of the logic that acts while the loop runs, the lock detector with its gear
+change and loss-of-lock detection (``cirmo_lock``), runs inside the loop bench's ngspice
+deck through XSPICE ``d_cosim`` with Icarus (``simulation="ivlng"``), under a small top of
+its own (``core/lock_cosim.sv``). That top stands in for the sequencer as manual mode
+would run it, with the band and trim that the bench found: it starts the detector at the
+first alignment release, holds ``cp_en`` while no loss has been seen, and marks the end of
+the run 16 tracking cycles after the gear change. ``ref_clk``, ``align``, ``early`` and
+``miss`` reach it through an ``adc_bridge`` at half the supply, and ``boost``, ``cp_en``
+and ``locked`` come back through a ``dac_bridge``. The bridges and the logic take the
+delay of the kit's smallest inverter at tt driving a copy of itself and 2 fF (14 ps), and
+the output ramps are its 10 to 90% times (26 ps rising, 20 ps falling) over 0.8. ngspice
+lowers ``trtol`` from 7 to 1 once an XSPICE device is in the circuit, so the deck sets
+``xtrtol`` back to 7 to keep the time steps of the runs without the logic.
 
 6 Simulation time
 =================

@@ -347,8 +347,8 @@ tt figures at 250 and 275 MHz come from runs that the bench now rejects.
      - blocks landing
      - Taken. The injection bench left the configuration, and the loop bench makes the
        calibration and the sweep once. The closed run starts 10 to 20 ps from lock and
-       runs 34 reference edges, the gear changing at the fixed edge 17 because the logic
-       does not run in the deck. The largest step is 1.5 ps, chosen on a recorded
+       runs until 16 cycles have followed the gear change, which the lock detector's logic
+       makes inside the deck through d_cosim, at most 64 reference edges. The largest step is 1.5 ps, chosen on a recorded
        comparison with 1 ps (design-failure note on the loop's largest step). The ring
        bench holds each code for three periods at a floor frequency, and the divider
        counts three periods after one settling cycle. The CI runs of commits 7e2a2e7 and
