@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------------
 # checks.py : input checks shared by the measurements
 # ----------------------------------------------------------------------------
+import tomllib
+
 import numpy as np
 
 
@@ -22,3 +24,34 @@ def increasing(values, name, least=1):
     if np.any(np.diff(array) <= 0):
         raise ValueError(f"{name} is not strictly increasing")
     return array
+
+
+def named_cases(path, record, kinds):
+    """The [[case]] entries of a TOML file as records of a NamedTuple type.
+
+    An unreadable file, no entry, an unknown field or kind, a missing field
+    and a repeated name each fail."""
+    with open(path, "rb") as handle:
+        try:
+            data = tomllib.load(handle)
+        except tomllib.TOMLDecodeError as error:
+            raise ValueError(f"{path}: {error}") from None
+    entries = data.get("case")
+    if not entries:
+        raise ValueError(f"{path} holds no [[case]]")
+    cases = []
+    for entry in entries:
+        unknown = set(entry) - set(record._fields)
+        if unknown:
+            raise ValueError(f"case {entry.get('name')}: unknown fields {sorted(unknown)}")
+        try:
+            case = record(**entry)
+        except TypeError as error:
+            raise ValueError(f"case {entry.get('name')}: {error}") from None
+        if case.kind not in kinds:
+            raise ValueError(f"case {case.name}: unknown kind {case.kind}")
+        cases.append(case)
+    names = [case.name for case in cases]
+    if len(set(names)) != len(names):
+        raise ValueError("case names repeat")
+    return cases

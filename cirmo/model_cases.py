@@ -2,12 +2,11 @@
 # model_cases.py : named cases and rows of the loop model
 # ----------------------------------------------------------------------------
 import math
-import tomllib
 from typing import NamedTuple
 
 import numpy as np
 
-from cirmo import model
+from cirmo import checks, model
 from cirmo.spice import ROOT
 
 CASES          = ROOT / "tests" / "cases" / "model_cases.toml"
@@ -44,27 +43,7 @@ class Result(NamedTuple):
 
 def read_cases(path=CASES):
     """Cases from their file; an unknown kind or field fails."""
-    with open(path, "rb") as handle:
-        try:
-            data = tomllib.load(handle)
-        except tomllib.TOMLDecodeError as error:
-            raise ValueError(f"{path}: {error}") from None
-    entries = data.get("case")
-    if not entries:
-        raise ValueError(f"{path} holds no [[case]]")
-    cases = []
-    for entry in entries:
-        unknown = set(entry) - set(Case._fields)
-        if unknown:
-            raise ValueError(f"case {entry.get('name')}: unknown fields {sorted(unknown)}")
-        case = Case(**entry)
-        if case.kind not in KINDS:
-            raise ValueError(f"case {case.name}: unknown kind {case.kind}")
-        cases.append(case)
-    names = [case.name for case in cases]
-    if len(set(names)) != len(names):
-        raise ValueError("case names repeat")
-    return cases
+    return checks.named_cases(path, Case, KINDS)
 
 
 # ----------------------------------------------------------------------------

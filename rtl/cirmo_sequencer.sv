@@ -127,6 +127,7 @@ module cirmo_sequencer (
     logic        fail_q,      fail_d;
 
     logic        mark_d;
+    logic        search_begin;
     logic        trim_clear_d;
     logic        trim_start_d;
     logic        trim_load_d;
@@ -308,6 +309,7 @@ module cirmo_sequencer (
         trim_clear_d    = 1'b0;
         trim_start_d    = 1'b0;
         trim_load_d     = 1'b0;
+        search_begin    = 1'b0;
 
         case (state_q)
             // reset values for 8 cycles
@@ -321,17 +323,7 @@ module cirmo_sequencer (
                         vf_preset_d = 1'b0;
                         trim_load_d = 1'b1;
                     end else begin
-                        state_d  = S_SEARCH;
-                        phase_d  = P_SETTLE;
-                        window_d = SHORT_LAST;
-                        step_d   = '0;
-                        code_d   = '0;
-                        coarse_d = MIDDLE;
-                        pulses_d = '0;
-                        num_d    = 10'd1;
-                        base_d   = FIRST_BASE;
-                        shift_d  = '0;
-                        passes_d = '0;
+                        search_begin = 1'b1;
                     end
                 end
             end
@@ -488,17 +480,7 @@ module cirmo_sequencer (
                         state_d     = S_ALIGN;
                         vf_preset_d = 1'b0;
                     end else begin
-                        state_d  = S_SEARCH;
-                        phase_d  = P_SETTLE;
-                        window_d = SHORT_LAST;
-                        step_d   = '0;
-                        code_d   = '0;
-                        coarse_d = MIDDLE;
-                        pulses_d = '0;
-                        num_d    = 10'd1;
-                        base_d   = FIRST_BASE;
-                        shift_d  = '0;
-                        passes_d = '0;
+                        search_begin = 1'b1;
                     end
                 end
             end
@@ -511,6 +493,21 @@ module cirmo_sequencer (
                 timer_d = '0;
             end
         endcase
+
+        // search from its first step
+        if (search_begin) begin
+            state_d  = S_SEARCH;
+            phase_d  = P_SETTLE;
+            window_d = SHORT_LAST;
+            step_d   = '0;
+            code_d   = '0;
+            coarse_d = MIDDLE;
+            pulses_d = '0;
+            num_d    = 10'd1;
+            base_d   = FIRST_BASE;
+            shift_d  = '0;
+            passes_d = '0;
+        end
 
         // loss of lock
         if (lose) begin

@@ -3,13 +3,12 @@
 # ----------------------------------------------------------------------------
 import json
 import math
-import tomllib
 from pathlib import Path
 from typing import NamedTuple
 
 import numpy as np
 
-from cirmo import model
+from cirmo import checks, model
 from cirmo.spice import ROOT
 
 CASES          = ROOT / "tests" / "cases" / "logic_cases.toml"
@@ -53,33 +52,12 @@ class Case(NamedTuple):
 
 def read_cases(path=CASES):
     """Cases from their file; an unknown kind, outcome, field or set fails."""
-    with open(path, "rb") as handle:
-        try:
-            data = tomllib.load(handle)
-        except tomllib.TOMLDecodeError as error:
-            raise ValueError(f"{path}: {error}") from None
-    entries = data.get("case")
-    if not entries:
-        raise ValueError(f"{path} holds no [[case]]")
-    cases = []
-    for entry in entries:
-        unknown = set(entry) - set(Case._fields)
-        if unknown:
-            raise ValueError(f"case {entry.get('name')}: unknown fields {sorted(unknown)}")
-        try:
-            case = Case(**entry)
-        except TypeError as error:
-            raise ValueError(f"case {entry.get('name')}: {error}") from None
-        if case.kind not in KINDS:
-            raise ValueError(f"case {case.name}: unknown kind {case.kind}")
+    cases = checks.named_cases(path, Case, KINDS)
+    for case in cases:
         if case.expect not in KINDS[case.kind]:
             raise ValueError(f"case {case.name}: a {case.kind} case cannot expect {case.expect}")
         if case.parameters not in SETS:
             raise ValueError(f"case {case.name}: unknown parameter set {case.parameters}")
-        cases.append(case)
-    names = [case.name for case in cases]
-    if len(set(names)) != len(names):
-        raise ValueError("case names repeat")
     return cases
 
 
