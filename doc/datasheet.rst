@@ -1032,7 +1032,7 @@ toggle handshake that holds its data until it is acknowledged.
 5.4 Verification
 ----------------
 
-Yosys (``read_slang``, ``synth``, ``check -assert``) maps the logic to 2,998 generic cells,
+Yosys (``read_slang``, ``synth``, ``check -assert``) maps the logic to 3,006 generic cells,
 512 of them flops, with no problem reported, and Verilator's lint with ``-Wall`` gives no
 warning. Both run in the logic bench, which fails on any message. The reset test
 (``logic_reset``) runs 11 orders of reset and the three clocks in Icarus (each clock first,
