@@ -127,7 +127,7 @@ blocks above with their four output buffers.
 =================
 
 The figures below come from one whole CI run (``.ci/run``, which runs ``signoff run
-signoff/cirmo.toml``) on a clean clone of commit 0800bf0, on the transistor schematic at
+signoff/cirmo.toml``) on a clean clone of commit 92c4d83, on the transistor schematic at
 the three corners of the locked limits: tt (0.70 V, 25 C), ss (0.665 V, 125 C, R and C
 +20%) and ff (0.735 V, -40 C, R and C -20%), except where a section names another run.
 Section 4.7 holds the loop model's figures, which come from the model fitted to the
@@ -165,40 +165,50 @@ has no power figure.
      - 12.5, -15.8
      - 11.7, -14.3
      - 12.0, -15.1
+   * - Gear change by the logic, reference edges run
+     - edge 47, 63 edges
+     - none within 64 edges
+     - edge 32, 48 edges
    * - Locked cycles at the end, I and Q (at least 16)
-     - 0, 16
-     - 16, 16
-     - 0, 1
+     - 0, 0
+     - none, no tracking cycle
+     - 0, 0
    * - Static phase error, I and Q (ps, at most 3.5 at ss)
-     - 14.06, 5.90
-     - 1.84, 3.09
-     - 21.18, 10.87
+     - 25.83, 18.77
+     - none, no tracking cycle
+     - 20.53, 10.26
    * - Reference spur, I and Q (dBc, at most -35)
-     - -30.70, -34.42
-     - -29.45, -29.44
-     - -25.80, -28.57
+     - -24.37, -25.61
+     - none, no tracking cycle
+     - -26.18, -29.05
    * - Core power over the locked cycles (mW, at most 20 at tt)
      - none, no locked cycle
-     - 0.259
      - none, no locked cycle
-   * - Time points of the closed run, CPU of the whole bench (s)
-     - 90,559; 3,117
-     - 90,619; 2,982
-     - 90,332; 3,275
+     - none, no locked cycle
+   * - Time points and CPU of the closed run (s), CPU of the whole bench (s)
+     - 170,986; 2,495; 4,193
+     - 173,650; 2,428; 4,101
+     - 130,587; 2,109; 3,931
    * - Model against transistors, settling from reference 2 (%, at most 20)
      - none, no 250 MHz injections
      - none, no 250 MHz injections
-     - 0 (both settle at reference 17)
+     - 3.3 (transistors settle at reference 32, the model at 33)
 
-At ss the loop locked on both phases and met the static phase error, 3.09 ps against
-3.5 ps, with spurs of -29.4 dBc. At tt the error on I fell through the lock window in the
-acquisition gear and kept falling in tracking, to 14 ps ahead of the ring's own edge at
-the end, and at ff to 21 ps. The open-loop sweep puts the detector's null where the
-injected edge is 20 ps (tt) and 18 ps (ff) ahead of the ring's own (section 4.5), so a
-loop that holds at the null lies outside the 10 ps lock window on I. The ff start now
-puts the first injection 15 ps from lock (247 ps, one period, in the earlier run). The lock
-plots of the three corners are ``doc/plots/lock_tt.png``, ``lock_ss.png`` and
-``lock_ff.png``, drawn by ``cirmo/plots.py``, which the loop bench calls.
+No corner locks with the logic's lock detector in the deck. At tt every decision was
+early until edge 34 while the error on I fell at about 0.9 ps a cycle from -0.3 to
+-27 ps, and the detector changed gear at edge 47, with the error near -26 ps. At ff the
+gear changed at edge 32 and the error held near -20 ps on I. At ss every decision from
+edge 2 to 65 was early while the error fell from +7.6 to -21.1 ps, about 0.43 ps a cycle,
+so the detector never changed gear and the run ended at its cap with no tracking cycle.
+The open-loop sweep puts the detector's null where the injected edge is 20 ps (tt) and
+18 ps (ff) ahead of the ring's own (section 4.5), and at ss it gives no null, so the loop
+holds, where it holds, outside the 10 ps lock window. In the CI run of commit 0800bf0 the
+bench changed the gear at the fixed edge 17, and ss then held 16 locked cycles with 1.84
+and 3.09 ps of static error. That figure showed where the fixed gear change stopped the
+drift, not where the loop holds (design-failure note ``doc/failures/loop-fixed-gear-lock.md``).
+The lock plots ``doc/plots/lock_tt.png`` and ``lock_ff.png`` were drawn by ``cirmo/plots.py``
+in the loop bench; ``lock_ss.png`` was drawn by the same function from the ss run's
+waveforms, because the bench stops before its plot when no tracking cycle follows.
 
 After the closed run the loop bench runs the loop model (section 4.7) from the same band,
 fine voltage and first placement, with no noise. The model's ring is the core's own
@@ -206,21 +216,20 @@ period at the start voltage with the fine gain of the band search, its packets c
 a lean pump run at that voltage, and its injection is fitted to the bench's own 250 MHz
 sweep: the transfer slope from a straight line through the injections within 15 ps, the
 detector's turn from the sweep's decisions, and the injection's own offset so that the
-model's error at that turn equals the sweep's null. The first injection after alignment
-is the lead, as in the sweep, whose points are placed from the ring after it (the
-closed runs read -15 to -16 ps there and a cycle later the error that the period alone
-sets), so both runs are compared from reference 2. The agreement is the difference of
-the cycles at which each error stays within 10% of its distance from its end value (the
-mean of its last 4 cycles), against the transistors' cycles; a run whose last 8 errors
-spread wider than that band has not settled and gives no figure. At tt and ss the 250 MHz
-sweep gave no injections (section 4.5), so the model has no injection to take there.
-At ff the model and the transistors settle at the same reference, 17, so the figure is 0%;
-the model's error at reference 2 reads -3.82 ps against -1.37 ps, its slope through the
-acquisition is close to the transistors', and in tracking it holds at the sweep's null of
--18.4 ps while the transistors pass it to -22 ps and creep back to -20 ps
-(``doc/plots/agreement_ff.png``, drawn by ``cirmo/plots.py``, which the loop bench calls).
-The fit gave a transfer slope of -0.196 (the sweep's errors follow the offset with a gain
-of 1.196), an own offset of -15.5 ps and a detector offset of -7.2 ps.
+model's error at that turn equals the sweep's null. The model's gear changes at the
+reference edge at which the logic changed it in the deck. The first injection after
+alignment is the lead, as in the sweep, whose points are placed from the ring after it
+(the closed runs read -15 to -16 ps there and a cycle later the error that the period
+alone sets), so both runs are compared from reference 2. The agreement is the difference
+of the cycles at which each error stays within 10% of its distance from its end value
+(the mean of its last 4 cycles), against the transistors' cycles; a run whose last 8
+errors spread wider than that band has not settled and gives no figure. At tt and ss the
+250 MHz sweep gave no injections (section 4.5), so the model has no injection to take
+there. At ff the transistors settle at reference 32 and the model at 33, so the figure
+is 3.3%; the model's error at reference 2 reads -3.83 ps (``doc/plots/agreement_ff.png``,
+drawn by ``cirmo/plots.py``, which the loop bench calls). The fit gave a transfer slope of
+-0.196 (the sweep's errors follow the offset with a gain of 1.196), an own offset of
+-15.5 ps and a detector offset of -7.2 ps.
 
 4.2 Ring
 --------
@@ -699,8 +708,9 @@ settling cycles. The table gives its steps.
      - from lock
      - Tracking gear; loss of lock on a miss, 16 equal decisions or a count outside 128 ± 2
 
-The figures of this section come from the model bench in the CI run of commit 0800bf0;
-local ``signoff sim`` runs of the same code gave the same figures to every printed digit.
+The figures of this section come from the model bench in the CI run of commit 92c4d83,
+which printed the same figures to every digit as the CI run of commit 0800bf0 and the
+local ``signoff sim`` runs of the same code.
 The model bench's fitted figures are given below for each corner. Every noise figure is an
 estimate from simulated sensitivities and device noise, because ngspice has no periodic
 noise analysis and its devices are silent in transient. The ring's period jitter comes
@@ -1051,8 +1061,8 @@ the model's own sequence on the same parameters, seed and reference: the band co
 the lock time within the model's plus 40 reference cycles and, for each count more than
 the model's, its settling, its window and the longest burst (design-failure note
 ``doc/failures/logic-count-boundary.md``). The 23 cases are in
-``tests/cases/logic_cases.toml``, and the table below gives their results in the local
-``make logic`` run of commit 311dbfb.
+``tests/cases/logic_cases.toml``, and the table below gives their results in the CI run
+of commit 92c4d83, which equal those of the local ``make logic`` run of commit 311dbfb.
 
 .. list-table::
    :header-rows: 1
@@ -1091,11 +1101,13 @@ the model's, its settling, its window and the longest burst (design-failure note
 
 The bench printed ``failures`` 0, ``lock_time_us`` 3.3152 (worst cold start), 
 ``monitor_error_counts`` 0 and ``watchdog_refs`` 7.6793, and the reset test
-``unknown_outputs`` 0, in the same run. The whole logic bench took about 18 s of CPU.
+``unknown_outputs`` 0, in the same run. The logic bench took 17.9 s of CPU in Icarus and
+the checks, and the reset test 3.2 s.
 
 The planted logic fault ``faults/search_keeps_farther_code.patch`` turns the band
-comparison's test round, so it keeps the farther code. On a patched copy the logic bench
-failed 11 cases, the cold starts on their band code.
+comparison's test round, so it keeps the farther code. On a local patched copy the logic
+bench failed 11 cases, the cold starts on their band code, and the CI run's fault check
+passed for it.
 
 5.5 In the transistor loop
 --------------------------
@@ -1118,25 +1130,30 @@ lowers ``trtol`` from 7 to 1 once an XSPICE device is in the circuit, so the dec
 =================
 
 The core holds 775 transistor instances, and one time point of its transient cost about
-12 to 15 ms of CPU in the closed runs of the CI run of commit 0800bf0 (about 90,500 time
-points at a largest step of 1.5 ps). In that run the loop bench took 3,117, 2,982 and 3,275 s of
-ngspice CPU at tt, ss and ff, and the model bench 229, 208 and 209 s of ngspice CPU and about
-25 s of Python a corner. The whole run took 3,573 s of wall time and 14,958 s (4.15 hours) of CPU on 8
+13.6 to 15.1 ms of CPU in the closed runs of the CI run of commit 92c4d83 (130,587 to 173,650
+time points at a largest step of 1.5 ps, 35 to 44 s a reference edge). In that run the loop
+bench took 4,193, 4,101 and 3,931 s of CPU at tt, ss and ff, of which the closed run took
+2,495, 2,428 and 2,109 s, above the 30 minutes a corner at which the specification's two-run
+fallback applies. The model bench took 208, 201 and 216 s a corner and the logic bench
+about 18 s. The whole run took 4,829 s of wall time and 18,177 s (5.05 hours) of CPU on 8
 cores, above the plan's 3 hours; the README gives the split.
 
 7 Open items
 ============
 
 The pending list ``signoff/pending`` holds every row that is not met and every part of
-the specification that is not built, with its reason. Of the loop's rows, lock_tt, lock
-(tt and ff), ref_spur, injection_transfer, window_load_shift, null_error, power (no
-locked cycle at tt) and trim_injection_shift (every lead run rejected ahead of the
-window) are not met; the injection rows after three attempts, the window's shift, the null
-and the trim shift after two. model_agreement has no figure at tt and ss, where the 250
-MHz sweep gave no injections. static_phase_error, the block rows and the model's rows
-(random jitter, loop bandwidth, lock time, monitor and watchdog) are met. The model
-bench takes the injection as ideal, and its jitter estimate leaves out the noise of vbn
-and of the ring's loads. The CPU of a whole CI run is above the 3 hours of the plan
-(section 6). The logic, the mismatch bench, two of the four planted faults, the runs at
-the crossings of the specification's ranges and the run with doubled wire loads are not
-built yet.
+the specification that is not built, with its reason. Of the loop's rows, lock_tt, lock,
+static_phase_error (no tracking cycle at ss once the logic changes the gear), ref_spur,
+injection_transfer, window_load_shift, null_error, power (no locked cycle) and
+trim_injection_shift (every lead run rejected ahead of the window) are not met; the
+injection rows after three attempts, the window's shift, the null and the trim shift
+after two. model_agreement has no figure at tt and ss, where the 250 MHz sweep gave no
+injections. The block rows, the model's rows (random jitter, loop bandwidth, lock time,
+monitor and watchdog) and the logic's rows (bench, lock time, monitor, reference loss and
+reset) are met. The model bench takes the injection as ideal, and its jitter estimate
+leaves out the noise of vbn and of the ring's loads. The logic does not take the pump
+direction from the reference level on a miss (second design review, S2). The closed run
+with the logic passes 30 minutes a corner and the two-run fallback is not built, and the
+CPU of a whole CI run is above the 3 hours of the plan (section 6). The logic's flow, the
+mismatch bench, the layout fault, the runs at the crossings of the specification's
+ranges and the run with doubled wire loads are not built yet.

@@ -15,15 +15,15 @@ CIRMO is a multiplying DLL for the general clock generator of an ASAP7 system on
 
 ## 1 Results
 
-The figures below come from one whole CI run (`.ci/run`, which runs `signoff run signoff/cirmo.toml`) on a clean clone of commit 0800bf0, at the three corners of the locked limits (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.735 V -40 C). It ended `SIGNOFF OPEN`: every row that failed is on the pending list. The last column says where each figure comes from: the transistor schematic with estimated wire loads, the loop model fitted to the blocks at that corner, or an estimate from simulated sensitivities and device noise. The bench that printed a figure is named in the first column. The loop and block figures equal, to the last digit, those of the CI run of commit 0d074df, whose circuits are the same.
+The figures below come from one whole CI run (`.ci/run`, which runs `signoff run signoff/cirmo.toml`) on a clean clone of commit 92c4d83, at the three corners of the locked limits (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.735 V -40 C). It ended `SIGNOFF OPEN`: every row that failed is on the pending list. The last column says where each figure comes from: the transistor schematic with estimated wire loads, the loop model fitted to the blocks at that corner, or an estimate from simulated sensitivities and device noise. The bench that printed a figure is named in the first column. The block and model figures equal, to the last digit, those of the CI run of commit 0800bf0, whose circuits are the same. The loop figures changed because the logic's lock detector now changes the gear in the closed run.
 
 | Figure (bench) | Limit | tt | ss | ff | From | Status |
 |---|---|---|---|---|---|---|
-| Locked reference cycles at the end, worse of I and Q (loop) | >= 16 | 0 (I), 16 (Q) | 16 | 0 (I), 1 (Q) | transistors | unmet at tt and ff |
-| Static phase error, worse of I and Q (loop) | <= 3.5 ps at ss | 14.06 (I) | 3.09 (Q) | 21.18 (I), not locked | transistors | met at ss |
-| Reference spur, worse of I and Q (loop) | <= -35 dBc | -30.70 (I) | -29.44 (Q) | -25.80 (I) | transistors | unmet |
-| Power of the core over locked cycles (loop) | <= 20 mW at tt | none, no locked cycle | 0.259 mW | none, no locked cycle | transistors | unmet at tt (no figure) |
-| Model against transistors, settling from reference 2 (loop) | <= 20% | none, no 250 MHz injections | none, no 250 MHz injections | 0 (both settle at reference 17) | model and transistors | unmet at tt and ss (no figure) |
+| Locked reference cycles at the end, worse of I and Q (loop) | >= 16 | 0 | none, no gear change in 64 edges | 0 | transistors | unmet |
+| Static phase error, worse of I and Q (loop) | <= 3.5 ps at ss | 25.83 (I) | none, no tracking cycle | 20.53 (I) | transistors | unmet at ss (no figure) |
+| Reference spur, worse of I and Q (loop) | <= -35 dBc | -24.37 (I) | none, no tracking cycle | -26.18 (I) | transistors | unmet |
+| Power of the core over locked cycles (loop) | <= 20 mW at tt | none, no locked cycle | none, no locked cycle | none, no locked cycle | transistors | unmet at tt (no figure) |
+| Model against transistors, settling from reference 2 (loop) | <= 20% | none, no 250 MHz injections | none, no 250 MHz injections | 3.3 (reference 32 against 33) | model and transistors | unmet at tt and ss (no figure) |
 | Error at the detector's null, 250 MHz (loop) | <= 2 ps | none, run rejected (a stage crossing ahead of the window moved by 0.162 ps) | none, runt window | 18.43 | transistors | unmet |
 | Replaced feedback edge moved by the window, worst of 175, 250, 275 MHz (loop) | <= 0.5 ps | none (7.72 at 175 MHz; 250 and 275 MHz rejected) | none (250 MHz runt, 175 and 275 MHz rejected) | none (9.38 and 5.67 at 175 and 250 MHz; 275 MHz rejected) | transistors | unmet |
 | Injection transfer, largest slope within 15 ps (loop) | <= 0.3 ps/ps | none (0.527 at 175 MHz) | none | none | transistors | unmet |
@@ -34,7 +34,7 @@ The figures below come from one whole CI run (`.ci/run`, which runs `signoff run
 | Lock from cold start, worst case (model) | <= 5 us | 3.24 | 4.34 | 2.26 | model | met |
 | Monitor reading against 128 (model) | <= 1 count | 0 | 0 | 0 | model | met |
 | Reference periods to the loss flag (model) | <= 8 | 6.53 | 6.86 | 6.34 | model | met |
-| Failed cases of the logic bench (logic) | 0 | 0 (one run on the parameters of all three corners) | | | logic around the model | met |
+| Failed cases of the logic bench (logic) | 0 | 0 of 23 (one run on the parameters of all three corners) | | | logic around the model | met |
 | Lock from cold start, worst of 175, 250, 275 MHz (logic) | <= 5 us | 3.32 (on the ss parameters) | | | logic around the model | met |
 | Monitor reading against 128 (logic) | <= 1 count | 0 | | | logic around the model | met |
 | Reference periods to the loss flag (logic) | <= 8 | 7.68 | | | logic around the model | met |
@@ -50,19 +50,19 @@ The figures below come from one whole CI run (`.ci/run`, which runs `signoff run
 | Detector offset after calibration (pd) | <= 1.0 ps | 0.025 | -0.354 | 0.688 | transistors | met |
 | Detector trim code found (pd) | not 0 or 31 | 15 | 18 | 13 | transistors | met |
 
-The loop locks and holds at ss. At tt and ff the error on I runs past the 10 ps lock window and settles 14 and 21 ps ahead of the ring's own edge: the loop bench's open-loop sweep puts the detector's null where the injected edge is 18.4 ps ahead of the ring's own at ff, from the sharp reference edge at the mux and the window's shift of the feedback edge (design review, section 4, R18 and R19). The sweep rejects a run in which a crossing ahead of the window moves by more than 0.1 ps against the run with the window held closed, and the window's enable alone moves a stage-1 crossing there by 0.16 ps at tt and 0.08 ps at ff, so most injection runs give no figure (design-failure note `doc/failures/sweep-disturbance-ahead.md`; the datasheet, section 4.5, keeps the figures of an earlier run that took moves up to 0.5 ps). The loop's rows have had three recorded attempts. The lock transients are `doc/plots/lock_tt.png`, `lock_ss.png` and `lock_ff.png`, drawn by `cirmo/plots.py`, which the loop bench calls. The full injection grid at 175 and 275 MHz (`make sweep`) is in the datasheet, section 4.6, with its failures. Rows that are not met stand in `signoff/pending` with their best figures and attempt counts.
+No corner locks with the logic's lock detector in the closed run. At tt and ff the detector changes the gear at reference edges 47 and 32, and the error on I then holds 26 and 21 ps ahead of the ring's own edge, outside the 10 ps lock window: the loop bench's open-loop sweep puts the detector's null where the injected edge is 18.4 ps ahead of the ring's own at ff, from the sharp reference edge at the mux and the window's shift of the feedback edge (design review, section 4, R18 and R19). At ss every decision is early while the error drifts from +7.6 to -21 ps, so the gear never changes within the run's 64 edges. The lock and static error that ss showed in earlier runs came from the bench's gear change at a fixed edge (design-failure note `doc/failures/loop-fixed-gear-lock.md`). The sweep rejects a run in which a crossing ahead of the window moves by more than 0.1 ps against the run with the window held closed, and the window's enable alone moves a stage-1 crossing there by 0.16 ps at tt and 0.08 ps at ff, so most injection runs give no figure (design-failure note `doc/failures/sweep-disturbance-ahead.md`; the datasheet, section 4.5, keeps the figures of an earlier run that took moves up to 0.5 ps). The loop's rows have had three recorded attempts. The lock transients are `doc/plots/lock_tt.png`, `lock_ss.png` and `lock_ff.png`, drawn by `cirmo/plots.py`, which the loop bench calls at tt and ff; the ss plot was drawn by the same function from that run's waveforms, because the bench stops before its plot when no tracking cycle follows. The full injection grid at 175 and 275 MHz (`make sweep`) is in the datasheet, section 4.6, with its failures. Rows that are not met stand in `signoff/pending` with their best figures and attempt counts.
 
 The loop model (`cirmo/model.py`) runs the core edge by edge and reference cycle by reference cycle, and the model bench fits it at each corner to lean block runs of its own: the ring on eight probes, the pump's packets in both gears, the detector's offset after its trim search, and noise estimates of the ring (24 charge kicks and `.noise` at 12 bias points), the detector, the reference path and the fine input. Its injection is ideal, because the injection's figures need the whole core, which only the loop bench runs. The model's jitter is dominated by the ring's own noise, about 2.2 ps accumulated over the 16 periods between injections against the plan's 0.8 ps, and the fine input's, 0.5 to 0.9 ps against 0.3 ps; the datasheet, section 4.7, gives the equations, the fitted figures, the noise by source and the 13 named cases of `tests/cases/model_cases.toml`, every one of which passed at every corner. The phase noise by source at tt is `doc/plots/phase_noise_tt.png`, drawn by `cirmo/plots.py`, which the model bench calls. One run of 100,000 reference cycles (1.63 million ring edges) took 2.2 s of CPU on this machine once numba had compiled the kernel, and 4.4 s with its spectrum, while a CI run of the project was using the machine.
 
-The control logic `cirmo_ctrl` (`rtl/`) runs the start-up sequence of the loop model in three clock domains (reference, prescaled output and bus), with a synchroniser on every crossing, and its registers answer on the APB with or without a reference. The datasheet, section 5, gives its sequence, ports and register map. The logic bench drives it in Icarus through cocotb with the analog core played by the loop model on the parameter files that the model bench's fit wrote at tt, ss and ff (`tests/cases/model_CORNER.toml`, from `make model-parameters`), over 23 named cases in `tests/cases/logic_cases.toml`: cold starts at three frequencies on each parameter set, a search that cannot land, the worst residual of the search at the range ends, a false lock, reference losses in lock, in the search and from power-on, a reset in the search, every register in every state, and relock after a phase jump. The logic figures above come from the local `make logic` and `make logic_reset` runs of commit 311dbfb.
+The control logic `cirmo_ctrl` (`rtl/`) runs the start-up sequence of the loop model in three clock domains (reference, prescaled output and bus), with a synchroniser on every crossing, and its registers answer on the APB with or without a reference. The datasheet, section 5, gives its sequence, ports and register map. The logic bench drives it in Icarus through cocotb with the analog core played by the loop model on the parameter files that the model bench's fit wrote at tt, ss and ff (`tests/cases/model_CORNER.toml`, from `make model-parameters`), over 23 named cases in `tests/cases/logic_cases.toml`: cold starts at three frequencies on each parameter set, a search that cannot land, the worst residual of the search at the range ends, a false lock, reference losses in lock, in the search and from power-on, a reset in the search, every register in every state, and relock after a phase jump. Its figures above come from the CI run and equal those of the local `make logic` and `make logic_reset` runs of commit 311dbfb. The logic's lock detector also runs inside the loop bench's closed transistor run, through XSPICE `d_cosim` with Icarus, so the gear changes when the logic has seen 32 clean cycles with 8 to 24 early decisions.
 
 Three faults are planted. `faults/miss_strobe_at_opening.patch` clocks the select generator's miss flop with the opening strobe, and the row `miss_flag_aligned` must fail on the patched copy. `faults/acquisition_gate_without_boost.patch` draws the pump's up acquisition gate without boost, so the tracking gear's up packets carry the acquisition leg and the model bench's `lock_time` must fail; on a patched copy at tt it printed at least 6.32 us. `faults/search_keeps_farther_code.patch` turns the band comparison's test round in the logic, so it keeps the farther code, and the row `logic_bench` must fail; on a patched copy it failed 11 cases.
 
 ## 2 Simulation time
 
-The whole core holds 775 transistor instances (counted over the netlists). In the CI run of commit 0800bf0 a time point of its transient cost about 12 to 15 ms of CPU in the loop bench's closed runs (about 90,500 time points at a largest step of 1.5 ps), about 33 to 40 s a reference edge. Every bench runs at most `OMP_NUM_THREADS` ngspice processes at once, which signoff sets for each bench.
+The whole core holds 775 transistor instances (counted over the netlists). In the CI run of commit 92c4d83 a time point of its transient cost 13.6 to 15.1 ms of CPU in the loop bench's closed runs (130,587 to 173,650 time points at a largest step of 1.5 ps), 35 to 44 s a reference edge. Every bench runs at most `OMP_NUM_THREADS` ngspice processes at once, which signoff sets for each bench.
 
-The whole CI run of commit 0800bf0 (`.ci/run` on a clean clone with an empty HOME, 8 cores, on a machine that ran nothing else) took 3,573 s of wall time and 14,958 s (4.15 hours) of CPU (user plus system of every process it started, read by `/usr/bin/time`). The CI run of commit e80f5f4 an hour earlier, with the same circuits and benches but for the loop bench's comparison at ff, took 3,400 s and 14,174 s (3.94 hours). Both are above the plan's 3 hours of CPU, and the budget stands in `signoff/pending` (key `ci-cpu`). On two cores 14,958 s comes to about 125 minutes if the runs pack evenly, above CI's 120. The loop bench took 2,896, 2,739 and 3,064 s of ngspice CPU at tt, ss and ff in the run of commit e80f5f4, against 2,400 s a corner: band search and calibration 359 to 384 s, open-loop sweep 1,241 to 1,324 s, closed run 1,138 to 1,363 s. The model bench took 179, 187 and 201 s of ngspice CPU (ring law 43 to 52 s, pump 24 to 27 s, detector offset 43 to 56 s, ring noise 59 to 61 s, block noise 6 to 9 s) and about 25 s of Python a corner, and its planted fault runs it again at the three corners. The block benches, the two planted faults' reruns, the set-up of the Python environment and the tests (about 11 s) took the rest. In local runs at ss of an earlier commit, which shared the machine, the ring, sel_gen, divider and pd benches took 428, 255, 190 and 152 s of user CPU.
+The whole CI run of commit 92c4d83 (`.ci/run` on a clean clone with an empty HOME, 8 cores, on a machine that ran nothing else) took 4,829 s of wall time and 18,177 s (5.05 hours) of CPU (user plus system of every process it started, read by `/usr/bin/time`). The run of commit 0800bf0 before it, with the gear held by the bench, took 3,573 s and 14,958 s (4.15 hours). Both are above the plan's 3 hours of CPU, and the budget stands in `signoff/pending` (key `ci-cpu`). On two cores 18,177 s comes to about 152 minutes if the runs pack evenly, above CI's 120. The loop bench took 4,193, 4,101 and 3,931 s of CPU at tt, ss and ff, against 2,400 s a corner: band search and calibration 432 to 446 s, open-loop sweep 1,239 to 1,346 s, closed run 2,109 to 2,495 s (48 to 64 reference edges, since the logic's lock detector needs 32 clean cycles before the gear change and 16 tracking cycles follow). Each closed run is above the 30 minutes a corner at which the specification's two-run fallback applies, and the fallback is not built (`loop-fallback` in the pending list). The model bench took 208, 201 and 216 s a corner, and its planted fault runs it again at the three corners. The logic bench took 17.9 s and the reset test 3.2 s. The block benches, the three planted faults' reruns (569 s of wall time), the set-up of the Python environment and the tests (27 s) took the rest.
 
 ## 3 Set-up
 
