@@ -208,7 +208,8 @@ and 3.09 ps of static error. That figure showed where the fixed gear change stop
 drift, not where the loop holds (design-failure note ``doc/failures/loop-fixed-gear-lock.md``).
 The lock plots ``doc/plots/lock_tt.png`` and ``lock_ff.png`` were drawn by ``cirmo/plots.py``
 in the loop bench; ``lock_ss.png`` was drawn by the same function from the ss run's
-waveforms, because the bench stops before its plot when no tracking cycle follows.
+waveforms in a one-off call that is not committed, because the bench stops before its
+plot when no tracking cycle follows.
 
 After the closed run the loop bench runs the loop model (section 4.7) from the same band,
 fine voltage and first placement, with no noise. The model's ring is the core's own

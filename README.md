@@ -50,7 +50,7 @@ The figures below come from one whole CI run (`.ci/run`, which runs `signoff run
 | Detector offset after calibration (pd) | <= 1.0 ps | 0.025 | -0.354 | 0.688 | transistors | met |
 | Detector trim code found (pd) | not 0 or 31 | 15 | 18 | 13 | transistors | met |
 
-No corner locks with the logic's lock detector in the closed run. At tt and ff the detector changes the gear at reference edges 47 and 32, and the error on I then holds 26 and 21 ps ahead of the ring's own edge, outside the 10 ps lock window: the loop bench's open-loop sweep puts the detector's null where the injected edge is 18.4 ps ahead of the ring's own at ff, from the sharp reference edge at the mux and the window's shift of the feedback edge (design review, section 4, R18 and R19). At ss every decision is early while the error drifts from +7.6 to -21 ps, so the gear never changes within the run's 64 edges. The lock and static error that ss showed in earlier runs came from the bench's gear change at a fixed edge (design-failure note `doc/failures/loop-fixed-gear-lock.md`). The sweep rejects a run in which a crossing ahead of the window moves by more than 0.1 ps against the run with the window held closed, and the window's enable alone moves a stage-1 crossing there by 0.16 ps at tt and 0.08 ps at ff, so most injection runs give no figure (design-failure note `doc/failures/sweep-disturbance-ahead.md`; the datasheet, section 4.5, keeps the figures of an earlier run that took moves up to 0.5 ps). The loop's rows have had three recorded attempts. The lock transients are `doc/plots/lock_tt.png`, `lock_ss.png` and `lock_ff.png`, drawn by `cirmo/plots.py`, which the loop bench calls at tt and ff; the ss plot was drawn by the same function from that run's waveforms, because the bench stops before its plot when no tracking cycle follows. The full injection grid at 175 and 275 MHz (`make sweep`) is in the datasheet, section 4.6, with its failures. Rows that are not met stand in `signoff/pending` with their best figures and attempt counts.
+No corner locks with the logic's lock detector in the closed run. At tt and ff the detector changes the gear at reference edges 47 and 32, and the error on I then holds 26 and 21 ps ahead of the ring's own edge, outside the 10 ps lock window: the loop bench's open-loop sweep puts the detector's null where the injected edge is 18.4 ps ahead of the ring's own at ff, from the sharp reference edge at the mux and the window's shift of the feedback edge (design review, section 4, R18 and R19). At ss every decision is early while the error drifts from +7.6 to -21 ps, so the gear never changes within the run's 64 edges. The lock and static error that ss showed in earlier runs came from the bench's gear change at a fixed edge (design-failure note `doc/failures/loop-fixed-gear-lock.md`). The sweep rejects a run in which a crossing ahead of the window moves by more than 0.1 ps against the run with the window held closed, and the window's enable alone moves a stage-1 crossing there by 0.16 ps at tt and 0.08 ps at ff, so most injection runs give no figure (design-failure note `doc/failures/sweep-disturbance-ahead.md`; the datasheet, section 4.5, keeps the figures of an earlier run that took moves up to 0.5 ps). The loop's rows have had three recorded attempts. The lock transients are `doc/plots/lock_tt.png`, `lock_ss.png` and `lock_ff.png`, drawn by `cirmo/plots.py`, which the loop bench calls at tt and ff; the ss plot was drawn by the same function from that run's waveforms in a one-off call that is not committed, because the bench stops before its plot when no tracking cycle follows. The full injection grid at 175 and 275 MHz (`make sweep`) is in the datasheet, section 4.6, with its failures. Rows that are not met stand in `signoff/pending` with their best figures and attempt counts.
 
 The loop model (`cirmo/model.py`) runs the core edge by edge and reference cycle by reference cycle, and the model bench fits it at each corner to lean block runs of its own: the ring on eight probes, the pump's packets in both gears, the detector's offset after its trim search, and noise estimates of the ring (24 charge kicks and `.noise` at 12 bias points), the detector, the reference path and the fine input. Its injection is ideal, because the injection's figures need the whole core, which only the loop bench runs. The model's jitter is dominated by the ring's own noise, about 2.2 ps accumulated over the 16 periods between injections against the plan's 0.8 ps, and the fine input's, 0.5 to 0.9 ps against 0.3 ps; the datasheet, section 4.7, gives the equations, the fitted figures, the noise by source and the 13 named cases of `tests/cases/model_cases.toml`, every one of which passed at every corner. The phase noise by source at tt is `doc/plots/phase_noise_tt.png`, drawn by `cirmo/plots.py`, which the model bench calls. One run of 100,000 reference cycles (1.63 million ring edges) took 2.2 s of CPU on this machine once numba had compiled the kernel, and 4.4 s with its spectrum, while a CI run of the project was using the machine.
 
