@@ -12,7 +12,7 @@ BENCHES  := ring divider sel_gen pd cp logic logic_reset
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all venv test loop model model-parameters sweep $(BENCHES) signoff clean
+.PHONY: all venv test loop loop-closed model model-parameters sweep $(BENCHES) signoff clean
 
 all: test
 
@@ -28,17 +28,27 @@ venv: $(VENV)/.done
 test: venv
 	$(VENV)/bin/python -m pytest tests -q
 
-# Main job: the closed transistor loop at one corner, with its lock transient plot
-# signoff sim exits non-zero while a row is missed, so the plot is copied
-# whenever the bench drew one, and the status is passed on.
-LOCK_PLOT := build/signoff/cirmo.sim.loop/spec/loop/$(CORNER)/lock_transient.png
+# Main job: the loop bench at one corner, with its plots
+# signoff sim exits non-zero while a row is missed, so the plots are copied
+# whenever the bench drew them, and the status is passed on.
+LOOP_RUN := build/signoff/cirmo.sim.loop/spec/loop/$(CORNER)
 
-AGREEMENT_PLOT := build/signoff/cirmo.sim.loop/spec/loop/$(CORNER)/agreement.png
+define copy_plot
+if [ -f $(1) ]; then cp $(1) $(2); fi;
+endef
 
 loop: venv
 	signoff sim $(CONFIG) loop --corner $(CORNER); status=$$?; \
-	if [ -f $(LOCK_PLOT) ]; then cp $(LOCK_PLOT) doc/plots/lock_$(CORNER).png; fi; \
-	if [ -f $(AGREEMENT_PLOT) ]; then cp $(AGREEMENT_PLOT) doc/plots/agreement_$(CORNER).png; fi; \
+	$(call copy_plot,$(LOOP_RUN)/settling/settling_lock_transient.png,doc/plots/settling_$(CORNER).png) \
+	$(call copy_plot,$(LOOP_RUN)/transistor_lock.png,doc/plots/transistor_$(CORNER).png) \
+	$(call copy_plot,$(LOOP_RUN)/agreement.png,doc/plots/agreement_$(CORNER).png) \
+	exit $$status
+
+# The closed transistor run from 10 to 20 ps of error, which the two runs of
+# the loop bench stand in for in CI, recorded outside it
+loop-closed: venv
+	CIRMO_LOOP_CLOSED=1 signoff sim $(CONFIG) loop --corner $(CORNER); status=$$?; \
+	$(call copy_plot,$(LOOP_RUN)/closed_lock_transient.png,doc/plots/closed_$(CORNER).png) \
 	exit $$status
 
 # Loop model fitted at one corner, with its phase-noise plot by source

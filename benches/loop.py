@@ -1,12 +1,15 @@
 # ----------------------------------------------------------------------------
-# loop.py : closed transistor loop and open-loop sweep of the core
+# loop.py : open-loop sweep, settling run and transistor run of the core
 # ----------------------------------------------------------------------------
+import os
 import sys
+from dataclasses import replace
+from typing import NamedTuple
 
 import numpy as np
 
-from cirmo import (agreement, cosim, injection, loopdeck, measure, model, netlist, plots,
-                   pumpdeck, spice, sweep)
+from cirmo import (agreement, behavioural, cosim, detector, injection, loopdeck, measure, model,
+                   netlist, plots, pumpdeck, spice, sweep)
 from cirmo.loopdeck import REF_PERIOD, Setting
 
 TARGET_HZ        = 16 / REF_PERIOD
@@ -18,15 +21,17 @@ START_RANGE      = (10e-12, 20e-12)
 START_ATTEMPTS   = 2
 TRACKING_REFS    = 16
 LOOP_REF_LIMIT   = 64
+TRANSISTOR_REFS  = 21
+HANDOFF_CYCLES   = 4
 MAX_STEP         = sweep.MAX_STEP
 
 LOOP_SAVED = ["v(ref_in)", "v(i)", "v(ib)", "v(q)", "v(qb)", "v(miss)", "v(early)", "v(late)",
               "v(vfine)", "v(xcore.refp)", "v(xcore.refn)", "v(xcore.sel)", "v(xcore.p1)",
-              "v(xcore.n1)", "v(xcore.p2)", "v(xcore.n2)", "i(Vdd)"]
+              "v(xcore.n1)", "v(xcore.p2)", "v(xcore.n2)", "v(ref_clk)", "i(Vdd)"]
 CLOSED_SAVED = LOOP_SAVED + sweep.WINDOW_STATE
-LOGIC_SAVED  = LOOP_SAVED + cosim.SAVED + ["v(ref_clk)"]
-FIGURE_NAMES = {"locked_refs": ("locked_refs{}", 1), "static_error": ("static_error{}_ps", 1e12),
-                "spur_dbc": ("spur{}_dbc", 1)}
+LOGIC_SAVED  = LOOP_SAVED + cosim.SAVED
+FIGURE_NAMES = {"locked_refs": ("{}locked_refs{}", 1), "static_error": ("{}static_error{}_ps", 1e12),
+                "spur_dbc": ("{}spur{}_dbc", 1)}
 
 
 # ----------------------------------------------------------------------------
@@ -79,11 +84,11 @@ def sweep_figures(runs, sweeps):
 
 
 # ----------------------------------------------------------------------------
-# Closed loop
+# Deck settings
 # ----------------------------------------------------------------------------
 
-def loop_setting(tune, trim, settled, vstart, pulses, stop, inj_en=1, saved=LOOP_SAVED):
-    return Setting(coarse=tune.code, trim=trim, inj_en=inj_en, cp_en=1, boost=1,
+def loop_setting(tune, trim, settled, vstart, pulses, stop, inj_en=1, boost=1, saved=LOOP_SAVED):
+    return Setting(coarse=tune.code, trim=trim, inj_en=inj_en, cp_en=1, boost=boost,
                    vfine_start=vstart, settled=settled, max_step=MAX_STEP, ref_pulses=pulses,
                    align_release=sweep.ALIGN_RELEASE, stop=sweep.grid(stop),
                    extra=[".options klu", ".save " + " ".join(saved)])
@@ -96,8 +101,71 @@ def with_logic(setting, vvp, vdd, end):
     return setting
 
 
+def report_figure(prefix=""):
+    def report(figure, phase, value):
+        name, scale = FIGURE_NAMES[figure]
+        spice.report({name.format(prefix, "" if phase is None else f"_{phase}"): value * scale})
+    return report
+
+
+def input_margin(data, vdd):
+    """Least time between a falling ref_clk, where the logic registers early and miss,
+    and a change of either."""
+    t = data["time"]
+    clocks = measure.crossings(t, data["v(ref_clk)"], vdd / 2, "falling")
+    changes = np.concatenate([measure.crossings(t, data[name], vdd / 2, "both")
+                              for name in ("v(early)", "v(miss)")])
+    changes = changes[changes > sweep.ALIGN_RELEASE]
+    if clocks.size == 0 or changes.size == 0:
+        raise ValueError("the run holds no ref_clk edge or no decision to time against it")
+    return float(np.min(np.abs(changes[:, None] - clocks[None, :])))
+
+
+def decisions_at(data, refs, vdd):
+    return np.asarray(detector.decisions(data["time"], data["v(early)"], data["v(late)"],
+                                         refs + detector.SAMPLE_AFTER, vdd))
+
+
+# ----------------------------------------------------------------------------
+# Settling run
+# ----------------------------------------------------------------------------
+# The ring stage and both dividers are the fitted behavioural models, every
+# other block is in transistors, and the lock detector logic sets the gear.
+
+class Settled(NamedTuple):
+    vstart: float
+    place: sweep.Placement
+    error: float
+    errors: measure.EdgeErrors
+    first_tracking: int
+    period: float
+    offset: float
+    margin: float
+
+
+def fit_models(runs, corner, tune, points):
+    """Behavioural ring stage and dividers fitted to lean transistor runs at the corner."""
+    folder = corner.folder / "fit"
+    stage = behavioural.fit_stage(corner, folder / "stage", tune.code, points, tune.vfine)
+    for index, (vfine, transistor, fitted) in enumerate(stage.rows):
+        spice.report({f"fit_stage_{index}_vfine_v": vfine,
+                      f"fit_stage_{index}_error_pct": (fitted / transistor - 1) * 100})
+    (rise, fall), (fit_rise, fit_fall) = stage.edges
+    spice.report({"fit_base_gain": stage.values["base_gain"],
+                  "fit_fine_gain": stage.values["fine_gain"], "fit_stage_runs": stage.runs,
+                  "fit_edge_rise_ps": rise * 1e12, "fit_edge_fall_ps": fall * 1e12,
+                  "fit_model_edge_rise_ps": fit_rise * 1e12,
+                  "fit_model_edge_fall_ps": fit_fall * 1e12})
+    dividers = behavioural.fit_dividers(corner, folder / "dividers", TARGET_HZ)
+    spice.report({f"fit_divider_{key}_ps": value * 1e12
+                  for key, value in dividers.transistor.items() if not key.endswith("cin")
+                  and key != "cinb"})
+    return behavioural.settling_corner(corner, corner.folder / "settling", stage.values,
+                                       dividers.divider, dividers.prescaler)
+
+
 def start(runs, corner, tune, trim, core_period, vvp):
-    """Fine voltage and first reference edge of the closed run.
+    """Fine voltage and first reference edge of a run from 10 to 20 ps of error a cycle.
 
     The fine voltage comes from the ring's period in the core at the band's
     fine voltage, and the run with the window held closed, which is the loop
@@ -127,11 +195,6 @@ def start(runs, corner, tune, trim, core_period, vvp):
     raise measure.Unmeasurable(f"the start error {error * 1e12:.1f} ps a cycle is outside "
                                f"{START_RANGE[0] * 1e12:.0f} to {START_RANGE[1] * 1e12:.0f} ps "
                                f"after {START_ATTEMPTS} attempts")
-
-
-def report_figure(figure, phase, value):
-    name, scale = FIGURE_NAMES[figure]
-    spice.report({name.format("" if phase is None else f"_{phase}"): value * scale})
 
 
 def logic_run(runs, corner, tune, trim, settled, vstart, plan, vvp):
@@ -175,32 +238,19 @@ def gear_change(data, found, falls, vdd):
     return edge
 
 
-def input_margin(data, vdd):
-    """Least time between a rising ref_clk and a change of early or miss.
+def closed_loop(runs, corner, tune, trim, core_period, prefix=""):
+    """A closed run from 10 to 20 ps of error a cycle until the logic has tracked 16 cycles.
 
-    The logic registers both on that edge with no hold time of its own, so a
-    change close to it would be a race between the bridges."""
-    t = data["time"]
-    clocks = measure.crossings(t, data["v(ref_clk)"], vdd / 2, "rising")
-    changes = np.concatenate([measure.crossings(t, data[name], vdd / 2, "both")
-                              for name in ("v(early)", "v(miss)")])
-    changes = changes[changes > sweep.ALIGN_RELEASE]
-    if clocks.size == 0 or changes.size == 0:
-        raise ValueError("the run holds no ref_clk edge or no decision to time against it")
-    return float(np.min(np.abs(changes[:, None] - clocks[None, :])))
-
-
-def closed_loop(runs, corner, tune, trim, core_period):
+    On the settling corner this is the settling run; on the transistor corner
+    it is the closed transistor run that the fallback replaces."""
     vvp = cosim.compile_lock(corner.folder / "loop" / "logic", TRACKING_REFS)
     vstart, settled, place, error = start(runs, corner, tune, trim, core_period, vvp)
     plan = loopdeck.logic_plan(sweep.ALIGN_EDGE, sweep.lead_rise(place, error), LOOP_REF_LIMIT)
-    print("loop: the lock detector logic runs in the deck through d_cosim, and the gear "
-          "change is read from the deck's boost", file=sys.stderr, flush=True)
     run, finished, spent = logic_run(runs, corner, tune, trim, settled, vstart, plan, vvp)
     data, vdd = run.data, corner.vdd
     t = data["time"]
-    spice.report({"gear_retries": int(run.retried), "loop_time_points": len(t),
-                  "loop_cpu_s": spent})
+    spice.report({f"{prefix}gear_retries": int(run.retried),
+                  f"{prefix}loop_time_points": len(t), f"{prefix}loop_cpu_s": spent})
     if data["v(lock_lost)"][-1] > vdd / 2:
         raise measure.Unmeasurable(f"the lock detector lost lock, the run ended at "
                                    f"{t[-1]:.6g} s")
@@ -214,75 +264,129 @@ def closed_loop(runs, corner, tune, trim, core_period):
     if falls.size != found.ref.size:
         raise ValueError(f"{falls.size} falling reference edges for {found.ref.size} rising")
     first_tracking = gear_change(data, found, falls, vdd)
-    spice.report({"gear_change_ref": first_tracking, "loop_refs": found.ref.size - 1,
-                  "logic_input_margin_ps": input_margin(data, vdd) * 1e12})
+    margin = input_margin(data, vdd)
+    spice.report({f"{prefix}gear_change_ref": first_tracking,
+                  f"{prefix}loop_refs": found.ref.size - 1,
+                  f"{prefix}logic_input_margin_ps": margin * 1e12})
     if found.ref.size != first_tracking + TRACKING_REFS + 1:
         raise ValueError(f"{found.ref.size} reference edges for a gear change at edge "
                          f"{first_tracking} and {TRACKING_REFS} tracking cycles")
-    reached = sweep.after(found.ref_mux, sweep.ALIGN_EDGE)
-    if reached.size < 2:
-        raise ValueError("the first injection never reaches the mux")
-    spice.report({"first_offset_ps": (reached[1] - place.replaced) * 1e12})
-    for name in ("feedback_all", "stage"):
-        opening = sweep.after(found.sel_rise, sweep.ALIGN_EDGE)
-        if opening.size and injection.disturbance(getattr(found, name), getattr(place.edges, name),
-                                                  sweep.ALIGN_EDGE, opening[0]) > sweep.DISTURBANCE:
-            runs.explain("start", f"a {name.split('_')[0]} crossing moved against the closed "
-                          "run before the first window")
 
     misses = measure.levels_after(t, data["v(miss)"], falls, loopdeck.MISS_READ, vdd)
     q_edges = measure.crossings(t, data["v(q)"] - data["v(qb)"], 0.0, "rising")
+    _, failures = measure.report_phases({"i": found.i, "q": q_edges}, found.ref, misses,
+                                        first_tracking, REF_PERIOD, report_figure(prefix))
+    for failure in failures:
+        runs.explain(f"{prefix}phase figure", failure)
+
+    # ring period and reference lateness at the end, which the transistor run takes up
+    errors = measure.injected_errors(found.i, found.ref)
+    periods = measure.free_periods(found.i, found.ref)
+    lateness = measure.own_offsets(found.feedback, sweep.after(found.ref_mux, sweep.ALIGN_EDGE))
+    if periods.errors.size < 1 or lateness.errors.size < HANDOFF_CYCLES:
+        raise ValueError("the run ends without the cycles that its end state is read from")
+    period = float(periods.errors[-1])
+    offset = float(lateness.errors[-HANDOFF_CYCLES:].mean())
+    first = errors.errors[errors.refs == 1]
+    spice.report({f"{prefix}end_error_ps": (REF_PERIOD - 16 * period) * 1e12,
+                  f"{prefix}end_lateness_ps": offset * 1e12,
+                  **({f"{prefix}first_error_ps": first[0] * 1e12} if first.size else {})})
+    plots.lock_transient(errors, corner.folder / f"{prefix}lock_transient.png",
+                         f"loop bench at {corner.name}, {prefix.rstrip('_') or 'closed'} run")
+    return Settled(vstart, place, error, errors, first_tracking, period, offset, margin)
+
+
+# ----------------------------------------------------------------------------
+# Transistor run
+# ----------------------------------------------------------------------------
+# The whole core in transistors, started in lock where the settling run
+# ended: the fine voltage at which the transistor ring has the period that
+# the behavioural ring had, the reference as late against the ring's own
+# edge, and the tracking gear.
+
+def handoff_fine(settled, core_period, tune):
+    """Fine voltage of the transistor ring at the settling run's last period.
+
+    core_period is the transistor core's period at tune.vfine (the 250 MHz run
+    of the sweep with the window held closed) and tune.gain its fine gain."""
+    return tune.vfine + (1 / settled.period - 1 / core_period) / tune.gain
+
+
+def transistor_run(runs, corner, tune, trim, vfine, offset):
+    folder = sweep.frequency_corner(corner, "transistor")
+    settled = loopdeck.settle_bias(folder, vfine, spice.run)
+    draft = loopdeck.loop_plan(sweep.ALIGN_EDGE, sweep.ALIGN_EDGE + REF_PERIOD, 1, 1)
+    closed = loop_setting(tune, trim, settled, vfine, draft.pulses[:1],
+                          sweep.closed_stop(REF_PERIOD / 16), inj_en=0, boost=0,
+                          saved=CLOSED_SAVED)
+    run = runs.simulate(sweep.job(folder, "closed", closed, CLOSED_SAVED))
+    place = sweep.placement(run.data, corner.vdd)
+    spice.report({"transistor_vfine_v": vfine,
+                  "transistor_start_error_ps": (REF_PERIOD - 16 * place.period) * 1e12,
+                  "transistor_start_lateness_ps": offset * 1e12})
+
+    plan = loopdeck.logic_plan(sweep.ALIGN_EDGE, sweep.lead_rise(place, offset), TRANSISTOR_REFS)
+    setting = loop_setting(tune, trim, settled, vfine, plan.pulses, plan.stop, boost=0)
+    run = runs.simulate(sweep.job(folder, "locked", setting, LOOP_SAVED))
+    data, vdd = run.data, corner.vdd
+    t = data["time"]
+    found = sweep.edges(data, vdd)
+    falls = measure.crossings(t, data["v(ref_in)"], vdd / 2, "falling")
+    if found.ref.size != TRANSISTOR_REFS + 1 or falls.size != found.ref.size:
+        raise ValueError(f"{found.ref.size} rising and {falls.size} falling reference edges for "
+                         f"a train of {TRANSISTOR_REFS + 1}")
+    misses = measure.levels_after(t, data["v(miss)"], falls, loopdeck.MISS_READ, vdd)
+    periods = measure.periods_per_reference(found.i, found.ref)
+    cycles = np.arange(1, TRANSISTOR_REFS)
+    margin = input_margin(data, vdd)
+    spice.report({"transistor_cycles": cycles.size,
+                  "transistor_cycles_16": int(np.count_nonzero(periods[cycles] == 16)),
+                  "transistor_misses": int(misses[cycles].sum()),
+                  "transistor_time_points": len(t),
+                  "transistor_logic_input_margin_ps": margin * 1e12})
+
+    q_edges = measure.crossings(t, data["v(q)"] - data["v(qb)"], 0.0, "rising")
     worse, failures = measure.report_phases({"i": found.i, "q": q_edges}, found.ref, misses,
-                                            first_tracking, REF_PERIOD, report_figure)
+                                            1, REF_PERIOD, report_figure())
     for failure in failures:
         runs.explain("phase figure", failure)
 
     # power from the locked cycles alone
     locked = worse.get("locked_refs")
     if not locked:
-        runs.explain("power_mw", "no locked cycle at the end of the run"
+        runs.explain("power_mw", "no locked cycle at the end of the transistor run"
                       if locked == 0 else "the locked count is unknown")
     else:
-        begin, end, cycles = measure.locked_span(found.ref, int(locked))
+        begin, end, count = measure.locked_span(found.ref, int(locked))
         spice.report({"power_mw": measure.average_power_mw(t, -data["i(Vdd)"], vdd, begin, end),
-                      "power_cycles": cycles})
+                      "power_cycles": count})
 
+    # each decision's packet must move the ring's period its own way
+    free = measure.free_periods(found.i, found.ref)
+    keep = (free.refs >= 1) & (free.refs <= TRANSISTOR_REFS)
+    decisions = decisions_at(data, found.ref[free.refs[keep]], vdd)
+    right, counted = measure.correction_signs(free.errors[keep], free.refs[keep], decisions)
     errors = measure.injected_errors(found.i, found.ref)
-    first = errors.errors[errors.refs == 1]
-    if first.size:
-        spice.report({"first_error_ps": first[0] * 1e12})
-    plots.lock_transient(errors, corner.folder / "lock_transient.png",
-                         f"loop bench at {corner.name}")
-    return vstart, place, error, errors, first_tracking
+    spice.report({"correction_right": right, "correction_cycles": counted,
+                  "transistor_early": int(decisions.sum())})
+    plots.lock_transient(errors, corner.folder / "transistor_lock.png",
+                         f"loop bench at {corner.name}, transistor run started in lock")
+    return place, errors, margin
 
 
 # ----------------------------------------------------------------------------
-# Model from the same start
+# Model from the same starts
 # ----------------------------------------------------------------------------
 
-def compare(runs, corner, tune, start, core):
-    """Model run from the closed run's band, fine voltage and first error, against it.
-
-    The ring is the core's own period at the start voltage with the fine gain
-    of the band search, the pump's packets come from a lean pump run at that
-    voltage, and the injection from the 250 MHz sweep. Both runs are noiseless.
-    The first injection is the lead, as in the sweep, so both are compared
-    from reference 2."""
-    vstart, place, error, errors, first_tracking = start
-    if core.sweep is None:
-        runs.explain("agreement_pct", "the 250 MHz sweep gave no injections to fit the model to")
-        return
+def model_parameters(corner, core, vfine, period, gain):
+    """The model fitted to the core's 250 MHz sweep, with one band at the run's own period."""
     offsets, sweep_run, result = core.sweep
-    if result.null is None:
-        runs.explain("agreement_pct", "the 250 MHz sweep gave no detector null")
-        return
     slope, own, offset = agreement.injection_fit(offsets, sweep_run.errors, sweep_run.decisions,
                                                  sweep_run.faults, result.null, result.shift)
-    pump = pumpdeck.measure_packets(sweep.frequency_corner(corner, "pump"), vfine=vstart)
+    pump = pumpdeck.measure_packets(sweep.frequency_corner(corner, "pump"), vfine=vfine)
     params = {name: corner.params[name] for name in ("rscale", "cscale", "cwire")}
     parameters = model.check(model.Parameters(
-        corner=corner.name,
-        ring_table=agreement.core_table(1 / place.period, tune.gain, vstart),
+        corner=corner.name, ring_table=agreement.core_table(1 / period, gain, vfine),
         resistor=netlist.element_value(corner.netlist, "lpf", "R1", params),
         c_series=netlist.element_value(corner.netlist, "lpf", "C1", params),
         c_shunt=netlist.element_value(corner.netlist, "lpf", "C2", params),
@@ -292,26 +396,62 @@ def compare(runs, corner, tune, start, core):
         transfer_slope=slope, injection_offset=own, window_shift=result.shift,
         reference_jitter=0.0, ring_white=0.0, ring_flicker=0.0, fine_white=0.0,
         fine_flicker=0.0))
-    cycles, modelled = agreement.model_run(parameters, tune.code, vstart, REF_PERIOD, error,
-                                           first_tracking - 1, TRACKING_REFS)
+    spice.report({"model_slope": slope, "model_own_offset_ps": own * 1e12,
+                  "model_detector_offset_ps": offset * 1e12,
+                  "model_packet_acq_mv": pump.acquisition_up * 1e3,
+                  "model_packet_trk_mv": pump.tracking_up * 1e3})
+    return parameters
+
+
+def measured_cycles(errors, cycles):
     keep = np.isin(errors.refs, cycles)
     measured = (errors.refs[keep], errors.errors[keep])
     if not np.array_equal(measured[0], cycles):
-        raise ValueError(f"the transistor run has e_k for {measured[0].size} of the model's "
+        raise ValueError(f"the run has e_k for {measured[0].size} of the model's "
                          f"{cycles.size} cycles")
-    spice.report({"model_slope": slope, "model_own_offset_ps": own * 1e12,
-                  "model_detector_offset_ps": offset * 1e12,
-                  "model_error_2_ps": modelled[0] * 1e12, "error_2_ps": measured[1][0] * 1e12,
-                  "model_packet_acq_mv": pump.acquisition_up * 1e3,
-                  "model_packet_trk_mv": pump.tracking_up * 1e3})
+    return measured
+
+
+def compare(runs, corner, tune, core, settled, locked):
+    """Noiseless model runs from the settling run's start and the transistor run's start.
+
+    The ring is the run's own period at its start voltage with the fine gain
+    of the band search, the pump's packets come from a lean pump run at that
+    voltage, and the injection from the 250 MHz sweep. The first injection is
+    the lead, as in the sweep, so both are compared from reference 2. The
+    settling gives agreement_pct; the transistor run, which starts in lock,
+    gives the model's mean error and the rms gap over its cycles."""
+    if core.sweep is None or core.sweep[2].null is None:
+        runs.explain("agreement_pct", "the 250 MHz sweep gave no injections or no detector "
+                      "null to fit the model to")
+        return
+    parameters = model_parameters(corner, core, settled.vstart, settled.place.period, tune.gain)
+    cycles, modelled = agreement.model_run(parameters, tune.code, settled.vstart, REF_PERIOD,
+                                           settled.error, settled.first_tracking - 1,
+                                           TRACKING_REFS)
+    measured = measured_cycles(settled.errors, cycles)
+    spice.report({"model_error_2_ps": modelled[0] * 1e12, "error_2_ps": measured[1][0] * 1e12})
     plots.agreement(measured, (cycles, modelled), corner.folder / "agreement.png",
-                    f"loop bench at {corner.name}, model from the same start")
+                    f"loop bench at {corner.name}, model from the settling run's start")
     try:
         spice.report({"agreement_pct": agreement.agreement_pct(measured, (cycles, modelled)),
                       "settle_transistor_refs": agreement.settle_cycle(*measured),
                       "settle_model_refs": agreement.settle_cycle(cycles, modelled)})
     except ValueError as reason:
         runs.explain("agreement_pct", str(reason))
+
+    if locked is None:
+        return
+    (place, errors, _), vfine, offset = locked
+    parameters = replace(parameters, ring_table=agreement.core_table(1 / place.period, tune.gain,
+                                                                     vfine))
+    cycles, modelled = agreement.model_run(parameters, tune.code, vfine, REF_PERIOD, offset, 1,
+                                           TRANSISTOR_REFS - 2, gear=0)
+    measured = measured_cycles(errors, cycles)
+    spice.report({"model_locked_mean_ps": modelled[-TRACKING_REFS:].mean() * 1e12,
+                  "transistor_locked_mean_ps": measured[1][-TRACKING_REFS:].mean() * 1e12,
+                  "model_locked_gap_ps": float(np.sqrt(np.mean((modelled - measured[1]) ** 2)))
+                  * 1e12})
 
 
 # ----------------------------------------------------------------------------
@@ -342,17 +482,39 @@ def main():
     sweep_figures(runs, sweeps)
     since = lap("sweep", since)
 
-    # closed transistor loop
-    core = next((item.place for item in sweeps if item.f == FULL_GRID_AT), None)
-    if core is None:
-        runs.explain("loop figures", "the 250 MHz closed run gave no core period")
+    core = next((item for item in sweeps if item.f == FULL_GRID_AT), None)
+    if core is None or core.place is None:
+        runs.explain("loop figures", "the 250 MHz run with the window held closed gave no "
+                      "core period")
+    elif os.environ.get("CIRMO_LOOP_CLOSED"):
+        # the closed transistor run from 10 to 20 ps, outside CI
+        runs.each([("closed loop", lambda: closed_loop(runs, corner, tune, ready.trim,
+                                                        core.place.period, "closed_"))])
+        since = lap("closed", since)
     else:
-        started = runs.each([("loop", lambda: closed_loop(runs, corner, tune, ready.trim,
-                                                        core.period))])
-        since = lap("loop", since)
-        if started[0] is not None:
-            core_sweep = next(item for item in sweeps if item.f == FULL_GRID_AT)
-            runs.each([("model", lambda: compare(runs, corner, tune, started[0], core_sweep))])
+        # settling run on the behavioural ring, then the transistor run from its end
+        points = [(vfine, hz) for code, vfine, hz in ready.points if code == tune.code]
+        model_corner = runs.each([("fit", lambda: fit_models(runs, corner, tune, points))])[0]
+        since = lap("fit", since)
+        settled = None
+        if model_corner is not None:
+            settled = runs.each([("settling run", lambda: closed_loop(
+                runs, model_corner, tune, ready.trim, core.place.period, "settling_"))])[0]
+        since = lap("settling", since)
+        locked = None
+        if settled is not None:
+            vfine = handoff_fine(settled, core.place.period, tune)
+            found = runs.each([("transistor run", lambda: transistor_run(
+                runs, corner, tune, ready.trim, vfine, settled.offset))])[0]
+            locked = None if found is None else (found, vfine, settled.offset)
+            if found is not None:
+                spice.report({"logic_input_margin_ps": min(settled.margin, found[2]) * 1e12})
+            print("loop: locked_refs, static_error_ps, spur_dbc and power_mw come from the "
+                  "transistor run started in lock; settling_ figures from the settling run",
+                  file=sys.stderr, flush=True)
+        since = lap("transistor", since)
+        if settled is not None:
+            runs.each([("model", lambda: compare(runs, corner, tune, core, settled, locked))])
         lap("model", since)
 
     if spice.workers() == 1 and runs.spent:

@@ -87,15 +87,17 @@ def core_table(frequency_hz, gain, vfine, codes=32, fine_mid=0.35):
     return tuple(row for _ in range(codes))
 
 
-def model_run(parameters, code, vfine, ref_period, first_offset, acquisition, tracking):
-    """Injected-edge errors of the model from the transistor run's start.
+def model_run(parameters, code, vfine, ref_period, first_offset, acquisition, tracking,
+              gear=1):
+    """Injected-edge errors of the model from the start of a run on the core.
 
     The ring starts at vfine with its replaced edge, 16 periods after the first
     edge that follows the alignment reference, first_offset ahead of
-    reference 1, as the closed run's first reference is placed. References 1
-    to acquisition run in the acquisition gear, the following tracking ones
-    in the tracking gear. Returns (cycles, errors) from reference 2, with
-    cycles numbered as the transistor run's reference edges."""
+    reference 1, as the run's first reference is placed. References 1 to
+    acquisition run in gear (1 for the acquisition gear, 0 for a run that
+    starts in tracking), the following tracking ones in the tracking gear.
+    Returns (cycles, errors) from reference 2, with cycles numbered as the
+    run's reference edges."""
     count = acquisition + tracking + 1
     first = 10 * ref_period
     period = 1 / model.frequency(np.array(parameters.ring_table), code, vfine)
@@ -105,16 +107,16 @@ def model_run(parameters, code, vfine, ref_period, first_offset, acquisition, tr
     loop.state[model.T_EDGE] = first - first_offset - 17 * period
     loop.state[model.V_OUT] = loop.state[model.V_SERIES] = vfine
     loop.controls[0] = (code, 0, 0, 1, 0, 1, 0)
-    loop.run(1, align=0, inj_en=1, cp_en=1, boost=1, preset=0)
+    loop.run(1, align=0, inj_en=1, cp_en=1, boost=gear, preset=0)
 
     # The first injection is the lead that phases the ring to the reference,
     # as in the open-loop sweep, which places its points from the ring after
     # that lead; it injects exactly, and its cycle is left out of the result.
     kept = loop.numbers.copy()
     loop.numbers[[model.N_SLOPE, model.N_INJECT, model.N_SHIFT]] = 0.0
-    loop.run(1, boost=1)
+    loop.run(1, boost=gear)
     loop.numbers[:] = kept
-    loop.run(acquisition - 1, boost=1)
+    loop.run(acquisition - 1, boost=gear)
     loop.run(tracking, boost=0)
     rows = np.arange(3, count + 1)
     return rows - 1, loop.records[rows, model.R_ERROR]

@@ -75,6 +75,22 @@ def crossings(t, v, level=0.0, direction="rising"):
     return t[index] + fraction * (t[index + 1] - t[index])
 
 
+def _line_fits(edges, ends, fit):
+    """Prediction of edge ends[k] and the period, from a line through the fit edges ahead of it."""
+    x = np.arange(fit) - (fit - 1) / 2
+    window = edges[ends[:, None] - fit + np.arange(fit)]
+    origin = window[:, :1]
+    slope = (window - origin) @ x / (x @ x)
+    predicted = origin[:, 0] + (window - origin).mean(axis=1) + slope * (fit + 1) / 2
+    return predicted, slope
+
+
+def _first_after(i_edges, ref_edges, fit):
+    injected = np.searchsorted(i_edges, ref_edges, side="right")
+    refs = np.flatnonzero((injected >= fit) & (injected < i_edges.size))
+    return injected[refs], refs
+
+
 def injected_errors(i_edges, ref_edges, fit=15):
     """e_k of every reference edge that has fit I edges ahead of its injected edge.
 
@@ -84,20 +100,68 @@ def injected_errors(i_edges, ref_edges, fit=15):
     ref_edges = _increasing(ref_edges, "ref_edges")
     if fit < 2:
         raise ValueError("the straight-line fit needs at least two edges")
-
-    # first I edge after each reference edge
-    injected = np.searchsorted(i_edges, ref_edges, side="right")
-    refs = np.flatnonzero((injected >= fit) & (injected < i_edges.size))
-    injected = injected[refs]
-
-    # least-squares line through the preceding edges, against edge index
-    x = np.arange(fit) - (fit - 1) / 2
-    window = i_edges[injected[:, None] - fit + np.arange(fit)]
-    origin = window[:, :1]
-    slope = (window - origin) @ x / (x @ x)
-    predicted = origin[:, 0] + (window - origin).mean(axis=1) + slope * (fit + 1) / 2
-
+    injected, refs = _first_after(i_edges, ref_edges, fit)
+    predicted, _ = _line_fits(i_edges, injected, fit)
     return EdgeErrors(i_edges[injected] - predicted, refs)
+
+
+def free_periods(i_edges, ref_edges, fit=15):
+    """Period of the ring's own edges ahead of each injected edge, from the same line fit.
+
+    Returns EdgeErrors(periods, refs), refs indexing ref_edges as in injected_errors."""
+    i_edges = _increasing(i_edges, "i_edges")
+    ref_edges = _increasing(ref_edges, "ref_edges")
+    if fit < 2:
+        raise ValueError("the straight-line fit needs at least two edges")
+    injected, refs = _first_after(i_edges, ref_edges, fit)
+    _, periods = _line_fits(i_edges, injected, fit)
+    return EdgeErrors(periods, refs)
+
+
+def own_offsets(edges, times, fit=15):
+    """Each time less the ring's own edge nearest to it, predicted from the fit edges before that.
+
+    With the feedback crossings at the mux and the reference's crossings
+    there, this is how late each reference reaches the ring's own edge, the
+    edge that the window replaces, whatever the window does to it. Times
+    without fit edges ahead of their nearest edge are left out; returns
+    EdgeErrors(offsets, indices into times)."""
+    edges = _increasing(edges, "edges")
+    times = _increasing(times, "times")
+    if fit < 2:
+        raise ValueError("the straight-line fit needs at least two edges")
+    nearest = np.clip(np.searchsorted(edges, times), 1, edges.size - 1)
+    nearest -= (times - edges[nearest - 1] < edges[nearest] - times).astype(int)
+    keep = np.flatnonzero(nearest >= fit)
+    predicted, _ = _line_fits(edges, nearest[keep], fit)
+    return EdgeErrors(times[keep] - predicted, keep)
+
+
+def correction_signs(periods, refs, decisions):
+    """Cycles whose change of the ring's period follows the decision that made it.
+
+    periods[k] is the free-running period ahead of the injection at
+    reference refs[k], and decisions[k] the detector's decision at that
+    reference (1 early, 0 late). The pump's packet of decision k acts in the
+    cycle that follows it, so an early decision (ring ahead) must lengthen
+    the period ahead of reference refs[k] + 1, and a late one shorten it.
+    Returns (right, counted) over the references that have both periods."""
+    periods = _vector(periods, "periods")
+    refs = np.asarray(refs)
+    decisions = np.asarray(decisions)
+    if not periods.shape == refs.shape == decisions.shape:
+        raise ValueError(f"{periods.size} periods, {refs.size} references and "
+                         f"{decisions.size} decisions")
+    if not np.all(np.isin(decisions, (0, 1))):
+        raise ValueError(f"decisions {decisions!r} are not a row of 0 and 1")
+    if np.any(np.diff(refs) <= 0):
+        raise ValueError("references are not increasing")
+    pairs = np.flatnonzero(np.diff(refs) == 1)
+    if pairs.size == 0:
+        raise ValueError("no two consecutive references to compare")
+    longer = periods[pairs + 1] > periods[pairs]
+    right = longer == (decisions[pairs] == 1)
+    return int(np.count_nonzero(right)), int(pairs.size)
 
 
 def periods_per_reference(i_edges, ref_edges):

@@ -23,11 +23,18 @@ MAX_STEP       = 1.5e-12
 CAL_STEP       = 2e-12
 FIT_EDGES      = 15
 MIN_FREE_EDGES = 8
-# A crossing ahead of the window may not move by more than this against the
-# run with the window held closed. Two runs that differ only in their stop
-# time give the same crossings to 0.0001 ps, so any larger move is the circuit's
+# Largest move ahead of the lead window, against the run with the window held
+# closed, of each crossing that a figure reads; a larger one voids the run.
+# window_load_shift reads the open feedback edge against the closed run's
+# replaced edge one for one, so the feedback crossings may take a fifth of
+# its 0.5 ps limit. The points' errors are read on I edges and their offsets
+# from the reference crossing at the mux; the null_error limit of 2 ps is the
+# tightest that reads either, and both keep the same 0.1 ps. A stage-1
+# crossing enters no figure, so its move is printed and voids nothing
 # (design-failure note on the disturbance ahead of the window).
-DISTURBANCE    = 0.1e-12
+MOVE_LIMITS    = {"feedback": 0.1e-12, "i": 0.1e-12, "reference": 0.1e-12}
+MOVED_EDGES    = {"feedback": "feedback_all", "i": "i", "reference": "ref_mux",
+                  "stage": "stage"}
 
 SAVED = ["v(ref_in)", "v(i)", "v(ib)", "v(xcore.refp)", "v(xcore.refn)", "v(xcore.sel)",
          "v(xcore.p1)", "v(xcore.n1)", "v(xcore.p2)", "v(xcore.n2)", "v(early)", "v(late)"]
@@ -232,7 +239,7 @@ class SweepRun(NamedTuple):
     open_edge: float
     shift: float
     windows: np.ndarray
-    ahead: float = 0.0
+    moves: dict
 
 
 def read_run(data, vdd, place, counted):
@@ -250,20 +257,21 @@ def injections(found, decide, place, counted):
 
     Reference edge 0 aligns the divider, edge 1 is the lead injection on the
     replaced edge, and edges 2 on are the counted ones. decide(times) gives
-    the detector's decision read at each time. A runt window (one that holds
-    no feedback edge), a lead window on another edge than the closed run's,
-    or a ring crossing that moves against the closed run before the lead
-    window opens leaves the run without figures. A later window that holds
-    two feedback edges only makes its point no injection."""
+    the detector's decision read at each time. The run gives no figures when
+    the lead window is a runt (it holds no feedback edge) or holds another
+    edge than the closed run's replaced one, or when a crossing that a figure
+    reads moves against the closed run ahead of the lead window by more than
+    its limit. A later runt window makes the point after it no injection, as
+    does a window that holds two feedback edges."""
     rises = after(found.sel_rise, ALIGN_EDGE)
     if rises.size == 0:
         raise measure.Unmeasurable("no window opens after the alignment edge")
     opened = injection.windows(rises, after(found.sel_fall, ALIGN_EDGE))
     holds = injection.window_holds(opened, found.feedback)
-    if np.any(holds == 0):
-        index = int(np.flatnonzero(holds == 0)[0])
-        raise measure.Unmeasurable(f"window {index} ({opened[index, 0] * 1e9:.4f} ns) is a runt, "
-                                   "it holds no feedback edge")
+    if holds[0] == 0:
+        raise measure.Unmeasurable(f"the lead window is a runt: it opens at "
+                                   f"{opened[0, 0] * 1e9:.4f} ns and closes at "
+                                   f"{opened[0, 1] * 1e9:.4f} ns with no feedback edge inside")
     if holds[0] != 1:
         raise measure.Unmeasurable(f"the lead window holds {holds[0]} feedback edges, not one")
 
@@ -274,15 +282,14 @@ def injections(found, decide, place, counted):
         raise measure.Unmeasurable(f"the lead window holds feedback edge {count} after the "
                                    f"alignment edge, the closed run's replaced edge is "
                                    f"{place.count}")
-    ahead = 0.0
-    for name in ("feedback_all", "stage"):
-        moved = injection.disturbance(getattr(found, name), getattr(place.edges, name),
-                                      ALIGN_EDGE, opened[0, 0])
-        ahead = max(ahead, moved)
-        if moved > DISTURBANCE:
-            raise measure.Unmeasurable(f"a {name.split('_')[0]} crossing moved by "
-                                       f"{moved * 1e12:.3g} ps against the closed run before "
-                                       "the lead window opened")
+    moves = {name: injection.disturbance(getattr(found, field), getattr(place.edges, field),
+                                         ALIGN_EDGE, opened[0, 0])
+             for name, field in MOVED_EDGES.items()}
+    for name, limit in MOVE_LIMITS.items():
+        if moves[name] > limit:
+            raise measure.Unmeasurable(f"a {name} crossing moved by {moves[name] * 1e12:.3g} ps "
+                                       f"against the closed run before the lead window opened, "
+                                       f"more than its {limit * 1e12:.2g} ps")
 
     # reference edges, injected edges and decisions
     if found.ref.size != counted + 2:
@@ -307,6 +314,17 @@ def injections(found, decide, place, counted):
         window = np.flatnonzero((opened[:, 0] < time) & (opened[:, 1] > time))
         if not faults[index] and window.size and holds[window[0]] != 1:
             faults[index] = f"its window holds {holds[window[0]]} feedback edges"
+
+    # a runt window voids the first injection that follows its opening
+    for index in np.flatnonzero(holds == 0):
+        opening, closing = opened[index]
+        later = np.flatnonzero(at_mux[1:] > opening) + 1
+        where = f"window {index} is a runt, from {opening * 1e9:.4f} to {closing * 1e9:.4f} ns"
+        if later.size == 0:
+            print(f"sweep: {where}, after the last point", file=sys.stderr, flush=True)
+            continue
+        point = int(later[0])
+        faults[point] = "; ".join(filter(None, [faults[point], where]))
     try:
         decisions = np.asarray(decide(found.ref[refs] + detector.SAMPLE_AFTER))
     except ValueError as error:
@@ -314,7 +332,7 @@ def injections(found, decide, place, counted):
 
     errors, delays = points.errors[keep], points.delays[keep]
     return SweepRun(refs[1:], errors[1:], delays[1:], decisions[1:], faults[1:],
-                    float(delays[0]), open_edge, open_edge - place.replaced, opened, ahead)
+                    float(delays[0]), open_edge, open_edge - place.replaced, opened, moves)
 
 
 # ----------------------------------------------------------------------------
@@ -365,7 +383,9 @@ def figures(label, run, offsets, ring_period):
         except measure.Unmeasurable as error:
             reasons.append(f"null_error_{label}_ps: {error}")
     values[f"window_load_shift_{label}_ps"] = run.shift * 1e12
-    values[f"moved_ahead_{label}_ps"] = run.ahead * 1e12
+    for name, move in run.moves.items():
+        values[f"moved_ahead_{name}_{label}_ps"] = move * 1e12
+    values[f"moved_ahead_{label}_ps"] = max(run.moves[name] for name in MOVE_LIMITS) * 1e12
     return Result(values, reasons, slope, null, run.shift)
 
 
@@ -436,6 +456,7 @@ class Prepared(NamedTuple):
     biases: dict
     trim: int
     probes: int
+    points: tuple
 
 
 def prepare(runs, corner, frequencies, calibrate_at):
@@ -466,4 +487,6 @@ def prepare(runs, corner, frequencies, calibrate_at):
         Setting(coarse=tune.code, vfine_start=tune.vfine, vfine_forced=tune.vfine,
                 settled=biases[calibrate_at], max_step=CAL_STEP))
     spice.report({"trim_code": calibration.code, "trim_end": detector.trim_end(calibration.code)})
-    return Prepared(tunes, biases, calibration.code, probes.runs)
+    points = tuple((code, vfine, point["hz"]) for (code, vfine), point in probes.points.items()
+                   if "hz" in point)
+    return Prepared(tunes, biases, calibration.code, probes.runs, points)

@@ -89,3 +89,17 @@ def test_model_run_starts_after_the_lead():
     start = 4e-9 - 16 / 3.995e9
     # the lead cycle's acquisition packet moves the second error by about 0.5 ps
     assert errors[0] == pytest.approx(-5e-12 + 0.7 * start + 0.3 * 4e-12, abs=1e-12)
+
+
+def test_model_run_in_the_tracking_gear_steps_less():
+    from test_model import parameters
+    p = parameters(transfer_slope=0.3, injection_offset=-5e-12, window_shift=4e-12,
+                   detector_noise=0.0, reference_jitter=0.0, ring_white=0.0,
+                   ring_table=agreement.core_table(3.995e9, 1.6e9, 0.34))
+    _, acquired = agreement.model_run(p, 15, 0.34, 4e-9, 12e-12, 8, 4)
+    _, tracked = agreement.model_run(p, 15, 0.34, 4e-9, 12e-12, 8, 4, gear=0)
+    # the lead's packet differs by a gear, then the tracking gear steps 8 times less
+    assert tracked[0] == pytest.approx(acquired[0], abs=1e-12)
+    step_acquired = abs(acquired[7] - acquired[3])
+    step_tracked = abs(tracked[9] - tracked[5])
+    assert step_acquired / 10 < step_tracked < step_acquired / 6

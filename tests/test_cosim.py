@@ -191,15 +191,18 @@ def test_gear_change_is_the_edge_ahead_of_the_boost_fall():
         loop.gear_change(data, found, falls, VDD)
 
 
-def test_input_margin_is_the_closest_change_to_a_clock():
+def test_input_margin_is_the_closest_change_to_a_falling_clock():
     clock = steps(GRID, [time for rise in RISES for time in (rise, rise + T_REF / 2)])
     data = {"time": GRID, "v(ref_clk)": clock,
             "v(early)": steps(GRID, [RISES[1] + 70e-12, RISES[4] + 90e-12]),
-            "v(miss)": steps(GRID, [RISES[6] - 30e-12])}
+            "v(miss)": steps(GRID, [RISES[6] + T_REF / 2 - 30e-12])}
     # the crossings sit half a ramp after each step's start
     assert loop.input_margin(data, VDD) == pytest.approx(30e-12, abs=0.5e-12)
-    data["v(miss)"] = steps(GRID, [RISES[6] + 2 * T_REF / 4])
-    assert loop.input_margin(data, VDD) == pytest.approx(70e-12, abs=0.5e-12)
+    data["v(miss)"] = steps(GRID, [RISES[6] + T_REF / 2 + 45e-12])
+    assert loop.input_margin(data, VDD) == pytest.approx(45e-12, abs=0.5e-12)
+    # a change next to a rising edge is far from every falling one
+    data["v(miss)"] = steps(GRID, [RISES[6] + 5e-12])
+    assert loop.input_margin(data, VDD) == pytest.approx(T_REF / 2 - 90e-12, abs=0.5e-12)
     data["v(early)"] = data["v(miss)"] = np.zeros(GRID.size)
     with pytest.raises(ValueError):
         loop.input_margin(data, VDD)

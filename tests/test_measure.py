@@ -563,3 +563,65 @@ def test_lock_transient_plain_list(tmp_path):
 def test_lock_transient_garbled_input_fails(tmp_path, errors):
     with pytest.raises(ValueError):
         plots.lock_transient(errors, tmp_path / "bad.png", "bad")
+
+
+# ----------------------------------------------------------------------------
+# Free periods, own offsets and correction signs
+# ----------------------------------------------------------------------------
+
+def injected_train(periods, ref_period=4e-9, first=1e-9, jump=0.0):
+    """I edges of a ring whose free period in cycle k is periods[k], injected on each reference."""
+    refs = first + ref_period * np.arange(len(periods) + 1)
+    edges = [refs[0] - 15 * periods[0] + periods[0] * np.arange(15)]
+    for ref, period in zip(refs[:-1], periods):
+        edges.append(ref + jump + period * np.arange(16))
+    return np.concatenate(edges), refs
+
+
+def test_free_periods_read_each_cycle():
+    periods = [250e-12, 251e-12, 249.5e-12]
+    edges, refs = injected_train(periods)
+    found = measure.free_periods(edges, refs)
+    assert list(found.refs) == [0, 1, 2]
+    # the edges ahead of reference k belong to cycle k - 1 (the first to the lead-in)
+    assert found.errors == pytest.approx([250e-12, 250e-12, 251e-12], rel=1e-9)
+
+
+def test_own_offsets_of_a_known_lead_and_lag():
+    period = 250e-12
+    edges = 1e-9 + period * np.arange(40)
+    times = np.array([edges[20] + 7e-12, edges[36] - 5e-12])
+    # the window moves the edge it holds, which the prediction leaves out
+    moved = edges.copy()
+    moved[[20, 36]] += [3e-12, -4e-12]
+    found = measure.own_offsets(moved, times)
+    assert list(found.refs) == [0, 1]
+    assert found.errors == pytest.approx([7e-12, -5e-12], abs=1e-16)
+
+
+def test_own_offsets_leave_out_times_without_enough_edges():
+    edges = 1e-9 + 250e-12 * np.arange(20)
+    found = measure.own_offsets(edges, np.array([edges[3], edges[18] + 1e-12]))
+    assert list(found.refs) == [1]
+
+
+def test_correction_signs_follow_the_decisions():
+    periods = np.array([250.0, 250.1, 250.0, 249.9, 250.0]) * 1e-12
+    refs = np.arange(1, 6)
+    # early lengthens the next period, late shortens it
+    assert measure.correction_signs(periods, refs, [1, 0, 0, 1, 1]) == (4, 4)
+    assert measure.correction_signs(periods, refs, [0, 1, 1, 0, 0]) == (0, 4)
+    assert measure.correction_signs(periods[[0, 1, 3, 4]], refs[[0, 1, 3, 4]],
+                                    [1, 0, 1, 1]) == (2, 2)
+
+
+@pytest.mark.parametrize("periods, refs, decisions", [
+    ([1.0, 2.0], [1, 2], [1]),
+    ([1.0, 2.0], [1, 2], [1, 2]),
+    ([1.0, 2.0], [2, 1], [1, 0]),
+    ([1.0, 2.0], [1, 3], [1, 0]),
+    (None, [1, 2], [1, 0]),
+])
+def test_garbled_correction_input_fails(periods, refs, decisions):
+    with pytest.raises(ValueError):
+        measure.correction_signs(periods, refs, decisions)

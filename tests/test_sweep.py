@@ -180,7 +180,7 @@ def test_slope_leaves_out_the_points_beyond_15_ps():
 # A synthetic open-loop run
 # ----------------------------------------------------------------------------
 
-def synthetic(offsets, lead_error=-2 * PS, slope=SLOPE, runt=False, kick=0.0):
+def synthetic(offsets, lead_error=-2 * PS, slope=SLOPE, runt=False, kick=0.0, kicked="stage"):
     """Edges of a closed run and of an injection run that follows injected_train's law.
 
     Each injected I edge comes DELAY + slope * e after its reference edge, and
@@ -191,12 +191,13 @@ def synthetic(offsets, lead_error=-2 * PS, slope=SLOPE, runt=False, kick=0.0):
     replaced = closed_feedback[16]
     stage_closed = np.sort(np.concatenate([closed_feedback + T / 4, closed_feedback + 3 * T / 4]))
     feedback_all = np.sort(np.concatenate([closed_feedback, closed_feedback + T / 2]))
+    closed_i = replaced - 15 * T + np.arange(15) * T + 30 * PS
     place = sweep.Placement(T, REF_DELAY, float(replaced), 16, sweep.Edges(
-        np.array([]), np.array([ALIGN]), np.array([ALIGN + REF_DELAY]), closed_feedback,
+        closed_i, np.array([ALIGN]), np.array([ALIGN + REF_DELAY]), closed_feedback,
         feedback_all, stage_closed, np.array([]), np.array([])))
 
     errors = np.concatenate(([lead_error], np.asarray(offsets) + lead_error))
-    i_edges = list(replaced - 15 * T + np.arange(15) * T + 30 * PS)
+    i_edges = list(closed_i)
     refs, feedback, held = [ALIGN], list(closed_feedback[closed_feedback < replaced]), []
     for error in errors:
         injected = i_edges[-1] + T + error
@@ -210,11 +211,12 @@ def synthetic(offsets, lead_error=-2 * PS, slope=SLOPE, runt=False, kick=0.0):
         sel_rise = np.sort(np.append(sel_rise, held[2] + 100 * PS))
         sel_fall = np.sort(np.append(sel_fall, held[2] + 120 * PS))
     stage = np.sort(np.concatenate([feedback + T / 4, feedback + 3 * T / 4]))
-    stage[3] += kick
     found = sweep.Edges(np.array(i_edges), np.array(refs), np.array(refs) + REF_DELAY, feedback,
                         np.sort(np.concatenate([feedback, feedback + T / 2])), stage,
                         sel_rise, sel_fall)
-    return place, found, errors
+    moved = getattr(found, sweep.MOVED_EDGES[kicked]).copy()
+    moved[3 if kicked != "reference" else 0] += kick
+    return place, found._replace(**{sweep.MOVED_EDGES[kicked]: moved}), errors
 
 
 def decide_on(errors):
@@ -246,22 +248,49 @@ def test_injections_take_the_counted_reference_edges():
     assert result.reasons == []
 
 
-def test_a_runt_window_fails_the_run():
+def test_a_runt_window_voids_the_point_after_it():
     offsets = injection.sweep_offsets(T, full=False)
     place, found, errors = synthetic(offsets, runt=True)
-    with pytest.raises(measure.Unmeasurable, match="runt"):
+    run = sweep.injections(found, decide_on(errors), place, offsets.size)
+    assert [bool(fault) for fault in run.faults] == [False, False, True, False, False]
+    assert "window 3 is a runt" in run.faults[2]
+    result = sweep.figures("4g0", run, offsets, T)
+    assert result.slope is None
+    assert result.null == pytest.approx(((-6 - 2) + (6 - 2)) / 2 * PS)
+
+
+def test_a_runt_lead_window_voids_the_run():
+    offsets = injection.sweep_offsets(T, full=False)
+    place, found, errors = synthetic(offsets)
+    late = found.sel_rise[0] - 2 * T
+    runt = found._replace(sel_rise=np.sort(np.append(found.sel_rise, late)),
+                          sel_fall=np.sort(np.append(found.sel_fall, late + 20 * PS)))
+    with pytest.raises(measure.Unmeasurable, match="lead window is a runt"):
+        sweep.injections(runt, decide_on(errors), place, offsets.size)
+
+
+@pytest.mark.parametrize("kicked", ["feedback", "i", "reference"])
+def test_a_read_crossing_moved_ahead_of_the_window_voids_the_run(kicked):
+    offsets = injection.sweep_offsets(T, full=False)
+    place, found, errors = synthetic(offsets, kick=0.3 * PS, kicked=kicked)
+    with pytest.raises(measure.Unmeasurable, match=f"a {kicked} crossing moved by 0.3 ps"):
         sweep.injections(found, decide_on(errors), place, offsets.size)
+    place, found, errors = synthetic(offsets, kick=0.05 * PS, kicked=kicked)
+    run = sweep.injections(found, decide_on(errors), place, offsets.size)
+    assert run.moves[kicked] == pytest.approx(0.05 * PS, abs=1e-3 * PS)
+    values = sweep.figures("4g0", run, offsets, T).values
+    assert values[f"moved_ahead_{kicked}_4g0_ps"] == pytest.approx(0.05, abs=1e-3)
+    assert values["moved_ahead_4g0_ps"] == pytest.approx(0.05, abs=1e-3)
 
 
-def test_a_ring_moved_ahead_of_the_window_fails_the_run():
+def test_a_stage_crossing_moved_ahead_is_a_figure_only():
     offsets = injection.sweep_offsets(T, full=False)
     place, found, errors = synthetic(offsets, kick=0.3 * PS)
-    with pytest.raises(measure.Unmeasurable, match="stage crossing moved by 0.3 ps"):
-        sweep.injections(found, decide_on(errors), place, offsets.size)
-    place, found, errors = synthetic(offsets, kick=0.05 * PS)
     run = sweep.injections(found, decide_on(errors), place, offsets.size)
-    assert run.refs.size == 5
-    assert run.ahead == pytest.approx(0.05 * PS, abs=1e-3 * PS)
+    values = sweep.figures("4g0", run, offsets, T).values
+    assert values["moved_ahead_stage_4g0_ps"] == pytest.approx(0.3, abs=1e-3)
+    assert values["moved_ahead_4g0_ps"] == pytest.approx(0.0, abs=1e-3)
+    assert run.faults == [""] * 5
 
 
 def test_a_lead_on_another_edge_fails_the_run():
