@@ -12,7 +12,8 @@ BENCHES  := ring divider sel_gen pd cp logic logic_reset
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all venv test loop model model-parameters sweep $(BENCHES) signoff clean
+.PHONY: all venv test loop model model-parameters lock-statistics sweep $(BENCHES) signoff \
+        clean
 
 all: test
 
@@ -57,6 +58,10 @@ model-parameters: venv
 	  test -f $(MODEL_RUN)/$$corner/model_parameters.toml || exit 1; \
 	  cp $(MODEL_RUN)/$$corner/model_parameters.toml tests/cases/model_$$corner.toml; \
 	done
+
+# Runs of equal decisions in the locked model, and the loss-of-lock run they need
+lock-statistics: venv
+	OMP_NUM_THREADS=1 $(VENV)/bin/python -m benches.lock_statistics
 
 # Full injection grid at 175 and 275 MHz, outside CI, into build/sweep/CORNER
 sweep: venv

@@ -123,6 +123,8 @@ def cases(parameters):
         state = "passed" if result.passed else "missed"
         print(f"model: case {result.case.name} {state}"
               + (f", {result.note}" if result.note else ""), file=sys.stderr, flush=True)
+        spice.report({f"{result.case.name}_{name}": value
+                      for name, value in result.figures.items()})
     figures, missing = model_cases.rows(results)
     for name, reason in missing.items():
         print(f"model: {name} is not printed, because {reason}", file=sys.stderr, flush=True)

@@ -9,6 +9,7 @@ from cirmo.spice import ROOT, SimulationError
 
 WRAPPER       = ROOT / "core" / "lock_cosim.sv"
 LOCK_RTL      = ROOT / "rtl" / "cirmo_lock.sv"
+CAPTURE_RTL   = ROOT / "rtl" / "cirmo_capture.sv"
 TOP           = "lock_cosim"
 LIBRARIES     = ("ivlng.so", "ivlng.vpi")
 FINISH_DELAY  = 240e-12
@@ -51,8 +52,10 @@ def check_tools(folder=None):
     return compiler
 
 
-def compile_lock(folder, tracking_refs, sources=(WRAPPER, LOCK_RTL), libraries=None):
-    """The wrapper and the lock detector compiled into folder/lock_cosim.vvp."""
+def compile_lock(folder, tracking_refs, sources=(WRAPPER, CAPTURE_RTL, LOCK_RTL),
+                 libraries=None):
+    """The wrapper, the input flops and the lock detector compiled into
+    folder/lock_cosim.vvp."""
     if not isinstance(tracking_refs, int) or not 1 <= tracking_refs <= 255:
         raise ValueError(f"{tracking_refs!r} tracking cycles is not a count from 1 to 255")
     compiler = check_tools(libraries)

@@ -13,6 +13,10 @@ TRIM_MID   = 16
 FALL_EDGES = model.PRESCALE // 2
 SIGNALS    = ("ref_clk", "pre_clk", "early", "miss")
 
+# The detector settles 30 to 90 ps after the reference edge and the window's
+# close clocks miss about as soon, so both change at the latest of these.
+DECISION_DELAY = 90e-12
+
 
 class Outputs(NamedTuple):
     """Outputs of cirmo_ctrl that the core reads, as integers."""
@@ -169,7 +173,9 @@ class Core:
                 early = int(self.residual(outputs.trim) + noise < 0)
             else:
                 early = int(record[model.R_DECISION] < 0)
-            events += [Event(fall, "early", early), Event(fall, "miss", int(record[model.R_MISS]))]
+            decided = ref + DECISION_DELAY
+            events += [Event(decided, "early", early),
+                       Event(decided, "miss", int(record[model.R_MISS]))]
         events += self.prescaled()
         return sorted(events, key=lambda event: event.time)
 

@@ -177,7 +177,9 @@ DIV, PRE, EDGE, REF, CYCLE, NOISE, CLAMPED, PRE_EDGES = range(8)
 # Controls, one row a reference cycle
 C_CODE, C_INJ, C_CP, C_BOOST, C_REQUEST, C_ALIGN, C_PRESET = range(7)
 # Records, one row a reference cycle
-R_EDGES, R_PRE, R_DECISION, R_MISS, R_LATENESS, R_ERROR, R_VFINE, R_START, R_PERIODS = range(9)
+(R_EDGES, R_PRE, R_DECISION, R_MISS, R_LATENESS, R_ERROR, R_VFINE, R_START, R_PERIODS,
+ R_INJECTED) = range(10)
+RECORDS = 10
 # Constants of a run
 N_RESISTOR, N_SERIES, N_SHUNT, N_PUMP, N_OFFSET, N_SLOPE, N_SHIFT, N_HIGH, N_REF, N_INJECT = \
     range(10)
@@ -294,6 +296,7 @@ def advance(state, index, controls, cycles, t_stop, refs, table, numbers, charge
                     t_new = own + half
                     records[cycle, R_MISS] = 1
                 records[cycle, R_ERROR] = t_new - t_free + shape
+                records[cycle, R_INJECTED] = 1
             if pick >= 0 and abs(lateness) < 0.5 * numbers[N_REF]:
                 records[cycle, R_LATENESS] = lateness
                 late = lateness + numbers[N_OFFSET] + decision_noise[pick] > 0
@@ -415,7 +418,7 @@ class Loop:
         self.controls[:, C_CODE] = 16
         self.controls[:, C_PRESET] = 1
         self.controls[:, C_ALIGN] = 1
-        self.records = np.zeros((self.refs.size + 2, 9))
+        self.records = np.zeros((self.refs.size + 2, RECORDS))
         self.state = np.array([0.0, FINE_MID, FINE_MID, NO_PACKET, 0.0])
         self.index = np.zeros(8, dtype=np.int64)
         self.pre_times = np.zeros(edges // PRESCALE + 2)
@@ -491,6 +494,8 @@ def reference_train(ref_frequency, cycles, first=1e-9, modulation=None):
 # Start-up sequence
 # ----------------------------------------------------------------------------
 
+# EQUAL_LIMIT comes from make lock-statistics: the shortest run whose false
+# loss rate in the locked loop stays below 1e-9 a cycle at every corner.
 START_REFS      = 8
 SETTLE_REFS     = 4
 SEARCH_WINDOWS  = (16, 16, 16, 64, 64)
@@ -504,8 +509,10 @@ ALIGN_REFS      = 6
 LOCK_REFS       = 32
 EARLY_LEAST     = 8
 EARLY_MOST      = 24
-EQUAL_LIMIT     = 16
+EQUAL_LIMIT     = 29
 COUNT_TOLERANCE = 2
+LOCK_WINDOW     = 10e-12
+ERROR_REFS      = 16
 
 
 class Outcome:
@@ -673,17 +680,41 @@ class Controller:
         return self.outcome
 
 
-def locked_cycles(records, flags):
-    """Cycles with exactly 16 periods and no miss.
+def mean_error(records, count):
+    """Mean injected-edge error of each cycle and the ERROR_REFS - 1 cycles before it.
 
-    The transistor bench also asks |e_k| <= 10 ps of each cycle, which suits a
-    noiseless run; with device noise e_k carries the ring's accumulated jitter
-    (several ps rms at 2.8 GHz), so single cycles are not held to it here."""
-    return (records[:flags.size, R_EDGES] == DIVIDE) & (records[:flags.size, R_MISS] == 0)
+    NaN where one of those cycles has no injected edge, or where fewer cycles
+    precede."""
+    rows = records[:count]
+    injected = rows[:, R_INJECTED] == 1
+    errors = np.where(injected, rows[:, R_ERROR], 0.0)
+    sums = np.concatenate(([0.0], np.cumsum(errors)))
+    seen = np.concatenate(([0], np.cumsum(injected)))
+    means = np.full(rows.shape[0], np.nan)
+    if rows.shape[0] >= ERROR_REFS:
+        ends = np.arange(ERROR_REFS, rows.shape[0] + 1)
+        whole = seen[ends] - seen[ends - ERROR_REFS] == ERROR_REFS
+        means[ERROR_REFS - 1:] = np.where(whole, (sums[ends] - sums[ends - ERROR_REFS])
+                                          / ERROR_REFS, np.nan)
+    return means
+
+
+def locked_cycles(records, flags):
+    """Cycles with exactly 16 periods, no miss and the mean error of the cycle and the
+    15 before it within the lock window.
+
+    The loop bench holds each cycle's own error e_k to the window, which suits
+    its short noiseless run; with device noise e_k carries the ring's
+    accumulated jitter (several ps rms at 2.8 GHz), so the model holds the
+    mean over 16 cycles to it."""
+    count = flags.size
+    near = np.abs(np.nan_to_num(mean_error(records, count), nan=np.inf)) <= LOCK_WINDOW
+    return (records[:count, R_EDGES] == DIVIDE) & (records[:count, R_MISS] == 0) & near
 
 
 def lock_time(loop, outcome):
-    """Start of the first cycle from which the flag stays set and every cycle is locked.
+    """Start of the first cycle from which the flag stays set and every cycle is locked
+    (locked_cycles).
 
     None when the run ends without such a cycle, or holds fewer than LOCK_REFS of them."""
     flags = outcome.locked_flags
@@ -750,6 +781,64 @@ def locked_loop(parameters, ref_frequency, cycles, seed=1, sources=SOURCES, modu
     first = loop.cycle + 1
     loop.run(cycles, boost=0)
     return loop, first
+
+
+def tracking_run(parameters, ref_frequency, cycles, seed=1, sources=SOURCES,
+                 acquisition=512):
+    """A loop started at the right code and fine voltage, aligned, in the acquisition
+    gear until the lock detector flags lock and then `cycles` in the tracking gear;
+    returns the loop and its first tracking cycle.
+
+    Noise is drawn for the ring edges that those cycles need, not for the
+    fastest code as Loop does by default, which keeps a run of a million
+    cycles near 1 GB."""
+    code, vfine = tuning(parameters, DIVIDE * ref_frequency)
+    total = 2 + ALIGN_REFS + acquisition + cycles + 16
+    edges = int(total * DIVIDE * 1.02) + 4096
+    loop = Loop(parameters, reference_train(ref_frequency, total), seed=seed, sources=sources,
+                edges=edges)
+    loop.state[V_OUT] = loop.state[V_SERIES] = vfine
+    loop.run(2, preset=0, code=code, align=1, inj_en=0, cp_en=0, request=0)
+    controller = Controller(loop)
+    controller.align()
+    if not controller.acquire(acquisition):
+        raise ValueError(f"no lock within {acquisition} cycles of acquisition at "
+                         f"{ref_frequency / 1e6:.0f} MHz")
+    first = loop.cycle + 1
+    loop.run(cycles, boost=0)
+    return loop, first
+
+
+def equal_runs(decisions):
+    """Place of each decision in its run of equal decisions, as the lock detector counts."""
+    decisions = np.asarray(decisions)
+    same = np.zeros(decisions.size, dtype=bool)
+    same[1:] = (decisions[1:] == decisions[:-1]) & (decisions[1:] != 0)
+    index = np.arange(decisions.size)
+    starts = np.maximum.accumulate(np.where(same, 0, index))
+    return index - starts + 1
+
+
+def losses(records, first, last, equal_limit=EQUAL_LIMIT):
+    """Loss of lock over the tracking cycles first to last, lock flagged at first - 1.
+
+    Returns the first cycle at which Controller.track would lose lock (None
+    without a loss), the monitor counts up to it and the longest run of
+    equal decisions. Cycles after a loss are not judged, because there the
+    controller would have left the tracking gear."""
+    rows = records[first:last + 1]
+    if rows.shape[0] == 0:
+        raise ValueError("no tracking cycle to judge")
+    places = equal_runs(rows[:, R_DECISION])
+    bad = (rows[:, R_MISS] != 0) | (places >= equal_limit)
+    windows = rows.shape[0] // MONITOR_REFS
+    counts = rows[:windows * MONITOR_REFS, R_PRE].reshape(windows, MONITOR_REFS).sum(axis=1)
+    ends = (np.arange(windows) + 1) * MONITOR_REFS - 1
+    bad[ends[np.abs(counts - MONITOR_TARGET) > COUNT_TOLERANCE]] = True
+    lost = np.flatnonzero(bad)
+    stop = int(lost[0]) if lost.size else rows.shape[0] - 1
+    monitor = tuple(int(count) for count, end in zip(counts, ends) if end <= stop)
+    return (first + stop if lost.size else None), monitor, int(places[:stop + 1].max())
 
 
 def time_deviation(edges):

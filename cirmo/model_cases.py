@@ -2,6 +2,7 @@
 # model_cases.py : named cases and rows of the loop model
 # ----------------------------------------------------------------------------
 import math
+import resource
 from typing import NamedTuple
 
 import numpy as np
@@ -11,7 +12,7 @@ from cirmo.spice import ROOT
 
 CASES          = ROOT / "tests" / "cases" / "model_cases.toml"
 KINDS          = ("cold", "residual", "false_lock", "loss_in_lock", "loss_in_search",
-                  "loss_at_power_on", "cannot_land")
+                  "loss_at_power_on", "cannot_land", "locked")
 HOLD_REFS      = 512
 LOSS_HOLD_REFS = 128
 TRAIN_REFS     = 6000
@@ -29,6 +30,7 @@ class Case(NamedTuple):
     seed: int
     error: float = 0.0
     after_refs: int = 0
+    cycles: int = 0
 
 
 class Result(NamedTuple):
@@ -39,6 +41,7 @@ class Result(NamedTuple):
     monitor: tuple = ()
     watchdog_refs: float = None
     note: str = ""
+    figures: dict = {}
 
 
 def read_cases(path=CASES):
@@ -156,12 +159,39 @@ def cannot_land(parameters, case):
                   note="" if outcome.search_fail else "search_fail was not set")
 
 
+def locked(parameters, case):
+    """case.cycles in the tracking gear from a locked start; any loss of lock fails.
+
+    Its figures are the longest run of equal decisions, the ring edges run
+    and the CPU seconds of the case."""
+    if case.cycles < model.MONITOR_REFS:
+        raise ValueError(f"case {case.name}: {case.cycles} cycles is less than a monitor window")
+    begin = cpu()
+    loop, first = model.tracking_run(parameters, case.ref_mhz * 1e6, case.cycles, seed=case.seed)
+    lost, monitor, longest = model.losses(loop.records, first, loop.cycle)
+    figures = {"longest_run": longest, "ring_edges": int(loop.index[model.EDGE]),
+               "cpu_s": cpu() - begin}
+    if lost is None:
+        return Result(case, True, monitor=monitor, figures=figures)
+    record = loop.records[lost]
+    reason = ("a miss" if record[model.R_MISS] else
+              f"{longest} equal decisions" if longest >= model.EQUAL_LIMIT else
+              "the monitor count")
+    return Result(case, False, monitor=monitor, figures=figures,
+                  note=f"lost lock on {reason} at tracking cycle {lost - first + 1}")
+
+
+def cpu():
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime
+
+
 def run_cases(parameters, cases):
     """Every case; residual cases take the longest search of the cold starts."""
     results = []
     runners = {"false_lock": false_lock, "loss_in_lock": loss_in_lock,
                "loss_in_search": loss_in_search, "loss_at_power_on": loss_at_power_on,
-               "cannot_land": cannot_land}
+               "cannot_land": cannot_land, "locked": locked}
     for case in cases:
         if case.kind == "cold":
             results.append(cold(parameters, case)[2])
@@ -202,7 +232,8 @@ def rows(results):
     else:
         missing["lock_time_us"] = "a cold or residual case gave no time: " + ", ".join(
             r.case.name for r in timed if r.lock_time is None)
-    counts = [abs(count - model.MONITOR_TARGET) for r in timed for count in r.monitor]
+    read = [r for r in results if r.case.kind in ("cold", "residual", "locked")]
+    counts = [abs(count - model.MONITOR_TARGET) for r in read for count in r.monitor]
     if counts:
         figures["monitor_error_counts"] = float(worst(counts))
     else:

@@ -21,6 +21,8 @@ module lock_cosim #(
 
     logic       run;
     logic       loss;
+    logic       early_held;
+    logic       miss_held;
     logic       released_q;
     logic       lost_q;
     logic [7:0] tracked_q;
@@ -39,12 +41,21 @@ module lock_cosim #(
     assign cp_en = run && !lost_q;
     assign lost  = lost_q;
 
+    cirmo_capture capture (
+        .clk        (ref_clk),
+        .rst_n      (rst_n),
+        .early      (early),
+        .miss       (miss),
+        .early_held (early_held),
+        .miss_held  (miss_held)
+    );
+
     cirmo_lock detector (
         .clk        (ref_clk),
         .rst_n      (rst_n),
         .run        (run),
-        .early      (early),
-        .miss       (miss),
+        .early      (early_held),
+        .miss       (miss_held),
         .hold_acq   (1'b0),
         .hold_track (1'b0),
         .boost      (boost),

@@ -113,6 +113,16 @@ module cirmo_ctrl (
         .ref_lost(ref_lost));
 
     // ------------------------------------------------------------------------
+    // Detector decision and window miss
+    // ------------------------------------------------------------------------
+    logic early_held;
+    logic miss_held;
+
+    cirmo_capture capture (
+        .clk(ref_clk), .rst_n(ref_rst_n), .early(early), .miss(miss),
+        .early_held(early_held), .miss_held(miss_held));
+
+    // ------------------------------------------------------------------------
     // Sequencer, trim search and lock detector
     // ------------------------------------------------------------------------
     logic       run;
@@ -142,10 +152,11 @@ module cirmo_ctrl (
 
     cirmo_trim trim_search (
         .clk(ref_clk), .rst_n(ref_rst_n), .clear(trim_clear), .start(trim_start),
-        .load(trim_load), .value(trim_value), .early(early), .trim(trim), .cal_en(cal_en));
+        .load(trim_load), .value(trim_value), .early(early_held), .trim(trim),
+        .cal_en(cal_en));
 
     cirmo_lock lock (
-        .clk(ref_clk), .rst_n(ref_rst_n), .run(run), .early(early), .miss(miss),
+        .clk(ref_clk), .rst_n(ref_rst_n), .run(run), .early(early_held), .miss(miss_held),
         .hold_acq(hold_acq), .hold_track(hold_track),
         .boost(boost), .locked(locked), .lost(lock_lost));
 

@@ -14,10 +14,12 @@ module cirmo_lock (
     output logic lost
 );
 
+    // The loop model sees 29 equal decisions in a row less than once in 10^9
+    // locked cycles, and 16 about once in 10^5 (datasheet section 4.7).
     localparam logic [5:0] LOCK_REFS     = 6'd32;
     localparam logic [5:0] EARLY_LEAST   = 6'd8;
     localparam logic [5:0] EARLY_MOST    = 6'd24;
-    localparam logic [4:0] EQUAL_LIMIT   = 5'd16;
+    localparam logic [4:0] EQUAL_LIMIT   = 5'd29;
     localparam logic [8:0] ACQUIRE_LAST  = 9'd511;
 
     logic        started_q;

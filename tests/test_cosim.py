@@ -15,6 +15,7 @@ T_REF    = 4e-9
 FIRST    = 1e-9
 RELEASE  = 0.8e-9
 TRACKING = 16
+DECISION = 60e-12
 
 
 def logic_run(folder, name, early, miss, edges):
@@ -48,18 +49,19 @@ def edge_of(ref, time):
     return index, time - ref[index]
 
 
-def fall_of(edge):
-    """Falling reference edge after rising edge `edge`, for a level valid from it."""
-    return FIRST + edge * T_REF + T_REF / 2
+def decided(edge):
+    """When the core changes early and miss after rising edge `edge`, as the detector
+    and the window's close do, well ahead of the falling edge that takes them."""
+    return FIRST + edge * T_REF + DECISION
 
 
 def miss_at(edge):
-    """miss set for the one decision that rising edge `edge` registers."""
-    return (f"Vmiss miss 0 pwl(0 0 {fall_of(edge - 1)} 0 {fall_of(edge - 1) + 20e-12} {VDD} "
-            f"{fall_of(edge)} {VDD} {fall_of(edge) + 20e-12} 0)")
+    """miss set for the one decision that rising edge `edge` uses."""
+    return (f"Vmiss miss 0 pwl(0 0 {decided(edge - 1)} 0 {decided(edge - 1) + 20e-12} {VDD} "
+            f"{decided(edge)} {VDD} {decided(edge) + 20e-12} 0)")
 
 
-ALTERNATE = f"Vearly early 0 pulse(0 {VDD} {fall_of(0)} 20p 20p {T_REF - 20e-12} {2 * T_REF})"
+ALTERNATE = f"Vearly early 0 pulse(0 {VDD} {decided(0)} 20p 20p {T_REF - 20e-12} {2 * T_REF})"
 NO_MISS   = "Vmiss miss 0 0"
 
 

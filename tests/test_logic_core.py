@@ -43,8 +43,9 @@ def test_events_of_a_cycle_in_order():
     falls = [e.time for e in events if e.signal == "ref_clk" and e.value == 0]
     assert rises == [ref]
     assert falls == [pytest.approx(ref + 0.5 / REF)]
+    # early and miss change after the rising edge, well before the falling one
     for name in ("early", "miss"):
-        assert [e.time for e in events if e.signal == name] == falls
+        assert [e.time for e in events if e.signal == name] == [pytest.approx(ref + 90e-12)]
     assert sample == pytest.approx(ref - 0.25e-9)
 
 

@@ -103,6 +103,139 @@ def test_cold_start_locks_at_three_references():
         assert set(outcome.monitor) == {128}
 
 
+# ----------------------------------------------------------------------------
+# Lock window
+# ----------------------------------------------------------------------------
+
+def records_of(errors, injected=None):
+    records = np.zeros((len(errors), model.RECORDS))
+    records[:, model.R_ERROR] = errors
+    records[:, model.R_INJECTED] = 1 if injected is None else injected
+    return records
+
+
+def test_mean_error_takes_the_cycle_and_the_fifteen_before():
+    errors = np.zeros(40)
+    errors[20] = 16e-12
+    means = model.mean_error(records_of(errors), 40)
+    assert np.all(np.isnan(means[:15]))
+    assert means[19] == 0
+    assert means[20:36] == pytest.approx(np.full(16, 1e-12))
+    assert means[36] == 0
+    ramp = np.arange(40) * 1e-12
+    assert model.mean_error(records_of(ramp), 40)[30] == pytest.approx(22.5e-12)
+    # a cycle without an injected edge voids the 16 means that hold it
+    gap = np.ones(40)
+    gap[25] = 0
+    means = model.mean_error(records_of(np.full(40, 2e-12), gap), 40)
+    assert np.all(np.isnan(means[25:41]))
+    assert means[24] == pytest.approx(2e-12)
+    assert model.mean_error(records_of(errors), 10).size == 10
+
+
+def test_locked_cycles_hold_the_mean_to_the_window():
+    errors = np.full(64, 9e-12)
+    errors[40:] = -11e-12
+    records = records_of(errors)
+    records[:, model.R_EDGES] = 16
+    records[50, model.R_MISS] = 1
+    records[30, model.R_EDGES] = 17
+    locked = model.locked_cycles(records, np.ones(64, dtype=bool))
+    assert not locked[:15].any()
+    assert locked[15:30].all() and not locked[30] and locked[31:44].all()
+    # 15 cycles at -11 ps and one at +9 ps still average -9.75 ps
+    assert locked[40:50].all() and not locked[50] and locked[51:55].all()
+    assert not locked[55:].any()
+
+
+def settled(offset, seed=4):
+    p = parameters(detector_offset=offset)
+    code, vfine = model.tuning(p, 16 * REF)
+    loop = model.Loop(p, model.reference_train(REF, 1200), seed=seed)
+    outcome = model.Controller(loop).residual_start(code, vfine, hold=600)
+    return loop, outcome
+
+
+def test_loop_settled_twenty_ps_off_is_not_locked():
+    loop, outcome = settled(20e-12)
+    assert outcome.locked_flags[-1]
+    means = model.mean_error(loop.records, loop.cycle + 1)[-200:]
+    assert means == pytest.approx(np.full(200, 20e-12), abs=2e-12)
+    assert model.lock_time(loop, outcome) is None
+
+
+def test_loop_settled_inside_the_window_is_locked():
+    for offset in (0.0, -6e-12):
+        loop, outcome = settled(offset)
+        means = model.mean_error(loop.records, loop.cycle + 1)[-200:]
+        assert means == pytest.approx(np.full(200, offset), abs=2e-12)
+        locked = model.lock_time(loop, outcome)
+        assert locked is not None
+        assert locked < loop.records[loop.cycle - 500, model.R_START]
+
+
+# ----------------------------------------------------------------------------
+# Loss of lock
+# ----------------------------------------------------------------------------
+
+def test_equal_runs_count_as_the_lock_detector():
+    decisions = [1, 1, 1, -1, -1, 0, 0, -1, -1, -1, -1, 1]
+    assert list(model.equal_runs(decisions)) == [1, 2, 3, 1, 2, 1, 1, 1, 2, 3, 4, 1]
+    assert list(model.equal_runs([-1, -1])) == [1, 2]
+
+
+def lopsided():
+    """The pump's tracking up packet 40 times the down one, so the loop needs about
+    40 down decisions for each up."""
+    return parameters(tracking_up=2.3e-3)
+
+
+def test_losses_agree_with_the_controller():
+    p = lopsided()
+    code, vfine = model.tuning(p, 16 * REF)
+    stepped = model.Loop(p, model.reference_train(REF, 3000), seed=6)
+    controller = model.Controller(stepped)
+    controller.residual_start(code, vfine, hold=2000)
+    assert controller.outcome.lost_at
+    first = controller.outcome.locked_at[0] + 1
+
+    whole = model.Loop(p, model.reference_train(REF, 3000), seed=6)
+    whole.state[model.V_OUT] = whole.state[model.V_SERIES] = vfine
+    whole.run(model.START_REFS, preset=0, code=code, align=1, inj_en=0, cp_en=0, request=0)
+    whole.state[model.V_OUT] = whole.state[model.V_SERIES] = vfine
+    whole.run(model.ALIGN_REFS, align=1, request=0)
+    whole.run(first - whole.cycle - 1, align=0, inj_en=1, cp_en=1, boost=1)
+    whole.run(2000, boost=0)
+    lost, monitor, longest = model.losses(whole.records, first, whole.cycle)
+    assert lost == controller.outcome.lost_at[0]
+    assert monitor == tuple(controller.outcome.monitor)
+    assert longest == model.EQUAL_LIMIT
+    assert model.losses(whole.records, first, whole.cycle, equal_limit=1000)[0] is None
+
+
+def test_losses_find_a_miss_and_a_bad_count():
+    records = np.zeros((300, model.RECORDS))
+    records[:, model.R_DECISION] = np.where(np.arange(300) % 2, 1, -1)
+    records[:, model.R_PRE] = 2
+    assert model.losses(records, 10, 299) == (None, (128, 128, 128, 128), 1)
+    records[200, model.R_MISS] = 1
+    assert model.losses(records, 10, 299)[0] == 200
+    records[100, model.R_PRE] = 5
+    assert model.losses(records, 10, 299)[:2] == (137, (128, 131))
+    with pytest.raises(ValueError):
+        model.losses(records, 300, 299)
+
+
+def test_tracking_run_holds_its_cycles():
+    loop, first = model.tracking_run(parameters(), REF, 3000, seed=2)
+    assert loop.cycle - first + 1 == 3000
+    assert np.all(loop.controls[first:loop.cycle + 1, model.C_BOOST] == 0)
+    assert np.all(loop.controls[first - model.LOCK_REFS:first, model.C_BOOST] == 1)
+    assert np.all(loop.records[first - model.LOCK_REFS:first, model.R_MISS] == 0)
+    assert model.losses(loop.records, first, loop.cycle)[0] is None
+    assert loop.ring_noise.size < (3000 + 540) * 16 * 1.03 + 4096
+
+
 def test_search_that_cannot_land_sets_fail():
     loop = model.Loop(parameters(), model.reference_train(120e6, 3000), seed=3)
     outcome = model.Controller(loop).cold_start(hold=100)
@@ -186,7 +319,7 @@ def test_tracking_gain_of_synthetic_sums():
     n = 4001
     refs = np.cumsum(np.full(n, 4e-9) + 1e-13 * np.sin(2 * math.pi * 1e6 * np.arange(n) * 4e-9))
     loop.refs = refs
-    loop.records = np.zeros((n + 1, 9))
+    loop.records = np.zeros((n + 1, model.RECORDS))
     loop.records[:, model.R_EDGES] = 16
     periods = np.diff(refs)
     for ratio in (1.0, 0.5):

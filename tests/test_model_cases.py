@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 import pytest
 
-from cirmo import model_cases
+from cirmo import model, model_cases
 from cirmo.model_cases import Case, Result
 from test_model import parameters
 
@@ -55,8 +55,27 @@ def test_rows_take_the_worst_and_name_what_is_missing():
     assert figures["lock_time_us"] == pytest.approx(34.0)
 
 
+def shortened(cases, cycles=20_000):
+    return [case._replace(cycles=cycles) if case.kind == "locked" else case for case in cases]
+
+
+def test_locked_case_fails_on_a_loss():
+    case = Case("locked_250", "locked", 250, 5, cycles=4000)
+    result = model_cases.locked(parameters(), case)
+    assert result.passed and not result.note
+    assert set(result.monitor) == {128} and len(result.monitor) == 4000 // 64
+    assert 3 < result.figures["longest_run"] < model.EQUAL_LIMIT
+    assert result.figures["ring_edges"] > 4000 * 16
+    lopsided = model_cases.locked(parameters(tracking_up=2.3e-3), case)
+    assert not lopsided.passed
+    assert "equal decisions" in lopsided.note
+    assert lopsided.figures["longest_run"] == model.EQUAL_LIMIT
+    with pytest.raises(ValueError):
+        model_cases.locked(parameters(), case._replace(cycles=10))
+
+
 def test_every_case_passes_on_a_plain_loop():
-    results = model_cases.run_cases(parameters(), model_cases.read_cases())
+    results = model_cases.run_cases(parameters(), shortened(model_cases.read_cases()))
     assert [r.case.name for r in results if not r.passed] == []
     figures, missing = model_cases.rows(results)
     assert not missing

@@ -10,6 +10,7 @@ from cirmo import rtl_checks
 
 SEQUENCE_TESTBENCH = rtl_checks.ROOT / "tests" / "logic" / "sequence_tb.sv"
 FINE_TESTBENCH     = rtl_checks.ROOT / "tests" / "logic" / "fine_step_tb.sv"
+CAPTURE_TESTBENCH  = rtl_checks.ROOT / "tests" / "logic" / "capture_tb.sv"
 WIDTH = rtl_checks.OUTPUTS
 
 
@@ -67,6 +68,14 @@ def test_sequence_testbench_passes(tmp_path):
     assert "failures = 0" in text
     assert "FAIL" not in text
     assert text.count("ok   ") == 16
+
+
+def test_decisions_are_taken_on_the_falling_edge(tmp_path):
+    compiled = rtl_checks.icarus_build(tmp_path / "capture.vvp", testbench=CAPTURE_TESTBENCH)
+    text = rtl_checks.icarus_run(compiled)
+    assert "failures = 0" in text
+    assert "FAIL" not in text
+    assert text.count("ok   ") == 6
 
 
 def test_fine_step_rounds_half_to_even(tmp_path):

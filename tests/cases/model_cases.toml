@@ -3,7 +3,8 @@
 # ----------------------------------------------------------------------------
 # error is the frequency error that a residual start leaves (the fine step
 # leaves less than one count in 128); after_refs is the reference edge after
-# power-on at which the reference stops.
+# power-on at which the reference stops; cycles is the length of a locked run
+# in the tracking gear.
 
 [[case]]
 name    = "cold_175"
@@ -89,3 +90,19 @@ name    = "cannot_land_120"
 kind    = "cannot_land"
 ref_mhz = 120
 seed    = 51
+
+# A million tracking cycles from a locked start, with no loss of lock
+
+[[case]]
+name    = "locked_175"
+kind    = "locked"
+ref_mhz = 175
+cycles  = 1_000_000
+seed    = 61
+
+[[case]]
+name    = "locked_275"
+kind    = "locked"
+ref_mhz = 275
+cycles  = 1_000_000
+seed    = 62

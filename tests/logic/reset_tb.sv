@@ -9,6 +9,7 @@ module reset_tb;
     localparam real REF_HALF  = 2.0;
     localparam real PRE_HALF  = 1.0;
     localparam real PCLK_HALF = 5.0;
+    localparam real DECISION  = 0.06;
 
     // coarse, trim, ring_en, inj_en, align, cp_en, boost, fup, fdn, vf_preset,
     // cal_en, prdata, pready, locked, ref_lost, search_fail
@@ -51,8 +52,9 @@ module reset_tb;
     always #(PRE_HALF)  if (pre_on)  pre_clk = !pre_clk;
     always #(PCLK_HALF) if (pclk_on) pclk    = !pclk;
 
-    // lock-like decisions: alternating, no miss
-    always @(negedge ref_clk) early = !early;
+    // lock-like decisions: alternating, no miss, changed after the rising edge
+    // as the detector changes them
+    always @(posedge ref_clk) #(DECISION) early = !early;
 
     // ------------------------------------------------------------------------
     // Unknown bits from the first reset assertion on

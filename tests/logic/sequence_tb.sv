@@ -18,6 +18,7 @@ module sequence_tb;
     localparam real PULSE_V     = 0.0002;
     localparam real TRACK_V     = 0.00002;
     localparam int  TRIM_TURN   = 19;
+    localparam real DECISION_NS = 0.06;
 
     logic       ref_clk = 1'b0;
     logic       pre_clk = 1'b0;
@@ -70,7 +71,10 @@ module sequence_tb;
     always @(posedge ref_clk) cycles <= cycles + 1;
 
     // fine input and detector
-    always @(negedge ref_clk) begin
+    // Both change shortly after the rising edge, as the detector and the
+    // window's close do, so the logic's falling-edge flops take them steady.
+    always @(posedge ref_clk) begin
+        #(DECISION_NS);
         lfsr = {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
         if (vf_preset) vfine = FINE_MID;
         else if (fup) vfine = vfine + PULSE_V;
