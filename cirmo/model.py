@@ -790,11 +790,14 @@ def tracking_run(parameters, ref_frequency, cycles, seed=1, sources=SOURCES,
     returns the loop and its first tracking cycle.
 
     Noise is drawn for the ring edges that those cycles need, not for the
-    fastest code as Loop does by default, which keeps a run of a million
-    cycles near 1 GB."""
+    fastest code as Loop does by default, and their count is rounded up to a
+    length with small factors: the flicker noise's FFT of 16.8 million edges
+    took 2.7 GB at its plain length and 0.9 GB at 2^24."""
+    from scipy.fft import next_fast_len
+
     code, vfine = tuning(parameters, DIVIDE * ref_frequency)
     total = 2 + ALIGN_REFS + acquisition + cycles + 16
-    edges = int(total * DIVIDE * 1.02) + 4096
+    edges = next_fast_len(int(total * DIVIDE * 1.02) + 4096, real=True)
     loop = Loop(parameters, reference_train(ref_frequency, total), seed=seed, sources=sources,
                 edges=edges)
     loop.state[V_OUT] = loop.state[V_SERIES] = vfine

@@ -233,7 +233,7 @@ def test_tracking_run_holds_its_cycles():
     assert np.all(loop.controls[first - model.LOCK_REFS:first, model.C_BOOST] == 1)
     assert np.all(loop.records[first - model.LOCK_REFS:first, model.R_MISS] == 0)
     assert model.losses(loop.records, first, loop.cycle)[0] is None
-    assert loop.ring_noise.size < (3000 + 540) * 16 * 1.03 + 4096
+    assert loop.ring_noise.size < (3000 + 540) * 16 * 1.1 + 4096
 
 
 def test_search_that_cannot_land_sets_fail():
