@@ -666,6 +666,17 @@ listed below beside the function that computes each of them.
      - flag when the pre_clk cycles since the last synchronised reference edge pass
        5/8 of their sum over the previous 8 reference periods (16 at reset)
      - ``watchdog``
+   * - Locked cycle
+     - flag set, 16 periods, no miss and |ē_k| ≤ 10 ps, ē_k the mean error e of
+       cycles k - 15 to k, each with an injected edge
+     - ``mean_error``, ``locked_cycles``
+   * - Loss of lock in tracking
+     - a miss, 29 equal decisions in a row, or a 64-cycle count outside 128 ± 2
+     - ``Controller.track``, ``losses``
+   * - Run-length tail
+     - P(n | n ≥ n0) = (1 - q) q^(n - n0); false-loss rate at length L is
+       (runs of n0 or more a cycle) q^(L - n0)
+     - ``run_lengths.fit_tail``, ``run_lengths.false_loss_rate``
    * - Jitter
      - x_n = t_n less its straight-line fit; S_x by Welch; σ² = ∫ S_x df from 10 kHz to
        125 MHz; L(f) = 10 log10((2π f0)² S_x / 2)
@@ -707,12 +718,122 @@ settling cycles. The table gives its steps.
      - Acquisition gear until 32 cycles without a miss hold 8 to 24 early decisions
    * - Tracking
      - from lock
-     - Tracking gear; loss of lock on a miss, 16 equal decisions or a count outside 128 ± 2
+     - Tracking gear; loss of lock on a miss, 29 equal decisions or a count outside 128 ± 2
 
-The figures of this section come from the model bench in the CI run of commit 92c4d83,
-which printed the same figures to every digit as the CI run of commit 0800bf0 and the
-local ``signoff sim`` runs of the same code.
-The model bench's fitted figures are given below for each corner. Every noise figure is an
+A cycle counts as locked when the lock detector's flag is set, the cycle holds exactly 16
+ring periods and no miss, and the mean injected-edge error of the cycle and the 15 cycles
+before it lies within 10 ps, the lock window of the loop bench. The loop bench holds each
+cycle's own error to the window in its noiseless run, but in the model that error carries
+the ring's jitter accumulated over 16 periods, several ps rms at 2.8 GHz, so the mean is
+held to it. A cycle is not locked while one of those 16 cycles has no injected edge. A
+loop settled 20 ps off (a detector offset of 20 ps) is therefore not locked, and one
+settled 6 ps off is, as the model's tests check. The injection stays ideal here, so the
+error follows the detector's offset and the loop alone.
+
+The run of equal decisions that means loss of lock comes from the locked model with every
+noise source on and the parameter files of the three corners (``make lock-statistics``,
+``cirmo/run_lengths.py``), an estimate like the model's other figures. At each corner and
+at 175, 250 and 275 MHz, two runs (seeds 101 and 102) start at the right code and fine
+voltage, acquire until the lock flag is set, settle for 2,000 tracking cycles and then
+record 10^6 tracking cycles each. Runs of equal decisions cut by a record's ends are left
+out. The decisions are close to a fair coin, because the detector sees the ring's
+accumulated jitter, several times the tracking step, so the count of runs falls by about
+half for each cycle of length. The ratio shrinks slowly as the runs grow, since every
+equal decision moves the loop toward the other side. A geometric tail is fitted by maximum
+likelihood from the shortest length n0 at which a chi-square test of the tail accepts it
+at the 5% level, and its ratio q is read at its 95% upper bound (profile likelihood).
+The table gives the fit at each point in the run of commit 72a71f4, with the rate that the
+fit gives to 16 equal decisions and the shortest length whose rate lies below 10^-9 a
+reference cycle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, reference
+     - Span of the fit (cycles)
+     - Runs in the span
+     - q, upper bound
+     - Chi-square p
+     - Rate of 16 a cycle
+     - Length for 10^-9
+   * - tt, 175 MHz
+     - 7 to 20
+     - 10,538
+     - 0.418, 0.426
+     - 0.10
+     - 2.4 × 10^-6
+     - 26
+   * - tt, 250 MHz
+     - 7 to 21
+     - 12,334
+     - 0.444, 0.451
+     - 0.12
+     - 4.7 × 10^-6
+     - 27
+   * - tt, 275 MHz
+     - 7 to 21
+     - 12,958
+     - 0.453, 0.459
+     - 0.08
+     - 5.8 × 10^-6
+     - 28
+   * - ss, 175 MHz
+     - 7 to 21
+     - 11,718
+     - 0.442, 0.449
+     - 0.05
+     - 4.3 × 10^-6
+     - 27
+   * - ss, 250 MHz
+     - 7 to 18
+     - 13,262
+     - 0.464, 0.470
+     - 0.13
+     - 7.5 × 10^-6
+     - 28
+   * - ss, 275 MHz
+     - 5 to 21
+     - 59,099
+     - 0.480, 0.483
+     - 0.44
+     - 9.8 × 10^-6
+     - 29
+   * - ff, 175 MHz
+     - 9 to 15
+     - 1,410
+     - 0.346, 0.367
+     - 0.15
+     - 6.3 × 10^-7
+     - 23
+   * - ff, 250 MHz
+     - 8 to 19
+     - 4,597
+     - 0.404, 0.415
+     - 0.11
+     - 2.0 × 10^-6
+     - 25
+   * - ff, 275 MHz
+     - 10 to 17
+     - 920
+     - 0.370, 0.395
+     - 0.28
+     - 1.7 × 10^-6
+     - 25
+
+The worst point is ss at 275 MHz, where 29 equal decisions give a false-loss rate of
+7.5 × 10^-10 a cycle (6.5 × 10^-10 on the fitted ratio) and 28 give 1.6 × 10^-9. The model
+(``EQUAL_LIMIT``) and the lock detector (``rtl/cirmo_lock.sv``, whose 5-bit counter holds
+29) therefore lose lock on 29 equal decisions. In the same runs 16 or more equal decisions
+came 0 to 14 times in 2 × 10^6 cycles a point, and the longest run was 21. The earlier run
+of commit a04ff05, whose noise was drawn at another length and so differs sample by sample,
+also gave 29 at ss and 275 MHz. The model has no skipped injections yet, so the trim steps
+of the calibration by skipped injections are not in these statistics, and the study must be
+run again once they are. The study took 66 s of CPU (7 to 8 s a point).
+
+The model bench's fitted figures are given below for each corner, from the CI run of
+commit 92c4d83, which printed the same figures to every digit as the CI run of commit
+0800bf0, the local ``signoff sim`` runs of the same code and the local runs of commit
+72a71f4. Every noise figure is an
 estimate from simulated sensitivities and device noise, because ngspice has no periodic
 noise analysis and its devices are silent in transient. The ring's period jitter comes
 from the impulse sensitivity of p1, n1, p2 and n2, read from 24 charge kicks of 40 aC in
@@ -775,7 +896,11 @@ modulation. Lock time, monitor and watchdog are the worst of the named cases in
 the fine step's worst residual (±0.77%) at 175 and 275 MHz after the longest search of the
 cold starts, a residual of 2.5% above the pull-in that must not be flagged as lock, the
 reference lost in lock, during the search and absent from power-on (in periods of 275
-MHz), and a 120 MHz reference that the search cannot land.
+MHz), a 120 MHz reference that the search cannot land, and 10^6 tracking cycles at 175
+and 275 MHz from a locked start (``locked_175`` and ``locked_275``), which fail on any
+loss of lock. The locked cases keep no edges and take no spectrum, and their monitor
+readings join those of the cold and residual cases. The table gives the rows in the local
+``signoff sim`` runs of commit 72a71f4, one corner at a time.
 
 .. list-table::
    :header-rows: 1
@@ -808,7 +933,7 @@ MHz), and a 120 MHz reference that the search cannot land.
    * - Lock time from cold start, worst case, model (us)
      - 5
      - 3.24
-     - 4.34
+     - 3.32
      - 2.26
    * - Monitor reading against 128 in lock, model (counts)
      - 1
@@ -820,11 +945,22 @@ MHz), and a 120 MHz reference that the search cannot land.
      - 6.53
      - 6.86
      - 6.34
+   * - Longest run of equal decisions in 10^6 locked cycles at 175 and 275 MHz, model
+     - below 29
+     - 16, 16
+     - 16, 19
+     - 13, 17
    * - Cases missed
      -
-     - 0 of 13
-     - 0 of 13
-     - 0 of 13
+     - 0 of 15
+     - 0 of 15
+     - 0 of 15
+
+Every row and fitted figure but one is the same as in the CI run of commit 92c4d83 and
+in the local runs of commit e3e7c96. The worst lock time at ss was 4.34 us there, because
+the cold start at 275 MHz lost lock on 16 equal decisions and relocked, and the residual
+cases took its second search. With 29 it holds lock, and the worst case at ss is the
+residual start at 275 MHz and +0.77%, 3.32 us.
 
 The ring's own noise dominates the jitter. Its period jitter of about 0.55 ps a period
 adds up to about 2.2 ps over the 16 periods between injections, far above the 0.8 ps of
@@ -839,7 +975,12 @@ calls (``make model`` copies it).
 
 One run of 100,000 reference cycles (1.63 million ring edges) took 2.2 s of CPU on this
 machine once numba had compiled the kernel, and the same run with its spectrum 4.4 s,
-while a CI run of the project was using the machine.
+while a CI run of the project was using the machine. Each locked case of 10^6 cycles runs
+16.0 million ring edges and took 3.3 to 4.9 s of CPU in the runs of commit 72a71f4, with
+its noise drawn at a length with small factors (16,384,000 edges). The whole model bench
+took 240, 217 and 242 s of CPU at tt, ss and ff with at most 1.43 GB resident, against
+274, 203 and 235 s and 1.22 GB before these changes (commit e3e7c96), on a machine that
+other work shared.
 
 5 Control logic
 ===============
@@ -879,7 +1020,7 @@ The sequencer runs in the reference domain and follows the loop model's start-up
    ACQUIRE (5)   until 32 clean cycles with 8 to 24 early (512 cycles at most)
         ▼
    TRACK (6)     locked, tracking gear
-        │ miss, 16 equal decisions, count outside 128 ± 2, ref_lost
+        │ miss, 29 equal decisions, count outside 128 ± 2, ref_lost
         ▼
    LOST (7)      to SEARCH with auto_relock, to ALIGN in manual mode, else wait for restart
 
@@ -906,8 +1047,7 @@ ring holds its frequency without a reference clock.
 ---------
 
 The logic's ports are listed below. Every output but ``inj_en`` and ``cp_en`` comes from a
-flop, and ``early`` and ``miss`` are registered on the rising reference edge, half a period
-after they become valid.
+flop.
 
 .. list-table::
    :header-rows: 1
@@ -923,7 +1063,8 @@ after they become valid.
    * - early, miss
      - in
      -
-     - Detector decision and window miss of the last reference edge
+     - Detector decision and window miss of the last reference edge, taken on the falling
+       edge of ``ref_clk``
    * - coarse[4:0], trim[4:0]
      - out
      - 16, 16
@@ -952,6 +1093,56 @@ after they become valid.
      - out
      - 0, 0, 0
      - Status, also in ``STATUS``
+
+The detector's decision settles 30 to 90 ps after the rising edge of ``ref_clk``, and
+``miss`` comes from a flop of the select generator clocked as the window closes, in lock
+about as soon. Both are taken by a flop pair on the falling edge of ``ref_clk``
+(``cirmo_capture``), where they are steady, and the trim search and the lock detector
+read them on the next rising edge. That edge therefore uses the decision of the reference
+edge before it, as it did when the rising edge took them, and every count of the sequence
+is unchanged. The loop bench times ``early`` and ``miss`` in its transistor runs, but its
+present figure (``input_margin`` of ``benches/loop.py``) is taken against the rising edge,
+so the margin to the falling edge is not yet measured.
+
+Every signal that passes from one clock domain to another crosses as the table below
+shows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Signal
+     - From, to
+     - Crossing
+   * - early, miss
+     - core, ``ref_clk``
+     - Flop on the falling edge, then the rising-edge flops of the trim search and the lock
+       detector. Where the window sits far from the reference (a miss while the frequency
+       is wrong), ``miss`` can change near the falling edge, and the two stages form a
+       synchroniser with half a reference period to resolve
+   * - preset_n
+     - pin, every domain
+     - Asserted at once, released through two flops of each domain
+   * - Reference edges
+     - ``ref_clk``, ``pre_clk``
+     - A toggle on every edge, through a two-flop synchroniser, for the watchdog
+   * - Count window marks
+     - ``ref_clk``, ``pre_clk``
+     - A toggle at each mark, through a two-flop synchroniser
+   * - Count
+     - ``pre_clk``, ``ref_clk``
+     - Toggle handshake that holds its data, tagged with the window it belongs to
+   * - ref_lost
+     - ``pre_clk``, ``ref_clk`` and ``pclk``
+     - Two-flop synchroniser into each; it gates ``inj_en`` and ``cp_en`` directly
+   * - Configuration fields
+     - ``pclk``, ``ref_clk``
+     - Two-flop synchroniser a bit, written before ``manual`` or ``restart``
+   * - restart
+     - ``pclk``, ``ref_clk``
+     - A toggle through a two-flop synchroniser
+   * - Status and read-only values
+     - ``ref_clk``, ``pclk``
+     - Toggle handshake that holds its data until it is acknowledged
 
 5.3 Register map
 ----------------
@@ -1043,27 +1234,37 @@ toggle handshake that holds its data until it is acknowledged.
 5.4 Verification
 ----------------
 
-Yosys (``read_slang``, ``synth``, ``check -assert``) maps the logic to 3,006 generic cells,
-512 of them flops, with no problem reported, and Verilator's lint with ``-Wall`` gives no
-warning. Both run in the logic bench, which fails on any message. The reset test
-(``logic_reset``) runs 11 orders of reset and the three clocks in Icarus (each clock first,
-each absent during reset, the reference absent throughout, a 0.3 ns reset pulse, resets in
-lock and during a bus read, a reset with the reference stopped) and checks every output
-for an unknown bit from 1 ps after each reset edge and on every clock edge after it.
+Yosys (``read_slang``, ``synth``, ``check -assert``) maps the logic to 2,961 generic cells,
+514 of them flops, with no problem reported, and Verilator's lint with ``-Wall`` gives no
+warning (local ``make logic`` run of commit a04ff05). Both run in the logic bench, which
+fails on any message. The reset test (``logic_reset``) runs 11 orders of reset and the
+three clocks in Icarus (each clock first, each absent during reset, the reference absent
+throughout, a 0.3 ns reset pulse, resets in lock and during a bus read, a reset with the
+reference stopped) and checks every output for an unknown bit from 1 ps after each reset
+edge and on every clock edge after it. A directed Icarus test of ``cirmo_capture`` among
+the project's tests checks that a change 60 ps after the rising edge is taken at the
+falling edge and held through the next rising edge, and that a change 1 ps after the
+falling edge waits for the next one.
 
 The logic bench (``logic``) drives ``cirmo_ctrl`` in Icarus through cocotb, with the analog
 core played by the loop model (``cirmo/logic_core.py``) on the parameter files that the
 model bench's fit wrote at tt, ss and ff (``tests/cases/model_CORNER.toml``, generated by
 ``make model-parameters``, which says so in their first line). Each reference cycle the
 model takes the logic's outputs as its controls and returns the reference, ``pre_clk``,
-``early`` and ``miss`` edges of that cycle. The model plays the calibrating detector with a
-raw offset set by each case and a trim step of 0.3 ps. Each case compares the logic with
-the model's own sequence on the same parameters, seed and reference: the band code, and
-the lock time within the model's plus 40 reference cycles and, for each count more than
-the model's, its settling, its window and the longest burst (design-failure note
-``doc/failures/logic-count-boundary.md``). The 23 cases are in
+``early`` and ``miss`` edges of that cycle. ``early`` and ``miss`` change 90 ps after the
+reference edge, the latest that the detector settles, so that the falling-edge flops take
+them steady as they take the transistors' signals. The model plays the calibrating
+detector with a raw offset set by each case and a trim step of 0.3 ps. Lock counts as in
+the model (section 4.7), from the cycle on which the logic's flag stays set and every
+cycle has 16 periods, no miss and a mean error over 16 cycles within 10 ps. Each case
+compares the logic with the model's own sequence on the same parameters, seed and
+reference: the band code, and the lock time within the model's plus 40 reference cycles
+and, for each count more than the model's, its settling, its window and the longest burst
+(design-failure note ``doc/failures/logic-count-boundary.md``). The 23 cases are in
 ``tests/cases/logic_cases.toml``, and the table below gives their results in the CI run
-of commit 92c4d83, which equal those of the local ``make logic`` run of commit 311dbfb.
+of commit 92c4d83. The local ``make logic`` runs of commit 311dbfb, of commit e3e7c96 and of
+commit a04ff05 (the falling-edge flops, the lock window and 29 equal decisions) printed
+the same figures for every case.
 
 .. list-table::
    :header-rows: 1
@@ -1103,29 +1304,34 @@ of commit 92c4d83, which equal those of the local ``make logic`` run of commit 3
 The bench printed ``failures`` 0, ``lock_time_us`` 3.3152 (worst cold start), 
 ``monitor_error_counts`` 0 and ``watchdog_refs`` 7.6793, and the reset test
 ``unknown_outputs`` 0, in the same run. The logic bench took 17.9 s of CPU in Icarus and
-the checks, and the reset test 3.2 s.
+the checks, and the reset test 3.2 s. The local runs of commit a04ff05 printed the same
+figures and took 22.7 s and 2.6 s of CPU, against 25.7 s and 3.4 s for commit e3e7c96 on
+the same machine while other work shared it.
 
 The planted logic fault ``faults/search_keeps_farther_code.patch`` turns the band
 comparison's test round, so it keeps the farther code. On a local patched copy the logic
 bench failed 11 cases, the cold starts on their band code, and the CI run's fault check
-passed for it.
+passed for it. With the patch applied to the tree of commit 72a71f4 the local logic bench
+failed 11 cases (the nine cold starts, the reset in the search and the register case),
+and the patch applies unchanged.
 
 5.5 In the transistor loop
 --------------------------
 
-The part of the logic that acts while the loop runs, the lock detector with its gear
-change and loss-of-lock detection (``cirmo_lock``), runs inside the loop bench's ngspice
-deck through XSPICE ``d_cosim`` with Icarus (``simulation="ivlng"``), under a small top of
-its own (``core/lock_cosim.sv``). That top stands in for the sequencer as manual mode
-would run it, with the band and trim that the bench found: it starts the detector at the
-first alignment release, holds ``cp_en`` while no loss has been seen, and marks the end of
-the run 16 tracking cycles after the gear change. ``ref_clk``, ``align``, ``early`` and
-``miss`` reach it through an ``adc_bridge`` at half the supply, and ``boost``, ``cp_en``
-and ``locked`` come back through a ``dac_bridge``. The bridges and the logic take the
-delay of the kit's smallest inverter at tt driving a copy of itself and 2 fF (14 ps), and
-the output ramps are its 10 to 90% times (26 ps rising, 20 ps falling) over 0.8. ngspice
-lowers ``trtol`` from 7 to 1 once an XSPICE device is in the circuit, so the deck sets
-``xtrtol`` back to 7 to keep the time steps of the runs without the logic.
+The part of the logic that acts while the loop runs, the lock detector with its gear change
+and loss-of-lock detection (``cirmo_lock``), runs inside the loop bench's ngspice deck
+through XSPICE ``d_cosim`` with Icarus (``simulation="ivlng"``), under a small top of its
+own (``core/lock_cosim.sv``). That top stands in for the sequencer as manual mode would run
+it, with the band and trim that the bench found: it starts the detector at the first
+alignment release, holds ``cp_en`` while no loss has been seen, and marks the end of the
+run 16 tracking cycles after the gear change. ``early`` and ``miss`` pass through the same
+falling-edge flops (``cirmo_capture``) as in ``cirmo_ctrl``. ``ref_clk``, ``align``,
+``early`` and ``miss`` reach it through an ``adc_bridge`` at half the supply, and
+``boost``, ``cp_en`` and ``locked`` come back through a ``dac_bridge``. The bridges and the
+logic take the delay of the kit's smallest inverter at tt driving a copy of itself and 2 fF
+(14 ps), and the output ramps are its 10 to 90% times (26 ps rising, 20 ps falling) over
+0.8. ngspice lowers ``trtol`` from 7 to 1 once an XSPICE device is in the circuit, so the
+deck sets ``xtrtol`` back to 7 to keep the time steps of the runs without the logic.
 
 6 Simulation time
 =================

@@ -7,3 +7,7 @@ The model's lock time first asked, as the transistor bench does, that every cycl
 ## 2 Fix
 
 In the model a cycle counts as locked when the lock flag is set and the cycle has exactly 16 periods and no miss, which is what the logic can see. The error of single cycles is not held to 10 ps. The static error and the spur stay transistor figures of the loop bench.
+
+## 3 Later change
+
+A lock flag with no bound on the error counted a loop settled 20 ps off as locked, which the loop bench would not. A cycle now also needs the mean error of itself and the 15 cycles before it within 10 ps, which the ring's jitter hardly moves, and a loop settled 20 ps off (a detector offset of 20 ps) is not locked in the model's tests.
