@@ -494,8 +494,8 @@ def reference_train(ref_frequency, cycles, first=1e-9, modulation=None):
 # Start-up sequence
 # ----------------------------------------------------------------------------
 
-# EQUAL_LIMIT comes from make lock-statistics: the shortest run whose false
-# loss rate in the locked loop stays below 1e-9 a cycle at every corner.
+# make lock-statistics chooses EQUAL_LIMIT, the shortest run of equal decisions
+# whose false-loss rate in the locked loop stays below 1e-9 a cycle everywhere.
 START_REFS      = 8
 SETTLE_REFS     = 4
 SEARCH_WINDOWS  = (16, 16, 16, 64, 64)
@@ -704,7 +704,7 @@ def locked_cycles(records, flags):
     15 before it within the lock window.
 
     The loop bench holds each cycle's own error e_k to the window, which suits
-    its short noiseless run; with device noise e_k carries the ring's
+    its short noiseless run. With device noise e_k carries the ring's
     accumulated jitter (several ps rms at 2.8 GHz), so the model holds the
     mean over 16 cycles to it."""
     count = flags.size
@@ -791,7 +791,7 @@ def tracking_run(parameters, ref_frequency, cycles, seed=1, sources=SOURCES,
 
     Noise is drawn for the ring edges that those cycles need, not for the
     fastest code as Loop does by default, and their count is rounded up to a
-    length with small factors: the flicker noise's FFT of 16.8 million edges
+    length with small factors. The flicker noise's FFT of 16.8 million edges
     took 2.7 GB at its plain length and 0.9 GB at 2^24."""
     from scipy.fft import next_fast_len
 

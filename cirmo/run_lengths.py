@@ -8,6 +8,8 @@ import numpy as np
 
 from cirmo import model
 
+# BOUND_DROP is half the 95 % point of chi-square with one degree of freedom,
+# the fall of the log-likelihood at a 95 % bound of one parameter.
 TARGET_RATE    = 1e-9
 LEAST_EXPECTED = 5
 FIT_LEVEL      = 0.05
@@ -19,9 +21,9 @@ SETTLE_REFS    = 2000
 class Tail(NamedTuple):
     """Geometric fit of the runs of `least` cycles or more.
 
-    P(n | n >= least) = (1 - ratio) ratio^(n - least); ratio_upper is its 95 %
-    upper bound from the profile likelihood, fit_p the chi-square p-value of
-    the fit over its span."""
+    P(n | n >= least) = (1 - ratio) ratio^(n - least). ratio_upper is the
+    ratio's 95 % upper bound from the profile likelihood, and fit_p the
+    chi-square p-value of the fit over its span."""
     least: int
     longest: int
     cycles: int
