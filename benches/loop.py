@@ -157,9 +157,10 @@ def fit_models(runs, corner, tune, points):
                   "fit_model_edge_rise_ps": fit_rise * 1e12,
                   "fit_model_edge_fall_ps": fit_fall * 1e12})
     dividers = behavioural.fit_dividers(corner, folder / "dividers", TARGET_HZ)
-    spice.report({f"fit_divider_{key}_ps": value * 1e12
-                  for key, value in dividers.transistor.items() if not key.endswith("cin")
-                  and key != "cinb"})
+    loads = ("cin", "cinb", "pre_cin")
+    spice.report({**{f"fit_divider_{key}_ps": value * 1e12
+                     for key, value in dividers.transistor.items() if key not in loads},
+                  **{f"fit_divider_{key}_ff": dividers.transistor[key] * 1e15 for key in loads}})
     return behavioural.settling_corner(corner, corner.folder / "settling", stage.values,
                                        dividers.divider, dividers.prescaler)
 
