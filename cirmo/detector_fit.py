@@ -6,6 +6,12 @@ from cirmo import detector, pddeck
 COUNT_REFS = 1
 FOLDER     = "detector_fit"
 
+# The bisection starts on the middle sixteenth of the pd bench's bracket,
+# whose ends lie on the bench's grid of fb shifts, so four rounds end on the
+# same pair of shifts as the bench's eight. Offsets so far lie within 0.7 ps
+# of zero. A turn outside falls back to the whole bracket.
+NARROW_LEVELS = 4
+
 
 def offset_after_trim(corner):
     """Trim code of the calibration search and the run-mode offset (s) at that code.
@@ -20,5 +26,28 @@ def offset_after_trim(corner):
 
     code = detector.successive_approximation(decide).code
     _, lead, _ = pddeck.decision_at(corner, pddeck.MID_CODE, 0.0, f"{FOLDER}/lead")
-    offset, _ = pddeck.timing_offset(corner, code, lead, f"{FOLDER}/after")
-    return code, offset
+    return code, timing_offset(corner, code, lead)
+
+
+def timing_offset(corner, code, lead):
+    """fb-to-reference time at which the decision turns, on the pd bench's grid.
+
+    Each shift runs once, so a fall-back to the whole bracket reuses the
+    narrow bracket's ends."""
+    seen = {}
+    grid = 2 * pddeck.BRACKET / 2 ** pddeck.ROUNDS
+
+    def probe(shift):
+        key = round((shift + lead) / grid * 64)
+        if key not in seen:
+            early, time, _ = pddeck.decision_at(corner, code, shift,
+                                                f"{FOLDER}/after_{len(seen)}")
+            seen[key] = (early, time)
+        return seen[key]
+
+    narrow = pddeck.BRACKET / 2 ** NARROW_LEVELS
+    if probe(-narrow - lead)[0] == 1 and probe(narrow - lead)[0] == 0:
+        return detector.bisect_offset(probe, -narrow - lead, narrow - lead,
+                                      pddeck.ROUNDS - NARROW_LEVELS)
+    return detector.bisect_offset(probe, -pddeck.BRACKET - lead, pddeck.BRACKET - lead,
+                                  pddeck.ROUNDS)

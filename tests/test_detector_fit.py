@@ -84,7 +84,8 @@ def test_runs_of_the_lean_search(monkeypatch):
     names = [run[0] for run in stand_in.runs]
     assert names[:5] == [f"detector_fit/trim_{code}" for code in (16, 8, 12, 14, 15)]
     assert names[5] == "detector_fit/lead"
-    assert names[6:] == [f"detector_fit/after_{index}" for index in range(2 + pddeck.ROUNDS)]
+    rounds = pddeck.ROUNDS - detector_fit.NARROW_LEVELS
+    assert names[6:] == [f"detector_fit/after_{index}" for index in range(2 + rounds)]
 
     # one counted cycle after the settling one
     for _, tstop, save, body in stand_in.runs[:5]:
@@ -116,6 +117,31 @@ def test_lean_offset_equals_the_bench_figure(monkeypatch):
     assert offset == pytest.approx(-0.3 * PS, abs=RESOLUTION / 2 + 0.01 * PS)
 
 
+@pytest.mark.parametrize("offset", [0.03 * PS, -0.35 * PS, 0.69 * PS, 1.8 * PS, -1.8 * PS,
+                                    2.5 * PS, -7 * PS, 22 * PS])
+def test_offset_equals_the_bench_bisection_in_and_out_of_the_narrow_bracket(monkeypatch,
+                                                                             offset):
+    stand_in = Detector(16, offset)
+    monkeypatch.setattr(spice, "run", stand_in.run)
+    _, lead, _ = pd.decision_at(CORNER, 15, 0.0, "lead")
+    bench, _ = pd.timing_offset(CORNER, 15, lead, "after")
+    bench_starts = {run[3] for run in stand_in.runs[1:]}
+    stand_in.runs.clear()
+    found = detector_fit.timing_offset(CORNER, 15, lead)
+    assert found == bench
+    assert found == pytest.approx(offset, abs=RESOLUTION / 2 + 0.01 * PS)
+
+    # no shift twice, and inside the narrow bracket every deck but one narrow end is the bench's
+    bodies = [run[3] for run in stand_in.runs]
+    assert len(set(bodies)) == len(bodies)
+    narrow = pddeck.BRACKET / 2 ** detector_fit.NARROW_LEVELS
+    if abs(offset) < narrow - RESOLUTION:
+        assert len(bodies) == 2 + pddeck.ROUNDS - detector_fit.NARROW_LEVELS
+        assert len(set(bodies) - bench_starts) == 1
+    else:
+        assert len(bodies) <= 4 + pddeck.ROUNDS
+
+
 def test_pd_bench_search_keeps_three_counted_cycles(monkeypatch):
     stand_in = Detector(19, 0.4 * PS)
     monkeypatch.setattr(spice, "run", stand_in.run)
@@ -132,6 +158,20 @@ def test_pd_bench_search_keeps_three_counted_cycles(monkeypatch):
 def test_offset_outside_the_bracket_fails(monkeypatch, offset):
     with pytest.raises(ValueError):
         lean(monkeypatch, Detector(16, offset))
+
+
+def test_swapped_decisions_fail(monkeypatch):
+    stand_in = Detector(16, 0.4 * PS)
+
+    def run(corner, name, body, tstop=None, save=()):
+        result = stand_in.run(corner, name, body, tstop, save)
+        result.data["v(early)"], result.data["v(late)"] = (result.data["v(late)"],
+                                                           result.data["v(early)"])
+        return result
+
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises(ValueError):
+        detector_fit.timing_offset(CORNER, 15, FB_LAG - REF_LAG)
 
 
 def test_garbled_decisions_fail(monkeypatch):
