@@ -45,8 +45,7 @@ def fit(corner):
     code, vfine = model.tuning(partial, TARGET_HZ)
     ring = ring_noise.estimate(corner, code, vfine)
     lap("ring_noise")
-    detector = block_noise.detector_noise(corner)
-    reference = block_noise.reference_noise(corner)
+    detector, reference = block_noise.edge_noise(corner)
     fine = block_noise.fine_noise(corner, vfine)
     lap("block_noise")
 

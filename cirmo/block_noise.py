@@ -373,10 +373,16 @@ def edge_body(lead=FB_LEAD):
     return "\n".join(lines)
 
 
-def edge_run(corner, tag, vectors, lead=FB_LEAD):
-    run = spice.run(corner, f"{tag}_edge", edge_body(lead), tstop=EDGE_STOP,
-                    save=sorted(set(vectors)))
-    data = run.data
+def edge_run(corner, tag, vectors, lead=FB_LEAD, shared=None):
+    """Saved vectors of the edge run at lead.
+
+    shared holds a run at FB_LEAD that saved more vectors, which serves in
+    place of a new run at that lead."""
+    if shared is not None and lead == FB_LEAD:
+        data = shared
+    else:
+        data = spice.run(corner, f"{tag}_edge", edge_body(lead), tstop=EDGE_STOP,
+                         save=sorted(set(vectors))).data
     missing = [vector for vector in vectors if vector not in data]
     if missing:
         raise spice.SimulationError(f"{tag} edge run lost {' '.join(missing)}")
@@ -492,7 +498,15 @@ def decision_edge(data, vectors, vdd):
     return window, middle, crossing, abs(slope_at(t, difference, crossing))
 
 
-def detector_noise(corner):
+def detector_vectors(corner):
+    """Devices on each integrating node and the vectors that the edge run must save."""
+    ports, devices = subckt(corner.netlist.read_text(), "pd")
+    sides = {node: devices_on(devices, node) for node, _ in PAIR_NODES}
+    nets = {net for group in sides.values() for device in group for net in device.nets}
+    return sides, net_vectors(ports, "xpd", nets | {"ckp", "sp", "sn", "dap", "dan"})
+
+
+def detector_noise(corner, shared=None):
     """Input-referred timing noise of one decision of the detector (an ESTIMATE).
 
     ngspice has no periodic noise analysis and its devices are silent in a
@@ -504,14 +518,11 @@ def detector_noise(corner):
     gate and integrated from 10 kHz to 1/(2T), the noise bandwidth of a
     window of length T. The slope is that of dap - dan, the feedback edge at
     the comparator's gates, at its crossing nearest the decision."""
-    ports, devices = subckt(corner.netlist.read_text(), "pd")
-    sides = {node: devices_on(devices, node) for node, _ in PAIR_NODES}
-    nets = {net for group in sides.values() for device in group for net in device.nets}
-    vectors = net_vectors(ports, "xpd", nets | {"ckp", "sp", "sn", "dap", "dan"})
+    sides, vectors = detector_vectors(corner)
     # each run moves the feedback edge by what it missed the decision by in the last
     lead = FB_LEAD
     for attempt in range(ALIGN_RUNS):
-        data = edge_run(corner, f"detector_{attempt}", vectors.values(), lead)
+        data = edge_run(corner, f"detector_{attempt}", vectors.values(), lead, shared)
         window, middle, crossing, slope = decision_edge(data, vectors, corner.vdd)
         if abs(crossing - middle) <= ALIGN_GOAL:
             break
@@ -534,7 +545,16 @@ def detector_noise(corner):
 # Reference path
 # ----------------------------------------------------------------------------
 
-def reference_noise(corner):
+def reference_vectors(corner):
+    """Devices on each stage's node and the vectors that the edge run must save."""
+    ports, devices = subckt(corner.netlist.read_text(), "ref_buf")
+    nodes = [node for stage in REF_STAGES for node in stage]
+    groups = {node: devices_on(devices, node) for node in nodes}
+    nets = {net for group in groups.values() for device in group for net in device.nets}
+    return groups, net_vectors(ports, "xref", nets | set(nodes) | {"ref_in"})
+
+
+def reference_noise(corner, shared=None):
     """Jitter that ref_buf adds to each rising reference edge (an ESTIMATE).
 
     ngspice has no periodic noise analysis and its devices are silent in a
@@ -548,12 +568,8 @@ def reference_noise(corner):
     complementary pair's crossing moves by the mean of its two nodes. The
     stages add in power. refp and refn reach the muxes directly, so nothing
     else lies on the path."""
-    ports, devices = subckt(corner.netlist.read_text(), "ref_buf")
-    nodes = [node for stage in REF_STAGES for node in stage]
-    groups = {node: devices_on(devices, node) for node in nodes}
-    nets = {net for group in groups.values() for device in group for net in device.nets}
-    vectors = net_vectors(ports, "xref", nets | set(nodes) | {"ref_in"})
-    data = edge_run(corner, "reference", vectors.values())
+    groups, vectors = reference_vectors(corner)
+    data = edge_run(corner, "reference", vectors.values(), FB_LEAD, shared)
     t = data["time"]
     vdd = corner.vdd
     edge, _ = first_crossing(t, data[vectors["ref_in"]], vdd / 2, REF_EDGE - 50e-12)
@@ -575,6 +591,18 @@ def reference_noise(corner):
             timing.append(charge_timing(density, frequency, window, current))
         stages.append(power_sum(timing) / len(stage))
     return ReferenceNoise(power_sum(stages))
+
+
+def edge_noise(corner):
+    """Detector and reference path estimates, whose decks share the first edge run.
+
+    The reference's run is the detector's first alignment run, so one run at
+    FB_LEAD saves the vectors of both."""
+    _, detector_saved = detector_vectors(corner)
+    _, reference_saved = reference_vectors(corner)
+    shared = edge_run(corner, "detector_0",
+                      [*detector_saved.values(), *reference_saved.values()])
+    return detector_noise(corner, shared), reference_noise(corner, shared)
 
 
 # ----------------------------------------------------------------------------

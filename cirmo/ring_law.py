@@ -7,7 +7,7 @@ from typing import NamedTuple
 import numpy as np
 from scipy.optimize import least_squares
 
-from cirmo import benchdeck, ring_measure, spice, tuning
+from cirmo import benchdeck, spice, tuning
 
 FINE_MID      = tuning.FINE_MID
 FINE_SPAN     = (tuning.FINE_LOW, tuning.FINE_HIGH)
@@ -16,11 +16,6 @@ MIN_POINTS    = 7
 MIN_LEVELS    = 3
 MAX_ERROR_PCT = 1.0
 FOLDER        = "ring_law"
-
-# The probes run at a 3 ps step, a third fewer time points than the tuning
-# deck's 2 ps. Against 1 ps the period moved at most 0.08 ps at 3 ps (code 31
-# at 0.50 V, tt) and 0.16 ps at 4 ps.
-MAX_STEP      = 3e-12
 
 # Four codes at mid fine set the coarse slope and the compression of the top
 # bands, and two codes at each fine limit set the fine terms. At ss the ring's
@@ -149,21 +144,11 @@ def fit(points):
 # Probes
 # ----------------------------------------------------------------------------
 
-def ring_frequency(corner, code, vfine, folder=FOLDER):
-    """Settled frequency of the tuning deck at MAX_STEP, in Hz."""
-    name = f"{folder}/c{code:02d}_v{vfine:.4f}"
-    body = benchdeck.ring(benchdeck.static_code(code), vfine, MAX_STEP, tuning.STOP, trap=True)
-    data = spice.run(corner, name, body, tstop=tuning.STOP, save=tuning.SAVED).data
-    period = ring_measure.settled_period(data["time"], data["v(i)"], data["v(ib)"],
-                                         tuning.SETTLE, name, tuning.MIN_PERIODS)
-    return 1 / period
-
-
 def measure(corner, probes=PROBES):
     """Ring law of a corner from probes of the tuning deck, spice.workers() at a time."""
     def probe(setting):
         code, vfine = setting
-        return (code, vfine, ring_frequency(corner, code, vfine))
+        return (code, vfine, tuning.ring_frequency(corner, code, vfine, FOLDER))
 
     with ThreadPoolExecutor(max_workers=spice.workers()) as pool:
         points = list(pool.map(probe, probes))

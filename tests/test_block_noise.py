@@ -274,3 +274,72 @@ def test_slope_needs_room_at_the_ends():
     with pytest.raises(ValueError):
         block_noise.slope_at(t, t * 1e10, 0.5e-12)
     assert block_noise.slope_at(t, t * 1e10, 5e-12) == pytest.approx(1e10)
+
+
+# ----------------------------------------------------------------------------
+# Shared edge run
+# ----------------------------------------------------------------------------
+
+class EdgeDecks:
+    """Stand-in for spice.run that records each edge deck and saves a ramp per vector."""
+
+    def __init__(self):
+        self.runs = []
+
+    def run(self, corner, name, body, tstop=None, save=()):
+        self.runs.append((name, body, tuple(save)))
+        time = np.linspace(0, tstop, 11)
+        return spice.Run("", {}, {"time": time, **{vector: time * 1e9 for vector in save}})
+
+
+def edge_corner(tmp_path):
+    text = "".join((spice.ROOT / "cells" / f"{cell}.sp").read_text()
+                   for cell in ("inj_mux", "pd", "ref_buf"))
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(text)
+    return spice.Corner("tt", 0.7, 25.0, netlist, netlist, tmp_path)
+
+
+def test_shared_run_stands_for_the_run_at_the_first_lead(monkeypatch):
+    decks = EdgeDecks()
+    monkeypatch.setattr(spice, "run", decks.run)
+    shared = block_noise.edge_run(None, "detector_0", ["v(a)", "v(b)", "v(c)"])
+    assert len(decks.runs) == 1
+    assert block_noise.edge_run(None, "reference", ["v(c)", "v(a)"], shared=shared) is shared
+    assert len(decks.runs) == 1
+
+    # another lead runs its own deck
+    moved = block_noise.FB_LEAD + 3e-12
+    block_noise.edge_run(None, "detector_1", ["v(a)"], moved, shared=shared)
+    assert len(decks.runs) == 2
+    assert decks.runs[1][1] == block_noise.edge_body(moved)
+    assert decks.runs[0][1] == block_noise.edge_body(block_noise.FB_LEAD)
+
+
+def test_shared_run_without_a_vector_fails(monkeypatch):
+    decks = EdgeDecks()
+    monkeypatch.setattr(spice, "run", decks.run)
+    shared = block_noise.edge_run(None, "detector_0", ["v(a)"])
+    with pytest.raises(spice.SimulationError):
+        block_noise.edge_run(None, "reference", ["v(a)", "v(b)"], shared=shared)
+
+
+def test_edge_noise_runs_one_deck_with_the_vectors_of_both(monkeypatch, tmp_path):
+    decks = EdgeDecks()
+    monkeypatch.setattr(spice, "run", decks.run)
+    given = {}
+    monkeypatch.setattr(block_noise, "detector_noise",
+                        lambda corner, shared: given.setdefault("detector", shared) and 1)
+    monkeypatch.setattr(block_noise, "reference_noise",
+                        lambda corner, shared: given.setdefault("reference", shared) and 2)
+    corner = edge_corner(tmp_path)
+    assert block_noise.edge_noise(corner) == (1, 2)
+    assert len(decks.runs) == 1
+    name, body, save = decks.runs[0]
+    assert name == "detector_0_edge"
+    assert body == block_noise.edge_body(block_noise.FB_LEAD)
+    _, detector_saved = block_noise.detector_vectors(corner)
+    _, reference_saved = block_noise.reference_vectors(corner)
+    assert set(save) == set(detector_saved.values()) | set(reference_saved.values())
+    assert {"v(xpd.dap)", "v(xpd.dan)", "v(ref_in)", "v(refp)"} <= set(save)
+    assert given["detector"] is given["reference"]

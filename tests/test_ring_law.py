@@ -131,84 +131,26 @@ def test_missing_or_garbled_points_fail(case):
 def test_measure_probes_the_tuning_deck(monkeypatch):
     asked = []
 
-    def probe(corner, code, vfine):
-        asked.append((code, vfine))
+    def probe(corner, code, vfine, folder):
+        asked.append((code, vfine, folder))
         return ring_law.frequency(KNOWN, code, vfine)
 
-    monkeypatch.setattr(ring_law, "ring_frequency", probe)
+    monkeypatch.setattr(tuning, "ring_frequency", probe)
     monkeypatch.setenv("OMP_NUM_THREADS", "2")
     law = ring_law.measure(object())
-    assert sorted(asked) == sorted(ring_law.PROBES)
-    assert {code for code, vfine in asked if vfine == 0.35} == {2, 9, 16, 31}
-    assert {vfine for _, vfine in asked} == {0.20, 0.35, 0.50}
+    assert sorted(asked) == sorted((code, vfine, ring_law.FOLDER)
+                                   for code, vfine in ring_law.PROBES)
+    assert {code for code, vfine, _ in asked if vfine == 0.35} == {2, 9, 16, 31}
+    assert {vfine for _, vfine, _ in asked} == {0.20, 0.35, 0.50}
     np.testing.assert_allclose(law.coefficients, KNOWN.coefficients, rtol=1e-6)
 
 
 def test_measure_fails_with_a_failed_probe(monkeypatch):
-    def probe(corner, code, vfine):
+    def probe(corner, code, vfine, folder):
         if code == 31:
             raise spice.SimulationError("the ring does not oscillate")
         return ring_law.frequency(KNOWN, code, vfine)
 
-    monkeypatch.setattr(ring_law, "ring_frequency", probe)
+    monkeypatch.setattr(tuning, "ring_frequency", probe)
     with pytest.raises(spice.SimulationError):
         ring_law.measure(object())
-
-
-# ----------------------------------------------------------------------------
-# Probe deck
-# ----------------------------------------------------------------------------
-
-PERIOD = 250e-12
-
-
-def ring_run(period=PERIOD, drop=None):
-    """Stand-in for spice.run: a differential ring output of the given period."""
-    decks = []
-
-    def run(corner, name, body, tstop=None, save=()):
-        decks.append((name, body, tstop, tuple(save)))
-        time = np.linspace(0.0, tstop, 6401)
-        wave = 0.35 + 0.35 * np.sin(2 * np.pi * time / period)
-        data = {"time": time, "v(i)": wave, "v(ib)": 0.7 - wave}
-        data.pop(drop, None)
-        return spice.Run("", {}, data)
-
-    return run, decks
-
-
-def test_probe_reads_the_period_of_the_deck_at_its_step(monkeypatch):
-    run, decks = ring_run()
-    monkeypatch.setattr(spice, "run", run)
-    assert ring_law.ring_frequency(object(), 9, 0.35) == pytest.approx(1 / PERIOD, rel=1e-4)
-    name, body, tstop, save = decks[0]
-    assert name == "ring_law/c09_v0.3500"
-    assert tstop == tuning.STOP
-    assert set(save) == {"v(i)", "v(ib)"}
-    assert f".tran {ring_law.MAX_STEP:.3g} {tuning.STOP:.6g} 0 {ring_law.MAX_STEP:.3g} uic" in body
-    assert "method=trap" in body
-    assert "Rcb0 hi cb0" in body and "Rcb3 hi cb3" in body and "Rcb1 vss cb1" in body
-
-
-def test_probe_tells_a_fast_ring_from_a_slow_one(monkeypatch):
-    fast, _ = ring_run(PERIOD)
-    slow, _ = ring_run(2 * PERIOD)
-    monkeypatch.setattr(spice, "run", fast)
-    high = ring_law.ring_frequency(object(), 9, 0.35)
-    monkeypatch.setattr(spice, "run", slow)
-    low = ring_law.ring_frequency(object(), 9, 0.35)
-    assert high == pytest.approx(2 * low, rel=1e-4)
-
-
-def test_probe_fails_without_its_outputs(monkeypatch):
-    run, _ = ring_run(drop="v(ib)")
-    monkeypatch.setattr(spice, "run", run)
-    with pytest.raises((KeyError, spice.SimulationError)):
-        ring_law.ring_frequency(object(), 9, 0.35)
-
-
-def test_probe_fails_on_a_stopped_ring(monkeypatch):
-    run, _ = ring_run(period=1.0)
-    monkeypatch.setattr(spice, "run", run)
-    with pytest.raises(spice.SimulationError):
-        ring_law.ring_frequency(object(), 9, 0.35)
