@@ -117,29 +117,27 @@ def test_lean_offset_equals_the_bench_figure(monkeypatch):
     assert offset == pytest.approx(-0.3 * PS, abs=RESOLUTION / 2 + 0.01 * PS)
 
 
-@pytest.mark.parametrize("offset", [0.03 * PS, -0.35 * PS, 0.69 * PS, 1.8 * PS, -1.8 * PS,
-                                    2.5 * PS, -7 * PS, 22 * PS])
-def test_offset_equals_the_bench_bisection_in_and_out_of_the_narrow_bracket(monkeypatch,
-                                                                             offset):
+@pytest.mark.parametrize("offset, runs", [(0.03 * PS, 6), (-0.35 * PS, 6), (0.69 * PS, 6),
+                                          (1.6 * PS, 6), (-1.6 * PS, 6), (2.5 * PS, 7),
+                                          (-2.5 * PS, 7), (6.6 * PS, 8), (-7 * PS, 8),
+                                          (22 * PS, None), (-29 * PS, None)])
+def test_offset_equals_the_bench_bisection_wherever_the_turn_lies(monkeypatch, offset, runs):
     stand_in = Detector(16, offset)
     monkeypatch.setattr(spice, "run", stand_in.run)
     _, lead, _ = pd.decision_at(CORNER, 15, 0.0, "lead")
     bench, _ = pd.timing_offset(CORNER, 15, lead, "after")
-    bench_starts = {run[3] for run in stand_in.runs[1:]}
     stand_in.runs.clear()
     found = detector_fit.timing_offset(CORNER, 15, lead)
     assert found == bench
     assert found == pytest.approx(offset, abs=RESOLUTION / 2 + 0.01 * PS)
 
-    # no shift twice, and inside the narrow bracket every deck but one narrow end is the bench's
+    # no shift runs twice; a turn beyond the moved brackets costs the bench's runs and more
     bodies = [run[3] for run in stand_in.runs]
     assert len(set(bodies)) == len(bodies)
-    narrow = pddeck.BRACKET / 2 ** detector_fit.NARROW_LEVELS
-    if abs(offset) < narrow - RESOLUTION:
-        assert len(bodies) == 2 + pddeck.ROUNDS - detector_fit.NARROW_LEVELS
-        assert len(set(bodies) - bench_starts) == 1
+    if runs is None:
+        assert 2 + pddeck.ROUNDS < len(bodies) <= 4 + detector_fit.NARROW_MOVES + pddeck.ROUNDS
     else:
-        assert len(bodies) <= 4 + pddeck.ROUNDS
+        assert len(bodies) == runs
 
 
 def test_pd_bench_search_keeps_three_counted_cycles(monkeypatch):
