@@ -624,7 +624,10 @@ The model bench measures the ring on a few codes and fine voltages, the pump's p
 both gears, the detector's offset after its trim search, and the noise of the ring, the
 detector, the reference path and the fine input, all on the blocks' own transistor decks.
 Its injection is ideal (no transfer slope, no own offset and no window shift), because
-those figures need the whole core, which only the loop bench runs. The loop bench fits the
+those figures need the whole core, which only the loop bench runs. The detector's offset is
+bisected on the pd bench's grid of feedback shifts from a bracket of one sixteenth of the
+bench's, which moves by its own width at most twice before the whole bracket is used, so it
+ends on the same pair of shifts as the pd bench's bisection. The loop bench fits the
 same model to its own sweep and closed run for the agreement figure. The equations are
 listed below beside the function that computes each of them.
 
@@ -710,8 +713,9 @@ settling cycles. The table gives its steps.
      - Tracking gear; loss of lock on a miss, 16 equal decisions or a count outside 128 ± 2
 
 The figures of this section come from the model bench in the CI run of commit 92c4d83,
-which printed the same figures to every digit as the CI run of commit 0800bf0 and the
-local ``signoff sim`` runs of the same code.
+which printed the same figures to every digit as the CI run of commit 0800bf0, the
+local ``signoff sim`` runs of the same code and those of commit 18b3d87 at the three
+corners.
 The model bench's fitted figures are given below for each corner. Every noise figure is an
 estimate from simulated sensitivities and device noise, because ngspice has no periodic
 noise analysis and its devices are silent in transient. The ring's period jitter comes
