@@ -624,7 +624,10 @@ The model bench measures the ring on a few codes and fine voltages, the pump's p
 both gears, the detector's offset after its trim search, and the noise of the ring, the
 detector, the reference path and the fine input, all on the blocks' own transistor decks.
 Its injection is ideal (no transfer slope, no own offset and no window shift), because
-those figures need the whole core, which only the loop bench runs. The loop bench fits the
+those figures need the whole core, which only the loop bench runs. The detector's offset is
+bisected on the pd bench's grid of feedback shifts from a bracket of one sixteenth of the
+bench's, which moves by its own width at most twice before the whole bracket is used, so it
+ends on the same pair of shifts as the pd bench's bisection. The loop bench fits the
 same model to its own sweep and closed run for the agreement figure. The equations are
 listed below beside the function that computes each of them.
 
@@ -832,8 +835,8 @@ run again once they are. The study took 66 s of CPU (7 to 8 s a point).
 
 The model bench's fitted figures are given below for each corner, from the CI run of
 commit 92c4d83, which printed the same figures to every digit as the CI run of commit
-0800bf0, the local ``signoff sim`` runs of the same code and the local runs of commit
-72a71f4. Every noise figure is an
+0800bf0, the local ``signoff sim`` runs of the same code and the local runs of commits
+72a71f4 and 18b3d87. Every noise figure is an
 estimate from simulated sensitivities and device noise, because ngspice has no periodic
 noise analysis and its devices are silent in transient. The ring's period jitter comes
 from the impulse sensitivity of p1, n1, p2 and n2, read from 24 charge kicks of 40 aC in
