@@ -366,3 +366,99 @@ tt figures at 250 and 275 MHz come from runs that the bench now rejects.
        edge list that is not strictly increasing raises an error; synthetic tests reach
        the plan of reference edges, the lock windows and the spur's cycles.
      - tests ``tests/test_loop_plan.py`` and ``tests/test_sweep.py``.
+
+5 Findings of the model, logic and third-attempt review
+=======================================================
+
+The loop model, the control logic and the third attempt at clean injection landed, and
+with the logic's lock detector in the deck the closed transistor loop held at no corner.
+Their code, pending list and notes were read again, three short transistor studies were
+made with the pump frozen (the core deck at tt and ff, the ring deck at tt), and the model
+was run with the injection's offset and a calibration by skipped injections added. The
+six findings below came out of that review. R24 to R28 are taken in the benches, the
+model and the logic; R23 needs new circuits and logic, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R23
+     - The injected edge lands ahead of the ring's own in two parts. s, the ring's 16
+       periods less the reference period, moves the ring's phase; a skipped injection
+       reads it (within 0.03 to 1.4 ps for s from -20 to +7 ps at tt). φ, about 13.8 ps
+       at tt and 15.2 ps at ff, is the injected I edge's lead on the line of the I edges
+       after it, because the window closes about 67 ps after the reference crossing, while
+       the next feedback transition is under way. The error on I is -(s + φ), and the
+       loop holds near s = +12 ps at tt, hence about -26 ps on I.
+     - blocks lock
+     - Not built. The window is to close about 30 ps after the later of the reference
+       and the replaced feedback crossing, timed by a replica stage, with a backstop from
+       the ring, and the logic is to calibrate the detector's timing trim by skipped
+       injections over a 7-bit range.
+     - To be covered by injection_step from the sweep at every corner and 175 to
+       275 MHz, the static error and spur of the transistor run at the calibrated code,
+       two skip runs either side of it, and the cold starts of the model and the logic
+       bench with the calibration.
+   * - R24
+     - The sweep voided a whole run when a stage-1 crossing ahead of the window moved by
+       more than 0.1 ps, and the window's enable alone moves one by 0.16 ps at tt, so
+       five rows printed no figure at tt and ss; a runt window anywhere voided the run.
+     - figures missing
+     - Taken. A run is voided only when a crossing that a figure reads (the feedback
+       crossings that place the points, the I edges, the reference crossings at the mux)
+       moves ahead of the lead window by more than its limit, which is stated with the
+       figure that it protects; each move is printed as ``moved_ahead_<crossing>_<f>_ps``,
+       the stage-1 move too. A runt window voids the point after it, and the bench says
+       where its edges fell; a runt lead window voids the run.
+     - tests ``tests/test_sweep.py`` (a read crossing moved, a stage-1 crossing moved, a
+       runt point, a runt lead); null_error, window_load_shift, injection_transfer and
+       trim_injection_shift in the loop bench at every corner.
+   * - R25
+     - The model's lock time and the logic bench's counted a cycle as locked at any error,
+       while the loop bench's lock window is 10 ps; the same lock detector flags lock on
+       transistors at tt with the error near -26 ps.
+     - misses a row
+     - Taken. A cycle counts as locked only with the mean error of its own and the 15
+       cycles before it within 10 ps, in the model and through it in the logic bench. The
+       model's injection is still ideal, which the pending list states.
+     - model tests of a loop settled 20 ps off (not locked) and 0 and 6 ps off (locked);
+       lock_time in the model bench and logic_lock_time in the logic bench.
+   * - R26
+     - miss comes from a flop clocked as the window closes, and early changes 30 to 90 ps
+       after the reference edge, yet the logic registered both on the rising edge of
+       ref_clk, next to their change.
+     - misses a row in silicon
+     - Taken. cirmo_capture registers both on the falling edge of ref_clk before any use;
+       the rising edge after it uses the same reference edge's decision as before. Where
+       the window is far from the reference, that flop and the rising-edge flops behind it
+       form a two-stage synchroniser with half a reference period to resolve.
+     - own row logic_input_margin (at least 50 ps from a falling ref_clk) in the loop
+       bench's settling and transistor runs at every corner; the logic bench's cases and
+       the capture testbench.
+   * - R27
+     - The closed transistor run with the logic took 2,109 to 2,495 s of CPU a corner,
+       over the 30 minutes at which the specification's two-run fallback applies, and a
+       whole CI run took 18,177 s of CPU against 3 hours.
+     - blocks landing
+     - Taken. The loop bench makes the settling run on a behavioural ring stage and
+       dividers fitted at the corner, with every other block in transistors and the
+       logic's lock detector in the deck, and a transistor run of the whole core started
+       in lock where it ended, 20 cycles in the tracking gear. The closed transistor run
+       from 10 to 20 ps is the make target loop-closed.
+     - the loop bench at every corner; the recorded CPU of a whole CI run, in the README.
+   * - R28
+     - Sixteen equal decisions in a row ended lock falsely: the model's cold start at ss,
+       275 MHz, seed 13 lost lock at cycle 796, and 200,000-cycle locked runs at 275 MHz
+       lost it twice at tt and twice at ss.
+     - breaks operation
+     - Taken. The run length comes from the model's statistics of the locked loop (make
+       lock-statistics): 29 equal decisions, below one false loss in 10^9 cycles on the
+       fitted tail at the worst corner and frequency (ss, 275 MHz), in the model and in
+       cirmo_lock alike. The other loss checks keep their speed.
+     - the model cases locked_175 and locked_275 (10^6 locked cycles, no loss) at every
+       corner; the logic bench's relock cases.
