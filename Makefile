@@ -12,7 +12,7 @@ BENCHES  := ring divider sel_gen pd cp logic logic_reset
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all venv test loop loop-closed model model-parameters lock-statistics sweep \
+.PHONY: all venv test loop loop-closed model model-parameters lock-statistics sweep sweep-floor \
         $(BENCHES) signoff clean
 
 all: test
@@ -76,6 +76,11 @@ lock-statistics: venv
 # Full injection grid at 175 and 275 MHz, outside CI, into build/sweep/CORNER
 sweep: venv
 	SWEEP_CORNER=$(CORNER) OMP_NUM_THREADS=1 $(VENV)/bin/python -m benches.sweep
+
+# Numerical floor of the sweep's comparisons, outside CI: the 250 MHz run with the
+# window held closed against the same run with an unconnected source's breakpoints
+sweep-floor: venv
+	SWEEP_CORNER=$(CORNER) SWEEP_FLOOR=1 OMP_NUM_THREADS=1 $(VENV)/bin/python -m benches.sweep
 
 # Block benches at one corner (the logic benches have none)
 $(BENCHES): venv

@@ -20,11 +20,27 @@ def corner():
     return loopdeck.local_corner(name, spice.ROOT / "build" / "sweep" / name)
 
 
+def floor(here, runs, ready):
+    """The numerical floor of the 250 MHz run with the window held closed."""
+    item = sweep.Frequency(runs, here, CALIBRATE_AT, ready.tunes[CALIBRATE_AT],
+                           ready.biases[CALIBRATE_AT], ready.trim, True)
+    runs.each([("closed", item.closed)])
+    if item.place is not None:
+        runs.each([("floor", item.floor)])
+
+
 def main():
     here = corner()
     runs = sweep.Runs(here, "sweep")
     begin = sweep.child_cpu()
     ready = sweep.prepare(runs, here, (CALIBRATE_AT, *REF_FREQUENCIES), CALIBRATE_AT)
+    if os.environ.get("SWEEP_FLOOR"):
+        floor(here, runs, ready)
+        spice.report({"bench_cpu_s": sweep.child_cpu() - begin})
+        if runs.failures:
+            raise spice.SimulationError(f"{len(runs.failures)} failures, the first: "
+                                        f"{runs.failures[0]}")
+        return
     items = [sweep.Frequency(runs, here, f, ready.tunes[f], ready.biases[f], ready.trim, True)
              for f in REF_FREQUENCIES if f in ready.biases]
     runs.each([(f"closed {item.label}", item.closed) for item in items])

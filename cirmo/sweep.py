@@ -138,6 +138,17 @@ def open_setting(tune, trim, settled, pulses, stop, inj_en=1, saved=SAVED, max_s
                           ".options klu", ".save " + " ".join(saved)])
 
 
+FLOOR_SPACING = 37.3e-12
+FLOOR_OFFSET  = 1.234e-12
+
+
+def floor_source(stop):
+    """An unconnected square source whose corners fall off every grid of the decks."""
+    corners = np.arange(FLOOR_OFFSET, stop, FLOOR_SPACING)
+    points = " ".join(f"{time:.12g} {0.1 * (index % 2):.3g}" for index, time in enumerate(corners))
+    return [f"Vfloor floor_node 0 pwl(0 0 {points})", "Rfloor floor_node 0 1k"]
+
+
 def alignment(ring_period):
     return (ALIGN_EDGE, ALIGN_EDGE + 8 * ring_period)
 
@@ -445,6 +456,27 @@ class Frequency:
 
     def lead(self, code):
         return self.injections(f"lead_trim{code}", [], code).lead_delay
+
+    def floor(self):
+        """Numerical floor: the closed run again with an unconnected source of its own breakpoints.
+
+        Its crossings move against the closed run's only through the time steps
+        that the source's corners force, which bounds what two runs of one deck
+        can differ by for numerical reasons alone."""
+        period = 1 / (16 * self.f)
+        saved = SAVED + WINDOW_STATE
+        stop = closed_stop(period)
+        setting = open_setting(self.tune, self.trim, self.settled, [alignment(period)], stop,
+                               inj_en=0, saved=saved)
+        setting.extra = floor_source(setting.stop) + setting.extra
+        run = self.runs.simulate(job(self.corner, "floor", setting, saved))
+        found = edges(run.data, self.corner.vdd)
+        moves = {name: injection.disturbance(getattr(found, field), getattr(self.place.edges, field),
+                                             ALIGN_EDGE, self.place.replaced + period / 2)
+                 for name, field in MOVED_EDGES.items()}
+        spice.report({f"numerical_floor_{name}_{self.label}_ps": move * 1e12
+                      for name, move in moves.items()})
+        return moves
 
 
 # ----------------------------------------------------------------------------
