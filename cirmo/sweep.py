@@ -140,11 +140,16 @@ def open_setting(tune, trim, settled, pulses, stop, inj_en=1, saved=SAVED, max_s
 
 FLOOR_SPACING = 37.3e-12
 FLOOR_OFFSET  = 1.234e-12
+FLOOR_PULSE   = (1.0003e-9, 1.0203e-9)
 
 
-def floor_source(stop):
-    """An unconnected square source whose corners fall off every grid of the decks."""
-    corners = np.arange(FLOOR_OFFSET, stop, FLOOR_SPACING)
+def floor_source(stop, dense):
+    """An unconnected source whose corners fall off every grid of the decks: two corners
+    just after the alignment edge, or (dense) one every FLOOR_SPACING over the run."""
+    if dense:
+        corners = np.arange(FLOOR_OFFSET, stop, FLOOR_SPACING)
+    else:
+        corners = np.array(FLOOR_PULSE)
     points = " ".join(f"{time:.12g} {0.1 * (index % 2):.3g}" for index, time in enumerate(corners))
     return [f"Vfloor floor_node 0 pwl(0 0 {points})", "Rfloor floor_node 0 1k"]
 
@@ -462,21 +467,24 @@ class Frequency:
 
         Its crossings move against the closed run's only through the time steps
         that the source's corners force, which bounds what two runs of one deck
-        can differ by for numerical reasons alone."""
+        can differ by for numerical reasons alone: two corners, as a deck with one
+        more pulse has, and one corner every FLOOR_SPACING."""
         period = 1 / (16 * self.f)
         saved = SAVED + WINDOW_STATE
-        stop = closed_stop(period)
-        setting = open_setting(self.tune, self.trim, self.settled, [alignment(period)], stop,
-                               inj_en=0, saved=saved)
-        setting.extra = floor_source(setting.stop) + setting.extra
-        run = self.runs.simulate(job(self.corner, "floor", setting, saved))
-        found = edges(run.data, self.corner.vdd)
-        moves = {name: injection.disturbance(getattr(found, field), getattr(self.place.edges, field),
-                                             ALIGN_EDGE, self.place.replaced + period / 2)
-                 for name, field in MOVED_EDGES.items()}
-        spice.report({f"numerical_floor_{name}_{self.label}_ps": move * 1e12
-                      for name, move in moves.items()})
-        return moves
+        found = {}
+        for dense in (False, True):
+            setting = open_setting(self.tune, self.trim, self.settled, [alignment(period)],
+                                   closed_stop(period), inj_en=0, saved=saved)
+            setting.extra = floor_source(setting.stop, dense) + setting.extra
+            tag = "dense" if dense else "two"
+            run = self.runs.simulate(job(self.corner, f"floor_{tag}", setting, saved))
+            edges_found = edges(run.data, self.corner.vdd)
+            for name, field in MOVED_EDGES.items():
+                found[f"numerical_floor_{tag}_{name}_{self.label}_ps"] = injection.disturbance(
+                    getattr(edges_found, field), getattr(self.place.edges, field), ALIGN_EDGE,
+                    self.place.replaced + period / 2) * 1e12
+        spice.report(found)
+        return found
 
 
 # ----------------------------------------------------------------------------

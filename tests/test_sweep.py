@@ -327,11 +327,12 @@ def test_a_window_with_two_crossings_makes_its_point_no_injection():
 
 
 def test_floor_source_corners_fall_off_the_grid():
-    lines = sweep.floor_source(2e-9)
-    points = [float(value) for value in lines[0].split("pwl(")[1].rstrip(")").split()]
-    times = np.array(points[0::2])
-    assert np.all(np.diff(times) > 0)
-    assert times.size > 50
-    # no corner on the 10 ps grid of the stop times or the 1 ps grid of the pulses
-    assert np.all(np.abs(times[1:] / 1e-12 - np.round(times[1:] / 1e-12)) > 0.02)
-    assert "floor_node" in lines[1]
+    for dense, least in ((True, 50), (False, 2)):
+        lines = sweep.floor_source(2e-9, dense)
+        points = [float(value) for value in lines[0].split("pwl(")[1].rstrip(")").split()]
+        times = np.array(points[0::2])
+        assert np.all(np.diff(times) > 0)
+        assert times.size > least
+        # no corner on the 1 ps grid of the pulses
+        assert np.all(np.abs(times[1:] / 1e-12 - np.round(times[1:] / 1e-12)) > 0.02)
+        assert "floor_node" in lines[1]
