@@ -362,14 +362,25 @@ def transistor_run(runs, corner, tune, trim, vfine, offset):
         spice.report({"power_mw": measure.average_power_mw(t, -data["i(Vdd)"], vdd, begin, end),
                       "power_cycles": count})
 
-    # each decision's packet must move the ring's period its own way
+    # each decision must follow the reference's lateness against the ring's own edge,
+    # and its packet must move the ring's period its own way
+    reached = sweep.after(found.ref_mux, sweep.ALIGN_EDGE)
+    if reached.size != found.ref.size:
+        raise ValueError(f"{reached.size} reference crossings at the mux for "
+                         f"{found.ref.size} reference edges")
+    lateness = measure.own_offsets(found.feedback, reached)
+    injected = lateness.refs[lateness.refs >= 1]
+    decisions = decisions_at(data, found.ref[injected], vdd)
+    faults, threshold = measure.decision_split(lateness.errors[lateness.refs >= 1], decisions)
     free = measure.free_periods(found.i, found.ref)
     keep = (free.refs >= 1) & (free.refs <= TRANSISTOR_REFS)
-    decisions = decisions_at(data, found.ref[free.refs[keep]], vdd)
-    right, counted = measure.correction_signs(free.errors[keep], free.refs[keep], decisions)
+    right, counted = measure.correction_signs(free.errors[keep], free.refs[keep],
+                                              decisions_at(data, found.ref[free.refs[keep]], vdd))
     errors = measure.injected_errors(found.i, found.ref)
-    spice.report({"correction_right": right, "correction_cycles": counted,
-                  "transistor_early": int(decisions.sum())})
+    spice.report({"decision_faults": faults, "decisions_early": int(decisions.sum()),
+                  "decisions_counted": decisions.size, "correction_right": right,
+                  "correction_cycles": counted,
+                  **({} if threshold is None else {"decision_threshold_ps": threshold * 1e12})})
     plots.lock_transient(errors, corner.folder / "transistor_lock.png",
                          f"loop bench at {corner.name}, transistor run started in lock")
     return place, errors, margin

@@ -137,6 +137,40 @@ def own_offsets(edges, times, fit=15):
     return EdgeErrors(times[keep] - predicted, keep)
 
 
+def decision_split(lateness, decisions):
+    """How well one threshold on the reference's lateness separates the decisions.
+
+    lateness holds how late each reference reached the ring's own edge, and
+    decisions the detector's decision at it (1 early, 0 late). An early
+    decision means the ring's edge came first, so early decisions must lie
+    above every late one. Returns (faults, threshold): the fewest decisions
+    that break that order for the best threshold, and that threshold, the
+    midpoint between the two latenesses it falls between (None where every
+    decision is alike)."""
+    lateness = _vector(lateness, "lateness")
+    decisions = np.asarray(decisions)
+    if decisions.shape != lateness.shape:
+        raise ValueError(f"{decisions.size} decisions for {lateness.size} latenesses")
+    if not np.all(np.isin(decisions, (0, 1))):
+        raise ValueError(f"decisions {decisions!r} are not a row of 0 and 1")
+    if decisions.min() == decisions.max():
+        return 0, None
+    order = np.argsort(lateness, kind="stable")
+    values, early = lateness[order], decisions[order].astype(int)
+    # faults with the threshold below point k: early ones below it plus late ones above
+    below_early = np.concatenate(([0], np.cumsum(early)))
+    above_late = np.concatenate((np.cumsum((1 - early)[::-1])[::-1], [0]))
+    faults = below_early + above_late
+    best = int(np.argmin(faults))
+    if best == 0:
+        threshold = values[0]
+    elif best == values.size:
+        threshold = values[-1]
+    else:
+        threshold = 0.5 * (values[best - 1] + values[best])
+    return int(faults[best]), float(threshold)
+
+
 def correction_signs(periods, refs, decisions):
     """Cycles whose change of the ring's period follows the decision that made it.
 

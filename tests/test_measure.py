@@ -625,3 +625,31 @@ def test_correction_signs_follow_the_decisions():
 def test_garbled_correction_input_fails(periods, refs, decisions):
     with pytest.raises(ValueError):
         measure.correction_signs(periods, refs, decisions)
+
+
+def test_decisions_split_by_one_lateness():
+    lateness = np.array([-3, -1, 2, 4, -2, 5]) * 1e-12
+    decisions = np.array([0, 0, 1, 1, 0, 1])
+    faults, threshold = measure.decision_split(lateness, decisions)
+    assert faults == 0
+    assert threshold == pytest.approx(0.5e-12)
+    # one early decision below the late ones, in either order of the input
+    decisions = np.array([1, 0, 1, 1, 0, 1])
+    assert measure.decision_split(lateness, decisions)[0] == 1
+    assert measure.decision_split(lateness[::-1], decisions[::-1])[0] == 1
+    # swapped signs break every decision's order but the best threshold's ends
+    assert measure.decision_split(lateness, 1 - np.array([0, 0, 1, 1, 0, 1]))[0] == 3
+
+
+def test_alike_decisions_have_no_threshold():
+    assert measure.decision_split(np.array([1e-12, 2e-12]), np.array([1, 1])) == (0, None)
+
+
+@pytest.mark.parametrize("lateness, decisions", [
+    ([1e-12, 2e-12], [1]),
+    ([1e-12, 2e-12], [1, 2]),
+    (None, [1, 0]),
+])
+def test_garbled_split_input_fails(lateness, decisions):
+    with pytest.raises(ValueError):
+        measure.decision_split(lateness, decisions)
