@@ -9,13 +9,13 @@ from cirmo import measure, spice, window_measure
 
 FREQUENCIES = (2.8e9, 4.4e9)
 OFFSET_T = 0.3
-CALIBRATION_REFS = 2.4
 # One train a frequency: the release edge and two reference edges on the
 # replaced edge, then one 0.3 T late and one 0.3 T early of the window centre.
 # The ring nodes come from sources, so the windows keep their place whatever
 # the reference does, and each window is read against its own reference edge.
 TRAIN = ("release", "aligned", "aligned", "late", "early")
-TRAIN_TAIL = 0.6     # the last window's miss is read as its reference falls, 0.5 on
+SETTLE = 0.3e-9      # start without an operating point, in whole ring periods
+TAIL_T = 1.0         # ring periods past the last reading
 MAX_STEP = 2e-12
 SAVED = ["v(n2)", "v(p2)", "v(p1)", "v(n1)", "v(sel)", "v(selb)", "v(refp)", "v(refc)", "v(miss)", "v(ref_src)", "v(src_n)"]
 
@@ -38,43 +38,66 @@ def tag(frequency):
     return f"{frequency / 1e9:.1f}".replace(".", "g")
 
 
-def reference_source(vdd, ref_period, refs, shifts):
-    """Reference edges every ref_period from ref_period on, each moved by its shift.
+def first_edge(frequency):
+    """Time of the release edge, a whole number of ring periods after the start."""
+    return np.ceil(SETTLE * frequency - 1e-9) / frequency
 
-    Without shifts the reference is periodic for refs periods."""
+
+def ring_source(name, node, first, second, delay, period, edge=20e-12):
+    """Square wave from first to second at delay, the trapezoid of a pulse source.
+
+    A pulse source sets a breakpoint at every corner, and each one cuts the
+    step to a tenth and restarts the integration at first order. The same
+    trapezoid from a B source sets none, so the run keeps its largest step."""
+    delay, period = float(delay), float(period)
+    if not (np.isfinite(delay) and period > 0 and 0 < edge < period / 2):
+        raise ValueError(f"ring source {name}: delay {delay:.6g} s, period {period:.6g} s "
+                         f"and edge {edge:.6g} s make no square wave")
+    phase = f"(time-{delay!r}-{period!r}*floor((time-{delay!r})/{period!r}))"
+    return (f"B{name} {node} 0 V = time < {delay!r} ? {first} : pwl({phase}, 0, {first}, "
+            f"{edge!r}, {second}, {period / 2!r}, {second}, {period / 2 + edge!r}, {first}, "
+            f"{period!r}, {first})")
+
+
+def reference_source(vdd, first, ref_period, shifts):
+    """Reference edges every ref_period from first on, each moved by its shift.
+
+    Without shifts the reference is periodic."""
     if shifts is None:
-        return (f"Vref ref_src 0 pulse(0 {vdd} {ref_period} 20p 20p {ref_period / 2 - 20e-12} "
+        return (f"Vref ref_src 0 pulse(0 {vdd} {first} 20p 20p {ref_period / 2 - 20e-12} "
                 f"{ref_period})")
     points = ["0 0"]
-    for index, shift in enumerate(shifts, start=1):
+    for index, shift in enumerate(shifts):
         if abs(shift) >= ref_period / 4:
             raise ValueError(f"reference shift {shift:.6g} s is a quarter reference period or more")
-        rise = index * ref_period + shift
+        rise = first + index * ref_period + shift
         points += [f"{rise:.12g} 0", f"{rise + 20e-12:.12g} {vdd}",
                    f"{rise + ref_period / 2:.12g} {vdd}", f"{rise + ref_period / 2 + 20e-12:.12g} 0"]
     return "Vref ref_src 0 pwl(" + " ".join(points) + ")"
 
 
-def body(corner, frequency, ring_start, refs, align_refs=1, shifts=None):
-    """Ring phase, reference at f/16, the whole timing path and its loads."""
+def body(corner, frequency, ring_start, shifts=None):
+    """Ring phase, reference at f/16, the whole timing path and its loads.
+
+    The calibration (no shifts) stops after the first window, and a train
+    after the reference fall that follows its last window."""
     period = 1 / frequency
     ref_period = 16 * period
     vdd = corner.vdd
-    stop = refs * ref_period
-    release = align_refs * ref_period - ref_period / 2
-    ring_edge = 20e-12
+    first = first_edge(frequency)
+    if shifts is None:
+        stop = first + ref_period + TAIL_T * period
+    else:
+        stop = first + (len(shifts) - 1) * ref_period + shifts[-1] + ref_period / 2 + TAIL_T * period
+    release = first / 2
     lines = [BENCH_CELLS,
              f"Vdd vdd 0 {vdd}",
              "",
              "* ring phase",
-             f"Vn2 src_n 0 pulse({vdd} 0 {ring_start} {ring_edge} {ring_edge} "
-             f"{period / 2 - ring_edge} {period})",
-             f"Vp2 src_p 0 pulse(0 {vdd} {ring_start} {ring_edge} {ring_edge} "
-             f"{period / 2 - ring_edge} {period})",
-             f"Vn1 src_1p 0 pulse({vdd} 0 {ring_start + period / 4} {ring_edge} {ring_edge} "
-             f"{period / 2 - ring_edge} {period})",
-             f"Vp1 src_1n 0 pulse(0 {vdd} {ring_start + period / 4} {ring_edge} {ring_edge} "
-             f"{period / 2 - ring_edge} {period})",
+             ring_source("n2", "src_n", vdd, 0, ring_start, period),
+             ring_source("p2", "src_p", 0, vdd, ring_start, period),
+             ring_source("n1", "src_1p", vdd, 0, ring_start + period / 4, period),
+             ring_source("p1", "src_1n", 0, vdd, ring_start + period / 4, period),
              "Rn2 src_n drv_n 100",
              "Rp2 src_p drv_p 100",
              "R1p src_1p drv_1p 100",
@@ -86,7 +109,7 @@ def body(corner, frequency, ring_start, refs, align_refs=1, shifts=None):
              "Xd1n drv_1n n1 vdd 0 ring_driver",
              "",
              "* reference through a pad-like source impedance",
-             reference_source(vdd, ref_period, refs, shifts),
+             reference_source(vdd, first, ref_period, shifts),
              "Rref ref_src ref_in 100",
              "Xref ref_in refp refn refc vdd 0 ref_buf",
              "",
@@ -189,16 +212,16 @@ def windows(corner, frequency, result, kinds):
     n2_rise = measure.crossings(time, data["v(n2)"], vdd / 2, "rising")
     sel_rise = measure.crossings(time, data["v(sel)"], vdd / 2, "rising")
     sel_fall = measure.crossings(time, data["v(sel)"], vdd / 2, "falling")
-    # the train starts one reference period in; refp can cross while the
-    # supply settles at the start of a run without an operating point
+    # refp can cross while the supply settles at the start of a run without
+    # an operating point
     ref_rise = measure.crossings(time, data["v(refp)"], vdd / 2, "rising")
-    ref_rise = ref_rise[ref_rise > 8 * period]
+    ref_rise = ref_rise[ref_rise > first_edge(frequency) / 2]
     ref_fall = measure.crossings(time, data["v(refc)"], vdd / 2, "falling")
     if ref_rise.size != len(kinds):
         raise spice.SimulationError(f"{frequency / 1e9:.1f} GHz: {ref_rise.size} reference "
                                     f"edges at refp for a train of {len(kinds)}")
     # edges from the settling of a run without an operating point are dropped
-    sel_rise, sel_fall = window_measure.pair_windows(sel_rise, sel_fall, after=16 * period)
+    sel_rise, sel_fall = window_measure.pair_windows(sel_rise, sel_fall, after=first_edge(frequency))
     if sel_rise.size < 2:
         raise spice.SimulationError(f"{frequency / 1e9:.1f} GHz: fewer than two windows")
 
@@ -248,7 +271,7 @@ def main():
     corner = spice.corner_from_env()
 
     # ring and reference delays at this corner
-    jobs = [(corner, f"calibrate_{tag(f)}", *body(corner, f, 0.0, CALIBRATION_REFS), SAVED)
+    jobs = [(corner, f"calibrate_{tag(f)}", *body(corner, f, 0.0), SAVED, True)
             for f in FREQUENCIES]
     delays = {f: calibration(corner, run) for f, run in zip(FREQUENCIES, spice.run_many(jobs))}
 
@@ -261,9 +284,8 @@ def main():
                  "early": centre - OFFSET_T * period}
         # n2 rises half a period after its source starts, the reference delay ahead of refp
         start = (reference_delay - ring_delay - period / 2) % period
-        text, stop = body(corner, frequency, start, len(TRAIN) + TRAIN_TAIL,
-                          shifts=[shift[kind] for kind in TRAIN])
-        jobs.append((corner, f"train_{tag(frequency)}", text, stop, SAVED))
+        text, stop = body(corner, frequency, start, [shift[kind] for kind in TRAIN])
+        jobs.append((corner, f"train_{tag(frequency)}", text, stop, SAVED, True))
     trains = dict(zip(FREQUENCIES, spice.run_many(jobs)))
 
     margins, feedback_margins, aligned_flags, offset_flags = [], [], [], []

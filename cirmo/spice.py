@@ -76,12 +76,13 @@ class Run:
     retried: bool = False
 
 
-def run(corner, name, body, tstop=None, save=()):
+def run(corner, name, body, tstop=None, save=(), usage=False):
     """Run one deck in its own folder and return its log, printed figures and saved vectors.
 
     body holds the circuit and analysis lines; the header and cells of the corner
     are placed ahead of it.  With tstop given, the run must reach it, because an
-    aborted transient still exits with code 0.
+    aborted transient still exits with code 0.  With usage, the log ends with
+    ngspice's time points, iterations and times.
     """
     folder = Path(corner.folder) / name
     folder.mkdir(parents=True, exist_ok=True)
@@ -92,6 +93,8 @@ def run(corner, name, body, tstop=None, save=()):
         control.append("print run_end")
     if save:
         control.append("wrdata data.txt " + " ".join(save))
+    if usage:
+        control.append("rusage all")
     deck = [f"* {name} at {corner.name}",
             f".include {corner.header}",
             f".include {corner.netlist}",
@@ -106,7 +109,7 @@ def run(corner, name, body, tstop=None, save=()):
         # trap can stall on a sharp reference edge at ff; gear is tried once instead
         print(f"{name}: trapezoidal run stopped on its time step, run again with gear",
               file=sys.stderr, flush=True)
-        again = run(corner, name, body.replace("method=trap", "method=gear"), tstop, save)
+        again = run(corner, name, body.replace("method=trap", "method=gear"), tstop, save, usage)
         again.retried = True
         return again
     if done.returncode != 0:
@@ -168,7 +171,7 @@ def workers():
 
 
 def run_many(jobs):
-    """Run (corner, name, body, tstop, save) tuples, at most workers() at once."""
+    """Run (corner, name, body, tstop, save[, usage]) tuples, at most workers() at once."""
     with ThreadPoolExecutor(max_workers=workers()) as pool:
         futures = [pool.submit(run, *job) for job in jobs]
         return [future.result() for future in futures]
