@@ -16,6 +16,7 @@ OFFSET_T = 0.3
 TRAIN = ("release", "aligned", "aligned", "late", "early")
 SETTLE = 0.3e-9      # start without an operating point, in whole ring periods
 TAIL_T = 1.0         # ring periods past the last reading
+SPAN_T = (3.0, 2.0)  # ring periods marked ahead of and after each window's reference edge
 MAX_STEP = 2e-12
 SAVED = ["v(n2)", "v(p2)", "v(p1)", "v(n1)", "v(sel)", "v(selb)", "v(refp)", "v(refc)", "v(miss)", "v(ref_src)", "v(src_n)"]
 
@@ -48,7 +49,8 @@ def ring_source(name, node, first, second, delay, period, edge=20e-12):
 
     A pulse source sets a breakpoint at every corner, and each one cuts the
     step to a tenth and restarts the integration at first order. The same
-    trapezoid from a B source sets none, so the run keeps its largest step."""
+    trapezoid from a B source sets none, so the run keeps its largest step
+    wherever corner_marks puts no breakpoints."""
     delay, period = float(delay), float(period)
     if not (np.isfinite(delay) and period > 0 and 0 < edge < period / 2):
         raise ValueError(f"ring source {name}: delay {delay:.6g} s, period {period:.6g} s "
@@ -57,6 +59,33 @@ def ring_source(name, node, first, second, delay, period, edge=20e-12):
     return (f"B{name} {node} 0 V = time < {delay!r} ? {first} : pwl({phase}, 0, {first}, "
             f"{edge!r}, {second}, {period / 2!r}, {second}, {period / 2 + edge!r}, {first}, "
             f"{period!r}, {first})")
+
+
+def corner_marks(delays, period, spans, edge=20e-12):
+    """Source on its own node with a breakpoint at every ring corner inside spans.
+
+    Inside the spans the steps are those that pulse sources on the ring gave."""
+    corners = []
+    for delay in delays:
+        for count in range(int(np.ceil(max(stop for _, stop in spans) / period)) + 1):
+            for offset in (0.0, edge, period / 2, period / 2 + edge):
+                corner = float(delay) + count * period + offset
+                if any(start <= corner <= stop for start, stop in spans):
+                    corners.append(corner)
+    corners = np.unique(corners)
+    corners = corners[corners > 0]
+    if corners.size == 0:
+        raise ValueError("no ring corner falls inside the marked spans")
+    points = ["0 0"] + [f"{float(corner)!r} {index % 2}" for index, corner in enumerate(corners, 1)]
+    return ["Vmark mark 0 pwl(" + " ".join(points) + ")", "Rmark mark 0 1k"]
+
+
+def window_spans(frequency, count):
+    """Marked spans around the windows of reference edges 1 to count - 1."""
+    period = 1 / frequency
+    first = first_edge(frequency)
+    return [(first + index * 16 * period - SPAN_T[0] * period,
+             first + index * 16 * period + SPAN_T[1] * period) for index in range(1, count)]
 
 
 def reference_source(vdd, first, ref_period, shifts):
@@ -79,16 +108,19 @@ def reference_source(vdd, first, ref_period, shifts):
 def body(corner, frequency, ring_start, shifts=None):
     """Ring phase, reference at f/16, the whole timing path and its loads.
 
-    The calibration (no shifts) stops after the first window, and a train
-    after the reference fall that follows its last window."""
+    The calibration (no shifts) stops after the first window and is marked
+    throughout. A train stops after the reference fall that follows its last
+    window, and only the spans around its windows are marked."""
     period = 1 / frequency
     ref_period = 16 * period
     vdd = corner.vdd
     first = first_edge(frequency)
     if shifts is None:
         stop = first + ref_period + TAIL_T * period
+        spans = [(0.0, stop)]
     else:
         stop = first + (len(shifts) - 1) * ref_period + shifts[-1] + ref_period / 2 + TAIL_T * period
+        spans = window_spans(frequency, len(shifts))
     release = first / 2
     lines = [BENCH_CELLS,
              f"Vdd vdd 0 {vdd}",
@@ -107,6 +139,7 @@ def body(corner, frequency, ring_start, shifts=None):
              "* stage 1 a quarter period behind, p1 following n2",
              "Xd1p drv_1p p1 vdd 0 ring_driver",
              "Xd1n drv_1n n1 vdd 0 ring_driver",
+             *corner_marks([ring_start, ring_start + period / 4], period, spans),
              "",
              "* reference through a pad-like source impedance",
              reference_source(vdd, first, ref_period, shifts),
@@ -224,6 +257,11 @@ def windows(corner, frequency, result, kinds):
     sel_rise, sel_fall = window_measure.pair_windows(sel_rise, sel_fall, after=first_edge(frequency))
     if sel_rise.size < 2:
         raise spice.SimulationError(f"{frequency / 1e9:.1f} GHz: fewer than two windows")
+    # a window outside the marked spans would be read on steps of another kind
+    inside = window_measure.within_spans(sel_rise, sel_fall, window_spans(frequency, len(kinds)))
+    if not inside.all():
+        raise spice.SimulationError(f"{frequency / 1e9:.1f} GHz: the window that opens at "
+                                    f"{sel_rise[~inside][0]:.6g} s lies outside the marked spans")
 
     # sel edges against the stage-1 and feedback crossings
     stage1 = np.sort(np.concatenate([

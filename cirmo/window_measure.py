@@ -99,3 +99,18 @@ def sample_after(closing, samples):
         raise ValueError(f"no sample after the window that closes at "
                          f"{closing[index >= samples.size][0]:.6g} s")
     return samples[index]
+
+
+def within_spans(opening, closing, spans):
+    """Whether each window opens and closes inside one (start, stop) span."""
+    opening = _edges(opening, "opening edges")
+    closing = _edges(closing, "closing edges")
+    if opening.size != closing.size:
+        raise ValueError(f"{opening.size} openings for {closing.size} closings")
+    spans = np.asarray(spans, dtype=float)
+    if spans.ndim != 2 or spans.shape[0] == 0 or spans.shape[1] != 2:
+        raise ValueError("spans must be (start, stop) pairs")
+    if not np.all(np.isfinite(spans)) or np.any(spans[:, 1] <= spans[:, 0]):
+        raise ValueError("a span is not a number or ends before it starts")
+    inside = ((spans[None, :, 0] <= opening[:, None]) & (closing[:, None] <= spans[None, :, 1]))
+    return inside.any(axis=1)

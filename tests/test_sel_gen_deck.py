@@ -78,6 +78,50 @@ def test_ring_source_without_a_square_wave_fails(delay, period, edge):
 
 
 # ----------------------------------------------------------------------------
+# Corner marks
+# ----------------------------------------------------------------------------
+
+def mark_times(lines):
+    words = lines[0].split("pwl(")[1].rstrip(")").split()
+    return np.array([float(word) for word in words[0::2]])
+
+
+def test_corner_marks_take_both_phases_inside_the_span():
+    lines = sel_gen.corner_marks([DELAY, DELAY + PERIOD / 4], PERIOD, [(300e-12, 600e-12)])
+    expected = np.array([307.5, 350, 370, 412.5, 432.5, 475, 495, 537.5, 557.5, 600]) * 1e-12
+    assert mark_times(lines)[1:] == pytest.approx(expected, abs=1e-18)
+    assert mark_times(lines)[0] == 0
+    assert lines[1].split()[:3] == ["Rmark", "mark", "0"]
+
+
+def test_corner_marks_place_time_points_on_the_corners(tmp_path):
+    spans = [(300e-12, 600e-12)]
+    marks = sel_gen.corner_marks([DELAY], PERIOD, spans)
+    run = source_run(tmp_path, [sel_gen.ring_source("a", "a", VDD, 0, DELAY, PERIOD),
+                                "Vb b 0 0", *marks])
+    t = run.data["time"]
+    for corner in mark_times(marks)[1:]:
+        assert np.min(np.abs(t - corner)) < 1e-18
+    assert np.max(np.abs(run.data["v(a)"] - trapezoid(t, VDD, 0))) < 1e-6
+    # after the span the run keeps its largest step
+    assert np.diff(t[t > 700e-12])[:-1] == pytest.approx(3e-12, rel=1e-6)
+
+
+def test_corner_marks_without_a_corner_in_the_spans_fail():
+    with pytest.raises(ValueError):
+        sel_gen.corner_marks([DELAY], PERIOD, [(125e-12, 140e-12)])
+
+
+def test_window_spans_surround_each_window_reference_edge():
+    period = 1 / 4.4e9
+    spans = sel_gen.window_spans(4.4e9, 5)
+    edges = 2 * period + 16 * period * np.arange(1, 5)
+    assert len(spans) == 4
+    assert [start for start, _ in spans] == pytest.approx(edges - 3 * period, rel=1e-12)
+    assert [stop for _, stop in spans] == pytest.approx(edges + 2 * period, rel=1e-12)
+
+
+# ----------------------------------------------------------------------------
 # Run lengths
 # ----------------------------------------------------------------------------
 

@@ -109,3 +109,38 @@ def test_sample_after_each_window():
 def test_sample_after_fails_for_the_last_window_without_a_sample():
     with pytest.raises(ValueError):
         window_measure.sample_after([2.0, 6.0], [1.0, 3.0, 5.0])
+
+
+SPANS = [(1000 * PS, 1500 * PS), (4000 * PS, 4500 * PS)]
+
+
+def test_within_spans_known_answer():
+    opening = np.array([1100, 1400, 4050]) * PS
+    closing = np.array([1300, 1600, 4400]) * PS
+    assert list(window_measure.within_spans(opening, closing, SPANS)) == [True, False, True]
+
+
+def test_within_spans_in_either_order_of_spans():
+    opening = np.array([1100, 2000, 4050]) * PS
+    closing = np.array([1300, 2100, 4400]) * PS
+    forward = window_measure.within_spans(opening, closing, SPANS)
+    backward = window_measure.within_spans(opening, closing, SPANS[::-1])
+    assert list(forward) == list(backward) == [True, False, True]
+
+
+def test_within_spans_needs_one_span_for_the_whole_window():
+    # opens in the first span and closes in the second
+    assert not window_measure.within_spans([1400 * PS], [4100 * PS], SPANS)[0]
+
+
+@pytest.mark.parametrize("spans", [[], [(1, 2, 3)], [(2000 * PS, 1000 * PS)], [(np.nan, 1.0)]])
+def test_within_spans_fails_on_garbled_spans(spans):
+    with pytest.raises(ValueError):
+        window_measure.within_spans([1100 * PS], [1300 * PS], spans)
+
+
+def test_within_spans_fails_on_unequal_or_missing_edges():
+    with pytest.raises(ValueError):
+        window_measure.within_spans([1100 * PS, 1200 * PS], [1300 * PS], SPANS)
+    with pytest.raises(ValueError):
+        window_measure.within_spans([], [], SPANS)
