@@ -14,7 +14,7 @@ OFFSET_T = 0.3
 # The ring nodes come from sources, so the windows keep their place whatever
 # the reference does, and each window is read against its own reference edge.
 TRAIN = ("release", "aligned", "aligned", "late", "early")
-SETTLE = 0.3e-9      # start without an operating point, in whole ring periods
+SETTLE = 0.3e-9      # from the start to the release edge, rounded up to whole periods
 TAIL_T = 1.0         # ring periods past the last reading
 SPAN_T = (3.0, 2.0)  # ring periods marked ahead of and after each window's reference edge
 MAX_STEP = 2e-12
@@ -257,7 +257,7 @@ def windows(corner, frequency, result, kinds):
     sel_rise, sel_fall = window_measure.pair_windows(sel_rise, sel_fall, after=first_edge(frequency))
     if sel_rise.size < 2:
         raise spice.SimulationError(f"{frequency / 1e9:.1f} GHz: fewer than two windows")
-    # a window outside the marked spans would be read on steps of another kind
+    # only the marked spans keep the steps of pulse sources on the ring
     inside = window_measure.within_spans(sel_rise, sel_fall, window_spans(frequency, len(kinds)))
     if not inside.all():
         raise spice.SimulationError(f"{frequency / 1e9:.1f} GHz: the window that opens at "

@@ -299,6 +299,17 @@ ring's (fast rise, slow fall, crossing near 0.6 of the supply), one reference tr
 frequency (two edges on the replaced edge, one 0.3 T late and one 0.3 T early of the
 window); the rows take the windows of the aligned edges. A reference edge off the window
 kicks the feedback node through the muxes, and those windows' margins are printed apart.
+A calibration run a frequency places the train on the ring and gives the window centre.
+Every run starts without an operating point, releases the divider 0.3 ns in, rounded up to
+whole ring periods, and stops one ring period after its last reading, at a largest step of
+2 ps. The ring sources are B sources, which set no breakpoints, and a source on its own node
+puts a breakpoint at every ring corner through the calibration and from three ring periods
+ahead of to two after each train edge that a window follows. The windows are therefore read
+on the steps that pulse sources on the ring gave, and a window outside those spans fails the
+bench. The local runs of commit 925df7b on the schematic (``signoff sim signoff/cirmo.toml
+sel_gen`` at each corner) printed the figures of the table with two thirds of the time points
+of commit e3e7c96 (design-failure note on the sel_gen bench's CPU time).
+
 The pd bench runs the calibration search and a bisection of the run-mode offset, and the
 divider bench the highest input that both dividers divide exactly.
 
