@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_sel_gen_deck.py : ring sources and run lengths of the sel_gen bench
+# test_sel_gen_deck.py : ring sources, corner marks and run lengths
 # ----------------------------------------------------------------------------
 from types import SimpleNamespace
 
@@ -19,9 +19,9 @@ EDGE   = 20e-12
 def trapezoid(t, first, second, delay=DELAY, period=PERIOD, edge=EDGE):
     """The pulse source's waveform, from first to second at delay."""
     phase = np.mod(t - delay, period)
-    rising = np.interp(phase, [0, edge, period / 2, period / 2 + edge, period],
+    shaped = np.interp(phase, [0, edge, period / 2, period / 2 + edge, period],
                        [first, second, second, first, first])
-    return np.where(t < delay, first, rising)
+    return np.where(t < delay, first, shaped)
 
 
 def source_run(folder, lines, usage=True):
