@@ -32,6 +32,84 @@ def _bands(columns, names):
     return columns
 
 
+def _phases(time, i, ib, q, qb):
+    time = checks.increasing(time, "time", 4)
+    i, ib = _pair(i, ib, "I")
+    q, qb = _pair(q, qb, "Q")
+    if not time.size == i.size == q.size:
+        raise ValueError(f"time, I and Q have {time.size}, {i.size} and {q.size} points")
+    return time, i, ib, q, qb
+
+
+# ----------------------------------------------------------------------------
+# Edges
+# ----------------------------------------------------------------------------
+
+NEWTON_STEPS = 30
+
+
+def crossings(time, values, direction="rising"):
+    """Times at which values passes zero, each on the cubic through the four
+    samples around its crossing.
+
+    direction is "rising", "falling" or "both". On the ring's waveforms at
+    tt, a straight line between two samples 2 ps apart misplaced an edge by up
+    to 0.15 ps and the cubic by 0.003 ps, against the edges of a 0.5 ps run.
+    """
+    time = checks.increasing(time, "time", 4)
+    values = _column(values, "values", 4)
+    if values.size != time.size:
+        raise ValueError(f"time has {time.size} points and values has {values.size}")
+    if direction == "falling":
+        values = -values
+    elif direction not in ("rising", "both"):
+        raise ValueError(f"direction must be 'rising', 'falling' or 'both', not {direction!r}")
+
+    below = values < 0
+    if direction == "both":
+        index = np.flatnonzero(below[:-1] != below[1:])
+    else:
+        index = np.flatnonzero(below[:-1] & ~below[1:])
+
+    # Newton form through samples first to first + 3, time taken from each crossing's left sample
+    first = np.clip(index - 1, 0, time.size - 4)
+    stencil = first[:, None] + np.arange(4)
+    at = time[stencil] - time[index][:, None]
+    divided = [values[stencil]]
+    for order in range(1, 4):
+        last = divided[-1]
+        divided.append((last[:, 1:] - last[:, :-1]) / (at[:, order:] - at[:, :-order]))
+    c0, c1, c2, c3 = (column[:, 0] for column in divided)
+
+    def cubic(s):
+        a, b, c = s - at[:, 0], s - at[:, 1], s - at[:, 2]
+        value = c0 + a * (c1 + b * (c2 + c * c3))
+        slope = c1 + c2 * (a + b) + c3 * (a * b + a * c + b * c)
+        return value, slope
+
+    # Newton's method held inside the bracket, bisection where it leaves
+    low = np.zeros(index.size)
+    high = time[index + 1] - time[index]
+    left = values[index]
+    s = -left / (values[index + 1] - left) * high
+    for _ in range(NEWTON_STEPS):
+        value, slope = cubic(s)
+        same = (value < 0) == (left < 0)
+        low = np.where(same, s, low)
+        high = np.where(same, high, s)
+        with np.errstate(divide="ignore", invalid="ignore"):
+            newton = s - value / slope
+        s = np.where((newton > low) & (newton < high), newton, 0.5 * (low + high))
+    return time[index] + s
+
+
+def phase_edges(time, i, ib, q, qb):
+    """Edges of the four phases in ring order: I rising, Q rising, I falling, Q falling."""
+    time, i, ib, q, qb = _phases(time, i, ib, q, qb)
+    return [crossings(time, i - ib, "rising"), crossings(time, q - qb, "rising"),
+            crossings(time, i - ib, "falling"), crossings(time, q - qb, "falling")]
+
+
 # ----------------------------------------------------------------------------
 # Period and quadrature
 # ----------------------------------------------------------------------------
@@ -59,23 +137,48 @@ def settled_period(time, plus, minus, settle, label, least_periods=MIN_PERIODS):
     return periods.mean()
 
 
+def segment_period(time, i, ib, q, qb, settle, end, label, least_periods=2):
+    """Mean period between settle and end, checked for drift and swing as settled_period is.
+
+    It is taken on the phase whose first edge after settle comes first, so a
+    segment needs a quarter period ahead of its whole periods and not a whole one.
+    """
+    time, i, ib, q, qb = _phases(time, i, ib, q, qb)
+    if least_periods < 2:
+        raise ValueError(f"a drift check needs two periods, not {least_periods}")
+    if not settle < end:
+        raise ValueError(f"{label}: settling at {settle} is not before the end at {end}")
+    phases = [edges[(edges > settle) & (edges < end)]
+              for edges in phase_edges(time, i, ib, q, qb)]
+    started = [edges for edges in phases if edges.size]
+    edges = min(started, key=lambda edges: edges[0]) if started else np.array([])
+    if len(edges) < least_periods + 1:
+        raise SimulationError(f"{label}: {max(len(edges) - 1, 0)} periods between "
+                              f"{settle * 1e9:.3f} and {end * 1e9:.3f} ns, fewer than "
+                              f"{least_periods}")
+    periods = np.diff(edges)
+    half = len(periods) // 2
+    early, late = periods[:half].mean(), periods[half:].mean()
+    if abs(late - early) > PERIOD_DRIFT * late:
+        raise SimulationError(f"{label}: period still drifts "
+                              f"({early * 1e12:.2f} to {late * 1e12:.2f} ps)")
+    inside = (time > settle) & (time < end)
+    for name, plus, minus in (("I", i, ib), ("Q", q, qb)):
+        swing = np.ptp((plus - minus)[inside])
+        if swing < 0.5 * np.max(plus[inside]):
+            raise SimulationError(f"{label}: differential swing of {name}, {swing:.3f} V, "
+                                  "is too small")
+    return float(periods.mean())
+
+
 def quadrature_error(time, i, ib, q, qb, settle):
     """Worst mean spacing error of the four phases, against a quarter period.
 
     The edges in order are I rising, Q rising, I falling and Q falling, each
     taken from the differential crossing of its pair.
     """
-    time = _column(time, "time")
-    i, ib = _pair(i, ib, "I")
-    q, qb = _pair(q, qb, "Q")
-    if not time.size == i.size == q.size:
-        raise ValueError(f"time, I and Q have {time.size}, {i.size} and {q.size} points")
-    keep = time > settle
-    t = time[keep]
-    phases = [measure.crossings(t, i[keep] - ib[keep], 0.0, "rising"),
-              measure.crossings(t, q[keep] - qb[keep], 0.0, "rising"),
-              measure.crossings(t, i[keep] - ib[keep], 0.0, "falling"),
-              measure.crossings(t, q[keep] - qb[keep], 0.0, "falling")]
+    time, i, ib, q, qb = _phases(time, i, ib, q, qb)
+    phases = [edges[edges > settle] for edges in phase_edges(time, i, ib, q, qb)]
     if phases[0].size == 0:
         raise SimulationError("quadrature: no I edge after settling")
     start = phases[0][0]

@@ -67,10 +67,11 @@ def test_trap_option_only_when_asked():
 
 
 def test_ring_bench_and_tuning_share_the_deck():
-    # the two decks differ only in the ring supply and the named method
+    # the two decks differ only in the ring supply, the named method and the saved vectors
     bench = ring.bench_body(benchdeck.static_code(9), 0.4, 2e-12, 3.2e-9)
     tune = benchdeck.ring(benchdeck.static_code(9), 0.4, tuning.MAX_STEP, tuning.STOP, trap=True)
-    bench_lines = [words for words in lines(bench) if words[0] != "Vring"]
+    assert element(bench, ".save")[1:] == ring.SAVED
+    bench_lines = [words for words in lines(bench) if words[0] not in ("Vring", ".save")]
     tune_lines = [words for words in lines(tune) if words[0] != ".options"]
     assert len(bench_lines) == len(tune_lines)
     differing = [pair for pair in zip(bench_lines, tune_lines) if pair[0] != pair[1]]

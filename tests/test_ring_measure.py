@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from cirmo import ring_measure
+from cirmo import measure, ring_measure
 from cirmo.spice import SimulationError
 
 PS    = 1e-12
@@ -54,6 +54,187 @@ def quadrature(errors, cycles=20):
     i = level(t, rise_i, fall_i)
     q = level(t, rise_q, fall_q)
     return t, i, VDD - i, q, VDD - q
+
+
+def sampled(stop, seed=1):
+    """Uneven sample times, 1 to 3 ps apart."""
+    steps = np.random.default_rng(seed).uniform(1 * PS, 3 * PS, int(stop / PS))
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    return t[t < stop]
+
+
+def sine_pairs(t, period=T, first=FIRST, q_lag=T / 4):
+    """I and Q pairs of sine waves, I rising at first + k period and Q rising q_lag later."""
+    i = VDD / 2 * (1 + np.sin(2 * np.pi * (t - first) / period))
+    q = VDD / 2 * (1 + np.sin(2 * np.pi * (t - first - q_lag) / period))
+    return i, VDD - i, q, VDD - q
+
+
+def stepped_pairs(t, periods, first=FIRST):
+    """Sine-shaped pairs whose rising I edges are spaced by the given periods, Q a quarter later."""
+    rising = first + np.concatenate(([0.0], np.cumsum(periods)))
+    phase = np.interp(t, rising, np.arange(rising.size), left=np.nan, right=np.nan)
+    before, after = t < rising[0], t > rising[-1]
+    phase[before] = (t[before] - rising[0]) / periods[0]
+    phase[after] = rising.size - 1 + (t[after] - rising[-1]) / periods[-1]
+    i = VDD / 2 * (1 + np.sin(2 * np.pi * phase))
+    q = VDD / 2 * (1 + np.sin(2 * np.pi * (phase - 0.25)))
+    return i, VDD - i, q, VDD - q
+
+
+# ----------------------------------------------------------------------------
+# Edges
+# ----------------------------------------------------------------------------
+
+def test_crossings_of_a_sine_on_an_uneven_grid():
+    t = sampled(3e-9)
+    wave = np.sin(2 * np.pi * (t - FIRST) / T)
+    rising = FIRST + np.arange(12) * T
+    falling = rising + T / 2
+
+    np.testing.assert_allclose(ring_measure.crossings(t, wave), rising, rtol=0, atol=1e-16)
+    np.testing.assert_allclose(ring_measure.crossings(t, wave, "falling"), falling,
+                               rtol=0, atol=1e-16)
+    np.testing.assert_allclose(ring_measure.crossings(t, wave, "both"),
+                               np.sort(np.concatenate((rising, falling))), rtol=0, atol=1e-16)
+
+
+def test_crossings_on_a_curved_edge():
+    # exp((t - edge) / 20 ps) - 1 bends through zero; at a 5 ps step a straight
+    # line between samples puts it 0.12 ps early
+    edge = 101.3 * PS
+    t = np.arange(0, 200 * PS, 5 * PS)
+    wave = np.exp((t - edge) / (20 * PS)) - 1
+    assert ring_measure.crossings(t, wave)[0] == pytest.approx(edge, abs=0.005 * PS)
+    assert edge - measure.crossings(t, wave)[0] > 0.1 * PS
+
+
+def test_crossings_in_the_first_and_last_intervals():
+    t = np.arange(0, 12) * 2 * PS
+    wave = np.sin(2 * np.pi * (t - 1 * PS) / (20 * PS))
+    edges = ring_measure.crossings(t, wave, "both")
+    np.testing.assert_allclose(edges, [1 * PS, 11 * PS, 21 * PS], rtol=0, atol=0.02 * PS)
+
+
+@pytest.mark.parametrize("case", ["missing", "lengths", "nan", "backwards", "short", "direction"])
+def test_crossings_garbled_input_fails(case):
+    t = sampled(1e-9)
+    wave = np.sin(2 * np.pi * t / T)
+    direction = "rising"
+    if case == "missing":
+        wave = None
+    elif case == "lengths":
+        wave = wave[:-1]
+    elif case == "nan":
+        wave[100] = np.nan
+    elif case == "backwards":
+        t[[100, 101]] = t[[101, 100]]
+    elif case == "short":
+        t, wave = t[:3], wave[:3]
+    else:
+        direction = "up"
+    with pytest.raises(ValueError):
+        ring_measure.crossings(t, wave, direction)
+
+
+def test_phase_edges_in_ring_order():
+    t = sampled(2e-9)
+    # Q lags by a quarter period and 3 ps, so its falling edge comes first
+    edges = ring_measure.phase_edges(t, *sine_pairs(t, q_lag=T / 4 + 3 * PS))
+    starts = [edges[k][0] for k in range(4)]
+    np.testing.assert_allclose(starts, FIRST + np.array([0, T / 4 + 3 * PS, T / 2,
+                                                         3 * PS - T / 4]),
+                               rtol=0, atol=1e-16)
+
+
+# ----------------------------------------------------------------------------
+# Segment period
+# ----------------------------------------------------------------------------
+
+def test_segment_period_takes_the_first_phase_after_settling():
+    # After settle the Q falling edge comes first; only it holds two periods before end.
+    t = sampled(2e-9)
+    settle = FIRST + 3 * T / 4 - 10 * PS
+    end = settle + 2 * T + 20 * PS
+    period = ring_measure.segment_period(t, *stepped_pairs(t, np.full(8, T)), settle, end, "q")
+
+    assert period == pytest.approx(T, abs=1e-17)
+
+
+def test_segment_period_stops_at_the_end():
+    t = sampled(4e-9)
+    periods = np.concatenate((np.full(6, T), np.full(8, 200 * PS)))
+    end = FIRST + 6 * T + T / 8
+    period = ring_measure.segment_period(t, *stepped_pairs(t, periods), FIRST + T / 8, end, "end")
+
+    assert period == pytest.approx(T, abs=1e-17)
+
+
+@pytest.mark.parametrize("early, late", [(250, 252), (252, 250)])
+def test_segment_period_drift_fails_either_way(early, late):
+    t = sampled(3e-9)
+    periods = np.concatenate((np.full(4, early * PS), np.full(4, late * PS)))
+    with pytest.raises(SimulationError, match="drifts"):
+        ring_measure.segment_period(t, *stepped_pairs(t, periods), FIRST - 10 * PS,
+                                    FIRST + 8 * T, "drift")
+
+
+@pytest.mark.parametrize("early, late", [(250, 251), (251, 250)])
+def test_segment_period_drift_within_limit(early, late):
+    t = sampled(3e-9)
+    periods = np.concatenate((np.full(4, early * PS), np.full(4, late * PS)))
+    period = ring_measure.segment_period(t, *stepped_pairs(t, periods), FIRST - 10 * PS,
+                                         FIRST + 8 * 251 * PS + 10 * PS, "drift")
+
+    assert period == pytest.approx(250.5 * PS, abs=0.01 * PS)
+
+
+def test_segment_period_needs_its_periods():
+    t = sampled(2e-9)
+    pairs = sine_pairs(t)
+    settle = FIRST + 10 * PS
+    assert ring_measure.segment_period(t, *pairs, settle, settle + 2.25 * T, "two") == \
+        pytest.approx(T, abs=1e-17)
+    with pytest.raises(SimulationError, match="1 periods"):
+        ring_measure.segment_period(t, *pairs, settle, settle + 2.2 * T, "short")
+    with pytest.raises(SimulationError, match="fewer than 3"):
+        ring_measure.segment_period(t, *pairs, settle, settle + 2.25 * T, "three", 3)
+    with pytest.raises(ValueError):
+        ring_measure.segment_period(t, *pairs, settle, settle + 2.25 * T, "one", 1)
+    with pytest.raises(ValueError):
+        ring_measure.segment_period(t, *pairs, settle, settle, "empty")
+
+
+def test_segment_period_of_stopped_ring_fails():
+    t = sampled(2e-9)
+    high, low = np.full(t.size, VDD), np.zeros(t.size)
+    with pytest.raises(SimulationError, match="0 periods"):
+        ring_measure.segment_period(t, high, low, high, low, 0.5e-9, 2e-9, "stopped")
+
+
+@pytest.mark.parametrize("weak", ["I", "Q"])
+def test_segment_period_small_swing_fails(weak):
+    # 0.14 V of differential swing against 0.19 V, half the top of plus
+    t = sampled(2e-9)
+    i, ib, q, qb = sine_pairs(t)
+    squeezed = [VDD / 2 + (wave - VDD / 2) / 10 for wave in ((i, ib) if weak == "I" else (q, qb))]
+    pairs = squeezed + [q, qb] if weak == "I" else [i, ib] + squeezed
+    with pytest.raises(SimulationError, match=f"swing of {weak}"):
+        ring_measure.segment_period(t, *pairs, FIRST, 2e-9, "weak")
+
+
+@pytest.mark.parametrize("case", ["missing", "lengths", "nan"])
+def test_segment_period_garbled_input_fails(case):
+    t = sampled(2e-9)
+    i, ib, q, qb = sine_pairs(t)
+    if case == "missing":
+        qb = None
+    elif case == "lengths":
+        q, qb = q[:-1], qb[:-1]
+    else:
+        ib[300] = np.nan
+    with pytest.raises(ValueError):
+        ring_measure.segment_period(t, i, ib, q, qb, FIRST, 2e-9, "garbled")
 
 
 # ----------------------------------------------------------------------------
