@@ -17,14 +17,14 @@ FINE_HIGH    = 0.50
 FINE_LEVELS  = (FINE_LOW, FINE_MID, FINE_HIGH)
 TARGET       = 4.0e9
 SWEEP_START  = 3.0e-9
-SEGMENT_SETTLE  = 0.4e-9
+SEGMENT_SETTLE  = 0.6e-9
 SEGMENT_PERIODS = 2
 HELD_PERIODS = SEGMENT_PERIODS + 0.25
 HELD_MARGIN  = 1.02
 FLOOR_GHZ    = 1.4
 FLOOR_STEP_GHZ = 0.06
 CODE_EDGE    = 20e-12
-SWEEP_STEP   = 2.8e-12
+SWEEP_STEP   = 2.2e-12
 IQ_STOP      = 7.0e-9
 IQ_SETTLE    = 4.0e-9
 IQ_STEP      = 2.8e-12
@@ -36,7 +36,10 @@ SAVED        = ["v(i)", "v(ib)", "v(q)", "v(qb)", "i(vring)"]
 
 # Each code holds its settling time and then HELD_PERIODS periods of a bound
 # on its period, since the first edge of the four phases after the settling
-# comes within a quarter period. The lowest fine level is bounded by a floor
+# comes within a quarter period. After a code step the period's error shrinks
+# about fivefold a period, and at ss it is still about 2.5e-4 half a nanosecond
+# after the step, which moves the fine span and the fine voltage for 4.0 GHz,
+# so each code settles for 0.6 ns. The lowest fine level is bounded by a floor
 # frequency that lies below every corner and crossing run (code 0 reached
 # 1.52 GHz at ss and -40 C with the fine input low). Each higher level is
 # bounded by the period measured at the level below, because frequency rises
