@@ -235,9 +235,15 @@ drawn by ``cirmo/plots.py``, which the loop bench calls). The fit gave a transfe
 4.2 Ring
 --------
 
-The ring bench steps every code at fine inputs of 0.20, 0.35 and 0.50 V from power-up,
-each code held for its settling time and three periods at a floor frequency below every
-corner, and runs the quadrature apart at 4.0 GHz.
+The ring bench steps every code at fine inputs of 0.20, 0.35 and 0.50 V from power-up, one
+run a level and the lowest level first, and runs the quadrature apart at 4.0 GHz. Each code
+settles for 0.6 ns and then holds 2.25 periods of a bound on its period, which is a floor
+frequency below every corner at 0.20 V and the period measured at the level below at 0.35
+and 0.50 V. Its period is the mean over the whole periods, after the settling, of whichever
+of the four phases has the first edge, and edges are placed on the cubic through four
+samples. The sweep runs at a largest step of 2.2 ps and the quadrature at 2.8 ps. The table
+gives the figures of ``signoff sim signoff/cirmo.toml ring`` at each corner on commit
+b7e4a3f, from transistors.
 
 .. list-table::
    :header-rows: 1
@@ -257,15 +263,15 @@ corner, and runs the quadrature apart at 4.0 GHz.
    * - Least band overlap (%, at least 10)
      - 76.4
      - 75.3
-     - 75.8
+     - 75.6
    * - Largest band step at mid fine (%)
-     - 4.83
-     - 4.32
-     - 5.13
+     - 4.82
+     - 4.31
+     - 5.15
    * - Least fine span (band steps)
      - 4.17
      - 3.98
-     - 4.10
+     - 4.05
    * - Code and fine voltage for 4.0 GHz
      - 15, 0.344 V
      - 23, 0.348 V
@@ -273,7 +279,7 @@ corner, and runs the quadrature apart at 4.0 GHz.
    * - Fine gain at 4.0 GHz (MHz/V)
      - 1621
      - 970
-     - 2177
+     - 2179
    * - Systematic I/Q spacing error (ps)
      - 0.55
      - 0.51
@@ -282,6 +288,12 @@ corner, and runs the quadrature apart at 4.0 GHz.
      - 0.072
      - 0.064
      - 0.082
+
+At ff the least fine span is 4.05 steps and the largest band step 5.15%, against 4.10 and
+5.13% from the bench of commit e3e7c96. That bench placed edges on straight lines between
+samples 2 ps apart, and its band frequencies at ff lay up to 2.6e-4 from those of a local
+run of the same sweep at a 1 ps step with 2.5 ns a code, which gives 4.045 steps and 5.149%
+(design-failure note on the ring bench's CPU time).
 
 The top of the band at ss is 4.59 GHz, above the 4.4 GHz row, since the select generator
 taps the ring through steered taps and the load capacitors are 7 fins (design-failure note
