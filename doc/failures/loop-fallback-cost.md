@@ -26,12 +26,12 @@ Every run is pinned at its 1.5 ps largest step (design-failure note on the large
 ## 4 What was tried
 
 - A larger step for the settling run. Against a 1 ps run of the same deck (tt, 8 reference edges), 1.5 ps moved e_k by up to 0.12 ps and 2 ps by up to 0.29 ps, so the settling run keeps the 1.5 ps of every core run (section 5).
-- Truncation-error control with a larger largest step. On the ring deck every step of a run with a 4 ps largest step stayed at 4 ps whatever trtol was, so the OSDI devices do not limit the step.
-- A DC operating point in place of the bias's 150 ns settling run. It failed to converge at ff, and the run costs about 15 s.
+- Truncation-error control with a larger largest step. On the ring bench's quadrature deck, run again by hand, every step of a run with a 4 ps largest step stayed at 4 ps whatever trtol was, so the OSDI devices do not limit the step.
+- A DC operating point in place of the bias's 150 ns settling run (a script outside the project). It failed to converge at ff, and the run costs about 15 s.
 
 ## 5 Step of the settling run
 
-The settling run keeps the 1.5 ps largest step of the core runs. On its deck with the fitted models (tt, 8 reference edges from 13 ps of error a cycle), 1.5 ps moved the injected-edge errors against a 1 ps run by 0.05 to 0.12 ps, nearly the same at every cycle, and 2 ps by up to 0.29 ps. The 0.12 ps is above the 0.1 ps of the rule for a run's largest step. No row reads the settling run's errors to that precision (its agreement counts cycles, and the transistor run takes its period and the reference's lateness), so the step was not shortened, which would add half the run's cost.
+The settling run keeps the 1.5 ps largest step of the core runs. On its deck with the fitted models (tt, 8 reference edges from 13 ps of error a cycle, built by a script outside the project from the bench's functions of commit 9a8b322), 1.5 ps moved the injected-edge errors against a 1 ps run by 0.05 to 0.12 ps, nearly the same at every cycle, and 2 ps by up to 0.29 ps. The 0.12 ps is above the 0.1 ps of the rule for a run's largest step. No row reads the settling run's errors to that precision (its agreement counts cycles, and the transistor run takes its period and the reference's lateness), so the step was not shortened, which would add half the run's cost.
 
 ## 6 Open
 
