@@ -444,10 +444,11 @@ def compare(runs, corner, tune, core, settled, locked):
     measured = measured_cycles(settled.errors, cycles)
     spice.report({"model_error_2_ps": modelled[0] * 1e12, "error_2_ps": measured[1][0] * 1e12})
     plots.agreement(measured, (cycles, modelled), corner.folder / "agreement.png",
-                    f"loop bench at {corner.name}, model from the settling run's start")
+                    f"loop bench at {corner.name}, model from the settling run's start",
+                    "settling run")
     try:
         spice.report({"agreement_pct": agreement.agreement_pct(measured, (cycles, modelled)),
-                      "settle_transistor_refs": agreement.settle_cycle(*measured),
+                      "settle_settling_refs": agreement.settle_cycle(*measured),
                       "settle_model_refs": agreement.settle_cycle(cycles, modelled)})
     except ValueError as reason:
         runs.explain("agreement_pct", str(reason))

@@ -89,11 +89,11 @@ def phase_noise(f, spectra, carrier, path, title, low=10e3, high=125e6):
                   "lower left")
 
 
-def agreement(transistor, modelled, path, title):
-    """Injected-edge error of the transistor run and of the model, one point a cycle."""
+def agreement(measured, modelled, path, title, label="transistors"):
+    """Injected-edge error of a run on the core and of the model, one point a cycle."""
     figure = Figure(figsize=(WIDTH, HEIGHT), dpi=DPI)
     axes = figure.add_subplot()
-    for name, (cycles, values) in (("transistors", transistor), ("model", modelled)):
+    for name, (cycles, values) in ((label, measured), ("model", modelled)):
         values = np.asarray(values, dtype=float)
         if values.size == 0 or not np.all(np.isfinite(values)) or np.max(np.abs(values)) > 1e-6:
             raise ValueError(f"agreement needs finite {name} errors in seconds")
