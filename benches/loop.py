@@ -492,15 +492,17 @@ def main():
                               f == FULL_GRID_AT)
               for f in REF_FREQUENCIES if f in ready.biases]
     runs.each([(f"closed {item.label}", item.closed) for item in sweeps])
-    sweep_figures(runs, sweeps)
+    closed_only = bool(os.environ.get("CIRMO_LOOP_CLOSED"))
+    if not closed_only:
+        sweep_figures(runs, sweeps)
     since = lap("sweep", since)
 
     core = next((item for item in sweeps if item.f == FULL_GRID_AT), None)
     if core is None or core.place is None:
         runs.explain("loop figures", "the 250 MHz run with the window held closed gave no "
                       "core period")
-    elif os.environ.get("CIRMO_LOOP_CLOSED"):
-        # the closed transistor run from 10 to 20 ps, outside CI
+    elif closed_only:
+        # the closed transistor run from 10 to 20 ps, outside CI, without the sweep
         runs.each([("closed loop", lambda: closed_loop(runs, corner, tune, ready.trim,
                                                         core.place.period, "closed_"))])
         since = lap("closed", since)
