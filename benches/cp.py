@@ -14,6 +14,13 @@ HOLD_REFS    = 3
 DRIFT_REFS   = 4
 TAIL_REFS    = 2
 
+# The default chgtol of 10 fC is far above every charge in the deck, so the
+# truncation error never shortened a step and 5 ps ran through each packet.
+# With 3 aC it refines the packets and lengthens the idle stretches, which
+# stay under 20 ps because 40 ps stopped on its time step at the first trip.
+CHARGE_TOL   = 3e-18
+MAX_STEP     = 20e-12
+
 # ----------------------------------------------------------------------------
 # Programs
 # ----------------------------------------------------------------------------
@@ -57,10 +64,12 @@ def main():
     program, marks, tail_start = packet_program()
     jobs = []
     for level in LEVELS:
-        body, stop = deck(corner, program, level)
+        body, stop = deck(corner, program, level, max_step=MAX_STEP,
+                          charge_tolerance=CHARGE_TOL)
         jobs.append((corner, f"packets_{int(round(level * 100)):03d}", body, stop, ["v(vfine)"]))
     preset = preset_program()
-    body, stop = deck(corner, preset, PRESET_START)
+    body, stop = deck(corner, preset, PRESET_START, max_step=MAX_STEP,
+                      charge_tolerance=CHARGE_TOL)
     jobs.append((corner, "preset", body, stop, ["v(vfine)"]))
     runs = spice.run_many(jobs)
 

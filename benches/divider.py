@@ -10,9 +10,11 @@ from cirmo import divider_measure, spice
 STEP_GHZ = 0.2
 START_GHZ = 2.8
 LAST_GHZ = 20.0
-SETTLE_CYCLES = 1
+SETTLE_CLOCKS = 8
 COUNTED_PERIODS = 3
 RELEASE = 0.2e-9
+STEPS_PER_PERIOD = 60
+CHARGE_TOL = 1e-16
 SAVED = ["v(q)", "v(i)", "v(d3)", "v(pre_clk)"]
 
 # out_buf-like drive and the loads of the core
@@ -31,8 +33,12 @@ def body(corner, frequency):
     period = 1 / frequency
     edge = 15e-12
     high = period / 2 - edge
-    settle = SETTLE_CYCLES * 16 * period
-    stop = RELEASE + settle + (COUNTED_PERIODS + 1.5) * 16 * period
+    settle = SETTLE_CLOCKS * period
+
+    # The count starts half a divide-by-16 period after the release, past the
+    # first, shortened output period of both dividers, and the run holds one
+    # output period more than it counts, so it sees every edge at any phase.
+    stop = RELEASE + settle + (COUNTED_PERIODS + 1) * 16 * period
     vdd = corner.vdd
     lines = [BENCH_CELLS,
              f"Vdd vdd 0 {vdd}",
@@ -67,8 +73,12 @@ def body(corner, frequency):
              "* The transient starts without an operating point, because at -40 C the",
              "* off stacks of the TSPC stages leave floating nodes that the OSDI models",
              "* cannot solve. The dividers are held in reset while it settles.",
+             "* The default chgtol of 10 fC never shortens a step in this deck, and a",
+             "* fixed step above 3 ps stopped at ff on the clock input. With 0.1 fC the",
+             "* truncation error shortens the steps at the edges.",
              ".options method=trap",
-             f".tran 0.2p {stop} 0 {min(period / 60, 2e-12)} uic"]
+             f".options chgtol={CHARGE_TOL:.3g}",
+             f".tran 0.2p {stop} 0 {period / STEPS_PER_PERIOD} uic"]
     return "\n".join(lines), stop, settle
 
 
@@ -100,7 +110,7 @@ def main():
         runs = spice.run_many([job(corner, grid[index]) for index in wanted])
         for index, run in zip(wanted, runs):
             period = 1 / (grid[index] * 1e9)
-            start = RELEASE + SETTLE_CYCLES * 16 * period
+            start = RELEASE + SETTLE_CLOCKS * period
             known[index] = {
                 "div16": divides(run.data, "v(q)", "v(d3)", 16, start, corner.vdd),
                 "prescaler": divides(run.data, "v(i)", "v(pre_clk)", 8, start, corner.vdd)}

@@ -52,11 +52,13 @@ def source(name, levels, vdd):
             f"X{name} {name}_src {name} vdd vss bench_drive"]
 
 
-def deck(corner, program, start_level, method=None):
+def deck(corner, program, start_level, method=None, max_step=MAX_STEP, charge_tolerance=None):
     """Deck for a list of per-cycle control dicts, vfine starting at start_level.
 
     A method, when given, is named in the options (spice.run runs a named trap
-    again with gear if it stops on its time step)."""
+    again with gear if it stops on its time step). A charge tolerance, when
+    given, is set as chgtol, so that the truncation error and not only
+    max_step sets the step."""
     vdd = corner.vdd
     cycles = len(program)
     lines = [CIRCUIT,
@@ -73,12 +75,14 @@ def deck(corner, program, start_level, method=None):
         lines.append(f".options rshunt={COLD_SHUNT:.3g}")
     if method is not None:
         lines.append(f".options method={method}")
+    if charge_tolerance is not None:
+        lines.append(f".options chgtol={charge_tolerance:.3g}")
     lines.append(f".ic v(vfine)={start_level} v(xlpf.mid)={start_level}")
     stop = cycles * REF_PERIOD
 
     # A 5 ps step gave packets within 2% of a 2 ps step at tt in a third of the
     # CPU; 10 ps stopped on its time step in the bias enable.
-    lines.append(f".tran 1p {stop:.6g} 0 {MAX_STEP:.3g}")
+    lines.append(f".tran 1p {stop:.6g} 0 {max_step:.3g}")
     return "\n".join(lines), stop
 
 

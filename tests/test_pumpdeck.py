@@ -197,3 +197,36 @@ def test_deck_names_no_method_unless_asked():
     program, _ = pumpdeck.fit_program()
     text, _ = pumpdeck.deck(SimpleNamespace(vdd=0.7, temp=25), program, 0.35)
     assert "method=" not in text
+
+
+def test_deck_keeps_its_step_and_tolerance_unless_asked():
+    program, _ = pumpdeck.fit_program()
+    text, stop = pumpdeck.deck(SimpleNamespace(vdd=0.7, temp=25), program, 0.35)
+    assert f".tran 1p {stop:.6g} 0 5e-12" in text
+    assert "chgtol" not in text
+
+
+def test_deck_takes_a_step_and_charge_tolerance():
+    program, _ = pumpdeck.fit_program()
+    text, stop = pumpdeck.deck(SimpleNamespace(vdd=0.7, temp=25), program, 0.35,
+                               max_step=20e-12, charge_tolerance=3e-18)
+    assert f".tran 1p {stop:.6g} 0 2e-11" in text
+    assert ".options chgtol=3e-18" in text
+    assert text.index("chgtol") < text.index(".tran")
+
+
+def test_cp_bench_decks_carry_its_step_and_tolerance(monkeypatch):
+    bodies = []
+
+    def run_many(jobs):
+        bodies.extend(job[2] for job in jobs)
+        raise spice.SimulationError("stop after the decks")
+
+    monkeypatch.setattr(spice, "run_many", run_many)
+    monkeypatch.setattr(spice, "corner_from_env", lambda: SimpleNamespace(vdd=0.7, temp=25))
+    with pytest.raises(spice.SimulationError):
+        cp.main()
+    assert len(bodies) == len(cp.LEVELS) + 1
+    for body in bodies:
+        assert f".options chgtol={cp.CHARGE_TOL:.3g}" in body
+        assert f" 0 {cp.MAX_STEP:.3g}" in body.splitlines()[-1]
