@@ -16,10 +16,13 @@ TAIL_REFS    = 2
 
 # The default chgtol of 10 fC is far above every charge in the deck, so the
 # truncation error never shortened a step and 5 ps ran through each packet.
-# With 3 aC it refines the packets and lengthens the idle stretches, which
-# stay under 20 ps because 40 ps stopped on its time step at the first trip.
-CHARGE_TOL   = 3e-18
-MAX_STEP     = 20e-12
+# A tight chgtol refines the packets and lengthens the idle stretches. The
+# packet runs need 1 aC for the spread over the levels, and stop on their time
+# step at the first trip above 20 ps. The preset run has no packet to read.
+PACKET_TOL   = 1e-18
+PACKET_STEP  = 20e-12
+PRESET_TOL   = 3e-18
+PRESET_STEP  = 30e-12
 
 # ----------------------------------------------------------------------------
 # Programs
@@ -64,12 +67,12 @@ def main():
     program, marks, tail_start = packet_program()
     jobs = []
     for level in LEVELS:
-        body, stop = deck(corner, program, level, max_step=MAX_STEP,
-                          charge_tolerance=CHARGE_TOL)
+        body, stop = deck(corner, program, level, max_step=PACKET_STEP,
+                          charge_tolerance=PACKET_TOL)
         jobs.append((corner, f"packets_{int(round(level * 100)):03d}", body, stop, ["v(vfine)"]))
     preset = preset_program()
-    body, stop = deck(corner, preset, PRESET_START, max_step=MAX_STEP,
-                      charge_tolerance=CHARGE_TOL)
+    body, stop = deck(corner, preset, PRESET_START, max_step=PRESET_STEP,
+                      charge_tolerance=PRESET_TOL)
     jobs.append((corner, "preset", body, stop, ["v(vfine)"]))
     runs = spice.run_many(jobs)
 

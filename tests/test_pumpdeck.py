@@ -227,6 +227,8 @@ def test_cp_bench_decks_carry_its_step_and_tolerance(monkeypatch):
     with pytest.raises(spice.SimulationError):
         cp.main()
     assert len(bodies) == len(cp.LEVELS) + 1
-    for body in bodies:
-        assert f".options chgtol={cp.CHARGE_TOL:.3g}" in body
-        assert f" 0 {cp.MAX_STEP:.3g}" in body.splitlines()[-1]
+    settings = [(cp.PACKET_TOL, cp.PACKET_STEP)] * len(cp.LEVELS) + [(cp.PRESET_TOL,
+                                                                      cp.PRESET_STEP)]
+    for body, (tolerance, step) in zip(bodies, settings):
+        assert f".options chgtol={tolerance:.3g}" in body
+        assert body.splitlines()[-1].endswith(f" 0 {step:.3g}")
