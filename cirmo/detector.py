@@ -153,6 +153,64 @@ def bisect_offset(probe, low, high, rounds):
     return (time_low + time_high) / 2
 
 
+class Turn(NamedTuple):
+    time: float
+    shift: float
+    probes: int
+
+
+def bisect_near(probe, low, high, rounds, guess, span):
+    """bisect_offset's turn, searched from span grid steps either side of guess.
+
+    The grid is that of bisect_offset over low to high, so a decision that
+    turns once ends on the same pair of grid points. The bracket doubles
+    outwards until its ends are early and late, and a turn outside low to high
+    fails as it does there. Returns the time, the shift halfway between the
+    pair and the number of probes."""
+    if not low < high:
+        raise ValueError(f"bracket {low:.6g} to {high:.6g} s is empty")
+    if rounds < 1 or span < 1:
+        raise ValueError(f"{rounds} rounds and a span of {span} steps leave no search")
+    if not np.isfinite(guess):
+        raise ValueError(f"guess {guess} is not finite")
+    count = 2 ** rounds
+    step = (high - low) / count
+    seen = {}
+
+    def at(index):
+        if index not in seen:
+            early, time = probe(low + index * step)
+            if early not in (0, 1):
+                raise ValueError(f"decision {early!r} at grid point {index} is not 0 or 1")
+            seen[index] = (early, time)
+        return seen[index]
+
+    def outside(index):
+        early, time = at(index)
+        return ValueError(f"decision does not turn inside the bracket ({early} at "
+                          f"{time * 1e12:.1f} ps at the {'low' if index == 0 else 'high'} end)")
+
+    centre = min(max(int(round((guess - low) / step)), 0), count)
+    first, last = max(centre - span, 0), min(centre + span, count)
+    width = last - first
+    while at(first)[0] != 1:
+        if first == 0:
+            raise outside(first)
+        first, last, width = max(first - width, 0), first, 2 * width
+    while at(last)[0] != 0:
+        if last == count:
+            raise outside(last)
+        first, last, width = last, min(last + width, count), 2 * width
+    while last - first > 1:
+        middle = (first + last) // 2
+        if at(middle)[0]:
+            first = middle
+        else:
+            last = middle
+    shift = low + (first + last) / 2 * step
+    return Turn((at(first)[1] + at(last)[1]) / 2, shift, len(seen))
+
+
 # ----------------------------------------------------------------------------
 # Input load
 # ----------------------------------------------------------------------------

@@ -163,3 +163,19 @@ def timing_offset(corner, code, lead, tag):
 
     offset = detector.bisect_offset(probe, -BRACKET - lead, BRACKET - lead, ROUNDS)
     return offset, float(np.median(references))
+
+
+def offset_near(corner, code, lead, tag, guess, span):
+    """timing_offset's figure, searched from span grid steps either side of the shift guess.
+
+    Returns the detector.Turn and the reference edge, so that a later search
+    can start from this one's turn."""
+    references = []
+
+    def probe(shift):
+        early, time, ref_edge = decision_at(corner, code, shift, f"{tag}_{len(references)}")
+        references.append(ref_edge)
+        return early, time
+
+    turn = detector.bisect_near(probe, -BRACKET - lead, BRACKET - lead, ROUNDS, guess, span)
+    return turn, float(np.median(references))

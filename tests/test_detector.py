@@ -236,6 +236,72 @@ def test_bisection_fails_on_an_empty_bracket():
         detector.bisect_offset(comparator(0.0), 70 * PS, 10 * PS, 8)
 
 
+def counted(probe):
+    """The probe, with the shifts it was called at."""
+    shifts = []
+
+    def wrapped(shift):
+        shifts.append(shift)
+        return probe(shift)
+    return wrapped, shifts
+
+
+def bent(turn):
+    """Early below turn, with a time that bends like the slow corner's fb edge."""
+    def probe(shift):
+        time = 2.2 * (shift - 40 * PS) + 3e9 * (shift - 40 * PS) ** 2
+        return int(time < turn), time
+    return probe
+
+
+@pytest.mark.parametrize("probe_of", [comparator, bent])
+@pytest.mark.parametrize("turn, guess", [(-4.3 * PS, 40 * PS), (0.0, 40 * PS),
+                                         (3.3 * PS, 36 * PS), (7.9 * PS, 12 * PS),
+                                         (-25 * PS, 68 * PS), (19 * PS, 11 * PS)])
+def test_search_near_a_guess_ends_where_the_bisection_does(probe_of, turn, guess):
+    low, high = 10 * PS, 70 * PS
+    expected = detector.bisect_offset(probe_of(turn), low, high, 8)
+    probe, shifts = counted(probe_of(turn))
+    found = detector.bisect_near(probe, low, high, 8, guess, 32)
+    assert found.time == pytest.approx(expected, rel=1e-9, abs=1e-21)
+    assert found.probes == len(set(shifts))
+    assert probe_of(turn)(found.shift - 0.5 * 60 * PS / 2 ** 8)[0] == 1
+    assert probe_of(turn)(found.shift + 0.5 * 60 * PS / 2 ** 8)[0] == 0
+
+
+def test_search_near_a_good_guess_saves_probes():
+    probe, shifts = counted(comparator(3.3 * PS))
+    found = detector.bisect_near(probe, 10 * PS, 70 * PS, 8, 43 * PS, 4)
+    assert found.time == pytest.approx(3.3 * PS, abs=60 * PS / 2 ** 8)
+    assert found.probes == 5 and len(shifts) == 5
+    assert found.shift == pytest.approx(43.3 * PS, abs=60 * PS / 2 ** 8)
+
+
+@pytest.mark.parametrize("turn, guess", [(50 * PS, 40 * PS), (-50 * PS, 40 * PS)])
+def test_search_near_fails_when_the_turn_is_outside_the_bracket(turn, guess):
+    with pytest.raises(ValueError, match="turn"):
+        detector.bisect_near(comparator(turn), 10 * PS, 70 * PS, 8, guess, 8)
+
+
+def test_search_near_fails_when_the_decision_is_reversed():
+    reversed_probe = lambda shift: (1 - comparator(0.0)(shift)[0], shift - 40 * PS)
+    with pytest.raises(ValueError, match="turn"):
+        detector.bisect_near(reversed_probe, 10 * PS, 70 * PS, 8, 40 * PS, 8)
+
+
+@pytest.mark.parametrize("low, high, guess, span", [(70 * PS, 10 * PS, 40 * PS, 8),
+                                                    (10 * PS, 70 * PS, np.nan, 8),
+                                                    (10 * PS, 70 * PS, 40 * PS, 0)])
+def test_search_near_fails_on_a_bad_request(low, high, guess, span):
+    with pytest.raises(ValueError):
+        detector.bisect_near(comparator(0.0), low, high, 8, guess, span)
+
+
+def test_search_near_fails_on_a_decision_that_is_not_a_bit():
+    with pytest.raises(ValueError, match="not 0 or 1"):
+        detector.bisect_near(lambda shift: (0.5, shift), 10 * PS, 70 * PS, 8, 40 * PS, 8)
+
+
 # ----------------------------------------------------------------------------
 # Input load
 # ----------------------------------------------------------------------------

@@ -103,16 +103,17 @@ def test_runs_of_the_lean_search(monkeypatch):
 
 
 def test_lean_offset_equals_the_bench_figure(monkeypatch):
-    # the pd bench's own search, lead and bisection on the same stand-in
+    # the pd bench's own search, lead and offset searches on the same stand-in
     stand_in = Detector(19, -0.3 * PS)
     monkeypatch.setattr(spice, "run", stand_in.run)
-    bench_code = pd.trim_search(CORNER)
+    monkeypatch.setattr(pd, "input_load", lambda corner, cal: {
+        "fbp": 1.4e-15, "refp": 2e-15, "refn": 2e-15})
+    bench = pd.figures(CORNER)
     _, lead, _ = pd.decision_at(CORNER, pddeck.MID_CODE, 0.0, "lead")
-    bench_offset, _ = pd.timing_offset(CORNER, bench_code, lead, "after")
     code, offset = detector_fit.offset_after_trim(CORNER)
     assert lead == pytest.approx(FB_LAG - REF_LAG, abs=0.01 * PS)
-    assert code == bench_code == 18
-    assert offset == bench_offset
+    assert code == bench["trim_code"] == 18
+    assert offset == pytest.approx(bench["offset_after_ps"] * PS, rel=1e-9)
     assert offset == pytest.approx(-0.3 * PS, abs=RESOLUTION / 2 + 0.01 * PS)
 
 
