@@ -14,15 +14,15 @@ HOLD_REFS    = 3
 DRIFT_REFS   = 4
 TAIL_REFS    = 2
 
-# The default chgtol of 10 fC is far above every charge in the deck, so the
-# truncation error never shortened a step and 5 ps ran through each packet.
-# A tight chgtol refines the packets and lengthens the idle stretches. The
-# packet runs need 1 aC for the spread over the levels, and stop on their time
-# step at the first trip above 20 ps. The preset run has no packet to read.
-PACKET_TOL   = 1e-18
-PACKET_STEP  = 20e-12
-PRESET_TOL   = 3e-18
-PRESET_STEP  = 30e-12
+# The preset run reads no packet, so it lets the truncation error set its
+# step. The default chgtol of 10 fC is far above every charge in the deck and
+# never shortens a step, so it is set to 10 aC, and the step may grow to
+# 20 ps, above which the run stopped on its time step at ff. The packet runs
+# keep the fixed 5 ps step: set by the truncation error, their spread at tt
+# and tracking packet at ss came out farther from a 1 ps run than at 5 ps,
+# unless the step was held as short as to cost about as much.
+PRESET_TOL   = 1e-17
+PRESET_STEP  = 20e-12
 
 # ----------------------------------------------------------------------------
 # Programs
@@ -67,8 +67,7 @@ def main():
     program, marks, tail_start = packet_program()
     jobs = []
     for level in LEVELS:
-        body, stop = deck(corner, program, level, max_step=PACKET_STEP,
-                          charge_tolerance=PACKET_TOL)
+        body, stop = deck(corner, program, level)
         jobs.append((corner, f"packets_{int(round(level * 100)):03d}", body, stop, ["v(vfine)"]))
     preset = preset_program()
     body, stop = deck(corner, preset, PRESET_START, max_step=PRESET_STEP,

@@ -227,8 +227,8 @@ def test_cp_bench_decks_carry_its_step_and_tolerance(monkeypatch):
     with pytest.raises(spice.SimulationError):
         cp.main()
     assert len(bodies) == len(cp.LEVELS) + 1
-    settings = [(cp.PACKET_TOL, cp.PACKET_STEP)] * len(cp.LEVELS) + [(cp.PRESET_TOL,
-                                                                      cp.PRESET_STEP)]
-    for body, (tolerance, step) in zip(bodies, settings):
-        assert f".options chgtol={tolerance:.3g}" in body
-        assert body.splitlines()[-1].endswith(f" 0 {step:.3g}")
+    for body in bodies[:-1]:
+        assert "chgtol" not in body
+        assert body.splitlines()[-1].endswith(f" 0 {pumpdeck.MAX_STEP:.3g}")
+    assert f".options chgtol={cp.PRESET_TOL:.3g}" in bodies[-1]
+    assert bodies[-1].splitlines()[-1].endswith(f" 0 {cp.PRESET_STEP:.3g}")
