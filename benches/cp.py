@@ -20,7 +20,7 @@ TAIL_REFS    = 2
 # 20 ps, above which the run stopped on its time step at ff. The packet runs
 # keep the fixed 5 ps step: set by the truncation error, their spread at tt
 # and tracking packet at ss came out farther from a 1 ps run than at 5 ps,
-# unless the step was held as short as to cost about as much.
+# unless the step was kept so short that the run cost about as much.
 PRESET_TOL   = 1e-17
 PRESET_STEP  = 20e-12
 

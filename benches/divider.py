@@ -36,8 +36,8 @@ def body(corner, frequency):
     settle = SETTLE_CLOCKS * period
 
     # The count starts half a divide-by-16 period after the release, past the
-    # first, shortened output period of both dividers, and the run holds one
-    # output period more than it counts, so it sees every edge at any phase.
+    # first output edge of both dividers, and the run holds one output period
+    # more than it counts, so it sees every counted edge at any phase.
     stop = RELEASE + settle + (COUNTED_PERIODS + 1) * 16 * period
     vdd = corner.vdd
     lines = [BENCH_CELLS,

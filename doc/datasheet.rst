@@ -299,8 +299,12 @@ ring's (fast rise, slow fall, crossing near 0.6 of the supply), one reference tr
 frequency (two edges on the replaced edge, one 0.3 T late and one 0.3 T early of the
 window); the rows take the windows of the aligned edges. A reference edge off the window
 kicks the feedback node through the muxes, and those windows' margins are printed apart.
-The pd bench runs the calibration search and a bisection of the run-mode offset, and the
-divider bench the highest input that both dividers divide exactly.
+The pd bench runs the calibration search and finds the run-mode offset at codes 16, 0, 31
+and the calibrated code on the grid of a bisection over 60 ps in 256 steps. Each search
+starts from a bracket around a guess (the unshifted feedback edge, the turn of code 16, the
+line through the turns of codes 0 and 31) and widens it until its ends decide early and
+late, so a decision that turns once gives the figure of the full bisection. The divider
+bench finds the highest input that both dividers divide exactly.
 
 .. list-table::
    :header-rows: 1
@@ -352,37 +356,60 @@ divider bench the highest input that both dividers divide exactly.
 
 The divider figure is the top of its sweep. The bench bisects the 0.2 GHz grid from 2.8 GHz
 and assumes that a divider which works at one input also works at every lower one, so only
-2.8, 4.4 and 20 GHz and the bisection points were simulated.
+2.8, 4.4 and 20 GHz and the bisection points were simulated. At each input the dividers
+leave reset together, and each must divide exactly over three output periods counted from 8
+input periods after the release, which leaves out the first output period after the
+release. A run holds one output period more than it counts, at a largest step of a 60th of
+the input period. The figures of the pd and divider rows come from ``signoff sim
+signoff/cirmo.toml pd --corner CORNER`` on commit d69dff1 and ``signoff sim
+signoff/cirmo.toml divider --corner CORNER`` on commit 7a16668, at tt, ss and ff
+(transistors) and equal those of commit e3e7c96.
 
 4.4 Charge pump
 ---------------
 
-The cp bench is not part of the sign-off rows. It was run at tt alone on this commit
-(``signoff sim signoff/cirmo.toml cp --corner tt``), with the filter of 2.2 pF and
-0.22 pF. The table gives its figures.
+The cp bench is not part of the sign-off rows. It runs the pump, the filter of 2.2 pF and
+0.22 pF and the bias from vfine 0.20, 0.35 and 0.50 V through the packets of both gears and
+two logic requests, at a fixed step of 5 ps, and presets vfine for 60 reference cycles from
+0.20 V in a run whose step the truncation error sets (``chgtol`` of 10 aC, at most 20 ps).
+The table gives its figures from ``signoff sim signoff/cirmo.toml cp --corner CORNER`` on
+commit ec8c6da (transistors), which equal those of commit e3e7c96.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt
+     - ss
    * - Acquisition packet on the filter (mV)
-     - 0.469
+     - 0.463
+     - 0.413
    * - Tracking packet on the filter (mV)
-     - 0.059
+     - 0.0583
+     - 0.0525
    * - Gear ratio
-     - 7.90
+     - 7.94
+     - 7.87
    * - Worst up/down mismatch (%)
-     - 6.4
+     - 7.4
+     - 8.7
    * - Packet spread over fine 0.20 to 0.50 V (%)
      - 3.0
+     - 5.3
    * - Preset voltage (V)
      - 0.348
+     - 0.324
    * - Drift with the pump off (uV a reference cycle)
      - 0.08
+     - 9.0
 
-An earlier run of the same pump with a 1 pF filter gave a drift of 20 uV a reference cycle
-at ss and 125 C, which is about a third of a tracking packet with the present filter.
+At 5 ps each packet lies 0.7 to 2.5% below the same deck run at a fixed 1 ps at tt and
+within 0.35% of it at ss, and the worst mismatch of the 1 ps runs is 6.3% at tt and 8.4% at
+ss (local runs of the decks of commit e3e7c96, transistors). A step set by the truncation
+error moved the spread or the tracking packet farther from the 1 ps runs, unless it cost
+about as much (design-failure note on the charge pump bench's CPU time, section 3). At ff
+the packet runs stop on their time step at the first acquisition packet, so the bench gives
+no figure there.
 
 4.5 Injection
 -------------
