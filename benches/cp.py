@@ -14,6 +14,16 @@ HOLD_REFS    = 3
 DRIFT_REFS   = 4
 TAIL_REFS    = 2
 
+# The preset run reads no packet, so it lets the truncation error set its
+# step. The default chgtol of 10 fC is far above every charge in the deck and
+# never shortens a step, so it is set to 10 aC, and the step may grow to
+# 20 ps, above which the run stopped on its time step at ff. The packet runs
+# keep the fixed 5 ps step: set by the truncation error, their spread at tt
+# and tracking packet at ss came out farther from a 1 ps run than at 5 ps,
+# unless the step was kept so short that the run cost about as much.
+PRESET_TOL   = 1e-17
+PRESET_STEP  = 20e-12
+
 # ----------------------------------------------------------------------------
 # Programs
 # ----------------------------------------------------------------------------
@@ -60,7 +70,8 @@ def main():
         body, stop = deck(corner, program, level)
         jobs.append((corner, f"packets_{int(round(level * 100)):03d}", body, stop, ["v(vfine)"]))
     preset = preset_program()
-    body, stop = deck(corner, preset, PRESET_START)
+    body, stop = deck(corner, preset, PRESET_START, max_step=PRESET_STEP,
+                      charge_tolerance=PRESET_TOL)
     jobs.append((corner, "preset", body, stop, ["v(vfine)"]))
     runs = spice.run_many(jobs)
 
