@@ -122,7 +122,7 @@ def test_lean_offset_equals_the_bench_figure(monkeypatch):
                                           (1.6 * PS, 6), (-1.6 * PS, 6), (2.5 * PS, 7),
                                           (-2.5 * PS, 7), (6.6 * PS, 8), (-7 * PS, 8),
                                           (22 * PS, None), (-29 * PS, None)])
-def test_offset_equals_the_bench_bisection_wherever_the_turn_lies(monkeypatch, offset, runs):
+def test_offset_equals_the_full_bisection_wherever_the_turn_lies(monkeypatch, offset, runs):
     stand_in = Detector(16, offset)
     monkeypatch.setattr(spice, "run", stand_in.run)
     _, lead, _ = pddeck.decision_at(CORNER, 15, 0.0, "lead")
