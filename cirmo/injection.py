@@ -211,13 +211,17 @@ def sweep_offsets(ring_period, full=True):
     """Reference offsets of the sweep, in s, in the order that they are injected.
 
     The full grid adds -T/8 and +T/8, the most that the fine step's residual
-    of 1/128 leaves between two injections."""
+    of 1/128 leaves between two injections. They come last, because each
+    pulse is placed from the one before on the ring that the injection
+    re-timed, and an injection that fails there (a cycle of 17 output periods
+    at ss and 250 MHz, CI run of commit 92c4d83 and the local run of commit
+    74735e0) would misplace every point after it."""
     if not (np.isfinite(ring_period) and ring_period > 0):
         raise ValueError(f"ring period must be positive, got {ring_period}")
     inner = np.array(FULL_GRID if full else FIVE_POINTS, dtype=float) * PS
     if not full:
         return inner
-    return np.concatenate(([-ring_period / 8], inner, [ring_period / 8]))
+    return np.concatenate((inner, [-ring_period / 8, ring_period / 8]))
 
 
 def offset_label(offset, ring_period):

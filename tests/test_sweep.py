@@ -20,11 +20,11 @@ ALIGN     = sweep.ALIGN_EDGE
 
 def test_grids_hold_the_named_points():
     full = injection.sweep_offsets(T) / PS
-    assert full == pytest.approx([-31.25, -15, -6, -2, -1, 0, 1, 2, 6, 15, 31.25])
+    assert full == pytest.approx([-15, -6, -2, -1, 0, 1, 2, 6, 15, -31.25, 31.25])
     assert injection.sweep_offsets(T, full=False) / PS == pytest.approx([-15, -6, 0, 6, 15])
-    assert injection.sweep_offsets(1 / 2.8e9)[0] / PS == pytest.approx(-44.64, abs=0.01)
+    assert injection.sweep_offsets(1 / 2.8e9)[-2] / PS == pytest.approx(-44.64, abs=0.01)
     labels = [injection.offset_label(offset, T) for offset in injection.sweep_offsets(T)]
-    assert labels == ["mt8", "m15", "m6", "m2", "m1", "0", "p1", "p2", "p6", "p15", "pt8"]
+    assert labels == ["m15", "m6", "m2", "m1", "0", "p1", "p2", "p6", "p15", "mt8", "pt8"]
 
 
 def test_train_places_each_pulse_from_the_one_before():
@@ -164,10 +164,10 @@ def test_slope_leaves_out_the_points_beyond_15_ps():
     offsets = injection.sweep_offsets(T)
     errors = offsets - 4 * PS
     delays = DELAY + 0.1 * errors
-    delays[0] += 20 * PS
-    delays[-1] -= 20 * PS
+    far = np.flatnonzero(np.abs(offsets) > 15 * PS)
+    delays[far] += np.array([20, -20]) * PS
     assert injection.transfer_slope(offsets, errors, delays) == pytest.approx(0.1)
-    delays[2] += 0.5 * PS
+    delays[np.flatnonzero(np.isclose(offsets, -6 * PS))] += 0.5 * PS
     slope = injection.transfer_slope(offsets, errors, delays)
     assert slope == pytest.approx((0.1 * 9 + 0.5) / 9)
     assert injection.transfer_slope(offsets[::-1], errors[::-1], delays[::-1]) == \
