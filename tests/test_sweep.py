@@ -167,7 +167,7 @@ def test_slope_leaves_out_the_points_beyond_15_ps():
     far = np.flatnonzero(np.abs(offsets) > 15 * PS)
     delays[far] += np.array([20, -20]) * PS
     assert injection.transfer_slope(offsets, errors, delays) == pytest.approx(0.1)
-    delays[np.flatnonzero(np.isclose(offsets, -6 * PS))] += 0.5 * PS
+    delays[np.flatnonzero(np.isclose(offsets, -6 * PS, rtol=0, atol=1e-15))] += 0.5 * PS
     slope = injection.transfer_slope(offsets, errors, delays)
     assert slope == pytest.approx((0.1 * 9 + 0.5) / 9)
     assert injection.transfer_slope(offsets[::-1], errors[::-1], delays[::-1]) == \
