@@ -1153,9 +1153,12 @@ about as soon. Both are taken by a flop pair on the falling edge of ``ref_clk``
 (``cirmo_capture``), where they are steady, and the trim search and the lock detector
 read them on the next rising edge. That edge therefore uses the decision of the reference
 edge before it, as it did when the rising edge took them, and every count of the sequence
-is unchanged. The loop bench times ``early`` and ``miss`` in its transistor runs, but its
-present figure (``input_margin`` of ``benches/loop.py``) is taken against the rising edge,
-so the margin to the falling edge is not yet measured.
+is unchanged. The loop bench times ``early`` and ``miss`` against every falling edge of
+``ref_clk`` after the divider's release, in the settling run and in the transistor run,
+and the smaller of the two least distances is the own row ``logic_input_margin`` (at least
+50 ps: the kit's DFFHQNx1 at the slow Liberty corner needs at most 24 ps of setup and
+29 ps of hold for ramps up to 80 ps, and each bridge of the loop deck adds 14 ps). Its
+figures are in section 4.1.
 
 Every signal that passes from one clock domain to another crosses as the table below
 shows.

@@ -72,17 +72,20 @@ Every command below builds the Python environment (`.venv`, with numpy, scipy, n
 
 | Command | What it does |
 |---|---|
-| `make loop` | Main job: the loop bench at typical, which calibrates the detector in the core, makes the open-loop injection sweep, runs the closed transistor loop and the model from the same start, and copies its lock transient and agreement plots to `doc/plots/` whenever the bench drew them |
+| `make loop` | Main job: the loop bench at typical, which calibrates the detector in the core, makes the open-loop injection sweep, fits the behavioural ring stage and dividers at the corner, makes the settling run (behavioural ring and dividers, every other block in transistors, the logic's lock detector through `d_cosim`) and the transistor run of the whole core started in lock where the settling run ended, compares the model with both, and copies their plots to `doc/plots/` whenever the bench drew them |
+| `make loop-closed` | The closed transistor run of the whole core from 10 to 20 ps of error a cycle with the logic's lock detector, which the two runs stand in for, outside CI; its plot goes to `doc/plots/closed_CORNER.png` |
 | `make model` | The model bench at one corner (lean block runs, fit, jitter, bandwidth and the named cases), which copies its phase-noise plot to `doc/plots/phase_noise_CORNER.png` |
 | `make model-parameters` | The model bench at tt, ss and ff, each fitted parameter file copied to `tests/cases/model_CORNER.toml` |
 | `make logic` | The logic bench: lint and synthesis of `rtl/`, then cocotb cases of `cirmo_ctrl` in Icarus around the loop model |
 | `make logic_reset` | The reset test of `cirmo_ctrl` in Icarus |
 | `make test` | Passes the tests of the measurement code |
 | `make sweep` | The full injection grid at 175 and 275 MHz outside CI, written to `build/sweep/CORNER` |
+| `make sweep-floor` | The sweep's numerical floor outside CI: the 250 MHz run with the window held closed against the same run with an unconnected source that sets breakpoints of its own |
+| `make lock-statistics` | The runs of equal decisions in the locked model at every corner and 175, 250 and 275 MHz, with the fitted tail from which the loss-of-lock run length comes |
 | `make ring` | One block bench at one corner, likewise `divider`, `sel_gen`, `pd` and `cp` |
 | `make signoff` | The whole sign-off, as CI runs it |
 
-`CORNER=ss` (or `ff`) selects another corner for `loop`, `model`, `sweep` and the block benches. CI (`.ci/run`) installs make and the venv module where they are missing, runs `make test` and then `signoff run` on every configuration in `signoff/`, with a scratch HOME when HOME is empty.
+`CORNER=ss` (or `ff`) selects another corner for `loop`, `loop-closed`, `model`, `sweep`, `sweep-floor` and the block benches. CI (`.ci/run`) installs make and the venv module where they are missing, runs `make test` and then `signoff run` on every configuration in `signoff/`, with a scratch HOME when HOME is empty.
 
 ## 4 Repository
 
