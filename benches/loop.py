@@ -137,7 +137,7 @@ class Settled(NamedTuple):
     place: sweep.Placement
     error: float
     errors: measure.EdgeErrors
-    first_tracking: int
+    first_tracking: int | None
     period: float
     offset: float
     margin: float
@@ -240,7 +240,9 @@ def gear_change(data, found, falls, vdd):
 
 
 def closed_loop(runs, corner, tune, trim, core_period, prefix=""):
-    """A closed run from 10 to 20 ps of error a cycle until the logic has tracked 16 cycles.
+    """A closed run from 10 to 20 ps of error a cycle until the logic has tracked 16 cycles,
+    or until the cap of 64 reference edges, whose end state is then that of the
+    acquisition gear, with no tracking cycle to measure.
 
     On the settling corner this is the settling run; on the transistor corner
     it is the closed transistor run that the fallback replaces."""
@@ -255,30 +257,34 @@ def closed_loop(runs, corner, tune, trim, core_period, prefix=""):
     if data["v(lock_lost)"][-1] > vdd / 2:
         raise measure.Unmeasurable(f"the lock detector lost lock, the run ended at "
                                    f"{t[-1]:.6g} s")
-    if not finished:
-        raise measure.Unmeasurable(f"the lock detector did not change gear and track "
-                                   f"{TRACKING_REFS} cycles within {LOOP_REF_LIMIT} reference "
-                                   "edges")
-
     found = sweep.edges(data, vdd)
     falls = measure.crossings(t, data["v(ref_in)"], vdd / 2, "falling")
     if falls.size != found.ref.size:
         raise ValueError(f"{falls.size} falling reference edges for {found.ref.size} rising")
-    first_tracking = gear_change(data, found, falls, vdd)
     margin = input_margin(data, vdd)
-    spice.report({f"{prefix}gear_change_ref": first_tracking,
-                  f"{prefix}loop_refs": found.ref.size - 1,
+    spice.report({f"{prefix}loop_refs": found.ref.size - 1,
                   f"{prefix}logic_input_margin_ps": margin * 1e12})
-    if found.ref.size != first_tracking + TRACKING_REFS + 1:
-        raise ValueError(f"{found.ref.size} reference edges for a gear change at edge "
-                         f"{first_tracking} and {TRACKING_REFS} tracking cycles")
-
-    misses = measure.levels_after(t, data["v(miss)"], falls, loopdeck.MISS_READ, vdd)
-    q_edges = measure.crossings(t, data["v(q)"] - data["v(qb)"], 0.0, "rising")
-    _, failures = measure.report_phases({"i": found.i, "q": q_edges}, found.ref, misses,
-                                        first_tracking, REF_PERIOD, report_figure(prefix))
-    for failure in failures:
-        runs.explain(f"{prefix}phase figure", failure)
+    if finished:
+        first_tracking = gear_change(data, found, falls, vdd)
+        spice.report({f"{prefix}gear_change_ref": first_tracking})
+        if found.ref.size != first_tracking + TRACKING_REFS + 1:
+            raise ValueError(f"{found.ref.size} reference edges for a gear change at edge "
+                             f"{first_tracking} and {TRACKING_REFS} tracking cycles")
+        misses = measure.levels_after(t, data["v(miss)"], falls, loopdeck.MISS_READ, vdd)
+        q_edges = measure.crossings(t, data["v(q)"] - data["v(qb)"], 0.0, "rising")
+        _, failures = measure.report_phases({"i": found.i, "q": q_edges}, found.ref, misses,
+                                            first_tracking, REF_PERIOD, report_figure(prefix))
+        for failure in failures:
+            runs.explain(f"{prefix}phase figure", failure)
+    else:
+        # At the cap the run has no tracking cycle to measure, and the end state
+        # that it hands on is that of the acquisition gear.
+        first_tracking = None
+        if found.ref.size != LOOP_REF_LIMIT + 1:
+            raise ValueError(f"{found.ref.size} reference edges in a run that ended at the cap "
+                             f"of {LOOP_REF_LIMIT}")
+        runs.explain(f"{prefix}phase figures", f"the lock detector did not change gear "
+                     f"within {LOOP_REF_LIMIT} reference edges, so the run has no tracking cycle")
 
     # ring period and reference lateness at the end, which the transistor run takes up
     errors = measure.injected_errors(found.i, found.ref)
@@ -300,10 +306,11 @@ def closed_loop(runs, corner, tune, trim, core_period, prefix=""):
 # ----------------------------------------------------------------------------
 # Transistor run
 # ----------------------------------------------------------------------------
-# The whole core in transistors, started in lock where the settling run
-# ended: the fine voltage at which the transistor ring has the period that
-# the behavioural ring had, the reference as late against the ring's own
-# edge, and the tracking gear.
+# The whole core in transistors, started where the settling run ended: the
+# fine voltage at which the transistor ring has the period that the
+# behavioural ring had, the reference as late against the ring's own edge,
+# and the gear, tracking after the logic's gear change (in lock where the
+# settling run locked), acquisition where it reached its cap without one.
 
 def handoff_fine(settled, core_period, tune):
     """Fine voltage of the transistor ring at the settling run's last period.
@@ -313,21 +320,23 @@ def handoff_fine(settled, core_period, tune):
     return tune.vfine + (1 / settled.period - 1 / core_period) / tune.gain
 
 
-def transistor_run(runs, corner, tune, trim, vfine, offset):
+def transistor_run(runs, corner, tune, trim, vfine, offset, boost):
+    """The whole core from the settling run's end state, in the gear that it ended in
+    (boost 0 for tracking, 1 where the settling run reached its cap in acquisition)."""
     folder = sweep.frequency_corner(corner, "transistor")
     settled = loopdeck.settle_bias(folder, vfine, spice.run)
     draft = loopdeck.loop_plan(sweep.ALIGN_EDGE, sweep.ALIGN_EDGE + REF_PERIOD, 1, 1)
     closed = loop_setting(tune, trim, settled, vfine, draft.pulses[:1],
-                          sweep.closed_stop(REF_PERIOD / 16), inj_en=0, boost=0,
+                          sweep.closed_stop(REF_PERIOD / 16), inj_en=0, boost=boost,
                           saved=CLOSED_SAVED)
     run = runs.simulate(sweep.job(folder, "closed", closed, CLOSED_SAVED))
     place = sweep.placement(run.data, corner.vdd)
     spice.report({"transistor_vfine_v": vfine,
                   "transistor_start_error_ps": (REF_PERIOD - 16 * place.period) * 1e12,
-                  "transistor_start_lateness_ps": offset * 1e12})
+                  "transistor_start_lateness_ps": offset * 1e12, "transistor_boost": boost})
 
     plan = loopdeck.logic_plan(sweep.ALIGN_EDGE, sweep.lead_rise(place, offset), TRANSISTOR_REFS)
-    setting = loop_setting(tune, trim, settled, vfine, plan.pulses, plan.stop, boost=0)
+    setting = loop_setting(tune, trim, settled, vfine, plan.pulses, plan.stop, boost=boost)
     run = runs.simulate(sweep.job(folder, "locked", setting, LOOP_SAVED))
     data, vdd = run.data, corner.vdd
     t = data["time"]
@@ -438,9 +447,12 @@ def compare(runs, corner, tune, core, settled, locked):
                       "null to fit the model to")
         return
     parameters = model_parameters(corner, core, settled.vstart, settled.place.period, tune.gain)
+    if settled.first_tracking is None:
+        acquisition, tracking = LOOP_REF_LIMIT - 1, 0
+    else:
+        acquisition, tracking = settled.first_tracking - 1, TRACKING_REFS
     cycles, modelled = agreement.model_run(parameters, tune.code, settled.vstart, REF_PERIOD,
-                                           settled.error, settled.first_tracking - 1,
-                                           TRACKING_REFS)
+                                           settled.error, acquisition, tracking)
     measured = measured_cycles(settled.errors, cycles)
     spice.report({"model_error_2_ps": modelled[0] * 1e12, "error_2_ps": measured[1][0] * 1e12})
     plots.agreement(measured, (cycles, modelled), corner.folder / "agreement.png",
@@ -458,8 +470,11 @@ def compare(runs, corner, tune, core, settled, locked):
     (place, errors, _), vfine, offset = locked
     parameters = replace(parameters, ring_table=agreement.core_table(1 / place.period, tune.gain,
                                                                      vfine))
-    cycles, modelled = agreement.model_run(parameters, tune.code, vfine, REF_PERIOD, offset, 1,
-                                           TRANSISTOR_REFS - 2, gear=0)
+    # the transistor run keeps the settling run's last gear throughout
+    boost = int(settled.first_tracking is None)
+    acquisition, tracking = (TRANSISTOR_REFS - 1, 0) if boost else (1, TRANSISTOR_REFS - 2)
+    cycles, modelled = agreement.model_run(parameters, tune.code, vfine, REF_PERIOD, offset,
+                                           acquisition, tracking, gear=boost)
     measured = measured_cycles(errors, cycles)
     spice.report({"model_locked_mean_ps": modelled[-TRACKING_REFS:].mean() * 1e12,
                   "transistor_locked_mean_ps": measured[1][-TRACKING_REFS:].mean() * 1e12,
@@ -519,8 +534,9 @@ def main():
         locked = None
         if settled is not None:
             vfine = handoff_fine(settled, core.place.period, tune)
+            boost = int(settled.first_tracking is None)
             found = runs.each([("transistor run", lambda: transistor_run(
-                runs, corner, tune, ready.trim, vfine, settled.offset))])[0]
+                runs, corner, tune, ready.trim, vfine, settled.offset, boost))])[0]
             locked = None if found is None else (found, vfine, settled.offset)
             if found is not None:
                 spice.report({"logic_input_margin_ps": min(settled.margin, found[2]) * 1e12})

@@ -116,7 +116,9 @@ def model_run(parameters, code, vfine, ref_period, first_offset, acquisition, tr
     loop.numbers[[model.N_SLOPE, model.N_INJECT, model.N_SHIFT]] = 0.0
     loop.run(1, boost=gear)
     loop.numbers[:] = kept
-    loop.run(acquisition - 1, boost=gear)
-    loop.run(tracking, boost=0)
+    if acquisition > 1:
+        loop.run(acquisition - 1, boost=gear)
+    if tracking:
+        loop.run(tracking, boost=0)
     rows = np.arange(3, count + 1)
     return rows - 1, loop.records[rows, model.R_ERROR]

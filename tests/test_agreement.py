@@ -103,3 +103,16 @@ def test_model_run_in_the_tracking_gear_steps_less():
     step_acquired = abs(acquired[7] - acquired[3])
     step_tracked = abs(tracked[9] - tracked[5])
     assert step_acquired / 10 < step_tracked < step_acquired / 6
+
+
+def test_model_run_without_a_gear_change_stays_in_acquisition():
+    from test_model import parameters
+    p = parameters(transfer_slope=0.3, injection_offset=-5e-12, window_shift=4e-12,
+                   detector_noise=0.0, reference_jitter=0.0, ring_white=0.0,
+                   ring_table=agreement.core_table(3.995e9, 1.6e9, 0.34))
+    cycles, whole = agreement.model_run(p, 15, 0.34, 4e-9, 12e-12, 12, 0)
+    _, changed = agreement.model_run(p, 15, 0.34, 4e-9, 12e-12, 8, 4)
+    # the run of a settling run that ended at its cap: as many cycles, no tracking gear
+    assert cycles[0] == 2 and cycles.size == 11
+    assert whole[:8] == pytest.approx(changed[:8], abs=1e-15)
+    assert abs(whole[-1] - whole[-2]) > 6 * abs(changed[-1] - changed[-2])
