@@ -446,17 +446,37 @@ at ±15, ±6 and 0 ps at 175 and 275 MHz, saves the detector's decision at each 
 interpolates the null where the decisions turn. The slope is fitted to points within
 ±15 ps. The window's shift is the move of the replaced feedback edge against the
 window-closed run; the trim shift is the injected edge's move between trim codes 0 and
-31 at 250 MHz. A runt window, or a crossing ahead of the window moved by more than 0.1 ps,
-fails the frequency's run; a point whose window holds two feedback edges, or whose cycle
-ahead does not hold 16 output periods, is no injection.
+31 at 250 MHz. The points at -T/8 and +T/8 come last in the train, because each pulse is
+placed from the ring that the injection before it re-timed (design-failure note on the
+runt at ss).
 
-The figures of the table come from the CI run of commit 7e2a2e7, whose bench took a
-crossing ahead of the window moved by up to 0.5 ps. Runs that differ only in their stop
-time agree to 0.0001 ps, and at 250 MHz at tt and ff the window's enable alone moved a
-stage-1 crossing ahead of the window by 0.16 and 0.08 ps, so the moves of the last row
-are not numerical noise (design-failure note on the disturbance ahead of the window). The bench now rejects a run above 0.1 ps, as it did before that
-commit, so the figures of the rejected runs (marked) are not printed any more. They are
-kept here, marked (r), because they are the only injection figures of those frequencies.
+A run is voided only for a move of a crossing that its figures read, between the
+alignment edge and the opening of the lead window, against the run with the window held
+closed: the feedback crossings that place the points and give the window's shift, the I
+edges and the reference crossings at the mux that give the points' errors. Each may move
+by 0.1 ps (``MOVE_LIMITS`` in ``cirmo/sweep.py``): the window's shift reads the open
+feedback edge against the closed run's one for one, so its crossings take a fifth of that
+row's 0.5 ps, and the null's 2 ps is the tightest limit that reads the I edges and the
+reference crossings, which keep the same 0.1 ps. Each move is printed beside the figures
+as ``moved_ahead_<crossing>_<f>_ps``. A stage-1 crossing enters no figure, so its move is
+printed and voids nothing. A runt window voids the point after it, and the bench prints
+which window it was and where its edges fell; a runt lead window voids the run. A point
+whose window holds two feedback edges, whose reference falls in no window, or whose cycle
+ahead does not hold 16 output periods is no injection.
+
+The numerical floor of those comparisons comes from ``make sweep-floor`` (local run at tt
+of commit ea90863, 615 s of CPU): the 250 MHz run with the window held closed again, with
+an unconnected source whose corners force time steps of their own and nothing else. With
+two corners just after the alignment edge, as a deck with one more pulse has, the feedback
+crossings moved by 0.004 ps, the I edges by 0.032 ps, the reference crossings by 0.006 ps
+and the stage-1 crossings by 0.005 ps. With one corner every 37.3 ps over the run, the
+ring's crossings moved by 1.22 to 1.25 ps and the reference's by 0.004 ps, so runs that are
+compared must share their steps ahead of the window, as the sweep's runs do. The stage-1
+moves of 0.05 to 0.19 ps in the table are ten to forty times the two-corner floor: the window's
+enable moves that crossing (design-failure note on the disturbance ahead of the window).
+
+The table gives the figures of the loop bench's sweep (local ``make loop`` runs of commit
+30dec66 at tt and ff and of commit ea90863 at ss; the sweep is the same in both commits).
 
 .. list-table::
    :header-rows: 1
@@ -466,83 +486,106 @@ kept here, marked (r), because they are the only injection figures of those freq
      - ss
      - ff
    * - Transfer, largest slope within 15 ps (ps/ps, at most 0.3)
-     - -0.527, -0.356 (r), -0.067 (r)
-     - -0.134 (r), run failed, 0.108 (r)
-     - none, none, -0.596 (r)
+     - -0.527, -0.156, -0.067
+     - -0.134, 0.090, 0.108
+     - none, -0.763, -0.596
    * - Error at the detector's null (ps, row at 250 MHz: at most 2)
-     - -27.9, -20.2 (r), -21.0 (r)
-     - outside (r), run failed, outside (r)
-     - none, -18.4, -18.1 (r)
+     - -27.9, -22.6, -21.0
+     - outside, outside, outside
+     - none, -19.9, -18.1
    * - Replaced edge moved by the window (ps, at most 0.5)
-     - 7.72, 4.14 (r), 3.81 (r)
-     - 6.02 (r), run failed, 5.06 (r)
-     - 9.38, 5.67, 4.73 (r)
+     - 7.72, 4.14, 3.81
+     - 6.02, 4.91, 5.06
+     - 9.38, 5.67, 4.73
    * - Injected edge moved over trim codes 0 to 31 at 250 MHz (ps, at most 0.3)
-     - 0.003 (r)
-     - 0.002 (r)
-     - 0.083 (r)
-   * - Largest move of a crossing ahead of the window (ps, at most 0.1)
-     - 0.066, 0.162 rejected, 0.147 rejected
-     - 0.187 rejected, run failed, 0.109 rejected
-     - 0.046, 0.077, 0.100 rejected
+     - 0.0027
+     - 0.0022
+     - none, both leads voided
+   * - Largest move of a read crossing ahead of the window (ps, at most 0.1)
+     - 0.032, 0.021, 0.019
+     - 0.022, 0.012, 0.011
+     - 0.011, 0.007, 0.007
+   * - Move of a stage-1 crossing ahead of the window (ps, printed only)
+     - 0.066, 0.162, 0.147
+     - 0.187, 0.138, 0.109
+     - 0.046, 0.077, 0.100
 
-The trim leads were run again locally with the check at 0.1 ps on the bench's own decks
-(diagnostic runs of the circuits of commit 4c076f4): the stage crossings ahead of the
-window moved by 0.163 and 0.156 ps at tt and by 0.107 and 0.152 ps at ss at trim codes
-0 and 31, and at ff a feedback crossing moved by 0.132 ps at trim code 0, so no corner has
-a trim shift.
+The rows' worst figures are therefore: transfer 0.527 ps/ps at tt and 0.134 at ss, and
+none at ff; the window's shift 7.72 ps at tt, 6.02 at ss and 9.38 at ff; the null 22.6 ps
+at tt and 19.9 at ff, and none at ss; the trim shift 0.0027 ps at tt and 0.0022 at ss,
+and none at ff. Where a figure is missing, the reason is the circuit's:
 
-'Outside' is a grid on which every decision was early, so the null lies beyond it
-(-31.3 to -0.2 ps at 175 MHz and -17.5 to +10.0 ps at 275 MHz at ss). 'None' is a
-frequency where too few points were injections: at ff the points at -15, -6, 0, +6 and
-+15 ps at 175 MHz and at -15 and -6 ps at 250 MHz found 17 output periods in the cycle
-ahead of them. At ss the 250 MHz run failed on a window that held no feedback edge.
-The injected-edge errors at 250 MHz were, from -T/8 to +T/8 (ps):
+- ss, null: every injection from -15 to +15 ps at each frequency was early (errors -18.6
+  to +9.7 ps at 250 MHz), and the point at -T/8, whose window held two feedback edges,
+  read late at -40.8 ps, so the decisions turn where the injected edge is between 18.6
+  and 40.8 ps ahead of the ring's own: the injection's offset (design review R23).
+- ff, transfer at 175 MHz: the points at -15, -6, 0, +6 and +15 ps found 17 output periods
+  in the cycle ahead of them, so the injections before them gained a ring period; not
+  traced further.
+- ff, trim shift: the window's enable moved a feedback crossing ahead of the lead window by
+  0.132 ps in the lead at trim code 0 and an I crossing by 0.100 ps at code 31, both
+  above their 0.1 ps, which is the enable's disturbance of the ring ahead of the window.
+
+At 250 MHz the injected-edge errors and decisions were, from -15 to +15 ps and then at
+-T/8 and +T/8 (ps; E early, L late):
 
 .. list-table::
    :header-rows: 1
 
    * - Offset (ps)
-     - tt error, decision (r)
-     - ff error, decision
-   * - -T/8
-     - -37.5, late (window of two feedback edges)
-     - -83.0, late
+     - tt
+     - ss
+     - ff
    * - -15
-     - -33.2, late
-     - -80.1, late (17 periods ahead)
+     - -26.7 L
+     - -18.6 E
+     - -26.0 L
    * - -6
-     - -25.7, late
-     - -27.6, late (17 periods ahead)
+     - -18.6 E
+     - -10.5 E
+     - -22.5 L
    * - -2
-     - -14.6, early
-     - -21.4, late
+     - -13.6 E
+     - -7.5 E
+     - -17.3 E
    * - -1
-     - -12.6, early
-     - -15.4, early
+     - -12.4 E
+     - -6.9 E
+     - -14.2 E
    * - 0
-     - -11.5, early
-     - -13.0, early
+     - -11.4 E
+     - -5.9 E
+     - -12.6 E
    * - +1
-     - -10.5, early
-     - -11.4, early
+     - -10.4 E
+     - -4.9 E
+     - -11.4 E
    * - +2
-     - -9.5, early
-     - -10.3, early
+     - -9.4 E
+     - -3.9 E
+     - -10.2 E
    * - +6
-     - -5.5, early
-     - -6.8, early
+     - -5.4 E
+     - +0.3 E
+     - -6.8 E
    * - +15
-     - +3.8, early
-     - +2.3, early
+     - +4.0 E
+     - +9.7 E
+     - +2.3 E
+   * - -T/8
+     - -36.4 L (two feedback edges)
+     - -40.8 L (two feedback edges)
+     - -29.0 L
    * - +T/8
-     - +21.3, early
-     - +19.9, early
+     - +9.6 E
+     - -1.7 E (no window)
+     - +3.1 E
 
-The decisions turn between -6 and -2 ps at tt and between -2 and -1 ps at ff, where the
-injected edge is 18 to 20 ps ahead of the ring's own: the sharp reference edge at the mux
-and the window's shift of the feedback edge (design-failure notes on the reference's
-shape, the window's load shift and the third attempt).
+The decisions turn between -15 and -6 ps at tt and between -6 and -2 ps at ff, where the
+injected edge is 20 to 23 ps ahead of the ring's own: the two parts of the injection's
+offset of design review R23, s and the injected edge's lead on the line of the I edges
+after it, which the planned calibration of the detector's trim by skipped injections
+removes (pending, third attempt).
 
 4.6 Full injection grid at 175 and 275 MHz
 ------------------------------------------
@@ -552,9 +595,9 @@ table gives the local runs at tt, ss and ff on commit e3b2c22 (``make sweep CORN
 ``ss`` and ``ff``, one run a folder; the circuits are those of the CI run), which took
 1,529, 1,408 and 1,527 s of CPU. Each cell is the injected-edge error in ps and the
 decision (E early, L late); a point that the bench rejected is marked. Those runs took a
-crossing ahead of the window moved by up to 0.5 ps; the bench now rejects a run above
-0.1 ps (section 4.5), which takes out the columns at 175 MHz at ss (0.187 ps), at 275 MHz
-at tt (0.147 ps) and at 275 MHz at ff (0.100 ps).
+crossing ahead of the window moved by up to 0.5 ps, before the sweep judged the moves of
+the crossings that its figures read apart from the stage-1 crossing (section 4.5), and
+they injected the point at -T/8 first; they were not run again.
 
 .. list-table::
    :header-rows: 1

@@ -15,3 +15,7 @@ The first point, -T/8 (-31.25 ps), failed as an injection: its cycle held 17 out
 ## 4 Fix
 
 The points at -T/8 and +T/8 come last in the train (`cirmo/injection.py`, `sweep_offsets`), so a failed injection there misplaces no other point, and a runt window voids only its own point (R24), with the bench printing which window it was and where its edges fell. The far points are still judged, and their failure, where it happens, is printed as a point without an injection.
+
+## 5 Run after the fix
+
+In the loop bench's sweep at ss on commit ea90863 (local `make loop CORNER=ss`), with the far points last, the 250 MHz run had no runt window: every point from -15 to +15 ps was an injection, the window of the point at -T/8 held two feedback edges, and the reference of the point at +T/8 fell in no window, so both far points are no injections and void nothing else.
