@@ -361,7 +361,10 @@ def transistor_run(runs, corner, tune, trim, vfine, offset, boost):
     for failure in failures:
         runs.explain("phase figure", failure)
 
-    # power from the locked cycles alone
+    # power from the locked cycles alone; the power over all the measured cycles,
+    # locked or not, is printed apart for the datasheet
+    spice.report({"transistor_power_mw": measure.average_power_mw(
+        t, -data["i(Vdd)"], vdd, found.ref[cycles[0]], found.ref[cycles[-1] + 1])})
     locked = worse.get("locked_refs")
     if not locked:
         runs.explain("power_mw", "no locked cycle at the end of the transistor run"
@@ -541,8 +544,9 @@ def main():
             if found is not None:
                 spice.report({"logic_input_margin_ps": min(settled.margin, found[2]) * 1e12})
             print("loop: locked_refs, static_error_ps, spur_dbc and power_mw come from the "
-                  "transistor run started in lock; settling_ figures from the settling run",
-                  file=sys.stderr, flush=True)
+                  "transistor run started where the settling run ended, in the "
+                  f"{'acquisition' if boost else 'tracking'} gear; settling_ figures from the "
+                  "settling run", file=sys.stderr, flush=True)
         since = lap("transistor", since)
         if settled is not None:
             runs.each([("model", lambda: compare(runs, corner, tune, core, settled, locked))])
