@@ -126,29 +126,65 @@ blocks above with their four output buffers.
 4 Characteristics
 =================
 
-The figures below come from one whole CI run (``.ci/run``, which runs ``signoff run
-signoff/cirmo.toml``) on a clean clone of commit 92c4d83, on the transistor schematic at
-the three corners of the locked limits: tt (0.70 V, 25 C), ss (0.665 V, 125 C, R and C
-+20%) and ff (0.735 V, -40 C, R and C -20%), except where a section names another run.
-Section 4.7 holds the loop model's figures, which come from the model fitted to the
-blocks at each corner and say where they are estimates.
-The loop figures come from the cycles after the gear change to tracking, on I and on Q,
-and the worse of the two stands. Section 4.4 keeps the figures of the earlier run of
-commit 2b5b633.
+The figures below are on the transistor schematic at the three corners of the locked
+limits: tt (0.70 V, 25 C), ss (0.665 V, 125 C, R and C +20%) and ff (0.735 V, -40 C, R and
+C -20%). Each section names the run that made its figures; the loop's (sections 4.1 and
+4.5) and the README's table come from the whole CI run (``.ci/run``, which runs ``signoff
+run signoff/cirmo.toml``) on a clean clone of commit e45bce1. Section 4.7 holds the loop
+model's figures, which come from the model fitted to the blocks at each corner and say
+where they are estimates.
 
 4.1 Closed loop
 ---------------
 
-The loop bench finds the band and fine voltage on the ring's own deck, calibrates the
-detector's trim in the whole core with cal_en high, makes the open-loop sweep of section
-4.5, sets the fine input 10 to 20 ps of edge error a cycle from lock, places the reference
-from the window-closed ring's phase, and runs at a largest step of 1.5 ps. The logic's
-lock detector (``rtl/cirmo_lock.sv``) runs inside the deck through XSPICE ``d_cosim`` with
-Icarus (section 5.5), so the gear changes from acquisition to tracking when the logic has
-seen 32 cycles without a miss and with 8 to 24 early decisions, and the run ends 16
-reference cycles later, or at 64 reference edges. The locked figures come from the
-tracking cycles. Power is taken over the locked cycles alone, and a corner without them
-has no power figure.
+A closed transistor run of the whole core with the logic's lock detector costs more than
+the 30 minutes a corner at which the specification's two-run fallback applies (2,109 to
+2,495 s of CPU in the CI run of commit 92c4d83, and the records below), so the loop bench
+makes the two runs of the fallback in its place, one after the other, each figure naming
+its run by its prefix.
+
+The bench finds the band and fine voltage on the ring's own deck, calibrates the
+detector's trim in the whole core with cal_en high, and makes the open-loop sweep of
+section 4.5. It then fits the behavioural ring stage and dividers
+(``benches/behavioural/``) at the corner to lean transistor runs of its own: the ring at
+the band code and two fine voltages for the stage's base and fine gains, with the edge
+times that the muxes and the detector see (the feedback's rise and fall over 60% of its
+swing), and div16 and the prescaler at 4.0 GHz for their delays, ramps and input loads.
+The fitted stage keeps the transistor stage's switching devices, latch and loads, with its
+tail bank as a current sink on vbn and vfn.
+
+- **Settling run** (prefix ``settling_``): the fitted ring stage and dividers, every other
+  block in transistors, and the logic's lock detector (``rtl/cirmo_lock.sv``) in the deck
+  through XSPICE ``d_cosim`` with Icarus (section 5.5). It starts 10 to 20 ps of edge error
+  a cycle from lock and runs until the logic changes the gear, after 32 cycles without a
+  miss and with 8 to 24 early decisions, and 16 tracking cycles follow, or to its cap of
+  64 reference edges.
+- **Transistor run** (no prefix): the whole core in transistors, started where the settling
+  run ended: the fine voltage at which the transistor ring has the behavioural ring's last
+  period (from the core's period and the fine gain of the band search), the reference as
+  late against the ring's own edge as over the settling run's last 4 cycles, and its gear
+  (tracking after the gear change). It runs 21 reference edges, and the bench checks that
+  each of the 19 measured cycles holds 16 output periods and no miss, and that each
+  decision's sign follows the reference's lateness against the ring's own edge and moves
+  the ring's period its own way. ``locked_refs``, ``static_error_ps``, ``spur_dbc`` and
+  ``power_mw`` come from this run, the power over its locked cycles alone.
+
+The model (section 4.7) runs from both starts with no noise, its ring at the run's own
+period with the fine gain of the band search, its packets from a lean pump run at the
+start voltage, and its injection fitted to the bench's own 250 MHz sweep: the transfer
+slope from a straight line through the injections within 15 ps, the detector's turn from
+the sweep's decisions, and the injection's own offset so that the model's error at that
+turn equals the sweep's null. From the settling run's start it changes gear where the
+logic did, and the agreement is the difference of the cycles at which each error stays
+within 10% of its distance from its end value (the mean of its last 4 cycles), against the
+settling run's cycles, from reference 2 (the first injection is the lead, as in the
+sweep). From the transistor run's start it gives the mean error over the last 16 cycles
+and the rms gap to the transistors.
+
+The table gives the loop bench's figures at each corner in the CI run of commit e45bce1.
+The lock window is 10 ps; the locked figures come from the tracking cycles of the settling
+run and from every measured cycle of the transistor run, on I and on Q, and the worse of
+the two stands.
 
 .. list-table::
    :header-rows: 1
@@ -161,76 +197,126 @@ has no power figure.
      - 14, 21
      - 23, 25
      - 8, 19
+   * - Fitted stage: base and fine gain; frequency error at two fine voltages (%)
+     - 1.164, 1.594; 0.032, -0.018
+     - 1.234, 1.631; -0.056, -0.059
+     - 1.154, 1.442; -0.016, -0.028
+   * - Settling run: start error a cycle (ps), gear change, reference edges
+     - 13.0, edge 41, 57
+     - 13.0, none within the cap, 64
+     - 11.0, edge 32, 48
+   * - Settling run: locked cycles I and Q, static error I and Q (ps)
+     - 0 and 16, 15.16 and 7.11
+     - none, no tracking cycle
+     - 0 and 16, 12.89 and 3.04
+   * - Settling run: error a cycle at the end, reference against the ring's own edge (ps)
+     - -6.61, +0.30
+     - -11.07, -1.85
+     - -0.74, -1.90
+   * - Transistor run: fine voltage (V), gear, error a cycle at its start (ps)
+     - 0.398, tracking, -6.66
+     - 0.328, acquisition, -15.20
+     - 0.408, tracking, -2.15
+   * - Transistor run: cycles of 16 output periods, misses (of 20)
+     - 20, 0
+     - 20, 0
+     - 20, 0
+   * - Transistor run: early decisions, decisions against the lateness, corrections the right way
+     - 20 of 21, 0, 19 of 20
+     - 20 of 21, 0, 20 of 20
+     - 20 of 21, 0, 18 of 20
+   * - ``locked_refs``, I and Q (at least 16)
+     - 0, 0
+     - 0, 0
+     - 0, 19
+   * - ``static_error_ps``, I and Q (at most 3.5 at ss)
+     - 19.43, 11.75
+     - 24.14, 23.98
+     - 14.78, 4.34
+   * - ``spur_dbc``, I and Q (at most -35)
+     - -28.04, -30.57
+     - -23.42, -23.49
+     - -27.97, -30.73
+   * - ``power_mw`` over locked cycles (at most 20 at tt); over all 20 cycles
+     - none, no locked cycle; {TT_P}
+     - none, no locked cycle; {SS_P}
+     - none, no locked cycle; {FF_P}
+   * - ``logic_input_margin_ps``, settling and transistor runs (at least 50)
+     - 1,940.3 and 1,076.9
+     - 1,098.8 and 1,939.0
+     - 1,957.8 and 1,062.3
+   * - Model from the settling run's start: settled at reference (model, transistors), ``agreement_pct`` (at most 20)
+     - 29 and 40, 28.9
+     - none, the 250 MHz sweep gave no null to fit the model's injection to
+     - none, the settling run's last 8 errors spread 1.22 ps, wider than its 0.98 ps band
+   * - Model from the transistor run's start: mean error of the last 16 cycles (model, transistors), rms gap (ps)
+     - -19.46 and -19.43, 0.22
+     - none, no model fit
+     - -19.59 and -14.78, 4.69
+   * - Time points and CPU (s): settling run, transistor run, whole bench
+     - {TT_CPU}
+     - {SS_CPU}
+     - {FF_CPU}
+
+No corner locks. In every transistor run each cycle held 16 output periods without a
+miss, and the decisions followed the reference's lateness against the ring's own edge
+(no decision on the wrong side of the split), but 20 of the 21 were early: the injected
+I edge stands 15 to 24 ps ahead of the ring's own where the loop holds, the injection's
+offset of design review R23, outside the 10 ps lock window. The settling run changed the
+gear at tt and ff, where Q locked and I did not; at ss every decision was early and the
+logic never changed the gear within the 64 reference edges while the error still moved
+(-11.1 ps a cycle at the end), so the transistor run started there in the acquisition
+gear. The plots ``doc/plots/settling_CORNER.png`` and ``transistor_CORNER.png`` (the
+settling and transistor runs) and ``agreement_tt.png`` and ``agreement_ff.png`` (the model
+against the settling run) were drawn by ``cirmo/plots.py`` in the loop bench, in the same
+CI run.
+
+The closed transistor run from 10 to 20 ps of error with the logic's lock detector, which
+the two runs stand in for, is the make target ``loop-closed``, outside CI. Its records are
+local runs of commit a705ae8 (``make loop-closed CORNER=tt``, ``ss`` and ``ff``, one folder
+a corner, on a machine that ran up to six other simulations), whose circuits are those of
+the CI run; the figures of tt and ff equal, to the last digit, those of the closed runs in
+the CI run of commit 92c4d83.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Closed run
+     - tt
+     - ss
+     - ff
    * - Start error a cycle, first injected error (ps)
      - 12.5, -15.8
-     - 11.7, -14.3
+     - 11.7, none
      - 12.0, -15.1
    * - Gear change by the logic, reference edges run
      - edge 47, 63 edges
      - none within 64 edges
      - edge 32, 48 edges
-   * - Locked cycles at the end, I and Q (at least 16)
+   * - Locked cycles, I and Q
      - 0, 0
      - none, no tracking cycle
      - 0, 0
-   * - Static phase error, I and Q (ps, at most 3.5 at ss)
+   * - Static phase error, I and Q (ps)
      - 25.83, 18.77
      - none, no tracking cycle
      - 20.53, 10.26
-   * - Reference spur, I and Q (dBc, at most -35)
+   * - Reference spur, I and Q (dBc)
      - -24.37, -25.61
      - none, no tracking cycle
      - -26.18, -29.05
-   * - Core power over the locked cycles (mW, at most 20 at tt)
-     - none, no locked cycle
-     - none, no locked cycle
-     - none, no locked cycle
-   * - Time points and CPU of the closed run (s), CPU of the whole bench (s)
-     - 170,986; 2,495; 4,193
-     - 173,650; 2,428; 4,101
-     - 130,587; 2,109; 3,931
-   * - Model against transistors, settling from reference 2 (%, at most 20)
-     - none, no 250 MHz injections
-     - none, no 250 MHz injections
-     - 3.3 (transistors settle at reference 32, the model at 33)
+   * - Least distance of a change of early or miss from a falling ref_clk (ps)
+     - 1,076.5
+     - not printed, the run ended before it
+     - 1,062.2
+   * - Time points, CPU of the closed run and of the whole target (s)
+     - 170,986; 2,826; 3,612
+     - 173,650; 2,704; 3,473
+     - 130,587; 2,246; 3,148
 
-No corner locks with the logic's lock detector in the deck. At tt every decision was
-early until edge 34 while the error on I fell at about 0.9 ps a cycle from -0.3 to
--27 ps, and the detector changed gear at edge 47, with the error near -26 ps. At ff the
-gear changed at edge 32 and the error held near -20 ps on I. At ss every decision from
-edge 2 to 65 was early while the error fell from +7.6 to -21.1 ps, about 0.43 ps a cycle,
-so the detector never changed gear and the run ended at its cap with no tracking cycle.
-The open-loop sweep puts the detector's null where the injected edge is 20 ps (tt) and
-18 ps (ff) ahead of the ring's own (section 4.5), and at ss it gives no null, so the loop
-holds, where it holds, outside the 10 ps lock window. In the CI run of commit 0800bf0 the
-bench changed the gear at the fixed edge 17, and ss then held 16 locked cycles with 1.84
-and 3.09 ps of static error. That figure showed where the fixed gear change stopped the
-drift, not where the loop holds (design-failure note ``doc/failures/loop-fixed-gear-lock.md``).
-The lock plots ``doc/plots/lock_tt.png`` and ``lock_ff.png`` were drawn by ``cirmo/plots.py``
-in the loop bench; ``lock_ss.png`` was drawn by the same function from the ss run's
-waveforms in a one-off call that is not committed, because the bench stops before its
-plot when no tracking cycle follows.
+The plots ``doc/plots/closed_tt.png`` and ``closed_ff.png`` come from those runs; at ss the
+run ends before its plot when no tracking cycle follows.
 
-After the closed run the loop bench runs the loop model (section 4.7) from the same band,
-fine voltage and first placement, with no noise. The model's ring is the core's own
-period at the start voltage with the fine gain of the band search, its packets come from
-a lean pump run at that voltage, and its injection is fitted to the bench's own 250 MHz
-sweep: the transfer slope from a straight line through the injections within 15 ps, the
-detector's turn from the sweep's decisions, and the injection's own offset so that the
-model's error at that turn equals the sweep's null. The model's gear changes at the
-reference edge at which the logic changed it in the deck. The first injection after
-alignment is the lead, as in the sweep, whose points are placed from the ring after it
-(the closed runs read -15 to -16 ps there and a cycle later the error that the period
-alone sets), so both runs are compared from reference 2. The agreement is the difference
-of the cycles at which each error stays within 10% of its distance from its end value
-(the mean of its last 4 cycles), against the transistors' cycles; a run whose last 8
-errors spread wider than that band has not settled and gives no figure. At tt and ss the
-250 MHz sweep gave no injections (section 4.5), so the model has no injection to take
-there. At ff the transistors settle at reference 32 and the model at 33, so the figure
-is 3.3%; the model's error at reference 2 reads -3.83 ps (``doc/plots/agreement_ff.png``,
-drawn by ``cirmo/plots.py``, which the loop bench calls). The fit gave a transfer slope of
--0.196 (the sweep's errors follow the offset with a gain of 1.196), an own offset of
--15.5 ps and a detector offset of -7.2 ps.
 
 4.2 Ring
 --------
@@ -1449,17 +1535,20 @@ cores, above the plan's 3 hours; the README gives the split.
 
 The pending list ``signoff/pending`` holds every row that is not met and every part of
 the specification that is not built, with its reason. Of the loop's rows, lock_tt, lock,
-static_phase_error (no tracking cycle at ss once the logic changes the gear), ref_spur,
-injection_transfer, window_load_shift, null_error, power (no locked cycle) and
-trim_injection_shift (every lead run rejected ahead of the window) are not met; the
-injection rows after three attempts, the window's shift, the null and the trim shift
-after two. model_agreement has no figure at tt and ss, where the 250 MHz sweep gave no
-injections. The block rows, the model's rows (random jitter, loop bandwidth, lock time,
+static_phase_error, ref_spur and power (no locked cycle in any transistor run) are not met
+after three attempts, and injection_transfer (0.527 ps/ps at tt, none at ff),
+window_load_shift, null_error (none at ss) and trim_injection_shift (met at tt and ss,
+none at ff) after two or three; model_agreement is 28.9% at tt and has no figure at ss
+and ff. Their common cause is the injection's offset (design review R23), which the
+window that closes behind the injected edge and the calibration of the detector's trim by
+skipped injections are planned to remove. The own row logic_input_margin is met at every
+corner. The block rows, the model's rows (random jitter, loop bandwidth, lock time,
 monitor and watchdog) and the logic's rows (bench, lock time, monitor, reference loss and
-reset) are met. The model bench takes the injection as ideal, and its jitter estimate
-leaves out the noise of vbn and of the ring's loads. The logic does not take the pump
-direction from the reference level on a miss (second design review, S2). The closed run
-with the logic passes 30 minutes a corner and the two-run fallback is not built, and the
-CPU of a whole CI run is above the 3 hours of the plan (section 6). The logic's flow, the
-mismatch bench, the layout fault, the runs at the crossings of the specification's
-ranges and the run with doubled wire loads are not built yet.
+reset) are met. The model bench takes the injection as ideal, so its lock time leaves out
+the slew to the transistors' null, and its jitter estimate leaves out the noise of vbn and
+of the ring's loads. The logic does not take the pump direction from the reference level
+on a miss (second design review, S2). The CPU of a whole CI run is above the 3 hours of
+the plan, and the loop bench above its 2,400 s a corner, with the two-run fallback built
+(section 6). The logic's flow, the mismatch bench, the layout fault, the runs at the
+crossings of the specification's ranges and the run with doubled wire loads are not
+built yet.

@@ -19,19 +19,20 @@ The figures below come from one whole CI run (`.ci/run`, which runs `signoff run
 
 | Figure (bench) | Limit | tt | ss | ff | From | Status |
 |---|---|---|---|---|---|---|
-| Locked reference cycles at the end, worse of I and Q (loop) | >= 16 | 0 | none, no gear change in 64 edges | 0 | transistors | unmet |
-| Static phase error, worse of I and Q (loop) | <= 3.5 ps at ss | 25.83 (I) | none, no tracking cycle | 20.53 (I) | transistors | unmet at ss (no figure) |
-| Reference spur, worse of I and Q (loop) | <= -35 dBc | -24.37 (I) | none, no tracking cycle | -26.18 (I) | transistors | unmet |
-| Power of the core over locked cycles (loop) | <= 20 mW at tt | none, no locked cycle | none, no locked cycle | none, no locked cycle | transistors | unmet at tt (no figure) |
-| Model against transistors, settling from reference 2 (loop) | <= 20% | none, no 250 MHz injections | none, no 250 MHz injections | 3.3 (reference 32 against 33) | model and transistors | unmet at tt and ss (no figure) |
-| Error at the detector's null, 250 MHz (loop) | <= 2 ps | none, run rejected (a stage crossing ahead of the window moved by 0.162 ps) | none, runt window | 18.43 | transistors | unmet |
-| Replaced feedback edge moved by the window, worst of 175, 250, 275 MHz (loop) | <= 0.5 ps | none (7.72 at 175 MHz; 250 and 275 MHz rejected) | none (250 MHz runt, 175 and 275 MHz rejected) | none (9.38 and 5.67 at 175 and 250 MHz; 275 MHz rejected) | transistors | unmet |
-| Injection transfer, largest slope within 15 ps (loop) | <= 0.3 ps/ps | none (0.527 at 175 MHz) | none | none | transistors | unmet |
-| Injected edge moved over trim codes 0 to 31 (loop) | <= 0.3 ps | none, lead runs rejected | none, lead runs rejected | none, lead run rejected | transistors | unmet |
+| Locked reference cycles, worse of I and Q (loop, transistor run) | >= 16 | 0 | 0 | 0 | transistors | unmet |
+| Static phase error, worse of I and Q (loop, transistor run) | <= 3.5 ps at ss | 19.43 (I) | 24.14 (I) | 14.78 (I) | transistors | unmet |
+| Reference spur, worse of I and Q (loop, transistor run) | <= -35 dBc | -28.04 (I) | -23.42 (I) | -27.97 (I) | transistors | unmet |
+| Power of the core over locked cycles (loop, transistor run) | <= 20 mW at tt | none, no locked cycle | none, no locked cycle | none, no locked cycle | transistors | unmet at tt (no figure) |
+| Least time from a falling ref_clk to a change of early or miss (loop, settling and transistor runs) | >= 50 ps (own row) | 1,076.9 | 1,098.8 | 1,062.3 | behavioural ring and dividers, then transistors | met |
+| Model against transistors, settling from reference 2 (loop, settling run) | <= 20% | 28.9 (reference 29 against 40) | none, no detector null to fit the model to | none, the settling run had not settled | model and behavioural ring and dividers | unmet |
+| Error at the detector's null, 250 MHz (loop, sweep) | <= 2 ps | 22.64 | none, every injection within 15 ps early | 19.92 | transistors | unmet |
+| Replaced feedback edge moved by the window, worst of 175, 250, 275 MHz (loop, sweep) | <= 0.5 ps | 7.72 | 6.02 | 9.38 | transistors | unmet |
+| Injection transfer, largest slope within 15 ps (loop, sweep) | <= 0.3 ps/ps | 0.527 | 0.134 | none (no slope at 175 MHz; 0.763 at 250 MHz) | transistors | unmet at tt and ff |
+| Injected edge moved over trim codes 0 to 31 (loop, sweep) | <= 0.3 ps | 0.0027 | 0.0022 | none, both leads voided by a move ahead of the window | transistors | unmet at ff (no figure) |
 | Trim code from the calibration in the core (loop) | not 0 or 31 | 21 | 25 | 19 | transistors | for the datasheet |
 | Random jitter, 10 kHz to 125 MHz (model) | <= 4 ps rms (stretch 3) | 1.35 | 1.24 | 1.39 | model, estimate | met |
 | Loop bandwidth, worst of 175, 250, 275 MHz (model) | <= 12 MHz | 1.27 | 0.86 | 2.24 | model | met |
-| Lock from cold start, worst case (model) | <= 5 us | 3.24 | 4.34 | 2.26 | model | met |
+| Lock from cold start, worst case, counted within the 10 ps lock window (model) | <= 5 us | 3.24 | 3.32 | 2.26 | model | met |
 | Monitor reading against 128 (model) | <= 1 count | 0 | 0 | 0 | model | met |
 | Reference periods to the loss flag (model) | <= 8 | 6.53 | 6.86 | 6.34 | model | met |
 | Failed cases of the logic bench (logic) | 0 | 0 of 23 (one run on the parameters of all three corners) | | | logic around the model | met |
@@ -41,7 +42,7 @@ The figures below come from one whole CI run (`.ci/run`, which runs `signoff run
 | Outputs unknown after reset (logic_reset) | 0 | 0 | | | logic in Icarus | met |
 | Lowest frequency, code 0, fine low (ring) | <= 2.8 GHz | 2.10 | 1.92 | 2.40 | transistors | met |
 | Highest frequency, code 31, fine high (ring) | >= 4.4 GHz | 5.53 | 4.59 | 6.59 | transistors | met |
-| Least band overlap (ring) | >= 10% | 76.4 | 75.3 | 75.8 | transistors | met |
+| Least band overlap (ring) | >= 10% | 76.4 | 75.3 | 75.6 | transistors | met |
 | Systematic I/Q spacing error (ring) | | 0.55 ps | 0.51 ps | 0.72 ps | transistors | for the datasheet |
 | Divider maximum input, /16 and /8 (divider) | >= 4.4 GHz | >= 20 | >= 20 | >= 20 | transistors | met, top of the sweep |
 | Least sel edge distance from a stage-1 or feedback crossing (sel_gen) | >= 15 ps | 19.7 | 20.2 | 17.6 | transistors | met |
@@ -50,11 +51,11 @@ The figures below come from one whole CI run (`.ci/run`, which runs `signoff run
 | Detector offset after calibration (pd) | <= 1.0 ps | 0.025 | -0.354 | 0.688 | transistors | met |
 | Detector trim code found (pd) | not 0 or 31 | 15 | 18 | 13 | transistors | met |
 
-No corner locks with the logic's lock detector in the closed run. At tt and ff the detector changes the gear at reference edges 47 and 32, and the error on I then holds 26 and 21 ps ahead of the ring's own edge, outside the 10 ps lock window: the loop bench's open-loop sweep puts the detector's null where the injected edge is 18.4 ps ahead of the ring's own at ff, from the sharp reference edge at the mux and the window's shift of the feedback edge (design review, section 4, R18 and R19). At ss every decision is early while the error drifts from +7.6 to -21 ps, so the gear never changes within the run's 64 edges. The lock and static error that ss showed in earlier runs came from the bench's gear change at a fixed edge (design-failure note `doc/failures/loop-fixed-gear-lock.md`). The sweep rejects a run in which a crossing ahead of the window moves by more than 0.1 ps against the run with the window held closed, and the window's enable alone moves a stage-1 crossing there by 0.16 ps at tt and 0.08 ps at ff, so most injection runs give no figure (design-failure note `doc/failures/sweep-disturbance-ahead.md`; the datasheet, section 4.5, keeps the figures of an earlier run that took moves up to 0.5 ps). The loop's rows have had three recorded attempts. The lock transients are `doc/plots/lock_tt.png`, `lock_ss.png` and `lock_ff.png`, drawn by `cirmo/plots.py`, which the loop bench calls at tt and ff; the ss plot was drawn by the same function from that run's waveforms in a one-off call that is not committed, because the bench stops before its plot when no tracking cycle follows. The full injection grid at 175 and 275 MHz (`make sweep`) is in the datasheet, section 4.6, with its failures. Rows that are not met stand in `signoff/pending` with their best figures and attempt counts.
+The closed transistor run with the logic's lock detector costs more than the 30 minutes a corner at which the specification's two-run fallback applies, so the loop bench makes the fallback's two runs in its place (datasheet, section 4.1). The settling run has the ring stage and both dividers as behavioural models fitted at the corner to lean transistor runs that the bench makes, every other block in transistors and the logic's lock detector in the deck through XSPICE `d_cosim`; it starts 10 to 20 ps of error a cycle from lock and runs until the logic changes the gear and 16 tracking cycles follow, or to 64 reference edges. The transistor run is the whole core in transistors for 20 cycles, started where the settling run ended (fine voltage, the reference's lateness, gear), and the loop's rows of locked cycles, static error, spur and power come from it. No corner locks. In every transistor run each cycle held 16 output periods without a miss and the decisions followed the reference's lateness against the ring's own edge, but 20 of 21 were early: the open-loop sweep puts the detector's null where the injected edge is 20 to 23 ps ahead of the ring's own (22.6 ps at tt, 19.9 at ff, beyond 18.6 at ss), the injection's offset of the design review's finding R23, outside the 10 ps lock window. At ss the logic never changed the gear within the settling run's 64 edges while the error still moved, so the transistor run started there in the acquisition gear. The sweep now voids a run only for a move ahead of the window of a crossing that its figures read (at most 0.1 ps, each limit stated with its reason in `cirmo/sweep.py`), prints each move beside the figures, and injects the points at -T/8 and +T/8 last, so every corner has its null, shift, slope and trim shift or a reason from the circuit (datasheet, section 4.5; the runt at ss came from the point at -T/8, design-failure note `doc/failures/sweep-ss-runt.md`). `make sweep-floor` shows the numerical floor of those comparisons (0.004 to 0.032 ps with two forced steps at tt). The loop's rows have had three recorded attempts; the plan's fourth, the window that closes behind the injected edge and the calibration of the detector's trim by skipped injections, is not built. The plots `doc/plots/settling_CORNER.png`, `transistor_CORNER.png`, `agreement_tt.png` and `agreement_ff.png` come from the loop bench in the CI run, and `closed_tt.png` and `closed_ff.png` from the closed runs of `make loop-closed` (datasheet, section 4.1, with their figures and failures), all drawn by `cirmo/plots.py`. The full injection grid at 175 and 275 MHz (`make sweep`) is in the datasheet, section 4.6. Rows that are not met stand in `signoff/pending` with their best figures and attempt counts.
 
-The loop model (`cirmo/model.py`) runs the core edge by edge and reference cycle by reference cycle, and the model bench fits it at each corner to lean block runs of its own: the ring on eight probes, the pump's packets in both gears, the detector's offset after its trim search, and noise estimates of the ring (24 charge kicks and `.noise` at 12 bias points), the detector, the reference path and the fine input. Its injection is ideal, because the injection's figures need the whole core, which only the loop bench runs. The model's jitter is dominated by the ring's own noise, about 2.2 ps accumulated over the 16 periods between injections against the plan's 0.8 ps, and the fine input's, 0.5 to 0.9 ps against 0.3 ps; the datasheet, section 4.7, gives the equations, the fitted figures, the noise by source and the 13 named cases of `tests/cases/model_cases.toml`, every one of which passed at every corner. The phase noise by source at tt is `doc/plots/phase_noise_tt.png`, drawn by `cirmo/plots.py`, which the model bench calls. One run of 100,000 reference cycles (1.63 million ring edges) took 2.2 s of CPU on this machine once numba had compiled the kernel, and 4.4 s with its spectrum, while a CI run of the project was using the machine.
+The loop model (`cirmo/model.py`) runs the core edge by edge and reference cycle by reference cycle, and the model bench fits it at each corner to lean block runs of its own: the ring on eight probes, the pump's packets in both gears, the detector's offset after its trim search, and noise estimates of the ring (24 charge kicks and `.noise` at 12 bias points), the detector, the reference path and the fine input. Its injection is ideal, because the injection's figures need the whole core, which only the loop bench runs, so its lock time leaves out the slew to the transistors' null (pending `model-injection`). The model's jitter is dominated by the ring's own noise, about 2.2 ps accumulated over the 16 periods between injections against the plan's 0.8 ps, and the fine input's, 0.5 to 0.9 ps against 0.3 ps; the datasheet, section 4.7, gives the equations, the fitted figures, the noise by source and the 15 named cases of `tests/cases/model_cases.toml`, every one of which passed at every corner in the CI run, the two of 10^6 locked cycles with longest runs of 13 to 19 equal decisions against the 29 that end lock. The phase noise by source at tt is `doc/plots/phase_noise_tt.png`, drawn by `cirmo/plots.py`, which the model bench calls. One run of 100,000 reference cycles (1.63 million ring edges) took 2.2 s of CPU on this machine once numba had compiled the kernel, and 4.4 s with its spectrum, while a CI run of the project was using the machine.
 
-The control logic `cirmo_ctrl` (`rtl/`) runs the start-up sequence of the loop model in three clock domains (reference, prescaled output and bus), with a synchroniser on every crossing, and its registers answer on the APB with or without a reference. The datasheet, section 5, gives its sequence, ports and register map. The logic bench drives it in Icarus through cocotb with the analog core played by the loop model on the parameter files that the model bench's fit wrote at tt, ss and ff (`tests/cases/model_CORNER.toml`, from `make model-parameters`), over 23 named cases in `tests/cases/logic_cases.toml`: cold starts at three frequencies on each parameter set, a search that cannot land, the worst residual of the search at the range ends, a false lock, reference losses in lock, in the search and from power-on, a reset in the search, every register in every state, and relock after a phase jump. Its figures above come from the CI run and equal those of the local `make logic` and `make logic_reset` runs of commit 311dbfb. The logic's lock detector also runs inside the loop bench's closed transistor run, through XSPICE `d_cosim` with Icarus, so the gear changes when the logic has seen 32 clean cycles with 8 to 24 early decisions.
+The control logic `cirmo_ctrl` (`rtl/`) runs the start-up sequence of the loop model in three clock domains (reference, prescaled output and bus), with a synchroniser on every crossing, and its registers answer on the APB with or without a reference. The datasheet, section 5, gives its sequence, ports and register map. The logic bench drives it in Icarus through cocotb with the analog core played by the loop model on the parameter files that the model bench's fit wrote at tt, ss and ff (`tests/cases/model_CORNER.toml`, from `make model-parameters`), over 23 named cases in `tests/cases/logic_cases.toml`: cold starts at three frequencies on each parameter set, a search that cannot land, the worst residual of the search at the range ends, a false lock, reference losses in lock, in the search and from power-on, a reset in the search, every register in every state, and relock after a phase jump. Its figures above come from the CI run and equal those of the local `make logic` and `make logic_reset` runs of commit 311dbfb. The logic's lock detector also runs inside the loop bench's settling run, through XSPICE `d_cosim` with Icarus, so the gear changes when the logic has seen 32 clean cycles with 8 to 24 early decisions. The logic registers `early` and `miss` on the falling edge of `ref_clk` (`cirmo_capture`), where they are steady, and the own row `logic_input_margin` gives their least distance from that edge in the loop bench's runs. Loss of lock on equal decisions takes 29 in a row, chosen from the locked model's statistics (`make lock-statistics`) for a false-loss rate below one in 10^9 reference cycles, in the model and in `rtl/cirmo_lock.sv`; the model's cases of 10^6 locked cycles at 175 and 275 MHz show no loss at any corner, and the model's and the logic bench's lock times count a cycle as locked only with the mean error of 16 cycles within the 10 ps lock window.
 
 Three faults are planted. `faults/miss_strobe_at_opening.patch` clocks the select generator's miss flop with the opening strobe, and the row `miss_flag_aligned` must fail on the patched copy. `faults/acquisition_gate_without_boost.patch` draws the pump's up acquisition gate without boost, so the tracking gear's up packets carry the acquisition leg and the model bench's `lock_time` must fail; on a patched copy at tt it printed at least 6.32 us. `faults/search_keeps_farther_code.patch` turns the band comparison's test round in the logic, so it keeps the farther code, and the row `logic_bench` must fail; on a patched copy it failed 11 cases.
 
