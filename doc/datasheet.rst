@@ -237,10 +237,10 @@ the two stands.
      - -28.04, -30.57
      - -23.42, -23.49
      - -27.97, -30.73
-   * - ``power_mw`` over locked cycles (at most 20 at tt); over all 20 cycles
-     - none, no locked cycle; {TT_P}
-     - none, no locked cycle; {SS_P}
-     - none, no locked cycle; {FF_P}
+   * - ``power_mw`` over locked cycles (at most 20 at tt); ``transistor_power_mw`` over all 20 cycles (mW)
+     - none, no locked cycle; 0.311
+     - none, no locked cycle; 0.258
+     - none, no locked cycle; 0.395
    * - ``logic_input_margin_ps``, settling and transistor runs (at least 50)
      - 1,940.3 and 1,076.9
      - 1,098.8 and 1,939.0
@@ -253,10 +253,10 @@ the two stands.
      - -19.46 and -19.43, 0.22
      - none, no model fit
      - -19.59 and -14.78, 4.69
-   * - Time points and CPU (s): settling run, transistor run, whole bench
-     - {TT_CPU}
-     - {SS_CPU}
-     - {FF_CPU}
+   * - Time points and CPU (s): settling part with its start runs (the settling run alone), transistor part with its start runs, whole bench
+     - 162,030 points, 1,740 s (the run itself 1,669 s); 58,425 points, 972 s; 4,435 s
+     - 180,888 points, 1,907 s (1,781 s); 58,492 points, 934 s; 4,475 s
+     - 135,872 points, 1,503 s (1,433 s); 58,191 points, 972 s; 4,192 s
 
 No corner locks. In every transistor run each cycle held 16 output periods without a
 miss, and the decisions followed the reference's lateness against the ring's own edge
@@ -266,9 +266,11 @@ offset of design review R23, outside the 10 ps lock window. The settling run cha
 gear at tt and ff, where Q locked and I did not; at ss every decision was early and the
 logic never changed the gear within the 64 reference edges while the error still moved
 (-11.1 ps a cycle at the end), so the transistor run started there in the acquisition
-gear. The plots ``doc/plots/settling_CORNER.png`` and ``transistor_CORNER.png`` (the
+gear. Over all 20 cycles of the transistor runs the core drew 0.26 to 0.40 mW; the row
+``power`` takes locked cycles alone, so it has no figure. The plots ``doc/plots/settling_CORNER.png`` and ``transistor_CORNER.png`` (the
 settling and transistor runs) and ``agreement_tt.png`` and ``agreement_ff.png`` (the model
-against the settling run) were drawn by ``cirmo/plots.py`` in the loop bench, in the same
+against the settling run, at ff without ``agreement_pct``, since that run had not settled)
+were drawn by ``cirmo/plots.py`` in the loop bench, in the same
 CI run.
 
 The closed transistor run from 10 to 20 ps of error with the logic's lock detector, which
@@ -561,8 +563,9 @@ compared must share their steps ahead of the window, as the sweep's runs do. The
 moves of 0.05 to 0.19 ps in the table are ten to forty times the two-corner floor: the window's
 enable moves that crossing (design-failure note on the disturbance ahead of the window).
 
-The table gives the figures of the loop bench's sweep (local ``make loop`` runs of commit
-30dec66 at tt and ff and of commit ea90863 at ss; the sweep is the same in both commits).
+The table gives the figures of the loop bench's sweep in the CI run of commit e45bce1
+(the local ``make loop`` runs of commit 30dec66 at tt and ff and of commit ea90863 at ss
+printed the same figures).
 
 .. list-table::
    :header-rows: 1
@@ -1521,14 +1524,67 @@ deck sets ``xtrtol`` back to 7 to keep the time steps of the runs without the lo
 6 Simulation time
 =================
 
-The core holds 775 transistor instances, and one time point of its transient cost about
-13.6 to 15.1 ms of CPU in the closed runs of the CI run of commit 92c4d83 (130,587 to 173,650
-time points at a largest step of 1.5 ps, 35 to 44 s a reference edge). In that run the loop
-bench took 4,193, 4,101 and 3,931 s of CPU at tt, ss and ff, of which the closed run took
-2,495, 2,428 and 2,109 s, above the 30 minutes a corner at which the specification's two-run
-fallback applies. The model bench took 208, 201 and 216 s a corner and the logic bench
-about 18 s. The whole run took 4,829 s of wall time and 18,177 s (5.05 hours) of CPU on 8
-cores, above the plan's 3 hours; the README gives the split.
+The core holds 775 transistor instances. In the closed runs of the CI run of commit
+92c4d83 one time point of its transient cost 13.6 to 15.1 ms of CPU (130,587 to 173,650
+time points at a largest step of 1.5 ps, 35 to 44 s a reference edge), so a closed run of
+48 to 64 reference edges took 2,109 to 2,495 s a corner, above the 30 minutes at which the
+specification's two-run fallback applies. The loop bench now makes the fallback's two runs
+(section 4.1). In the CI run of commit e45bce1 the settling run, with 205 of the 775
+instances in behavioural models, cost 9.8 to 10.5 ms a time point (1,433 to 1,781 s for 48
+to 64 reference edges), and the transistor part 934 to 972 s for 21 reference edges of the
+whole core with its start runs.
+
+The loop bench took 4,435, 4,475 and 4,192 s of CPU at tt, ss and ff in that run, against
+the plan's 2,400 s a corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part of the loop bench (s of CPU)
+     - tt
+     - ss
+     - ff
+   * - Band search, bias and the detector's trim in the core
+     - 344
+     - 339
+     - 344
+   * - Open-loop sweep (full grid at 250 MHz, five points at 175 and 275 MHz, trim leads)
+     - 1,209
+     - 1,168
+     - 1,223
+   * - Fits of the behavioural ring stage and dividers
+     - 141
+     - 127
+     - 119
+   * - Settling part (bias, start, settling run)
+     - 1,740
+     - 1,907
+     - 1,503
+   * - Transistor part (start, 21 reference edges)
+     - 972
+     - 934
+     - 972
+   * - Model from both starts
+     - 28
+     - 0 (no fit)
+     - 31
+   * - Whole bench
+     - 4,435
+     - 4,475
+     - 4,192
+
+The fallback does not bring the bench under its budget: the settling run needs as many
+cycles as the closed run (the logic changes the gear after 32 clean cycles, and 16 tracking
+cycles follow), at about 70% of the whole core's cost a time point, since the select
+generator, the pump, the detector, the reference buffer, the bias, the muxes and the output
+buffers stay in transistors, and the transistor run adds 21 reference edges of the whole
+core. The parts that the plan asks for come to about 4,100 s a corner at these costs, even
+where the settling run ends at the fewest edges (48 at ff); 2,400 s would need every run
+about 40% cheaper. The model bench took 178, 181 and 177 s a corner, and the 854 tests of
+the measurement code 23 s of wall time.
+The whole run took 5,038 s of wall time and 17,213 s (4.78 hours) of CPU on 8 cores,
+above the plan's 3 hours (``ci-cpu`` in the pending list); the README gives the split, and
+the design-failure note ``doc/failures/loop-fallback-cost.md`` the cause.
 
 7 Open items
 ============

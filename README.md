@@ -15,7 +15,7 @@ CIRMO is a multiplying DLL for the general clock generator of an ASAP7 system on
 
 ## 1 Results
 
-The figures below come from one whole CI run (`.ci/run`, which runs `signoff run signoff/cirmo.toml`) on a clean clone of commit 92c4d83, at the three corners of the locked limits (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.735 V -40 C). It ended `SIGNOFF OPEN`: every row that failed is on the pending list. The last column says where each figure comes from: the transistor schematic with estimated wire loads, the loop model fitted to the blocks at that corner, or an estimate from simulated sensitivities and device noise. The bench that printed a figure is named in the first column. The block and model figures equal, to the last digit, those of the CI run of commit 0800bf0, whose circuits are the same. The loop figures changed because the logic's lock detector now changes the gear in the closed run.
+The figures below come from one whole CI run (`.ci/run`, which runs `signoff run signoff/cirmo.toml`) on a clean clone of commit e45bce1, at the three corners of the locked limits (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.735 V -40 C). It ended `SIGNOFF OPEN`: every row that failed is on the pending list. The last column says where each figure comes from: the transistor schematic with estimated wire loads, the loop model fitted to the blocks at that corner, or an estimate from simulated sensitivities and device noise. The bench that printed a figure is named in the first column, and a loop figure names its run. The block and logic figures equal, to the last digit, those of the CI run of commit 92c4d83 but for the ring's least band overlap at ff (75.6% against 75.8%), which the ring bench's new edge and period method reads; the model's lock time at ss is 3.32 us against 4.34, since a cycle now counts as locked only within the 10 ps lock window. The loop figures come from the two runs of the specification's fallback, which replace the closed transistor run.
 
 | Figure (bench) | Limit | tt | ss | ff | From | Status |
 |---|---|---|---|---|---|---|
@@ -61,9 +61,9 @@ Three faults are planted. `faults/miss_strobe_at_opening.patch` clocks the selec
 
 ## 2 Simulation time
 
-The whole core holds 775 transistor instances (counted over the netlists). In the CI run of commit 92c4d83 a time point of its transient cost 13.6 to 15.1 ms of CPU in the loop bench's closed runs (130,587 to 173,650 time points at a largest step of 1.5 ps), 35 to 44 s a reference edge. Every bench runs at most `OMP_NUM_THREADS` ngspice processes at once, which signoff sets for each bench.
+The whole core holds 775 transistor instances (counted over the netlists). In the CI run of commit 92c4d83 a time point of its transient cost 13.6 to 15.1 ms of CPU in the loop bench's closed runs (130,587 to 173,650 time points at a largest step of 1.5 ps), 35 to 44 s a reference edge, so a closed run of 48 to 64 reference edges took 2,109 to 2,495 s a corner, above the 30 minutes at which the specification's two-run fallback applies; the loop bench makes the fallback's two runs in its place. Every bench runs at most `OMP_NUM_THREADS` ngspice processes at once, which signoff sets for each bench.
 
-The whole CI run of commit 92c4d83 (`.ci/run` on a clean clone with an empty HOME, 8 cores, on a machine that ran nothing else) took 4,829 s of wall time and 18,177 s (5.05 hours) of CPU (user plus system of every process it started, read by `/usr/bin/time`). The run of commit 0800bf0 before it, with the gear held by the bench, took 3,573 s and 14,958 s (4.15 hours). Both are above the plan's 3 hours of CPU, and the budget stands in `signoff/pending` (key `ci-cpu`). On two cores 18,177 s comes to about 152 minutes if the runs pack evenly, above CI's 120. The loop bench took 4,193, 4,101 and 3,931 s of CPU at tt, ss and ff, against 2,400 s a corner: band search and calibration 432 to 446 s, open-loop sweep 1,239 to 1,346 s, closed run 2,109 to 2,495 s (48 to 64 reference edges, since the logic's lock detector needs 32 clean cycles before the gear change and 16 tracking cycles follow). Each closed run is above the 30 minutes a corner at which the specification's two-run fallback applies, and the fallback is not built (`loop-fallback` in the pending list). The model bench took 208, 201 and 216 s a corner, and its planted fault runs it again at the three corners. The logic bench took 17.9 s and the reset test 3.2 s. The block benches, the three planted faults' reruns (569 s of wall time), the set-up of the Python environment and the tests (27 s) took the rest.
+The whole CI run of commit e45bce1 (`.ci/run` on a clean clone with an empty HOME, 8 cores, on a machine that ran nothing else) took 5,038 s of wall time and 17,213 s (4.78 hours) of CPU (user plus system of every process it started, read by `/usr/bin/time`), against the plan's 3 hours, so the budget stands in `signoff/pending` (key `ci-cpu`); on two cores 17,213 s comes to about 143 minutes if the runs pack evenly, above CI's 120. The loop bench took 4,435, 4,475 and 4,192 s of CPU at tt, ss and ff, against 2,400 s a corner: band search, bias and calibration 339 to 344 s, open-loop sweep 1,168 to 1,223 s, fits of the behavioural stage and dividers 119 to 141 s, the settling part 1,503 to 1,907 s (its run 135,872 to 180,888 time points for 48 to 64 reference edges, 9.8 to 10.5 ms a point), the transistor part 934 to 972 s (21 reference edges of the whole core with its start runs) and the model 0 to 31 s. The fallback does not bring the bench under its budget, because the settling run needs as many cycles as the closed run at about 70% of the whole core's cost a time point and the transistor run adds 21 edges of the whole core (datasheet, section 6; design-failure note `doc/failures/loop-fallback-cost.md`). The model bench took 178, 181 and 177 s a corner, and its planted fault runs it again at the three corners; the three planted faults' reruns took 502 s of wall time, and the 854 tests 23 s. The block benches, the logic bench, the reset test, the faults' reruns, the tests and the set-up of the Python environment took the remaining 3,575 s of CPU, which was not measured bench by bench, so whether the other benches stay within their 1,000 s together is not known.
 
 ## 3 Set-up
 

@@ -33,6 +33,22 @@ Every run is pinned at its 1.5 ps largest step (design-failure note on the large
 
 The settling run keeps the 1.5 ps largest step of the core runs. On its deck with the fitted models (tt, 8 reference edges from 13 ps of error a cycle, built by a script outside the project from the bench's functions of commit 9a8b322), 1.5 ps moved the injected-edge errors against a 1 ps run by 0.05 to 0.12 ps, nearly the same at every cycle, and 2 ps by up to 0.29 ps. The 0.12 ps is above the 0.1 ps of the rule for a run's largest step. No row reads the settling run's errors to that precision (its agreement counts cycles, and the transistor run takes its period and the reference's lateness), so the step was not shortened, which would add half the run's cost.
 
-## 6 Open
+## 6 In the CI run
 
-The loop bench stays above its 2,400 s a corner (`ci-cpu` in the pending list). A cheaper select generator (six flops of 26 instances each) or a shorter sweep would be needed; neither is a change of the bench alone.
+The whole CI run of commit e45bce1 (clean clone, 8 cores, a machine that ran nothing else) took 17,213 s of CPU, and the loop bench in it:
+
+| Part | tt | ss | ff |
+|---|---|---|---|
+| Band search, bias and calibration | 344 s | 339 s | 344 s |
+| Open-loop sweep | 1,209 s | 1,168 s | 1,223 s |
+| Fits of the behavioural stage and dividers | 141 s | 127 s | 119 s |
+| Settling part (its run: reference edges, points, CPU) | 1,740 s (57, 162,030, 1,669 s) | 1,907 s (64, 180,888, 1,781 s) | 1,503 s (48, 135,872, 1,433 s) |
+| Transistor part, 21 reference edges with its start runs | 972 s | 934 s | 972 s |
+| Model | 28 s | 0 s | 31 s |
+| Whole bench | 4,435 s | 4,475 s | 4,192 s |
+
+A time point of the settling run cost 9.8 to 10.5 ms, against 13.6 to 15.1 ms in the closed runs of the CI run of commit 92c4d83, about 70%, as section 3 expects. Even where the settling run ends at the fewest edges the plan allows (48, at ff), the parts come to about 4,100 s, so 2,400 s needs every core run about 40% cheaper.
+
+## 7 Open
+
+The loop bench stays above its 2,400 s a corner and the whole CI run above 3 hours of CPU (`ci-cpu` in the pending list). A cheaper select generator (six flops of 26 instances each) would take about 100 instances out of the settling run and the transistor run, under 20% of their cost, and a shorter sweep would lose the grid that the plan gives the loop bench; neither is a change of the bench alone, and together they still do not reach 2,400 s at this cost a time point.
