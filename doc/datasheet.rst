@@ -163,9 +163,9 @@ tail bank as a current sink on vbn and vfn.
   run ended: the fine voltage at which the transistor ring has the behavioural ring's last
   period (from the core's period and the fine gain of the band search), the reference as
   late against the ring's own edge as over the settling run's last 4 cycles, and its gear
-  (tracking after the gear change). It runs 21 reference edges, and the bench checks that
-  each of the 19 measured cycles holds 16 output periods and no miss, and that each
-  decision's sign follows the reference's lateness against the ring's own edge and moves
+  (tracking after a gear change, acquisition where the settling run reached its cap without
+  one). It runs 21 injections after the alignment edge, and the bench checks that each of
+  the 20 measured cycles holds 16 output periods and no miss, and that each decision's sign follows the reference's lateness against the ring's own edge and moves
   the ring's period its own way. ``locked_refs``, ``static_error_ps``, ``spur_dbc`` and
   ``power_mw`` come from this run, the power over its locked cycles alone.
 

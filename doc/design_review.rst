@@ -448,7 +448,7 @@ model and the logic; R23 needs new circuits and logic, which are not built yet.
      - Taken. The loop bench makes the settling run on a behavioural ring stage and
        dividers fitted at the corner, with every other block in transistors and the
        logic's lock detector in the deck, and a transistor run of the whole core started
-       in lock where it ended, 20 cycles in the tracking gear. The closed transistor run
+       where it ended, in its gear, for 20 measured cycles. The closed transistor run
        from 10 to 20 ps is the make target loop-closed. The CPU budget is not met: the two
        runs cost about as much as the closed run, and the loop bench took 4,192 to 4,475 s
        a corner and the whole CI run of commit e45bce1 17,213 s (pending ci-cpu).

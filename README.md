@@ -24,7 +24,7 @@ The figures below come from one whole CI run (`.ci/run`, which runs `signoff run
 | Reference spur, worse of I and Q (loop, transistor run) | <= -35 dBc | -28.04 (I) | -23.42 (I) | -27.97 (I) | transistors | unmet |
 | Power of the core over locked cycles (loop, transistor run) | <= 20 mW at tt | none, no locked cycle | none, no locked cycle | none, no locked cycle | transistors | unmet at tt (no figure) |
 | Least time from a falling ref_clk to a change of early or miss (loop, settling and transistor runs) | >= 50 ps (own row) | 1,076.9 | 1,098.8 | 1,062.3 | behavioural ring and dividers, then transistors | met |
-| Model against transistors, settling from reference 2 (loop, settling run) | <= 20% | 28.9 (reference 29 against 40) | none, no detector null to fit the model to | none, the settling run had not settled | model and behavioural ring and dividers | unmet |
+| Model against transistors, settling from reference 2 (loop, settling run) | <= 20% | 28.9 (reference 29 against 40) | none, no detector null to fit the model to | none, the settling run had not settled | model against the settling run (behavioural ring and dividers, other blocks transistors) | unmet |
 | Error at the detector's null, 250 MHz (loop, sweep) | <= 2 ps | 22.64 | none, every injection within 15 ps early | 19.92 | transistors | unmet |
 | Replaced feedback edge moved by the window, worst of 175, 250, 275 MHz (loop, sweep) | <= 0.5 ps | 7.72 | 6.02 | 9.38 | transistors | unmet |
 | Injection transfer, largest slope within 15 ps (loop, sweep) | <= 0.3 ps/ps | 0.527 | 0.134 | none (no slope at 175 MHz; 0.763 at 250 MHz) | transistors | unmet at tt and ff |
