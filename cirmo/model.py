@@ -208,7 +208,9 @@ def advance(state, index, controls, cycles, t_stop, refs, table, numbers, charge
     as the core's closed runs show (-15 ps of error at the first injection at
     ff, and the next cycle's error set by the period alone). The detector
     compares the ring's own edge with the reference that clocks it, and the
-    packet reaches the filter pump_delay after the later of the two."""
+    packet reaches the filter pump_delay after the later of the two. A
+    request of the logic makes an acquisition packet in its direction
+    whatever the detector decides, and like any packet only with cp_en."""
     resistor, c_series, c_shunt = numbers[N_RESISTOR], numbers[N_SERIES], numbers[N_SHUNT]
     done = 0
     while True:
@@ -261,7 +263,7 @@ def advance(state, index, controls, cycles, t_stop, refs, table, numbers, charge
             code = row[C_CODE]
             if previous[C_ALIGN] == 1 and row[C_ALIGN] == 0:
                 index[DIV] = -1 if t_free >= ref else -2
-            if row[C_REQUEST] != 0:
+            if row[C_REQUEST] != 0 and row[C_CP]:
                 packet_at = ref + numbers[N_PUMP]
                 state[PACKET_Q] = charges[0] if row[C_REQUEST] > 0 else charges[1]
         if t_free > t_stop:

@@ -83,17 +83,30 @@ def test_control_change_takes_effect_in_the_next_cycle():
     assert unit.loop.controls[9, model.C_CODE] == 16
 
 
+def shared_fine(unit):
+    """Fine voltage once the filter's two capacitors have shared their charge."""
+    numbers = unit.loop.parameters
+    total = numbers.c_series + numbers.c_shunt
+    return (numbers.c_series * unit.loop.state[model.V_SERIES]
+            + numbers.c_shunt * unit.loop.state[model.V_OUT]) / total
+
+
 def test_pump_requests_give_one_packet_a_cycle():
     unit = core(acquisition_up=1e-3, acquisition_down=-1e-3)
     run(unit, 4, vf_preset=0)
-    run(unit, 24, vf_preset=0, fup=1)
-    run(unit, 6, vf_preset=0, fdn=1)
+    run(unit, 24, vf_preset=0, cp_en=1, fup=1)
+    run(unit, 6, vf_preset=0, cp_en=1, fdn=1)
     run(unit, 20, vf_preset=0)
-    loop = unit.loop
-    total = loop.parameters.c_series + loop.parameters.c_shunt
-    shared = (loop.parameters.c_series * loop.state[model.V_SERIES]
-              + loop.parameters.c_shunt * loop.state[model.V_OUT]) / total
-    assert shared == pytest.approx(model.FINE_MID + 18e-3, abs=1e-6)
+    assert shared_fine(unit) == pytest.approx(model.FINE_MID + 18e-3, abs=1e-6)
+
+
+def test_pump_requests_without_cp_en_give_no_packet():
+    unit = core(acquisition_up=1e-3, acquisition_down=-1e-3)
+    run(unit, 4, vf_preset=0)
+    run(unit, 24, vf_preset=0, fup=1)
+    run(unit, 6, vf_preset=0, cp_en=1, fdn=1)
+    run(unit, 20, vf_preset=0)
+    assert shared_fine(unit) == pytest.approx(model.FINE_MID - 6e-3, abs=1e-6)
 
 
 # ----------------------------------------------------------------------------

@@ -85,6 +85,14 @@ module fine_step_tb;
         pulsing = fup || fdn;
     end
 
+    // pump enabled for the bursts alone
+    always @(negedge clk) begin
+        if (rst_n && cp_en != (fup || fdn)) begin
+            $display("FAIL cp_en %0d with fup %0d and fdn %0d", cp_en, fup, fdn);
+            failures++;
+        end
+    end
+
     initial begin
         rst_n = 1'b0;
         #5 rst_n = 1'b1;
