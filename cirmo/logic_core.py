@@ -54,10 +54,10 @@ def controls(outputs):
         raise ValueError("ring_en is 0, and the model's ring cannot stop")
     if outputs.fup and outputs.fdn:
         raise ValueError("fup and fdn are both requested")
-    if outputs.cal_en and outputs.cp_en:
-        raise ValueError("cal_en and cp_en are both set, so the pump would follow the "
-                         "calibration decisions")
     request = 1 if outputs.fup else -1 if outputs.fdn else 0
+    if outputs.cal_en and outputs.cp_en and not request:
+        raise ValueError("cal_en and cp_en are set without a request, so the pump would "
+                         "follow the calibration decisions")
     return {"code": outputs.coarse, "inj_en": outputs.inj_en, "cp_en": outputs.cp_en,
             "boost": outputs.boost, "request": request, "align": outputs.align,
             "preset": outputs.vf_preset}

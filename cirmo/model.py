@@ -599,9 +599,9 @@ class Controller:
                     per_count /= 2
             pulses = int(np.clip(round(error / per_count), -MOST_PULSES, MOST_PULSES)) or \
                 int(np.sign(error))
-            self.loop.run(abs(pulses), code=code, preset=0, request=np.sign(pulses))
+            self.loop.run(abs(pulses), code=code, preset=0, cp_en=1, request=np.sign(pulses))
             moved_from = value
-            value = self.count(FINE_WINDOW, code=code, preset=0, request=0)
+            value = self.count(FINE_WINDOW, code=code, preset=0, cp_en=0, request=0)
             if self.loop.clamped():
                 return False
         return False

@@ -346,6 +346,7 @@ module cirmo_sequencer (
                     end
                     P_BURST: begin
                         if (burst_stop) begin
+                            cp_en_d  = 1'b0;
                             fup_d    = 1'b0;
                             fdn_d    = 1'b0;
                             pulses_d = burst_next;
@@ -412,11 +413,15 @@ module cirmo_sequencer (
                             phase_d = P_HOLD;
                         end
                     end else begin
+                        // The pump makes a packet only with cp_en and then takes
+                        // the direction of fup or fdn, so cp_en is raised for the
+                        // burst alone and the trim's decisions never reach it.
                         phase_d  = P_BURST;
                         passes_d = passes_q + 4'd1;
                         value_d  = fine_count;
                         error_d  = error_size;
                         up_d     = error_up;
+                        cp_en_d  = 1'b1;
                         fup_d    = error_up;
                         fdn_d    = !error_up;
                         num_d    = num_next;

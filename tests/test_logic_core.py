@@ -109,6 +109,14 @@ def test_pump_requests_without_cp_en_give_no_packet():
     assert shared_fine(unit) == pytest.approx(model.FINE_MID - 6e-3, abs=1e-6)
 
 
+def test_request_takes_its_direction_while_the_trim_calibrates():
+    unit = core(acquisition_up=1e-3, acquisition_down=-1e-3)
+    run(unit, 4, vf_preset=0)
+    run(unit, 10, vf_preset=0, cal_en=1, cp_en=1, fdn=1)
+    run(unit, 20, vf_preset=0, cal_en=1)
+    assert shared_fine(unit) == pytest.approx(model.FINE_MID - 10e-3, abs=1e-6)
+
+
 # ----------------------------------------------------------------------------
 # Calibrating detector
 # ----------------------------------------------------------------------------
