@@ -1,10 +1,11 @@
 # ----------------------------------------------------------------------------
-# cp.py : charge pump packet size, preset and leakage
+# cp.py : charge pump packet size, preset, leakage and requests
 # ----------------------------------------------------------------------------
 import sys
+from typing import NamedTuple
 
-from cirmo import pump_measure, spice
-from cirmo.pumpdeck import PATTERN, cycle, deck, samples
+from cirmo import fine_controls, pump_measure, spice
+from cirmo.pumpdeck import PATTERN, cycle, deck, method, samples
 
 LEVELS       = (0.20, 0.35, 0.50)
 MID_LEVEL    = 0.35
@@ -40,12 +41,39 @@ def packet_program():
         for direction in PATTERN:
             marks.append((len(program), "acq" if boost else "trk", direction))
             program.append(cycle(direction, boost))
-    for request in ("up", "down"):
-        marks.append((len(program), "request", request))
-        program.append(cycle(boost=1, request=request))
     tail_start = len(program)
     program += [cycle(enable=0)] * (TAIL_REFS + 2)
     return program, marks, tail_start
+
+
+def request_program(controls):
+    """Leakage cycles from the operating point, the acquisition gear warmed up
+    and its packets measured, then the sequencer's controls around its first
+    up and down bursts, then idle cycles.
+
+    Returns the program, the acquisition marks, the start of the tail and
+    (cycle, request, logged cycle) of every spliced cycle."""
+    program = [cycle(enable=0)]
+    for index in range(DRIFT_REFS):
+        program.append(cycle("up" if index % 2 else "down", enable=0))
+    program += [cycle("up", 1), cycle("down", 1)] * 2
+    marks = []
+    for direction in PATTERN:
+        marks.append((len(program), "acq", direction))
+        program.append(cycle(direction, 1))
+
+    # The last packet is read across an idle cycle, because the preset that
+    # the sequencer may hold ahead of its first burst starts pulling vfine
+    # before the next sample.
+    program.append(cycle(enable=0))
+    spliced = fine_controls.splice(controls)
+    start = len(program)
+    program += spliced.cycles
+    spliced_cycles = [(start + offset, request, logged) for offset, (request, logged)
+                      in enumerate(zip(spliced.requests, spliced.logged))]
+    tail_start = len(program)
+    program += [cycle(enable=0)] * (TAIL_REFS + 2)
+    return program, marks, tail_start, spliced_cycles
 
 
 def preset_program():
@@ -62,28 +90,75 @@ def packets(run, program, marks, tail_start):
                                 DRIFT_REFS, TAIL_REFS)
 
 
+class Requests(NamedTuple):
+    sizes: dict
+    drift: float
+    steps: list
+    ratios: dict
+    figure: float
+
+
+def requests(run, program, marks, tail_start, spliced):
+    """Acquisition packets and drift of the requests run, the step of every
+    spliced cycle, and the request ratios of each direction and the lesser."""
+    level = samples(run, len(program))
+    sizes, drift, _ = pump_measure.packets(level, marks, tail_start, DRIFT_REFS, TAIL_REFS)
+    steps = pump_measure.steps(level, [index for index, _, _ in spliced], drift)
+    asked = {direction: [step for step, (_, request, _) in zip(steps, spliced)
+                         if request == direction] for direction in ("up", "down")}
+    return Requests(sizes, drift, steps, pump_measure.request_ratios(asked, sizes),
+                    pump_measure.request_ratio(asked, sizes))
+
+
+def print_requests(result, program, spliced):
+    others = []
+    for step, (index, request, logged) in zip(result.steps, spliced):
+        if request is None:
+            others.append((abs(step), step, logged, program[index]["vf_preset"]))
+        else:
+            print(f"# request {request:4s} log cycle {logged:4d} {step * 1e3:+.4f} mV")
+
+    # outside the bursts, apart from the preset's own pull
+    quiet = [other for other in others if not other[3]]
+    for label, group in (("", others), (" with the preset off", quiet)):
+        if group:
+            _, step, logged, preset = max(group)
+            print(f"# request largest step outside the bursts{label} {step * 1e6:+.2f} uV"
+                  f" (log cycle {logged}, vf_preset {preset})")
+    for direction in ("up", "down"):
+        print(f"# request acq {direction:4s} {result.sizes[('acq', direction)] * 1e3:+.4f} mV,"
+              f" request ratio {result.ratios[direction]:+.4f}")
+    print(f"# request drift {result.drift * 1e6:+.3f} uV per reference cycle")
+
+
 def main():
     corner = spice.corner_from_env()
+    chosen = method(corner)
+    controls = fine_controls.sequencer_controls(corner.folder)
     program, marks, tail_start = packet_program()
     jobs = []
     for level in LEVELS:
-        body, stop = deck(corner, program, level)
+        body, stop = deck(corner, program, level, chosen)
         jobs.append((corner, f"packets_{int(round(level * 100)):03d}", body, stop, ["v(vfine)"]))
     preset = preset_program()
-    body, stop = deck(corner, preset, PRESET_START, max_step=PRESET_STEP,
+    body, stop = deck(corner, preset, PRESET_START, chosen, max_step=PRESET_STEP,
                       charge_tolerance=PRESET_TOL)
     jobs.append((corner, "preset", body, stop, ["v(vfine)"]))
+    fine, fine_marks, fine_tail, spliced = request_program(controls)
+    body, stop = deck(corner, fine, MID_LEVEL, chosen)
+    jobs.append((corner, "requests", body, stop, ["v(vfine)"]))
     runs = spice.run_many(jobs)
 
     results = {level: packets(run, program, marks, tail_start)
                for level, run in zip(LEVELS, runs)}
-    held = samples(runs[-1], len(preset))
+    held = samples(runs[len(LEVELS)], len(preset))
     preset_v = held[PRESET_REFS]
     release_step = held[-1] - held[PRESET_REFS]
+    asked = requests(runs[-1], fine, fine_marks, fine_tail, spliced)
 
     middle = results[MID_LEVEL][0]
     size_sets = [sizes for sizes, _, _ in results.values()]
-    size = {gear: pump_measure.mean_packet(middle, gear) for gear in ("trk", "acq", "request")}
+    size = {gear: pump_measure.mean_packet(middle, gear) for gear in ("trk", "acq")}
     mismatch = pump_measure.worst_mismatch(size_sets, ("trk", "acq"))
     spread = pump_measure.worst_spread(size_sets, middle)
     drift = pump_measure.worst_drift(value for _, value, _ in results.values())
@@ -95,6 +170,7 @@ def main():
         print(f"# vfine {level:.2f} V tail {tail * 1e6:+.3f} uV over the {TAIL_REFS} cycles"
               " after the first idle one")
     print(f"# preset moved {release_step * 1e6:+.2f} uV over {HOLD_REFS} cycles after release")
+    print_requests(asked, fine, spliced)
 
     spice.report({
         "packet_acq_mv": size["acq"] * 1e3,
@@ -104,6 +180,7 @@ def main():
         "packet_spread_pct": spread,
         "preset_v": preset_v,
         "drift_uv_per_ref": drift * 1e6,
+        "fine_request_ratio": asked.figure,
     })
 
 

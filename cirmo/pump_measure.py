@@ -71,6 +71,26 @@ def packets(level, marks, tail_start, drift_refs, tail_refs):
     return sizes, drift, tail
 
 
+def steps(level, indices, drift):
+    """Step of vfine over each listed cycle, less the drift per cycle.
+
+    Unlike packets, a step of either sign or none is kept, for a figure to judge."""
+    if level is None or indices is None:
+        raise ValueError("samples or cycles are missing")
+    level = np.asarray(level, dtype=float)
+    if level.ndim != 1 or not np.all(np.isfinite(level)):
+        raise ValueError("samples must be a finite 1-D array")
+    if not np.isfinite(drift):
+        raise ValueError(f"drift {drift} has no value")
+    indices = list(indices)
+    if not indices:
+        raise ValueError("no cycle is listed")
+    if min(indices) < 0 or max(indices) + 1 >= level.size:
+        raise ValueError(f"{level.size} samples do not hold cycles {min(indices)} to "
+                         f"{max(indices) + 1}")
+    return [float(level[index + 1] - level[index] - drift) for index in indices]
+
+
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
@@ -123,3 +143,26 @@ def worst_drift(drifts):
     if not values or not np.all(np.isfinite(values)):
         raise ValueError(f"drifts {values} hold no usable value")
     return max(values)
+
+
+def request_ratios(requests, sizes, gear="acq"):
+    """Mean step of each direction's request cycles, taken positive in the
+    requested direction, over the magnitude of that direction's packet of a gear.
+
+    requests maps 'up' and 'down' to their steps. A step against the request
+    gives a negative ratio and no step gives 0."""
+    ratios = {}
+    for direction, sign in (("up", 1), ("down", -1)):
+        values = requests.get(direction) if requests else None
+        if not values:
+            raise ValueError(f"no {direction} request step")
+        mean = float(np.mean(values))
+        if not np.isfinite(mean):
+            raise ValueError(f"{direction} request steps {values} have no mean")
+        ratios[direction] = sign * mean / abs(_size(sizes, gear, direction))
+    return ratios
+
+
+def request_ratio(requests, sizes, gear="acq"):
+    """The lesser of the up and down request ratios."""
+    return min(request_ratios(requests, sizes, gear).values())

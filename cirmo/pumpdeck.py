@@ -90,19 +90,14 @@ def deck(corner, program, start_level, method=None, max_step=MAX_STEP, charge_to
 # Programs
 # ----------------------------------------------------------------------------
 
-def cycle(direction=None, boost=0, enable=1, request=None, preset=0):
-    """One reference cycle: direction 'up' or 'down' on early and late, or a
-    logic request that overrides the detector with the opposite decision."""
+def cycle(direction=None, boost=0, enable=1, preset=0):
+    """One reference cycle: direction 'up' or 'down' on early and late."""
     step = {"early": 0, "late": 0, "boost": boost, "fup": 0, "fdn": 0,
             "cp_en": enable, "vf_preset": preset}
     if direction == "up":
         step["late"] = 1
     elif direction == "down":
         step["early"] = 1
-    if request == "up":
-        step.update(fup=1, early=1, late=0)
-    elif request == "down":
-        step.update(fdn=1, late=1, early=0)
     return step
 
 
@@ -110,6 +105,16 @@ def cycle(direction=None, boost=0, enable=1, request=None, preset=0):
 # been idle since the start needs more charge on its inner nodes than one used
 # a cycle earlier.
 PATTERN = ("up", "up", "down", "down", "up", "down")
+
+
+def method(corner):
+    """Integration method of a pump deck at a corner.
+
+    Below 0 C trap stopped on its time step at the first acquisition packet
+    (ff, node xbias.enb), so the cold decks run gear from the start. Gear read
+    packets up to 1.6% off trap at tt. Trap is named at the other corners, so
+    that spice.run can run gear when trap stops there."""
+    return "gear" if corner.temp < 0 else "trap"
 
 
 def samples(run, cycles):
@@ -190,11 +195,7 @@ def read_packets(level, marks, drift_refs=FIT_DRIFT_REFS):
 def measure_packets(corner, vfine=0.35):
     """Packet sizes of both gears at one fine level, from one short run."""
     program, marks = fit_program()
-
-    # Below 0 C trap stopped on its time step at the first acquisition packet
-    # (ff, node xbias.enb), so the cold deck runs gear from the start. Gear read
-    # packets up to 1.6% off trap at tt.
-    body, stop = deck(corner, program, vfine, "gear" if corner.temp < 0 else "trap")
+    body, stop = deck(corner, program, vfine, method(corner))
     name = f"{FIT_FOLDER}/packets_{int(round(vfine * 100)):03d}"
     run = spice.run(corner, name, body, tstop=stop, save=["v(vfine)"])
     return read_packets(samples(run, len(program)), marks)

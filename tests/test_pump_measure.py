@@ -205,3 +205,81 @@ def test_worst_drift(drifts):
 def test_worst_drift_garbled_input_fails(drifts):
     with pytest.raises(ValueError):
         pump_measure.worst_drift(drifts)
+
+
+# ----------------------------------------------------------------------------
+# Request steps and ratio
+# ----------------------------------------------------------------------------
+
+MV       = 1e-3
+ACQUIRED = {("acq", "up"): 0.46 * MV, ("acq", "down"): -0.44 * MV}
+
+
+def test_steps_take_the_drift_off():
+    level = START + np.array([0.0, 1.0, 1.5, 1.5, 0.5]) * MV
+    steps = pump_measure.steps(level, [0, 2, 3], 0.1 * MV)
+    np.testing.assert_allclose(steps, [0.9 * MV, -0.1 * MV, -1.1 * MV], rtol=0, atol=1e-15)
+
+
+@pytest.mark.parametrize("case", ["missing", "nan", "none", "beyond", "negative", "drift"])
+def test_steps_garbled_input_fails(case):
+    level, indices, drift = START + np.zeros(6), [1, 2], 0.0
+    if case == "missing":
+        level = None
+    elif case == "nan":
+        level[2] = np.nan
+    elif case == "none":
+        indices = []
+    elif case == "beyond":
+        indices = [1, 5]
+    elif case == "negative":
+        indices = [-1, 2]
+    else:
+        drift = np.nan
+    with pytest.raises(ValueError):
+        pump_measure.steps(level, indices, drift)
+
+
+@pytest.mark.parametrize("up, down, lesser", [
+    ([0.40 * MV], [-0.10 * MV], 0.10 / 0.44),
+    ([0.10 * MV], [-0.40 * MV], 0.10 / 0.46),
+    ([0.30 * MV, 0.50 * MV], [-0.44 * MV], 0.40 / 0.46),
+])
+def test_request_ratio_is_the_lesser(up, down, lesser):
+    requests = {"up": up, "down": down}
+    assert pump_measure.request_ratio(requests, ACQUIRED) == pytest.approx(lesser, rel=1e-12)
+    ratios = pump_measure.request_ratios(requests, ACQUIRED)
+    assert ratios["up"] == pytest.approx(np.mean(up) / 0.46e-3, rel=1e-12)
+    assert ratios["down"] == pytest.approx(-np.mean(down) / 0.44e-3, rel=1e-12)
+
+
+def test_request_ratio_of_no_step_is_zero():
+    requests = {"up": [0.0, 0.0], "down": [-0.44 * MV]}
+    assert pump_measure.request_ratio(requests, ACQUIRED) == 0.0
+
+
+@pytest.mark.parametrize("requests", [{"up": [-0.2 * MV], "down": [-0.44 * MV]},
+                                      {"up": [0.46 * MV], "down": [0.1 * MV]}])
+def test_request_against_its_direction_is_negative(requests):
+    assert pump_measure.request_ratio(requests, ACQUIRED) < 0
+
+
+@pytest.mark.parametrize("case", ["no_up", "empty_down", "nan", "no_packet", "dead_packet",
+                                  "missing"])
+def test_request_ratio_garbled_input_fails(case):
+    requests = {"up": [0.4 * MV], "down": [-0.4 * MV]}
+    sizes = dict(ACQUIRED)
+    if case == "no_up":
+        del requests["up"]
+    elif case == "empty_down":
+        requests["down"] = []
+    elif case == "nan":
+        requests["up"] = [np.nan]
+    elif case == "no_packet":
+        del sizes[("acq", "down")]
+    elif case == "dead_packet":
+        sizes[("acq", "up")] = 0.0
+    else:
+        requests = None
+    with pytest.raises(ValueError):
+        pump_measure.request_ratio(requests, sizes)

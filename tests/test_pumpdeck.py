@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from benches import cp
-from cirmo import pumpdeck, spice
+from cirmo import fine_controls, pumpdeck, spice
 from cirmo.spice import SimulationError
 
 MV    = 1e-3
@@ -215,7 +215,7 @@ def test_deck_takes_a_step_and_charge_tolerance():
     assert text.index("chgtol") < text.index(".tran")
 
 
-def test_cp_bench_decks_carry_its_step_and_tolerance(monkeypatch):
+def test_cp_bench_decks_carry_its_step_and_tolerance(monkeypatch, tmp_path):
     bodies = []
 
     def run_many(jobs):
@@ -223,12 +223,152 @@ def test_cp_bench_decks_carry_its_step_and_tolerance(monkeypatch):
         raise spice.SimulationError("stop after the decks")
 
     monkeypatch.setattr(spice, "run_many", run_many)
-    monkeypatch.setattr(spice, "corner_from_env", lambda: SimpleNamespace(vdd=0.7, temp=25))
+    monkeypatch.setattr(spice, "corner_from_env",
+                        lambda: SimpleNamespace(vdd=0.7, temp=25, folder=tmp_path))
+    monkeypatch.setattr(fine_controls, "sequencer_controls", lambda folder: fine_log())
     with pytest.raises(spice.SimulationError):
         cp.main()
-    assert len(bodies) == len(cp.LEVELS) + 1
-    for body in bodies[:-1]:
+    assert len(bodies) == len(cp.LEVELS) + 2
+    preset = bodies[len(cp.LEVELS)]
+    for body in bodies[:len(cp.LEVELS)] + bodies[-1:]:
         assert "chgtol" not in body
         assert body.splitlines()[-1].endswith(f" 0 {pumpdeck.MAX_STEP:.3g}")
-    assert f".options chgtol={cp.PRESET_TOL:.3g}" in bodies[-1]
-    assert bodies[-1].splitlines()[-1].endswith(f" 0 {cp.PRESET_STEP:.3g}")
+    assert f".options chgtol={cp.PRESET_TOL:.3g}" in preset
+    assert preset.splitlines()[-1].endswith(f" 0 {cp.PRESET_STEP:.3g}")
+    assert ".ic v(vfine)=0.35 " in bodies[-1]
+
+
+@pytest.mark.parametrize("temp, chosen", [(25, "trap"), (125, "trap"), (-40, "gear")])
+def test_cp_bench_decks_take_the_method_of_the_corner(monkeypatch, tmp_path, temp, chosen):
+    bodies = []
+
+    def run_many(jobs):
+        bodies.extend(job[2] for job in jobs)
+        raise spice.SimulationError("stop after the decks")
+
+    monkeypatch.setattr(spice, "run_many", run_many)
+    monkeypatch.setattr(spice, "corner_from_env",
+                        lambda: SimpleNamespace(vdd=0.7, temp=temp, folder=tmp_path))
+    monkeypatch.setattr(fine_controls, "sequencer_controls", lambda folder: fine_log())
+    with pytest.raises(spice.SimulationError):
+        cp.main()
+    assert pumpdeck.method(SimpleNamespace(temp=temp)) == chosen
+    assert len(bodies) == len(cp.LEVELS) + 2
+    for body in bodies:
+        assert f".options method={chosen}" in body
+        assert body.count("method=") == 1
+
+
+def test_cp_bench_reads_the_controls_in_its_run_folder(monkeypatch, tmp_path):
+    folders = []
+
+    def controls(folder):
+        folders.append(folder)
+        raise ValueError("stop after the controls")
+
+    monkeypatch.setattr(spice, "corner_from_env",
+                        lambda: SimpleNamespace(vdd=0.7, temp=25, folder=tmp_path))
+    monkeypatch.setattr(fine_controls, "sequencer_controls", controls)
+    with pytest.raises(ValueError):
+        cp.main()
+    assert folders == [tmp_path]
+
+
+# ----------------------------------------------------------------------------
+# Requests run
+# ----------------------------------------------------------------------------
+
+def fine_log(cp_en=0):
+    """Controls of a fine step: preset until an up burst of 6, a down burst of 5."""
+    controls = []
+    for number in range(30):
+        fup = int(8 <= number < 14)
+        fdn = int(20 <= number < 25)
+        controls.append({"early": 0, "late": 0, "boost": 1, "fup": fup, "fdn": fdn,
+                         "cp_en": int(cp_en and (fup or fdn)), "vf_preset": int(number < 8)})
+    return controls
+
+
+def test_packet_program_has_no_forced_request():
+    program, marks, _ = cp.packet_program()
+    assert {gear for _, gear, _ in marks} == {"trk", "acq"}
+    assert all(step["fup"] == step["fdn"] == 0 for step in program)
+
+
+def test_request_program_shape():
+    controls = fine_log()
+    program, marks, tail_start, spliced = cp.request_program(controls)
+    assert len(program) == 1 + cp.DRIFT_REFS + 4 + len(cp.PATTERN) + 1 + 12 + cp.TAIL_REFS + 2
+
+    # drift cycles disabled, then the acquisition gear warmed up and measured
+    assert all(step["cp_en"] == 0 for step in program[:1 + cp.DRIFT_REFS])
+    assert [(gear, direction) for _, gear, direction in marks] \
+        == [("acq", direction) for direction in cp.PATTERN]
+    first = marks[0][0]
+    assert first == 1 + cp.DRIFT_REFS + 4
+    for index in range(1 + cp.DRIFT_REFS, first + len(cp.PATTERN)):
+        assert program[index]["cp_en"] == program[index]["boost"] == 1
+    for index, _, direction in marks:
+        assert (program[index]["late"], program[index]["early"]) \
+            == ((1, 0) if direction == "up" else (0, 1))
+
+    # the last packet read across an idle cycle, the logged controls, idle cycles
+    reading = first + len(cp.PATTERN)
+    assert program[reading] == pumpdeck.cycle(enable=0)
+    assert [index for index, _, _ in spliced] == list(range(reading + 1, tail_start))
+    assert [logged for _, _, logged in spliced] == [6, 7, 8, 9, 10, 11, 18, 19, 20, 21, 22, 23]
+    assert [request for _, request, _ in spliced] \
+        == [None, None] + ["up"] * 4 + [None, None] + ["down"] * 4
+    for index, _, logged in spliced:
+        for name in ("boost", "fup", "fdn", "cp_en", "vf_preset"):
+            assert program[index][name] == controls[logged][name]
+    assert all(step == pumpdeck.cycle(enable=0) for step in program[tail_start:])
+
+
+def fake_run(level):
+    """A run whose vfine holds each cycle's level around its sample time."""
+    time = (np.arange(len(level)) * pumpdeck.REF_PERIOD + pumpdeck.SAMPLE_TIME
+            + np.array([[-0.1e-9], [0.1e-9]])).T.ravel()
+    return spice.Run("", {}, {"time": time, "v(vfine)": np.repeat(level, 2)})
+
+
+@pytest.mark.parametrize("up, down, figure", [(0.0, 0.0, 0.0), (0.40 * MV, -0.33 * MV, 0.75),
+                                              (0.46 * MV, 0.11 * MV, -0.25)])
+def test_requests_run_gives_its_figure(up, down, figure, capsys):
+    program, marks, tail_start, spliced = cp.request_program(fine_log())
+    sizes = {("acq", "up"): 0.46 * MV, ("acq", "down"): -0.44 * MV}
+    step = {index: sizes[(gear, direction)] for index, gear, direction in marks}
+    step.update({index: up if request == "up" else down
+                 for index, request, _ in spliced if request is not None})
+
+    # the preset's pull ahead of the up burst, and a small step before the down burst
+    outside = {6: -75 * UV, 7: -40 * UV, 18: 2 * UV, 19: -1 * UV}
+    step.update({index: outside[logged] for index, request, logged in spliced
+                 if request is None})
+    level = [0.35]
+    for index in range(len(program) - 1):
+        level.append(level[-1] + DRIFT + step.get(index, 0.0))
+
+    result = cp.requests(fake_run(np.array(level)), program, marks, tail_start, spliced)
+    assert result.drift == pytest.approx(DRIFT, abs=1e-12)
+    assert result.sizes[("acq", "up")] == pytest.approx(0.46 * MV, abs=1e-12)
+    assert result.figure == pytest.approx(figure, abs=1e-6)
+    assert result.ratios["up"] == pytest.approx(up / (0.46 * MV), abs=1e-6)
+    assert len(result.steps) == len(spliced)
+
+    cp.print_requests(result, program, spliced)
+    lines = capsys.readouterr().out.splitlines()
+    assert sum(line.startswith("# request up   log cycle") for line in lines) == 4
+    assert sum(line.startswith("# request down log cycle") for line in lines) == 4
+    outside = [line for line in lines if "outside the bursts" in line]
+    assert outside == ["# request largest step outside the bursts -75.00 uV (log cycle 6, "
+                       "vf_preset 1)",
+                       "# request largest step outside the bursts with the preset off +2.00 uV "
+                       "(log cycle 18, vf_preset 0)"]
+
+
+def test_requests_run_without_acquisition_packets_fails():
+    program, marks, tail_start, spliced = cp.request_program(fine_log())
+    level = np.full(len(program), 0.35)
+    with pytest.raises(SimulationError, match="packet moved vfine"):
+        cp.requests(fake_run(level), program, marks, tail_start, spliced)
