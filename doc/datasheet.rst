@@ -47,7 +47,8 @@ logic's lock detector drives ``cp_en`` and ``boost``.
      - Injection enable; divider alignment (held in reset while high)
    * - cp_en, boost, fup, fdn, vf_preset
      - in
-     - Pump enable, acquisition gear, requested packets, fine preset to mid span
+     - Pump enable, which every packet needs; acquisition gear; direction of a requested
+       packet, which overrides the detector; fine preset to mid span
    * - cal_en
      - in
      - Detector calibration (reference on both inputs)
@@ -479,12 +480,21 @@ signoff/cirmo.toml divider --corner CORNER`` on commit 7a16668, at tt, ss and ff
 4.4 Charge pump
 ---------------
 
-The cp bench is not part of the sign-off rows. It runs the pump, the filter of 2.2 pF and
-0.22 pF and the bias from vfine 0.20, 0.35 and 0.50 V through the packets of both gears and
-two logic requests, at a fixed step of 5 ps, and presets vfine for 60 reference cycles from
-0.20 V in a run whose step the truncation error sets (``chgtol`` of 10 aC, at most 20 ps).
-The table gives its figures from ``signoff sim signoff/cirmo.toml cp --corner CORNER`` on
-commit ec8c6da (transistors), which equal those of commit e3e7c96.
+The cp bench runs the pump, the filter of 2.2 pF and 0.22 pF and the bias from vfine 0.20,
+0.35 and 0.50 V through the packets of both gears, at a fixed step of 5 ps, and presets
+vfine for 60 reference cycles from 0.20 V in a run whose step the truncation error sets
+(``chgtol`` of 10 aC, at most 20 ps). Its requests run takes the pump controls that the
+shipped sequencer, trim search and lock detector drive in Icarus through a fine step whose
+counts read 127, then 143 and 128 (``benches/fine_controls_tb.sv``), and plays the two
+cycles ahead of the first up burst and the first down burst and their first four cycles
+onto the pump from vfine 0.35 V, with the detector deciding against each request. Its one
+row, ``fine_request_packet``, holds the mean step of a request cycle, in the requested
+direction, to at least half the acquisition packet of the same run, since the fine step's
+bursts are sized in acquisition packets. Below 0 C the decks run gear, because trap stops
+on its time step there at the first acquisition packet (node ``xbias.enb``); at tt gear
+read packets up to 1.6% off trap. The table gives the figures of ``signoff sim -j 2
+signoff/cirmo.toml cp --corner tt,ss,ff`` on commit 9d34a26 (transistors, 568 s of CPU
+for the three corners); those at tt and ss equal those of commit ec8c6da.
 
 .. list-table::
    :header-rows: 1
@@ -492,35 +502,52 @@ commit ec8c6da (transistors), which equal those of commit e3e7c96.
    * - Figure
      - tt
      - ss
+     - ff
    * - Acquisition packet on the filter (mV)
      - 0.463
      - 0.413
+     - 0.548
    * - Tracking packet on the filter (mV)
      - 0.0583
      - 0.0525
+     - 0.0726
    * - Gear ratio
      - 7.94
      - 7.87
+     - 7.55
    * - Worst up/down mismatch (%)
      - 7.4
      - 8.7
+     - 9.1
    * - Packet spread over fine 0.20 to 0.50 V (%)
      - 3.0
      - 5.3
+     - 3.3
    * - Preset voltage (V)
      - 0.348
      - 0.324
+     - 0.367
    * - Drift with the pump off (uV a reference cycle)
      - 0.08
      - 9.0
+     - 2.1
+   * - Request step against the acquisition packet, lesser of up and down (row at least
+       0.5)
+     - 1.018
+     - 1.010
+     - 1.018
+   * - Largest step between the bursts with the preset off (uV)
+     - 11.5
+     - 6.8
+     - 12.0
 
-At 5 ps each packet lies 0.7 to 2.5% below the same deck run at a fixed 1 ps at tt and
+The requests move vfine by 0.469 to 0.480 mV up and 0.451 to 0.474 mV down a cycle at tt,
+0.419 to 0.422 and 0.410 to 0.420 mV at ss, and 0.556 to 0.574 and 0.534 to 0.566 mV at
+ff. At 5 ps each packet lies 0.7 to 2.5% below the same deck run at a fixed 1 ps at tt and
 within 0.35% of it at ss, and the worst mismatch of the 1 ps runs is 6.3% at tt and 8.4% at
 ss (local runs of the decks of commit e3e7c96, transistors). A step set by the truncation
 error moved the spread or the tracking packet farther from the 1 ps runs, unless it cost
-about as much (design-failure note on the charge pump bench's CPU time, section 3). At ff
-the packet runs stop on their time step at the first acquisition packet, so the bench gives
-no figure there.
+about as much (design-failure note on the charge pump bench's CPU time, section 3).
 
 4.5 Injection
 -------------
@@ -842,7 +869,9 @@ listed below beside the function that computes each of them.
      - late when y + offset + n > 0, n Gaussian with the detector's timing noise
      - ``advance``
    * - Pump timing
-     - packet of the gear and decision at max(t_own, r) + 0.5 ns
+     - packet of the gear and decision at max(t_own, r) + 0.5 ns; a request of the logic
+       gives an acquisition packet in its direction at r + 0.5 ns instead; no packet
+       without cp_en
      - ``advance``
    * - Prescaler and monitor
      - a pre_clk edge every 8 ring edges; the count is the pre_clk edges in 64 cycles
@@ -893,8 +922,9 @@ settling cycles. The table gives its steps.
    * - Fine step
      - 68 a count, plus the pulses
      - Acquisition packets after each count until it reads exactly 128, 24 pulses a count
-       of error first, then as many as the last burst moved a count; at least 80 cycles
-       for the detector trim; search_fail after 8 counts or with the fine input at an end
+       of error first, then as many as the last burst moved a count, with the pump
+       enabled for the burst alone; at least 80 cycles for the detector trim; search_fail
+       after 8 counts or with the fine input at an end
    * - Alignment
      - 7
      - Divider held, released by a reference edge, then injection and pump on
@@ -1085,7 +1115,8 @@ MHz), a 120 MHz reference that the search cannot land, and 10^6 tracking cycles 
 and 275 MHz from a locked start (``locked_175`` and ``locked_275``), which fail on any
 loss of lock. The locked cases keep no edges and take no spectrum, and their monitor
 readings join those of the cold and residual cases. The table gives the rows in the local
-``signoff sim`` runs of commit 72a71f4, one corner at a time.
+``signoff sim`` run of commit 93cd879 at tt, ss and ff, which equal those of the local runs
+of commit 72a71f4.
 
 .. list-table::
    :header-rows: 1
@@ -1216,8 +1247,11 @@ search keeps a bit when the count is at most twice its window, and the compariso
 whichever of the last code and its neighbour the search has not counted over 64 cycles.
 The fine step's first burst is 24 pulses a count of error, and each later burst uses the
 counts that the previous one moved, rounded half to even; a burst is at most 255 pulses,
-one a reference cycle. The trim search is a successive approximation from code 0 that keeps
-a bit while fewer than 8 of the 16 decisions are early. A loss of lock restarts the search
+one a reference cycle. ``cp_en`` is set for the cycles of a burst alone, and ``fup`` or
+``fdn`` then sets the pump's direction, so the calibration decisions that the detector
+makes beside the fine step never reach the filter. The trim search is a successive
+approximation from code 0 that keeps a bit while fewer than 8 of the 16 decisions are
+early. A loss of lock restarts the search
 when ``auto_relock`` is set and otherwise waits in LOST, with injection and pump off, for a
 restart.
 
@@ -1261,7 +1295,8 @@ flop.
    * - cp_en, boost, fup, fdn, vf_preset, cal_en
      - out
      - 0, 1, 0, 0, 1, 0
-     - Pump enable; acquisition gear; fine-step pulses; fine preset; detector calibration
+     - Pump enable, in acquisition, tracking and the fine step's bursts; acquisition gear;
+       direction of the fine step's pulses; fine preset; detector calibration
    * - pclk, preset_n
      - in
      -
@@ -1452,7 +1487,8 @@ and, for each count more than the model's, its settling, its window and the long
 ``tests/cases/logic_cases.toml``, and the table below gives their results in the CI run
 of commit 92c4d83. The local ``make logic`` runs of commit 311dbfb, of commit e3e7c96 and of
 commit a04ff05 (the falling-edge flops, the lock window and 29 equal decisions) printed
-the same figures for every case.
+the same figures for every case, and so did the local ``signoff sim`` run of commit
+93cd879, in which the model's pump makes a packet only with ``cp_en``.
 
 .. list-table::
    :header-rows: 1
@@ -1598,7 +1634,8 @@ none at ff) after two or three; model_agreement is 28.9% at tt and has no figure
 and ff. Their common cause is the injection's offset (design review R23), which the
 window that closes behind the injected edge and the calibration of the detector's trim by
 skipped injections are planned to remove. The own row logic_input_margin is met at every
-corner. The block rows, the model's rows (random jitter, loop bandwidth, lock time,
+corner, and so is fine_request_packet, the cp bench's row on the fine step's requests.
+The block rows, the model's rows (random jitter, loop bandwidth, lock time,
 monitor and watchdog) and the logic's rows (bench, lock time, monitor, reference loss and
 reset) are met. The model bench takes the injection as ideal, so its lock time leaves out
 the slew to the transistors' null, and its jitter estimate leaves out the noise of vbn and

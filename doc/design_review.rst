@@ -464,3 +464,22 @@ model and the logic; R23 needs new circuits and logic, which are not built yet.
        cirmo_lock alike. The other loss checks keep their speed.
      - the model cases locked_175 and locked_275 (10^6 locked cycles, no loss) at every
        corner; the logic bench's relock cases.
+
+6 Finding of the cold-start check
+=================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R29
+     - The fine step's bursts ran with cp_en low, so the pump made no packet and vfine
+       never moved.
+     - blocks lock
+     - Taken. cp_en follows each burst; fup or fdn sets the direction.
+     - cp row fine_request_packet; model and logic cold starts.

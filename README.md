@@ -15,7 +15,7 @@ CIRMO is a multiplying DLL for the general clock generator of an ASAP7 system on
 
 ## 1 Results
 
-The figures below come from one whole CI run (`.ci/run`, which runs `signoff run signoff/cirmo.toml`) on a clean clone of commit e45bce1, at the three corners of the locked limits (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.735 V -40 C). It ended `SIGNOFF OPEN`: every row that failed is on the pending list. The last column says where each figure comes from: the transistor schematic with estimated wire loads, the loop model fitted to the blocks at that corner, or an estimate from simulated sensitivities and device noise. The bench that printed a figure is named in the first column, and a loop figure names its run. The block and logic figures equal, to the last digit, those of the CI run of commit 92c4d83 but for the ring's least band overlap at ff (75.6% against 75.8%), which the ring bench's new edge and period method reads; the model's lock time at ss is 3.32 us against 4.34, since a cycle now counts as locked only within the 10 ps lock window. The loop figures come from the two runs of the specification's fallback, which replace the closed transistor run.
+The figures below come from one whole CI run (`.ci/run`, which runs `signoff run signoff/cirmo.toml`) on a clean clone of commit e45bce1, at the three corners of the locked limits (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.735 V -40 C). It ended `SIGNOFF OPEN`: every row that failed is on the pending list. The last column says where each figure comes from: the transistor schematic with estimated wire loads, the loop model fitted to the blocks at that corner, or an estimate from simulated sensitivities and device noise. The bench that printed a figure is named in the first column, and a loop figure names its run. The block and logic figures equal, to the last digit, those of the CI run of commit 92c4d83 but for the ring's least band overlap at ff (75.6% against 75.8%), which the ring bench's new edge and period method reads; the model's lock time at ss is 3.32 us against 4.34, since a cycle now counts as locked only within the 10 ps lock window. The loop figures come from the two runs of the specification's fallback, which replace the closed transistor run. The cp bench's own row on the fine step's requests comes from the local `signoff sim` run of commit 9d34a26, and the model's and the logic bench's figures equal, to the last digit, those of the local `signoff sim` runs of commit 93cd879, in which the pump makes a packet only with `cp_en` and the sequencer sets `cp_en` for the fine step's bursts.
 
 | Figure (bench) | Limit | tt | ss | ff | From | Status |
 |---|---|---|---|---|---|---|
@@ -50,6 +50,7 @@ The figures below come from one whole CI run (`.ci/run`, which runs `signoff run
 | Miss with the reference 0.3 T early and late / aligned (sel_gen) | 1 / 0 | 1 / 0 | 1 / 0 | 1 / 0 | transistors | met |
 | Detector offset after calibration (pd) | <= 1.0 ps | 0.025 | -0.354 | 0.688 | transistors | met |
 | Detector trim code found (pd) | not 0 or 31 | 15 | 18 | 13 | transistors | met |
+| Step of a fine-step request against an acquisition packet, lesser of up and down (cp, own row, local run of commit 9d34a26) | >= 0.5 packets | 1.018 | 1.010 | 1.018 | transistors, with the pump controls of the logic in Icarus | met |
 
 The closed transistor run with the logic's lock detector costs more than the 30 minutes a corner at which the specification's two-run fallback applies, so the loop bench makes the fallback's two runs in its place (datasheet, section 4.1). The settling run has the ring stage and both dividers as behavioural models fitted at the corner to lean transistor runs that the bench makes, every other block in transistors and the logic's lock detector in the deck through XSPICE `d_cosim`; it starts 10 to 20 ps of error a cycle from lock and runs until the logic changes the gear and 16 tracking cycles follow, or to 64 reference edges. The transistor run is the whole core in transistors for 20 cycles, started where the settling run ended (fine voltage, the reference's lateness, gear), and the loop's rows of locked cycles, static error, spur and power come from it. No corner locks. In every transistor run each cycle held 16 output periods without a miss and the decisions followed the reference's lateness against the ring's own edge, but 20 of 21 were early: the open-loop sweep puts the detector's null where the injected edge is 20 to 23 ps ahead of the ring's own (22.6 ps at tt, 19.9 at ff, beyond 18.6 at ss), the injection's offset of the design review's finding R23, outside the 10 ps lock window. At ss the logic never changed the gear within the settling run's 64 edges while the error still moved, so the transistor run started there in the acquisition gear. The sweep now voids a run only for a move ahead of the window of a crossing that its figures read (at most 0.1 ps, each limit stated with its reason in `cirmo/sweep.py`), prints each move beside the figures, and injects the points at -T/8 and +T/8 last, so every corner has its null, shift, slope and trim shift or a reason from the circuit (datasheet, section 4.5; the runt at ss came from the point at -T/8, design-failure note `doc/failures/sweep-ss-runt.md`). `make sweep-floor` shows the numerical floor of those comparisons (0.004 to 0.032 ps with two forced steps at tt). The loop's rows have had three recorded attempts; the plan's fourth, the window that closes behind the injected edge and the calibration of the detector's trim by skipped injections, is not built. The plots `doc/plots/settling_CORNER.png`, `transistor_CORNER.png`, `agreement_tt.png` and `agreement_ff.png` come from the loop bench in the CI run, and `closed_tt.png` and `closed_ff.png` from the closed runs of `make loop-closed` (datasheet, section 4.1, with their figures and failures), all drawn by `cirmo/plots.py`. The full injection grid at 175 and 275 MHz (`make sweep`) is in the datasheet, section 4.6. Rows that are not met stand in `signoff/pending` with their best figures and attempt counts.
 
@@ -94,7 +95,7 @@ Every command below builds the Python environment (`.venv`, with numpy, scipy, n
 |---|---|
 | `cells/` | The eleven leaf blocks, one subcircuit a file |
 | `core/` | The assemblies `ring.sp` and `cirmo_core.sp` |
-| `benches/` | Block benches, the model bench, the loop bench and the full injection sweep; `standins/` holds the behavioural stand-ins of the first closed loop |
+| `benches/` | Block benches, the model bench, the loop bench and the full injection sweep; `fine_controls_tb.sv` logs the fine step's pump controls in Icarus for the cp bench; `standins/` holds the behavioural stand-ins of the first closed loop |
 | `rtl/` | The control logic `cirmo_ctrl` in SystemVerilog, one module a file |
 | `cirmo/` | Runner, deck builders, measurements, noise estimates, the loop model with its cases and plots, the model core of the logic bench and the RTL checks, in Python |
 | `tests/` | pytest cases of the measurements and the model; `logic/` holds the cocotb bench and the Icarus testbenches of the logic; `cases/` holds the inputs written here, among them the model's and the logic's named cases and the model's parameter files |
