@@ -215,31 +215,8 @@ def test_deck_takes_a_step_and_charge_tolerance():
     assert text.index("chgtol") < text.index(".tran")
 
 
-def test_cp_bench_decks_carry_its_step_and_tolerance(monkeypatch, tmp_path):
-    bodies = []
-
-    def run_many(jobs):
-        bodies.extend(job[2] for job in jobs)
-        raise spice.SimulationError("stop after the decks")
-
-    monkeypatch.setattr(spice, "run_many", run_many)
-    monkeypatch.setattr(spice, "corner_from_env",
-                        lambda: SimpleNamespace(vdd=0.7, temp=25, folder=tmp_path))
-    monkeypatch.setattr(fine_controls, "sequencer_controls", lambda folder: fine_log())
-    with pytest.raises(spice.SimulationError):
-        cp.main()
-    assert len(bodies) == len(cp.LEVELS) + 2
-    preset = bodies[len(cp.LEVELS)]
-    for body in bodies[:len(cp.LEVELS)] + bodies[-1:]:
-        assert "chgtol" not in body
-        assert body.splitlines()[-1].endswith(f" 0 {pumpdeck.MAX_STEP:.3g}")
-    assert f".options chgtol={cp.PRESET_TOL:.3g}" in preset
-    assert preset.splitlines()[-1].endswith(f" 0 {cp.PRESET_STEP:.3g}")
-    assert ".ic v(vfine)=0.35 " in bodies[-1]
-
-
-@pytest.mark.parametrize("temp, chosen", [(25, "trap"), (125, "trap"), (-40, "gear")])
-def test_cp_bench_decks_take_the_method_of_the_corner(monkeypatch, tmp_path, temp, chosen):
+def cp_bench_decks(monkeypatch, tmp_path, temp):
+    """The decks that the cp bench hands to ngspice at a temperature, without running them."""
     bodies = []
 
     def run_many(jobs):
@@ -252,6 +229,24 @@ def test_cp_bench_decks_take_the_method_of_the_corner(monkeypatch, tmp_path, tem
     monkeypatch.setattr(fine_controls, "sequencer_controls", lambda folder: fine_log())
     with pytest.raises(spice.SimulationError):
         cp.main()
+    return bodies
+
+
+def test_cp_bench_decks_carry_its_step_and_tolerance(monkeypatch, tmp_path):
+    bodies = cp_bench_decks(monkeypatch, tmp_path, 25)
+    assert len(bodies) == len(cp.LEVELS) + 2
+    preset = bodies[len(cp.LEVELS)]
+    for body in bodies[:len(cp.LEVELS)] + bodies[-1:]:
+        assert "chgtol" not in body
+        assert body.splitlines()[-1].endswith(f" 0 {pumpdeck.MAX_STEP:.3g}")
+    assert f".options chgtol={cp.PRESET_TOL:.3g}" in preset
+    assert preset.splitlines()[-1].endswith(f" 0 {cp.PRESET_STEP:.3g}")
+    assert ".ic v(vfine)=0.35 " in bodies[-1]
+
+
+@pytest.mark.parametrize("temp, chosen", [(25, "trap"), (125, "trap"), (-40, "gear")])
+def test_cp_bench_decks_take_the_method_of_the_corner(monkeypatch, tmp_path, temp, chosen):
+    bodies = cp_bench_decks(monkeypatch, tmp_path, temp)
     assert pumpdeck.method(SimpleNamespace(temp=temp)) == chosen
     assert len(bodies) == len(cp.LEVELS) + 2
     for body in bodies:
