@@ -494,7 +494,8 @@ bursts are sized in acquisition packets. Below 0 C the decks run gear, because t
 on its time step there at the first acquisition packet (node ``xbias.enb``); at tt gear
 read packets up to 1.6% off trap. The table gives the figures of ``signoff sim -j 2
 signoff/cirmo.toml cp --corner tt,ss,ff`` on commit 9d34a26 (transistors, 568 s of CPU
-for the three corners); those at tt and ss equal those of commit ec8c6da.
+for the three corners); those at tt and ss equal those of commit ec8c6da, and the whole
+CI run of commit e259cbf printed the same request figures.
 
 .. list-table::
    :header-rows: 1
@@ -1620,7 +1621,10 @@ about 40% cheaper. The model bench took 178, 181 and 177 s a corner, and the 854
 the measurement code 23 s of wall time.
 The whole run took 5,038 s of wall time and 17,213 s (4.78 hours) of CPU on 8 cores,
 above the plan's 3 hours (``ci-cpu`` in the pending list); the README gives the split, and
-the design-failure note ``doc/failures/loop-fallback-cost.md`` the cause.
+the design-failure note ``doc/failures/loop-fallback-cost.md`` the cause. The whole CI
+run of commit e259cbf, the same benches with the cp bench's requests run added, took
+5,377 s of wall time and 19,997 s (5.55 hours) of CPU on a machine of the same kind, the
+loop bench 4,778, 4,815 and 4,618 s at tt, ss and ff and the model bench 220 to 225 s.
 
 7 Open items
 ============

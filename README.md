@@ -15,7 +15,7 @@ CIRMO is a multiplying DLL for the general clock generator of an ASAP7 system on
 
 ## 1 Results
 
-The figures below come from one whole CI run (`.ci/run`, which runs `signoff run signoff/cirmo.toml`) on a clean clone of commit e45bce1, at the three corners of the locked limits (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.735 V -40 C). It ended `SIGNOFF OPEN`: every row that failed is on the pending list. The last column says where each figure comes from: the transistor schematic with estimated wire loads, the loop model fitted to the blocks at that corner, or an estimate from simulated sensitivities and device noise. The bench that printed a figure is named in the first column, and a loop figure names its run. The block and logic figures equal, to the last digit, those of the CI run of commit 92c4d83 but for the ring's least band overlap at ff (75.6% against 75.8%), which the ring bench's new edge and period method reads; the model's lock time at ss is 3.32 us against 4.34, since a cycle now counts as locked only within the 10 ps lock window. The loop figures come from the two runs of the specification's fallback, which replace the closed transistor run. The cp bench's own row on the fine step's requests comes from the local `signoff sim` run of commit 9d34a26, and the model's and the logic bench's figures equal, to the last digit, those of the local `signoff sim` runs of commit 93cd879, in which the pump makes a packet only with `cp_en` and the sequencer sets `cp_en` for the fine step's bursts.
+The figures below come from one whole CI run (`.ci/run`, which runs `signoff run signoff/cirmo.toml`) on a clean clone of commit e45bce1, at the three corners of the locked limits (tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.735 V -40 C). It ended `SIGNOFF OPEN`: every row that failed is on the pending list. The last column says where each figure comes from: the transistor schematic with estimated wire loads, the loop model fitted to the blocks at that corner, or an estimate from simulated sensitivities and device noise. The bench that printed a figure is named in the first column, and a loop figure names its run. The block and logic figures equal, to the last digit, those of the CI run of commit 92c4d83 but for the ring's least band overlap at ff (75.6% against 75.8%), which the ring bench's new edge and period method reads; the model's lock time at ss is 3.32 us against 4.34, since a cycle now counts as locked only within the 10 ps lock window. The loop figures come from the two runs of the specification's fallback, which replace the closed transistor run. The cp bench's own row on the fine step's requests comes from the local `signoff sim` run of commit 9d34a26, and the model's and the logic bench's figures equal, to the last digit, those of the local `signoff sim` runs of commit 93cd879, in which the pump makes a packet only with `cp_en` and the sequencer sets `cp_en` for the fine step's bursts. The whole CI run of commit e259cbf printed the same figures as the table at every corner, the cp row's among them, and ended `SIGNOFF OPEN` with every planted fault caught.
 
 | Figure (bench) | Limit | tt | ss | ff | From | Status |
 |---|---|---|---|---|---|---|
@@ -58,13 +58,15 @@ The loop model (`cirmo/model.py`) runs the core edge by edge and reference cycle
 
 The control logic `cirmo_ctrl` (`rtl/`) runs the start-up sequence of the loop model in three clock domains (reference, prescaled output and bus), with a synchroniser on every crossing, and its registers answer on the APB with or without a reference. The datasheet, section 5, gives its sequence, ports and register map. The logic bench drives it in Icarus through cocotb with the analog core played by the loop model on the parameter files that the model bench's fit wrote at tt, ss and ff (`tests/cases/model_CORNER.toml`, from `make model-parameters`), over 23 named cases in `tests/cases/logic_cases.toml`: cold starts at three frequencies on each parameter set, a search that cannot land, the worst residual of the search at the range ends, a false lock, reference losses in lock, in the search and from power-on, a reset in the search, every register in every state, and relock after a phase jump. Its figures above come from the CI run and equal those of the local `make logic` and `make logic_reset` runs of commit 311dbfb. The logic's lock detector also runs inside the loop bench's settling run, through XSPICE `d_cosim` with Icarus, so the gear changes when the logic has seen 32 clean cycles with 8 to 24 early decisions. The logic registers `early` and `miss` on the falling edge of `ref_clk` (`cirmo_capture`), where they are steady, and the own row `logic_input_margin` gives their least distance from that edge in the loop bench's runs. Loss of lock on equal decisions takes 29 in a row, chosen from the locked model's statistics (`make lock-statistics`) for a false-loss rate below one in 10^9 reference cycles, in the model and in `rtl/cirmo_lock.sv`; the model's cases of 10^6 locked cycles at 175 and 275 MHz show no loss at any corner, and the model's and the logic bench's lock times count a cycle as locked only with the mean error of 16 cycles within the 10 ps lock window.
 
-Three faults are planted. `faults/miss_strobe_at_opening.patch` clocks the select generator's miss flop with the opening strobe, and the row `miss_flag_aligned` must fail on the patched copy. `faults/acquisition_gate_without_boost.patch` draws the pump's up acquisition gate without boost, so the tracking gear's up packets carry the acquisition leg and the model bench's `lock_time` must fail; on a patched copy at tt it printed at least 6.32 us. `faults/search_keeps_farther_code.patch` turns the band comparison's test round in the logic, so it keeps the farther code, and the row `logic_bench` must fail; on a patched copy it failed 11 cases.
+Three faults are planted. `faults/miss_strobe_at_opening.patch` clocks the select generator's miss flop with the opening strobe, and the row `miss_flag_aligned` must fail on the patched copy. `faults/acquisition_gate_without_boost.patch` draws the pump's up acquisition gate without boost, so the tracking gear's up packets carry the acquisition leg and the model bench's `lock_time` must fail; on the patched copy in the CI run of commit e259cbf it printed 7.73 us at tt, 9.58 at ss and 8.01 at ff. `faults/search_keeps_farther_code.patch` turns the band comparison's test round in the logic, so it keeps the farther code, and the row `logic_bench` must fail; on a patched copy it failed 11 cases.
 
 ## 2 Simulation time
 
 The whole core holds 775 transistor instances (counted over the netlists). In the CI run of commit 92c4d83 a time point of its transient cost 13.6 to 15.1 ms of CPU in the loop bench's closed runs (130,587 to 173,650 time points at a largest step of 1.5 ps), 35 to 44 s a reference edge, so a closed run of 48 to 64 reference edges took 2,109 to 2,495 s a corner, above the 30 minutes at which the specification's two-run fallback applies; the loop bench makes the fallback's two runs in its place. Every bench runs at most `OMP_NUM_THREADS` ngspice processes at once, which signoff sets for each bench.
 
 The whole CI run of commit e45bce1 (`.ci/run` on a clean clone with an empty HOME, 8 cores, on a machine that ran nothing else) took 5,038 s of wall time and 17,213 s (4.78 hours) of CPU (user plus system of every process it started, read by `/usr/bin/time`), against the plan's 3 hours, so the budget stands in `signoff/pending` (key `ci-cpu`); on two cores 17,213 s comes to about 143 minutes if the runs pack evenly, above CI's 120. The loop bench took 4,435, 4,475 and 4,192 s of CPU at tt, ss and ff, against 2,400 s a corner: band search, bias and calibration 339 to 344 s, open-loop sweep 1,168 to 1,223 s, fits of the behavioural stage and dividers 119 to 141 s, the settling part 1,503 to 1,907 s (its run 135,872 to 180,888 time points for 48 to 64 reference edges, 9.8 to 10.5 ms a point), the transistor part 934 to 972 s (21 reference edges of the whole core with its start runs) and the model 0 to 31 s. The fallback does not bring the bench under its budget, because the settling run needs as many cycles as the closed run at about 70% of the whole core's cost a time point and the transistor run adds 21 edges of the whole core (datasheet, section 6; design-failure note `doc/failures/loop-fallback-cost.md`). The model bench took 178, 181 and 177 s a corner, and its planted fault runs it again at the three corners; the three planted faults' reruns took 502 s of wall time, and the 854 tests 23 s. The block benches, the logic bench, the reset test, the faults' reruns, the tests and the set-up of the Python environment took the remaining 3,575 s of CPU, which was not measured bench by bench, so whether the other benches stay within their 1,000 s together is not known.
+
+The whole CI run of commit e259cbf, the same benches with the cp bench's requests run added, took 5,377 s of wall time and 19,997 s (5.55 hours) of CPU on a machine of the same kind with 8 cores that ran nothing else, about 167 minutes on two cores if the runs pack evenly. In it the loop bench took 4,778, 4,815 and 4,618 s of CPU at tt, ss and ff (open-loop sweep 1,598 to 1,671 s, settling part 1,395 to 1,783 s, transistor part 867 to 940 s), the model bench 220, 225 and 222 s, the faults' reruns 488 s of wall time and the 913 tests 28 s; the cp bench took 568 s of CPU for the three corners in its local run of commit 9d34a26.
 
 ## 3 Set-up
 
