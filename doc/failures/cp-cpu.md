@@ -51,7 +51,7 @@ preset_v is 0.347514 V at tt and 0.324386 V at ss in all three runs.
 
 ## 5 ff
 
-The bench stops at ff before and after, in all three packet runs, with "timestep too small" at 62.56 ns (the first acquisition packet, trouble reported at node `xbias.enb`), under the trapezoidal rule that the deck takes by default. It prints no figure at ff. The preset run completes in both. This is the pending find on the pump deck under trap at ff, and it was not mended here.
+The bench stops at ff before and after, in all three packet runs, with "timestep too small" at 62.56 ns (the first acquisition packet, trouble reported at node `xbias.enb`), under the trapezoidal rule that the deck takes by default. It prints no figure at ff. The preset run completes in both. It was not mended by the step and tolerance of this note. The bench has since run every deck below 0 C under gear, as the model's lean pump runs did, and it gives its figures at ff (datasheet, section 4.4, with the run that made them).
 
 ## 6 Limit
 
